@@ -10,6 +10,7 @@ from rebar.spec import (
     Spec,
     SpecError,
     as_ratio,
+    centroid_split,
     centroids_coincide,
     check_count,
     check_row,
@@ -51,22 +52,21 @@ def _spread(counts):
 
 
 def common_centroid(ratio, dummies):
-    """Mirror-symmetric row for a ratio, dummies at both ends."""
+    """Mirror-symmetric row for a ratio, dummies at both ends.
+
+    The one device with an odd count takes the centre slot. Where two or
+    more counts are odd, the row places two split units for each unit.
+    """
     ratio = as_ratio(ratio)
     ends = (DUMMY,) * check_count("dummies", dummies, 0)
 
     if len(ratio) == 1:
         return ends + (LETTERS[0],) * ratio[0] + ends
 
-    # An odd count cannot be split in two mirrored halves, so every device
-    # then goes into each half in full and is drawn with twice its units.
-    if all(count % 2 == 0 for count in ratio):
-        half = tuple(count // 2 for count in ratio)
-    else:
-        half = ratio
-
-    left = _spread(half)
-    return ends + left + left[::-1] + ends
+    counts = tuple(count * centroid_split(ratio) for count in ratio)
+    centre = tuple(LETTERS[device] for device, count in enumerate(counts) if count % 2)
+    left = _spread(tuple(count // 2 for count in counts))
+    return ends + left + centre + left[::-1] + ends
 
 
 def interdigitated(ratio, dummies):

@@ -10,6 +10,8 @@ import re
 from collections.abc import Mapping, Sequence
 from dataclasses import MISSING, dataclass, fields
 
+from rebar.tech import CONTACTED_ACTIV_NM, GRID_NM, nm
+
 # -- kinds and devices -------------------------------------------------
 
 KIT = "ihp-sg13g2"
@@ -36,32 +38,34 @@ LETTERS = "ABCEFGHIJKLMNOPQRSTUVWXYZ"
 
 # -- kit limits in nm --------------------------------------------------
 
-GRID_NM = 5
-
 MIN_LENGTH_NM = {
-    "sg13_hv_nmos": 450,    # Gat.a3
-    "sg13_hv_pmos": 400,    # Gat.a4
-    "rppd":         500,    # Rppd.e, SalBlock length
+    "sg13_hv_nmos": nm("Gat.a3"),
+    "sg13_hv_pmos": nm("Gat.a4"),
+    "rppd":         nm("Rppd.e"),
 }
 
 MIN_WIDTH_NM = {
-    "sg13_hv_nmos": 150,    # Act.a
-    "sg13_hv_pmos": 150,    # Act.a
-    "rppd":         500,    # Rppd.a
+    "sg13_hv_nmos": nm("Act.a"),
+    "sg13_hv_pmos": nm("Act.a"),
+    "rppd":         nm("Rppd.a"),
 }
+
+# Fingers narrower than the contacted Activ must sit on a 10 nm step,
+# because the kit's devices lose their contacts otherwise. The row
+# generator draws no dog-bone contact yet, so it refuses them all.
+NARROW_FINGER_NM      = CONTACTED_ACTIV_NM
+NARROW_FINGER_STEP_NM = 10
 
 # A guard_ring's w and l are its opening. The smallest thing it can wrap is
-# one finger of 0.30 um at the kit's minimum length, with its contacts and
-# Act.b to the ring on every side.
+# one finger of the narrowest drawn width at the kit's minimum length, with
+# its contacts and Act.b to the ring on every side.
+_ACT_SPACE = nm("Act.b")
+_STRIP = nm("Cnt.c") + nm("Cnt.a") + nm("Cnt.f")
 MIN_RING_OPENING_NM = {
-    "sg13_hv_nmos": (2 * (70 + 160 + 110) + 450 + 2 * 210, 300 + 2 * 210),
-    "sg13_hv_pmos": (2 * (70 + 160 + 110) + 400 + 2 * 210, 300 + 2 * 210),
+    device: (2 * _STRIP + MIN_LENGTH_NM[device] + 2 * _ACT_SPACE,
+             NARROW_FINGER_NM + 2 * _ACT_SPACE)
+    for device in ("sg13_hv_nmos", "sg13_hv_pmos")
 }
-
-# Fingers narrower than 300 nm must sit on a 10 nm step, because the
-# kit's devices lose their contacts otherwise.
-NARROW_FINGER_NM      = 300
-NARROW_FINGER_STEP_NM = 10
 
 NAME_RULE      = re.compile(r"[a-z][a-z0-9_]*")
 NAME_MAX_CHARS = 60
@@ -108,10 +112,10 @@ def dimension_nm(field, value):
     if value <= 0:
         raise SpecError(field, value, "must be positive")
 
-    nm = nanometres(value)
-    if nm is None or nm % GRID_NM:
+    whole = nanometres(value)
+    if whole is None or whole % GRID_NM:
         raise SpecError(field, value, f"off the {GRID_NM} nm grid")
-    return nm
+    return whole
 
 
 def check_count(field, value, minimum):
@@ -223,7 +227,7 @@ def check_row(row, dummies):
 
 
 def check_explicit_row(text, ratio, dummies):
-    """Refuse an explicit row that does not place this ratio."""
+    """Refuse an explicit row that does not place this ratio; return its multiple."""
     tokens = parse_row(text)
     letters = LETTERS[:len(ratio)]
 
@@ -243,6 +247,17 @@ def check_explicit_row(text, ratio, dummies):
                             f"unit counts {counts} do not follow ratio {ratio}")
 
     check_row(text, dummies)
+    return multiple
+
+
+def centroid_split(ratio):
+    """Drawn units for each unit of the ratio in a common-centroid row.
+
+    A mirror-symmetric row has one centre slot, so it holds at most one
+    device with an odd count. Where two or more counts are odd, every unit
+    is split in two.
+    """
+    return 2 if len(ratio) > 1 and sum(count % 2 for count in ratio) >= 2 else 1
 
 
 # -- spec --------------------------------------------------------------
@@ -302,6 +317,11 @@ class Spec:
             raise SpecError("w", self.w,
                             f"a finger narrower than {_um(NARROW_FINGER_NM)} must be a "
                             f"multiple of {NARROW_FINGER_STEP_NM} nm to keep its contacts")
+        elif self.device in MOS_DEVICES and w_nm < NARROW_FINGER_NM:
+            raise SpecError("w", self.w,
+                            f"the row generator draws fingers of {_um(NARROW_FINGER_NM)} "
+                            "and wider only, because it has no dog-bone contact yet; "
+                            f"use w of at least {_um(NARROW_FINGER_NM)} with fewer fingers")
 
         object.__setattr__(self, "w", w_nm / 1000)
         object.__setattr__(self, "l", l_nm / 1000)
@@ -326,7 +346,14 @@ class Spec:
             raise SpecError("pattern", self.pattern,
                             f"a pattern name ({', '.join(PATTERNS)}) or an explicit row")
         if self.pattern not in PATTERNS:
+            try:
+                parse_row(self.pattern)
+            except SpecError:
+                raise SpecError("pattern", self.pattern,
+                                f"neither a pattern name ({', '.join(PATTERNS)}) nor a row "
+                                "of D and unit letters such as 'D A B B A D'") from None
             check_explicit_row(self.pattern, ratio, self.dummies)
+        self.drawn_unit()
 
         if not isinstance(self.ring, bool):
             raise SpecError("ring", self.ring, "must be a bool")
@@ -348,6 +375,51 @@ class Spec:
         if self.kind in MATCHED_KINDS:
             return True
         return self.kind == "unit_array" and len(self.ratio) > 1
+
+    @property
+    def split(self):
+        """Drawn units that make up one unit of the ratio."""
+        if self.pattern not in PATTERNS:
+            return check_explicit_row(self.pattern, self.ratio, self.dummies)
+        if self.pattern == "common_centroid" and self.matched:
+            return centroid_split(self.ratio)
+        return 1
+
+    def drawn_unit(self):
+        """(w nm, l nm, fingers) of one drawn unit.
+
+        A split unit keeps the device's total: a MOS unit takes a share of
+        the fingers where they divide evenly, else a share of the finger
+        width, and an rppd unit a share of the length in series.
+        """
+        split = self.split
+        w_nm, l_nm = self.w_nm, self.l_nm
+        if split == 1:
+            return w_nm, l_nm, self.fingers
+        ways_out = ("a ratio with at most one odd count, or the interdigitated pattern")
+
+        if self.device == "rppd":
+            part = l_nm // split
+            least = MIN_LENGTH_NM["rppd"]
+            if l_nm % split == 0 and part % GRID_NM == 0 and part >= least:
+                return w_nm, part, 1
+            raise SpecError("l", self.l,
+                            f"this row splits each unit into {split} in series, and l/{split} "
+                            f"must be at least {_um(least)} on the {GRID_NM} nm grid; use l "
+                            f"of at least {_um(split * least)} in steps of "
+                            f"{split * GRID_NM} nm, {ways_out}")
+
+        if self.fingers % split == 0:
+            return w_nm, l_nm, self.fingers // split
+        part = w_nm // split
+        if w_nm % split == 0 and part % GRID_NM == 0 and part >= NARROW_FINGER_NM:
+            return part, l_nm, self.fingers
+        raise SpecError("w", self.w,
+                        f"this row splits each unit into {split}, and {self.fingers} fingers "
+                        f"do not divide, so w/{split} must be at least {_um(NARROW_FINGER_NM)} "
+                        f"on the {GRID_NM} nm grid; use fingers in multiples of {split}, w of "
+                        f"at least {_um(split * NARROW_FINGER_NM)} in steps of "
+                        f"{split * GRID_NM} nm, {ways_out}")
 
     @property
     def w_nm(self):

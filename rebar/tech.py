@@ -237,35 +237,38 @@ def nm(name):
     return um_to_nm(entry.value)
 
 
+# narrowest Activ that holds one Cont with its enclosure on both sides
+CONTACTED_ACTIV_NM = 2 * nm("Cnt.c") + nm("Cnt.a")
+
+
 # ----------------------------------------------------------------------
 # Magic layer names
 # ----------------------------------------------------------------------
 
+# Layers of each device as the row generators paint them. Wiring layers
+# (poly, polycont, metal1 to metal5, via1 to via4) keep their own names.
 MAGIC = MappingProxyType({
-    "nmos_gate":         "hvnfet",
-    "pmos_gate":         "hvpfet",
-    "ndiff":             "hvndiff",
-    "pdiff":             "hvpdiff",
-    "ndiff_contact":     "hvndiffc",
-    "pdiff_contact":     "hvpdiffc",
-    "psub_tap":          "hvpsubdiff",
-    "psub_tap_contact":  "hvpsubdiffcont",
-    "nwell_tap":         "hvnsubdiff",
-    "nwell_tap_contact": "hvnsubdiffcont",
-    "poly":              "poly",
-    "poly_contact":      "polycont",
-    "metal1":            "metal1",
-    "metal2":            "metal2",
-    "metal3":            "metal3",
-    "metal4":            "metal4",
-    "metal5":            "metal5",
-    "via1":              "via1",
-    "via2":              "via2",
-    "via3":              "via3",
-    "via4":              "via4",
-    "nwell":             "nwell",
-    "pwell":             "pwell",
-    "rppd_body":         "ppolyres",
+    "sg13_hv_nmos": MappingProxyType({
+        "gate":         "hvnfet",
+        "diff":         "hvndiff",
+        "diff_contact": "hvndiffc",
+        "tap":          "hvpsubdiff",
+        "tap_contact":  "hvpsubdiffcont",
+        "well":         "pwell",
+    }),
+    "sg13_hv_pmos": MappingProxyType({
+        "gate":         "hvpfet",
+        "diff":         "hvpdiff",
+        "diff_contact": "hvpdiffc",
+        "tap":          "hvnsubdiff",
+        "tap_contact":  "hvnsubdiffcont",
+        "well":         "nwell",
+    }),
+    "rppd": MappingProxyType({
+        "tap":          "psubdiff",
+        "tap_contact":  "psubdiffcont",
+        "well":         "pwell",
+    }),
 })
 
 

@@ -100,9 +100,9 @@ def test_cascode_mirror_ports_and_topology():
 def test_cascode_units_follow_the_row():
     case = spec(kind="cascode_mirror", ratio=(1, 2))
     devices = kind_of(case).devices(case)
-    assert sum(d.name.startswith("MA") for d in devices) == 2
-    assert sum(d.name.startswith("MB") for d in devices) == 4
-    assert sum(d.name.startswith("MC") for d in devices) == 6
+    assert sum(d.name.startswith("MA") for d in devices) == 1
+    assert sum(d.name.startswith("MB") for d in devices) == 2
+    assert sum(d.name.startswith("MC") for d in devices) == 3
 
 
 def test_unit_array_ports_and_groups():

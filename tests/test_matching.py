@@ -32,8 +32,9 @@ GRID = ROOT / "tests" / "cases" / "grid.toml"
 
 PAIR    = Spec(name="pair", kind="diff_pair", device="sg13_hv_nmos", w=1.0, l=0.5,
                fingers=2, ratio=(1, 1))
+# Two odd counts split every unit, so eight fingers draw units of four.
 PAIR_4F = Spec(name="pair", kind="diff_pair", device="sg13_hv_nmos", w=1.0, l=0.5,
-               fingers=4, ratio=(1, 1))
+               fingers=8, ratio=(1, 1))
 PAIR_2D = Spec(name="pair", kind="diff_pair", device="sg13_hv_nmos", w=1.0, l=0.5,
                fingers=2, ratio=(1, 1), dummies=2)
 CASCODE = Spec(name="cascode", kind="cascode_mirror", device="sg13_hv_nmos", w=1.0, l=0.5,
@@ -156,14 +157,15 @@ def draw_mos(path, spec, rows=None, fingers=None, moves=None, labelled=None, omi
     fingers = fingers or {}
     moves = moves or {}
     sketch = Sketch(spec.name, labelled, omit)
-    widest = max([spec.fingers, *fingers.values()])
+    drawn = spec.drawn_unit()[2]
+    widest = max([drawn, *fingers.values()])
     pitch = 680 + widest * LENGTH + (widest - 1) * 380 + MOS_GAP
     for number, (tokens, terminals) in enumerate(rows):
         if isinstance(tokens, str):
             tokens = tokens.split()
         for position, token in enumerate(tokens):
             dx, dy = moves.get((number, position), (0, 0))
-            count = fingers.get((number, position), fingers.get("all", spec.fingers))
+            count = fingers.get((number, position), fingers.get("all", drawn))
             mos_unit(sketch, number, position * pitch + dx, number * ROW_STEP + dy,
                      terminals[token], count)
     return sketch.save(path, shift)
@@ -331,7 +333,7 @@ def test_four_fingers_drawn_with_three_fail(tmp_path):
     assert not verdict.passed
     assert verdict.figures["MA.stripes"] == 6
     assert verdict.figures["MA.stripes_expected"] == 8
-    assert any("3 gate stripes, the spec has 4" in problem for problem in verdict.problems)
+    assert any("3 gate stripes, a drawn unit has 4" in problem for problem in verdict.problems)
 
 
 @pytest.mark.parametrize("position", [1, 2, 3, 4])
@@ -349,7 +351,7 @@ def test_least_and_most_stripes_in_either_order(tmp_path, fewer, more):
     verdict = check_finger_count(PAIR_4F, path)
     assert verdict.figures["unit_stripes_least"] == 3
     assert verdict.figures["unit_stripes_most"] == 5
-    assert len([problem for problem in verdict.problems if "gate stripes, the spec" in problem]) == 2
+    assert len([problem for problem in verdict.problems if "gate stripes, a drawn unit" in problem]) == 2
 
 
 def test_dummy_with_too_few_fingers_fails(tmp_path):

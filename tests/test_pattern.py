@@ -16,7 +16,7 @@ from rebar.pattern import (
 )
 from rebar.spec import LETTERS, Spec, SpecError
 
-RATIOS = [(1, 1), (1, 2), (1, 4), (2, 2), (1, 2, 2), (3, 5)]
+RATIOS = [(1, 1), (1, 2), (1, 4), (2, 2), (1, 2, 2), (3, 5), (1, 3), (1, 8), (3, 4), (1, 1, 1)]
 
 
 def row(text):
@@ -51,18 +51,21 @@ def test_common_centroid_rows(ratio, dummies):
     assert units[dummies] != "D" and units[-dummies - 1] != "D"
     assert units == units[::-1]
 
-    # every device twice its ratio when any count is odd
-    scale = 1 if all(count % 2 == 0 for count in ratio) else 2
+    # every device split in two only when two or more counts are odd
+    scale = 2 if sum(count % 2 for count in ratio) >= 2 else 1
     counts = unit_counts(units)
     assert counts == {LETTERS[k]: scale * count for k, count in enumerate(ratio)}
 
 
 @pytest.mark.parametrize("ratio, text", [
     ((1, 1), "D A B B A D"),
-    ((1, 2), "D B A B B A B D"),
-    ((1, 4), "D B B A B B B B A B B D"),
-    ((4, 1), "D A A B A A A A B A A D"),
+    ((1, 2), "D B A B D"),
+    ((2, 1), "D A B A D"),
+    ((1, 4), "D B B A B B D"),
+    ((4, 1), "D A A B A A D"),
     ((2, 2), "D A B B A D"),
+    ((1, 3), "D B A B B B B A B D"),
+    ((1, 2, 2), "D B C A C B D"),
 ])
 def test_common_centroid_exact(ratio, text):
     assert common_centroid(ratio, 1) == row(text)
@@ -79,7 +82,7 @@ def test_common_centroid_single_group():
 
 
 def test_common_centroid_list_ratio():
-    assert common_centroid([1, 2], 1) == row("D B A B B A B D")
+    assert common_centroid([1, 2], 1) == row("D B A B D")
 
 
 @pytest.mark.parametrize("ratio", [(1, 0), (), (1.5, 1), None, "1 1"])
@@ -205,7 +208,7 @@ def spec(**changes):
 
 
 def test_placement_named():
-    assert placement(spec(ratio=(1, 2))) == row("D B A B B A B D")
+    assert placement(spec(ratio=(1, 2))) == row("D B A B D")
     assert placement(spec(pattern="interdigitated")) == row("D A B D")
 
 
@@ -215,7 +218,7 @@ def test_placement_explicit():
 
 def test_placement_core_pair():
     units = placement(spec(kind="unit_array", ratio=(1, 4)))
-    assert units == row("D B B A B B B B A B B D")
+    assert units == row("D B B A B B D")
 
 
 def test_placement_needs_spec():

@@ -161,12 +161,12 @@ def test_subcircuit_ports_and_sizes(tmp_path):
     spice, _ = write_views(ARRAY_1X4, tmp_path)
     cell, ports, devices = read_subckt(spice)
     assert cell == "rppd_array_1x4"
-    assert ports == ("a1", "b1", "a2", "b2")
+    assert ports == ("a1", "b1", "a2", "b2", "b")
     assert len(devices) == sum(token != DUMMY for token in placement(ARRAY_1X4))
     for device in devices:
         assert device.model == "rppd"
         assert dict(device.params) == {"w": 1.0, "l": 4.0, "b": 0}
-        assert device.nets[2] == "0"
+        assert device.nets[2] == "b"
 
 
 @pytest.mark.parametrize("spec", SPECS, ids=lambda spec: spec.name)
@@ -185,8 +185,8 @@ def test_each_group_is_one_series_chain(spec):
 def test_single_has_one_pair_of_ports(tmp_path):
     spice, _ = write_views(SINGLE, tmp_path)
     _, ports, devices = read_subckt(spice)
-    assert ports == ("a1", "b1")
-    assert [device.nets for device in devices] == [("a1", "b1", "0")]
+    assert ports == ("a1", "b1", "b")
+    assert [device.nets for device in devices] == [("a1", "b1", "b")]
 
 
 # ----------------------------------------------------------------------

@@ -143,7 +143,7 @@ def test_bad_dimension(field, value):
 
 
 def test_on_grid_values_kept():
-    spec = make(w=0.445, l=2)
+    spec = make(w=0.445, l=2, fingers=2)
     assert spec.w == 0.445 and spec.l == 2.0
     assert isinstance(spec.l, float)
     assert (spec.w_nm, spec.l_nm) == (445, 2000)
@@ -170,17 +170,24 @@ def test_length_limit_follows_device():
 
 @pytest.mark.parametrize("device", ["sg13_hv_nmos", "sg13_hv_pmos"])
 def test_activ_width_limit(device):
-    refused("w", device=device, w=0.145)
-    assert make(device=device, w=0.15).w == 0.15
+    assert "minimum width" in refused("w", device=device, w=0.145).rule
+    assert "row generator" in refused("w", device=device, w=0.15).rule
 
 
 @pytest.mark.parametrize("device", ["sg13_hv_nmos", "sg13_hv_pmos"])
 def test_narrow_finger_step(device):
-    refused("w", device=device, w=0.295)
-    refused("w", device=device, w=0.155)
-    assert make(device=device, w=0.29).w == 0.29
-    assert make(device=device, w=0.3).w == 0.3
-    assert make(device=device, w=0.305).w == 0.305
+    assert "multiple of 10 nm" in refused("w", device=device, w=0.295).rule
+    assert "multiple of 10 nm" in refused("w", device=device, w=0.155).rule
+    assert "row generator" in refused("w", device=device, w=0.29).rule
+    assert make(device=device, w=0.3, fingers=2).w == 0.3
+    assert make(device=device, w=0.305, fingers=2).w == 0.305
+
+
+@pytest.mark.parametrize("device", ["sg13_hv_nmos", "sg13_hv_pmos"])
+@pytest.mark.parametrize("kind", ["unit_array", "simple_mirror", "diff_pair"])
+def test_narrow_finger_is_refused_until_drawn(device, kind):
+    error = refused("w", device=device, kind=kind, w=0.29, ratio=(1,) if kind == "unit_array" else (1, 1))
+    assert "0.29" in str(error) and "0.3 um" in error.rule and "row generator" in error.rule
 
 
 # -- rppd sizes --------------------------------------------------------
@@ -277,7 +284,7 @@ def test_named_patterns(pattern):
 def test_explicit_row_accepted():
     assert make(pattern="D A B B A D").pattern == "D A B B A D"
     assert make(ratio=(1, 2), pattern="D B A B B A B D").ratio == (1, 2)
-    assert make(pattern="D A B B A A B B A D").ratio == (1, 1)
+    assert make(pattern="D A B B A A B B A D", fingers=4).ratio == (1, 1)
     assert make(pattern="D D A B B A D D", dummies=2).dummies == 2
 
 

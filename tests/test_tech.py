@@ -9,7 +9,10 @@ from pathlib import Path
 import pytest
 
 from rebar import tech
+from rebar.build import load_cases, tcl_text
 
+ROOT = Path(__file__).resolve().parents[1]
+GRID = ROOT / "tests" / "cases" / "grid.toml"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MAGIC_TECH = KIT / "libs.tech/magic/ihp-sg13g2.tech"
 RULE_TABLE = KIT / "libs.tech/klayout/tech/drc/docs/main_rules.md"
@@ -44,7 +47,11 @@ def magic_type_names(text):
 
 
 def missing_magic_names(mapping, names):
-    return sorted(value for value in mapping.values() if value not in names)
+    """Layer names of a device map, or of a map of device maps, that the kit lacks."""
+    values = []
+    for value in mapping.values():
+        values += list(value.values()) if hasattr(value, "values") else [value]
+    return sorted(value for value in values if value not in names)
 
 
 def table_rules(text):
@@ -87,8 +94,9 @@ def test_every_magic_name_is_a_type_of_the_kit():
 
 def test_magic_check_catches_a_wrong_name():
     names = magic_type_names(read_kit_file(MAGIC_TECH))
-    wrong = dict(tech.MAGIC, nmos_gate="hvnfett", rppd_body="nokit_res")
-    assert missing_magic_names(wrong, names) == ["hvnfett", "nokit_res"]
+    wrong = dict(tech.MAGIC, sg13_hv_nmos=dict(tech.MAGIC["sg13_hv_nmos"], gate="hvnfett"),
+                 rppd=dict(tech.MAGIC["rppd"], tap="nokit_tap"))
+    assert missing_magic_names(wrong, names) == ["hvnfett", "nokit_tap"]
 
 
 def test_magic_parser_refuses_a_file_without_types():
@@ -97,14 +105,21 @@ def test_magic_parser_refuses_a_file_without_types():
 
 
 def test_magic_roles_cover_the_hv_devices():
-    expected = {"nmos_gate": "hvnfet", "pmos_gate": "hvpfet", "rppd_body": "ppolyres",
-                "psub_tap_contact": "hvpsubdiffcont", "nwell_tap_contact": "hvnsubdiffcont"}
-    for role, name in expected.items():
-        assert tech.MAGIC[role] == name
-    for n in range(1, 6):
-        assert tech.MAGIC[f"metal{n}"] == f"metal{n}"
-    for n in range(1, 5):
-        assert tech.MAGIC[f"via{n}"] == f"via{n}"
+    expected = {("sg13_hv_nmos", "gate"): "hvnfet", ("sg13_hv_pmos", "gate"): "hvpfet",
+                ("sg13_hv_nmos", "tap_contact"): "hvpsubdiffcont",
+                ("sg13_hv_pmos", "tap_contact"): "hvnsubdiffcont",
+                ("sg13_hv_pmos", "well"): "nwell", ("rppd", "tap"): "psubdiff"}
+    for (device, role), name in expected.items():
+        assert tech.MAGIC[device][role] == name
+
+
+def test_every_painted_layer_is_a_type_of_the_kit():
+    names = magic_type_names(read_kit_file(MAGIC_TECH))
+    painted = set()
+    for spec in load_cases(GRID):
+        painted |= set(re.findall(r"^\s*paint (\S+)$", tcl_text(spec), re.M))
+    assert {"metal1", "metal2", "via1", "hvnfet", "hvpfet", "psubdiff"} <= painted
+    assert sorted(painted - names) == []
 
 
 # ----------------------------------------------------------------------

@@ -174,6 +174,38 @@ C {lab_pin.sym} 4450 330 0 0 {name=p122 lab=pmos_pair_w3_l1_ring_dr}
 C {isource.sym} 4600 300 0 0 {name=Iss_pmos_pair_w3_l1_ring value=30u}
 C {lab_pin.sym} 4600 270 0 0 {name=p123 lab=vdd}
 C {lab_pin.sym} 4600 330 0 0 {name=p124 lab=pmos_pair_w3_l1_ring_s}
+C {pmos_pair_w2_f3.sym} 5000 0 0 0 {name=x6}
+C {lab_pin.sym} 4860 -10 0 0 {name=p125 lab=pmos_pair_w2_f3_g1}
+C {lab_pin.sym} 4860 10 0 0 {name=p126 lab=pmos_pair_w2_f3_g2}
+C {lab_pin.sym} 5140 -10 0 0 {name=p127 lab=pmos_pair_w2_f3_d1}
+C {lab_pin.sym} 5140 10 0 0 {name=p128 lab=pmos_pair_w2_f3_d2}
+C {lab_pin.sym} 5000 70 0 0 {name=p129 lab=pmos_pair_w2_f3_s}
+C {lab_pin.sym} 5000 -70 0 0 {name=p130 lab=vdd}
+C {vcvs.sym} 4700 300 0 0 {name=Eg1_pmos_pair_w2_f3 value=-0.5}
+C {lab_pin.sym} 4700 270 0 0 {name=p131 lab=pmos_pair_w2_f3_g1}
+C {lab_pin.sym} 4700 330 0 0 {name=p132 lab=pmos_pair_w2_f3_cm}
+C {lab_pin.sym} 4660 280 0 0 {name=p133 lab=in}
+C {gnd.sym} 4660 320 0 0 {name=l134 lab=GND}
+C {vcvs.sym} 4850 300 0 0 {name=Eg2_pmos_pair_w2_f3 value=0.5}
+C {lab_pin.sym} 4850 270 0 0 {name=p135 lab=pmos_pair_w2_f3_g2}
+C {lab_pin.sym} 4850 330 0 0 {name=p136 lab=pmos_pair_w2_f3_cm}
+C {lab_pin.sym} 4810 280 0 0 {name=p137 lab=in}
+C {gnd.sym} 4810 320 0 0 {name=l138 lab=GND}
+C {vsource.sym} 5000 300 0 0 {name=Vcm_pmos_pair_w2_f3 value=1.65 savecurrent=false}
+C {lab_pin.sym} 5000 270 0 0 {name=p139 lab=pmos_pair_w2_f3_cm}
+C {gnd.sym} 5000 330 0 0 {name=l140 lab=GND}
+C {vsource.sym} 5150 300 0 0 {name=Vd_pmos_pair_w2_f3 value=0.8 savecurrent=false}
+C {lab_pin.sym} 5150 270 0 0 {name=p141 lab=pmos_pair_w2_f3_dr}
+C {gnd.sym} 5150 330 0 0 {name=l142 lab=GND}
+C {ammeter.sym} 5300 300 0 0 {name=Vid1_pmos_pair_w2_f3 savecurrent=false}
+C {lab_pin.sym} 5300 270 0 0 {name=p143 lab=pmos_pair_w2_f3_d1}
+C {lab_pin.sym} 5300 330 0 0 {name=p144 lab=pmos_pair_w2_f3_dr}
+C {ammeter.sym} 5450 300 0 0 {name=Vid2_pmos_pair_w2_f3 savecurrent=false}
+C {lab_pin.sym} 5450 270 0 0 {name=p145 lab=pmos_pair_w2_f3_d2}
+C {lab_pin.sym} 5450 330 0 0 {name=p146 lab=pmos_pair_w2_f3_dr}
+C {isource.sym} 5600 300 0 0 {name=Iss_pmos_pair_w2_f3 value=30u}
+C {lab_pin.sym} 5600 270 0 0 {name=p147 lab=vdd}
+C {lab_pin.sym} 5600 330 0 0 {name=p148 lab=pmos_pair_w2_f3_s}
 C {code_shown.sym} -600 -600 0 0 {name=banner only_toplevel=false place=header value="* ----------------------------------------------------------------------
 * xschem/pair.spice  netlisted by xschem from xschem/pair.sch
 * ----------------------------------------------------------------------"}
@@ -192,8 +224,10 @@ let diff_pmos_pair_w3_l1 = i(vid1_pmos_pair_w3_l1) - i(vid2_pmos_pair_w3_l1)
 let sum_pmos_pair_w3_l1 = i(vid1_pmos_pair_w3_l1) + i(vid2_pmos_pair_w3_l1)
 let diff_pmos_pair_w3_l1_ring = i(vid1_pmos_pair_w3_l1_ring) - i(vid2_pmos_pair_w3_l1_ring)
 let sum_pmos_pair_w3_l1_ring = i(vid1_pmos_pair_w3_l1_ring) + i(vid2_pmos_pair_w3_l1_ring)
+let diff_pmos_pair_w2_f3 = i(vid1_pmos_pair_w2_f3) - i(vid2_pmos_pair_w2_f3)
+let sum_pmos_pair_w2_f3 = i(vid1_pmos_pair_w2_f3) + i(vid2_pmos_pair_w2_f3)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata pair.data diff_nmos_pair_w4_l1 sum_nmos_pair_w4_l1 diff_nmos_pair_w1p5_l0p45 sum_nmos_pair_w1p5_l0p45 diff_nmos_pair_w2_l2_interdigitated sum_nmos_pair_w2_l2_interdigitated diff_pmos_pair_w3_l1 sum_pmos_pair_w3_l1 diff_pmos_pair_w3_l1_ring sum_pmos_pair_w3_l1_ring
+wrdata pair.data diff_nmos_pair_w4_l1 sum_nmos_pair_w4_l1 diff_nmos_pair_w1p5_l0p45 sum_nmos_pair_w1p5_l0p45 diff_nmos_pair_w2_l2_interdigitated sum_nmos_pair_w2_l2_interdigitated diff_pmos_pair_w3_l1 sum_pmos_pair_w3_l1 diff_pmos_pair_w3_l1_ring sum_pmos_pair_w3_l1_ring diff_pmos_pair_w2_f3 sum_pmos_pair_w2_f3
 .endc"}

@@ -28,6 +28,7 @@ BIAS = {
     "nmos_pair_w2_l2_interdigitated": ("30u",  "1.65", "2.5"),
     "pmos_pair_w3_l1":                ("30u",  "1.65", "0.8"),
     "pmos_pair_w3_l1_ring":           ("30u",  "1.65", "0.8"),
+    "pmos_pair_w2_f3":                ("30u",  "1.65", "0.8"),
 }
 
 SWEEP_V = ("-0.5", "0.5", "1m")

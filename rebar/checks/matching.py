@@ -6,8 +6,7 @@ from fractions import Fraction
 from functools import cmp_to_key
 
 from rebar.checks.gds import Verdict, open_cell
-from rebar.checks.units import expected_units, find, roles_of, row_count
-from rebar.pattern import placement
+from rebar.checks.units import expected_units, find, row_count
 from rebar.spec import DUMMY, MOS_DEVICES
 
 
@@ -53,29 +52,25 @@ def _families(found):
     return grouped
 
 
-def _expected_families(spec):
-    """Units of each family in placement(spec), the dummies of every row under D."""
-    tokens = placement(spec)
-    counts = {}
-    for role in roles_of(spec):
-        counts[role.family] = tokens.count(role.letter)
-    counts[DUMMY] = tokens.count(DUMMY) * row_count(spec)
-    return counts
-
-
 # ----------------------------------------------------------------------
 # Finger count
 # ----------------------------------------------------------------------
 
 def _finger_count(spec, found, verdict):
-    """Every MOS unit has spec.fingers gate stripes, and every device its total."""
+    """Every MOS unit has the drawn unit's gate stripes, and every device its total.
+
+    A split unit carries a share of the spec's fingers, or all of them at a
+    share of the width, so the drawn unit's fingers come from the spec.
+    """
+    _, _, fingers = spec.drawn_unit()
     verdict.figures["fingers"] = spec.fingers
+    verdict.figures["unit_fingers"] = fingers
 
     for unit in found.units:
-        if unit.stripes != spec.fingers:
+        if unit.stripes != fingers:
             owner = unit.family or "unassigned"
             verdict.problems.append(f"unit at {found.where(unit)} ({owner}) has "
-                                    f"{unit.stripes} gate stripes, the spec has {spec.fingers}")
+                                    f"{unit.stripes} gate stripes, a drawn unit has {fingers}")
 
     if found.units:
         stripes = [unit.stripes for unit in found.units]
@@ -83,14 +78,14 @@ def _finger_count(spec, found, verdict):
         verdict.figures["unit_stripes_most"] = max(stripes)
 
     families = _families(found)
-    for family, units in _expected_families(spec).items():
+    for family, units in expected_units(spec).items():
         drawn = sum(unit.stripes for unit in families.get(family, []))
-        wanted = units * spec.fingers
+        wanted = units * fingers
         verdict.figures[f"{family}.stripes"] = drawn
         verdict.figures[f"{family}.stripes_expected"] = wanted
         if drawn != wanted:
             verdict.problems.append(f"{_named(family)} units have {drawn} gate stripes in all, "
-                                    f"{units} units of {spec.fingers} fingers make {wanted}")
+                                    f"{units} units of {fingers} fingers make {wanted}")
 
 
 # ----------------------------------------------------------------------
@@ -98,13 +93,11 @@ def _finger_count(spec, found, verdict):
 # ----------------------------------------------------------------------
 
 def _unit_count(spec, found, verdict):
-    """Units found for every device and for the dummies equal placement(spec)."""
+    """Units found for every device and for the dummies equal what the spec asks for."""
     counts = {}
     for unit in found.units:
-        if unit.dummy:
-            counts[DUMMY] = counts.get(DUMMY, 0) + 1
-        elif unit.role is not None:
-            counts[unit.role.label] = counts.get(unit.role.label, 0) + 1
+        if unit.family is not None:
+            counts[unit.family] = counts.get(unit.family, 0) + 1
 
     expected = expected_units(spec)
     for label, wanted in expected.items():

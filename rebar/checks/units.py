@@ -9,7 +9,7 @@ import klayout.db as db
 from rebar.checks.gds import CheckError, open_cell
 from rebar.kinds import kind_of
 from rebar.pattern import placement
-from rebar.spec import DUMMY, MOS_DEVICES
+from rebar.spec import DUMMY, LETTERS, MOS_DEVICES
 
 # ----------------------------------------------------------------------
 # Layers
@@ -81,6 +81,8 @@ class Unit:
     area: int
     moment_x: int
     moment_y: int
+    gate_widths: tuple = ()
+    gate_lengths: tuple = ()
     slots: tuple = None
     role: Role = None
     dummy: bool = False
@@ -164,9 +166,16 @@ def row_count(spec):
     return len({role.prefix for role in roles_of(spec)})
 
 
+def spec_units(spec, family):
+    """Units of the ratio that a device family stands for, before any split."""
+    return spec.ratio[LETTERS.index(family[-1])]
+
+
 def expected_units(spec):
-    """Units of each role label and of the dummies, as placement(spec) gives them."""
-    counts = {role.label: len(role.names) for role in roles_of(spec)}
+    """Drawn units of each family, from the ratio and the split, and the dummies placed."""
+    counts = {}
+    for role in roles_of(spec):
+        counts[role.family] = spec_units(spec, role.family) * spec.split
     counts[DUMMY] = placement(spec).count(DUMMY) * row_count(spec)
     return counts
 
@@ -263,7 +272,9 @@ def _mos_units(gds, activ, nets, problems):
         if stripes.is_empty():
             continue
         area, moment_x, moment_y = moments(stripes.each(), "gate")
-        unit = Unit("mos", island.bbox(), stripes.count(), area, moment_x, moment_y)
+        boxes = [stripe.bbox() for stripe in stripes.each()]
+        unit = Unit("mos", island.bbox(), stripes.count(), area, moment_x, moment_y,
+                    tuple(box.height() for box in boxes), tuple(box.width() for box in boxes))
 
         gate_nets = {nets.of("poly", stripe) for stripe in stripes.each()}
         strips = sorted((db.Region(island) - gate_poly).each(),
@@ -296,7 +307,8 @@ def _rppd_units(gds, activ, nets, problems):
     found = []
     for body in bodies.each():
         area, moment_x, moment_y = moments([body], "rppd body")
-        unit = Unit("rppd", body.bbox(), 0, area, moment_x, moment_y)
+        box = body.bbox()
+        unit = Unit("rppd", box, 0, area, moment_x, moment_y, (box.width(),), (box.height(),))
         heads = list(nets.regions["poly"].interacting(db.Region(body)).each())
         if len(heads) != 2:
             unit.problem = f"has {len(heads)} heads, an rppd has 2"

@@ -9,11 +9,13 @@ from rebar.views.spice import Device
 
 
 def unit_of(spec):
-    return Unit(spec.device, spec.w_nm, spec.l_nm, spec.fingers)
+    return Unit(spec.device, *spec.drawn_unit())
 
 
 def mos_devices(spec, terminals, prefix="M"):
     """One instance per placed unit, dummies left out."""
+    w_nm, l_nm, fingers = spec.drawn_unit()
+    params = (("w", w_nm * fingers / 1000), ("l", l_nm / 1000), ("ng", fingers))
     devices = []
     counters = {}
     for token in placement(spec):
@@ -25,7 +27,7 @@ def mos_devices(spec, terminals, prefix="M"):
             name=f"{prefix}{token}{counters[token]}",
             model=spec.device,
             nets=(nets.drain, nets.gate, nets.source, "b"),
-            params=(("w", round(spec.w * spec.fingers, 6)), ("l", spec.l), ("ng", spec.fingers)),
+            params=params,
         ))
     letter = len(prefix)
     return sorted(devices, key=lambda device: (LETTERS.index(device.name[letter]), device.name))

@@ -7,10 +7,9 @@ from rebar.pattern import placement
 from rebar.spec import DUMMY, LETTERS, SpecError
 from rebar.views.spice import Device
 
-# The substrate terminal of every unit is SPICE ground. The cell's own
-# substrate tie has no port, and signoff ties an unlabelled substrate to
-# node 0 in its extracted netlist, so both views agree.
-SUBSTRATE = "0"
+# Magic extracts every rppd with a substrate terminal, which LVS compares,
+# so that terminal is the bulk port on the cell's substrate tie.
+BULK = "b"
 
 
 def _check(spec):
@@ -30,7 +29,7 @@ def ports(spec):
     names = []
     for k in groups(spec):
         names += [(f"a{k}", "inout"), (f"b{k}", "inout")]
-    return names
+    return names + [(BULK, "inout")]
 
 
 def devices(spec):
@@ -38,7 +37,8 @@ def devices(spec):
     _check(spec)
     tokens = placement(spec)
     heads = chains(tokens, ends(spec))
-    params = (("w", spec.w), ("l", spec.l), ("b", 0))
+    w_nm, l_nm, _ = spec.drawn_unit()
+    params = (("w", w_nm / 1000), ("l", l_nm / 1000), ("b", 0))
 
     found = []
     counters = {}
@@ -47,12 +47,13 @@ def devices(spec):
             continue
         counters[token] = counters.get(token, 0) + 1
         found.append(Device(f"R{token}{counters[token]}", "rppd",
-                            (heads[position]["bottom"], heads[position]["top"], SUBSTRATE), params))
+                            (heads[position]["bottom"], heads[position]["top"], BULK), params))
     return sorted(found, key=lambda device: (LETTERS.index(device.name[1]), int(device.name[2:])))
 
 
 def layout(spec):
     _check(spec)
-    unit = RppdUnit(spec.w_nm, spec.l_nm)
+    w_nm, l_nm, _ = spec.drawn_unit()
+    unit = RppdUnit(w_nm, l_nm)
     gds = f"build/gds/{spec.name}_unit.gds"
-    return draw_array(spec.name, unit, placement(spec), ends(spec), gds, ring=spec.ring)
+    return draw_array(spec.name, unit, placement(spec), ends(spec), gds, BULK, ring=spec.ring)

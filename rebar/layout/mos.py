@@ -4,50 +4,36 @@
 
 from dataclasses import dataclass
 
+from rebar.layout.geometry import (
+    BULK_REACH,
+    CONT,
+    CONT_ACTIV,
+    CONT_GATE,
+    CONT_POLY,
+    ENDCAP,
+    JUMPER_CLEAR,
+    M1_END,
+    MOS_UNIT_GAP,
+    NWELL_ENCLOSE,
+    PAD,
+    POLYCONT_ACT,
+    PWELL_ENCLOSE,
+    RING_CLEAR,
+    RING_CUT_GAP,
+    ROW_GAP,
+    STRAP,
+    TIE_ACTIV,
+    TIE_CLEAR,
+    TIE_CONT_IN,
+    TRACK,
+    TRACK_CLEAR,
+    TRACK_OVERHANG,
+    TRACK_PITCH,
+    VIA,
+    grid_down,
+)
 from rebar.layout.tcl import Cell, Rect
-
-# ----------------------------------------------------------------------
-# Geometry in nm
-# ----------------------------------------------------------------------
-
-CONT          = 160    # Cnt.a
-CONT_ACTIV    = 70     # Cnt.c
-CONT_GATE     = 110    # contact on Activ to GatPoly
-CONT_POLY     = 70     # Cnt.d
-POLYCONT_ACT  = 180    # Cnt.e is 140, kept wider so the strap clears the strips
-ENDCAP        = 180    # GatPoly extension over Activ
-M1_END        = 50     # Metal1 end enclosure of Cont
-M1_SPACE      = 180    # M1.b
-VIA           = 200    # V1.a cut of 190 plus Magic's 5 nm border
-VIA_SIDE      = 5      # V1.c measured from the cut
-VIA_END       = 50     # Metal1 and Metal2 end enclosure of Via1
-TRACK         = 290    # Metal2 track width, a via and both end enclosures
-TRACK_PITCH   = 500    # track plus M2.b with margin
-PAD           = VIA + 2 * VIA_SIDE
-UNIT_GAP      = 400    # Activ space between units (Act.b is 210)
-STRAP         = 290    # gate strap height over the poly contacts
-TIE_ACTIV     = 360
-TIE_CONT_IN   = 100
-WELL_ENCLOSE  = 1000   # NWell beyond every drawn shape of a pmos row
-TRACK_OVERHANG = 300
-BULK_REACH    = 500    # bulk track beyond the others, clear of dummy strips
-ROW_GAP       = 400    # Metal2 and Metal1 space between stacked rows
-RING_CLEAR    = 700    # tap ring hole beyond every drawn shape
-RING_CUT_GAP  = 100    # side cut areas short of the corner ones
-
-MIN_FINGER_W  = 2 * CONT_ACTIV + CONT
-
-LAYERS = {
-    "sg13_hv_nmos": dict(gate="hvnfet", diff="hvndiff", diffc="hvndiffc",
-                         tie="hvpsubdiff", tiec="hvpsubdiffcont", well="pwell"),
-    "sg13_hv_pmos": dict(gate="hvpfet", diff="hvpdiff", diffc="hvpdiffc",
-                         tie="hvnsubdiff", tiec="hvnsubdiffcont", well="nwell"),
-    "rppd":         dict(tie="psubdiff", tiec="psubdiffcont", well="pwell"),
-}
-
-
-def grid_down(value):
-    return value - value % 5
+from rebar.tech import CONTACTED_ACTIV_NM, MAGIC
 
 
 # ----------------------------------------------------------------------
@@ -85,7 +71,7 @@ class Unit:
         return index % 2 == 1
 
     def draw(self, name):
-        layers = LAYERS[self.device]
+        layers = MAGIC[self.device]
         cell = Cell(name)
         w, l = self.w, self.l
         cell.paint(layers["diff"], Rect(0, 0, self.width, w))
@@ -100,7 +86,7 @@ class Unit:
 
         for index in range(self.fingers + 1):
             x = self.strip_x(index)
-            cell.paint(layers["diffc"], Rect(x, CONT_ACTIV, x + CONT, w - CONT_ACTIV))
+            cell.paint(layers["diff_contact"], Rect(x, CONT_ACTIV, x + CONT, w - CONT_ACTIV))
             cell.paint("metal1", Rect(x, CONT_ACTIV - M1_END, x + CONT, w - CONT_ACTIV + M1_END))
 
         cell.paint("metal1", self.strap)
@@ -131,7 +117,7 @@ class Row:
     top: tuple
 
     def bottom_track(self, net, origin):
-        y1 = origin - ENDCAP - 120 - self.bottom.index(net) * TRACK_PITCH
+        y1 = origin - ENDCAP - TRACK_CLEAR - self.bottom.index(net) * TRACK_PITCH
         return y1 - TRACK, y1
 
     def top_track(self, net, origin, unit):
@@ -139,7 +125,7 @@ class Row:
         return y0, y0 + TRACK
 
     def below(self):
-        return ENDCAP + 120 + (len(self.bottom) - 1) * TRACK_PITCH + TRACK
+        return ENDCAP + TRACK_CLEAR + (len(self.bottom) - 1) * TRACK_PITCH + TRACK
 
     def above(self, unit):
         return unit.strap.y0 + max(len(self.top) - 1, 0) * TRACK_PITCH + TRACK
@@ -161,10 +147,10 @@ def draw_rows(name, unit, rows, bulk="b", ring=False, internal=()):
     which is a strip under the lowest row or, with ring, a closed tap ring.
     Every net but the internal ones is labelled as a port.
     """
-    if unit.w < MIN_FINGER_W:
-        raise ValueError(f"finger width {unit.w} nm is under {MIN_FINGER_W} nm, "
+    if unit.w < CONTACTED_ACTIV_NM:
+        raise ValueError(f"finger width {unit.w} nm is under {CONTACTED_ACTIV_NM} nm, "
                          "the narrowest finger this generator contacts")
-    layers = LAYERS[unit.device]
+    layers = MAGIC[unit.device]
     cells = {}
     unit_name = f"{name}_unit"
     cells[unit_name] = unit.draw(unit_name)
@@ -185,9 +171,9 @@ def draw_rows(name, unit, rows, bulk="b", ring=False, internal=()):
             tracks.setdefault(net, []).append((number, row.top_track(net, origin, unit)))
     joined = [net for net, spans in tracks.items() if len(spans) > 1]
 
-    pitch = unit.width + UNIT_GAP
-    row_end = max(len(row.tokens) for row in rows) * pitch - UNIT_GAP
-    jumper_x = [row_end + 600 + k * TRACK_PITCH for k in range(len(joined))]
+    pitch = unit.width + MOS_UNIT_GAP
+    row_end = max(len(row.tokens) for row in rows) * pitch - MOS_UNIT_GAP
+    jumper_x = [row_end + JUMPER_CLEAR + k * TRACK_PITCH for k in range(len(joined))]
     x_left = -TRACK_OVERHANG
     x_right = (jumper_x[-1] + PAD if joined else row_end) + TRACK_OVERHANG
 
@@ -252,13 +238,13 @@ def draw_rows(name, unit, rows, bulk="b", ring=False, internal=()):
                 top_cell.paint("via1", via_cut(Rect(bulk_x, y0, bulk_x + PAD, y1)))
     else:
         lowest = min(y0 for spans in tracks.values() for _, (y0, _) in spans)
-        tie_top = lowest - 400
+        tie_top = lowest - TIE_CLEAR
         tie_left = bulk_x if bulk in tracks else x_left
         tie = Rect(tie_left, tie_top - TIE_ACTIV, x_right, tie_top)
-        top_cell.paint(layers["tie"], tie)
+        top_cell.paint(layers["tap"], tie)
         cut = Rect(tie.x0 + TIE_CONT_IN, tie.y0 + TIE_CONT_IN,
                    tie.x1 - TIE_CONT_IN, tie.y1 - TIE_CONT_IN)
-        top_cell.paint(layers["tiec"], cut)
+        top_cell.paint(layers["tap_contact"], cut)
         metal = Rect(cut.x0 - M1_END, cut.y0, cut.x1 + M1_END, cut.y1)
         top_cell.paint("metal1", metal)
         top_cell.label(bulk, "metal1", Rect(metal.x0, metal.y0, metal.x0 + CONT, metal.y1))
@@ -281,7 +267,7 @@ def draw_ring(cell, device, inner, label):
 
     The ring carries the label when one is given.
     """
-    layers = LAYERS[device]
+    layers = MAGIC[device]
     t = TIE_ACTIV
     outer = Rect(inner.x0 - t, inner.y0 - t, inner.x1 + t, inner.y1 + t)
     sides = [
@@ -291,7 +277,7 @@ def draw_ring(cell, device, inner, label):
         Rect(inner.x1, inner.y0, outer.x1, inner.y1),
     ]
     for side in sides:
-        cell.paint(layers["tie"], side)
+        cell.paint(layers["tap"], side)
 
     # Cut areas of the sides stay apart, so Magic's cut arrays keep Cnt.b.
     inset = TIE_CONT_IN
@@ -300,7 +286,7 @@ def draw_ring(cell, device, inner, label):
     left = Rect(outer.x0 + inset, inner.y0 + RING_CUT_GAP, inner.x0 - inset, inner.y1 - RING_CUT_GAP)
     right = Rect(inner.x1 + inset, inner.y0 + RING_CUT_GAP, outer.x1 - inset, inner.y1 - RING_CUT_GAP)
     for cut in (bottom, top, left, right):
-        cell.paint(layers["tiec"], cut)
+        cell.paint(layers["tap_contact"], cut)
 
     cell.paint("metal1", Rect(bottom.x0 - M1_END, bottom.y0, bottom.x1 + M1_END, bottom.y1))
     cell.paint("metal1", Rect(top.x0 - M1_END, top.y0, top.x1 + M1_END, top.y1))
@@ -314,17 +300,17 @@ def draw_ring(cell, device, inner, label):
 def add_well(cell, cells, device):
     """NWell or PWell under every shape of the cell, drawn first."""
     box = cell.bbox(cells)
-    if LAYERS[device]["well"] == "nwell":
-        margin = WELL_ENCLOSE
+    if MAGIC[device]["well"] == "nwell":
+        margin = NWELL_ENCLOSE
     else:
-        margin = 300
-    cell.shapes.insert(0, (LAYERS[device]["well"], Rect(box.x0 - margin, box.y0 - margin,
+        margin = PWELL_ENCLOSE
+    cell.shapes.insert(0, (MAGIC[device]["well"], Rect(box.x0 - margin, box.y0 - margin,
                                                         box.x1 + margin, box.y1 + margin)))
 
 
 def via_cut(pad):
     x0 = pad.x0 + (pad.width - VIA) // 2
     y0 = pad.y0 + (pad.height - VIA) // 2
-    x0 -= x0 % 5
-    y0 -= y0 % 5
+    x0 = grid_down(x0)
+    y0 = grid_down(y0)
     return Rect(x0, y0, x0 + VIA, y0 + VIA)

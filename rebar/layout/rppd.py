@@ -5,9 +5,25 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from rebar.layout.mos import RING_CLEAR, draw_ring, grid_down, via_cut
+from rebar.layout.geometry import (
+    CONT,
+    CONT_SPACE,
+    RING_CLEAR,
+    ROW_CLEAR,
+    RPPD_M1_END,
+    RPPD_UNIT_GAP,
+    SEGMENT_GAP,
+    TIE_ACTIV,
+    TIE_CLEAR,
+    TIE_CONT_IN,
+    TRACK,
+    TRACK_OVERHANG,
+    TRACK_PITCH,
+    grid_down,
+)
+from rebar.layout.mos import draw_ring, via_cut
 from rebar.layout.tcl import Cell, GdsCell, Rect, UnitError
-from rebar.tech import GDS, nm
+from rebar.tech import GDS, GRID_NM, MAGIC, nm
 
 # ----------------------------------------------------------------------
 # Layers of a unit
@@ -33,25 +49,12 @@ UNIT_LAYERS = {
 # Geometry in nm
 # ----------------------------------------------------------------------
 
-CONT           = nm("Cnt.a")
-CONT_SPACE     = nm("Cnt.b")
 POLY_CONT      = nm("Cnt.d")     # GatPoly beyond every Cont of a head
 SAL_CONT       = nm("Rppd.c")    # SalBlock edge to Cont, a minimum and a maximum
 SAL_SIDE       = nm("Sal.c")     # SalBlock beyond the body sides
 IMPLANT_OVER   = nm("Rppd.b")    # pSD and EXTBlock beyond all GatPoly (Rppd.d is equal)
-M1_CONT_END    = 70              # Metal1 beyond Cont along the body, as the kit's PCell
 M1_CONT_SIDE   = nm("M1.c1")
 HEAD           = SAL_CONT + CONT + POLY_CONT
-
-STUB           = 290             # Metal1 stub and Metal2 track, a via and both end enclosures
-TRACK_PITCH    = 500             # track plus M2.b with margin
-ROW_CLEAR      = 400             # first track beyond the implants
-UNIT_GAP       = 900             # body space, SalBlock 0.50 um and implants 0.54 um apart
-SEGMENT_GAP    = 500             # Metal2 space between link segments on one track
-TRACK_OVERHANG = 300
-TIE_CLEAR      = 400
-TIE_ACTIV      = 360
-TIE_CONT_IN    = 100
 
 
 # ----------------------------------------------------------------------
@@ -67,8 +70,8 @@ class RppdUnit:
 
     def __post_init__(self):
         for value in (self.w, self.l):
-            if value % 5:
-                raise ValueError(f"{value} nm is off the 5 nm layout grid")
+            if value % GRID_NM:
+                raise ValueError(f"{value} nm is off the {GRID_NM} nm layout grid")
 
     @property
     def body(self):
@@ -95,11 +98,11 @@ class RppdUnit:
     def head_metal(self, side):
         """Metal1 over the contacts of the bottom or the top head."""
         if side == "bottom":
-            y0 = -SAL_CONT - CONT - M1_CONT_END
-            y1 = -SAL_CONT + M1_CONT_END
+            y0 = -SAL_CONT - CONT - RPPD_M1_END
+            y1 = -SAL_CONT + RPPD_M1_END
         else:
-            y0 = self.l + SAL_CONT - M1_CONT_END
-            y1 = self.l + SAL_CONT + CONT + M1_CONT_END
+            y0 = self.l + SAL_CONT - RPPD_M1_END
+            y1 = self.l + SAL_CONT + CONT + RPPD_M1_END
         xs = self.contacts_x()
         return Rect(xs[0] - M1_CONT_SIDE, y0, xs[-1] + CONT + M1_CONT_SIDE, y1)
 
@@ -202,26 +205,26 @@ def wires(ends, heads):
                                             wire.side, wire.xs))
 
 
-def draw_array(name, unit, tokens, ends, gds_path, ring=False):
+def draw_array(name, unit, tokens, ends, gds_path, bulk, ring=False):
     """Row of rppd units with series links and port tracks on Metal2.
 
     Dummies (D) have their heads joined by a Metal1 strap over the body.
     A substrate tie runs under the lowest track, or as a closed ring around
-    the row, and carries no label.
+    the row, and carries the bulk label.
     """
     unit_name = f"{name}_unit"
     cells = {unit_name: GdsCell(unit_name, gds_path, unit.implant,
                                 lambda path: unit.write_gds(unit_name, path))}
     top_cell = Cell(name)
-    pitch = unit.w + UNIT_GAP
-    row_end = len(tokens) * pitch - UNIT_GAP
+    pitch = unit.w + RPPD_UNIT_GAP
+    row_end = len(tokens) * pitch - RPPD_UNIT_GAP
     x_left = -TRACK_OVERHANG
     x_right = row_end + TRACK_OVERHANG
     heads = chains(tokens, ends)
 
     def stub_x(position):
         center = position * pitch + grid_down(unit.w // 2)
-        return center - STUB // 2, center - STUB // 2 + STUB
+        return center - TRACK // 2, center - TRACK // 2 + TRACK
 
     # tracks of each side, links nearest the row and ports outside them
     levels = {"bottom": [], "top": []}
@@ -244,9 +247,9 @@ def draw_array(name, unit, tokens, ends, gds_path, ring=False):
     def track(side, index):
         if side == "bottom":
             y1 = implant.y0 - ROW_CLEAR - index * TRACK_PITCH
-            return y1 - STUB, y1
+            return y1 - TRACK, y1
         y0 = implant.y1 + ROW_CLEAR + index * TRACK_PITCH
-        return y0, y0 + STUB
+        return y0, y0 + TRACK
 
     # units and dummy straps
     for position, token in enumerate(tokens):
@@ -273,23 +276,25 @@ def draw_array(name, unit, tokens, ends, gds_path, ring=False):
     for wire, index, x0, x1 in placed:
         if wire.port:
             y0, y1 = track(wire.side, index)
-            top_cell.label(wire.net, "metal2", Rect(x_left, y0, x_left + STUB, y1))
+            top_cell.label(wire.net, "metal2", Rect(x_left, y0, x_left + TRACK, y1))
 
     # substrate tie, a strip or a closed ring
     if ring:
         cells[name] = top_cell
         content = top_cell.bbox(cells)
         draw_ring(top_cell, "rppd", Rect(content.x0 - RING_CLEAR, content.y0 - RING_CLEAR,
-                                         content.x1 + RING_CLEAR, content.y1 + RING_CLEAR), None)
+                                         content.x1 + RING_CLEAR, content.y1 + RING_CLEAR), bulk)
         return cells
 
     lowest = track("bottom", max(len(levels["bottom"]) - 1, 0))[0]
     tie_top = lowest - TIE_CLEAR
     tie = Rect(x_left, tie_top - TIE_ACTIV, x_right, tie_top)
-    top_cell.paint("psubdiff", tie)
+    top_cell.paint(MAGIC["rppd"]["tap"], tie)
     cut = Rect(tie.x0 + TIE_CONT_IN, tie.y0 + TIE_CONT_IN, tie.x1 - TIE_CONT_IN, tie.y1 - TIE_CONT_IN)
-    top_cell.paint("psubdiffcont", cut)
-    top_cell.paint("metal1", Rect(cut.x0 - M1_CONT_SIDE, cut.y0, cut.x1 + M1_CONT_SIDE, cut.y1))
+    top_cell.paint(MAGIC["rppd"]["tap_contact"], cut)
+    metal = Rect(cut.x0 - M1_CONT_SIDE, cut.y0, cut.x1 + M1_CONT_SIDE, cut.y1)
+    top_cell.paint("metal1", metal)
+    top_cell.label(bulk, "metal1", Rect(metal.x0, metal.y0, metal.x0 + CONT, metal.y1))
 
     cells[name] = top_cell
     return cells

@@ -5,11 +5,13 @@
 from collections.abc import Callable
 from dataclasses import dataclass, field
 
+from rebar.tech import GRID_NM
+
 
 def um(value_nm):
     """Nanometres as a Magic length in microns."""
-    if value_nm % 5:
-        raise ValueError(f"{value_nm} nm is off the 5 nm layout grid")
+    if value_nm % GRID_NM:
+        raise ValueError(f"{value_nm} nm is off the {GRID_NM} nm layout grid")
     return f"{value_nm / 1000:.3f}um"
 
 

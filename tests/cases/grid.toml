@@ -105,7 +105,7 @@ fingers = 2
 ratio   = [1, 1]
 
 # Core pair of the bias: M1 of W/L 40/2 and M2 four times wider, one row
-# with separate sources. Each device takes twice its ratio in units.
+# with separate sources. M1 takes the centre slot.
 [[case]]
 name    = "nmos_core_pair_1x4"
 kind    = "unit_array"
@@ -204,3 +204,61 @@ w       = 1.0
 l       = 2.0
 ratio   = [1, 1]
 ring    = true
+
+# ----------------------------------------------------------------------
+# Odd counts
+# ----------------------------------------------------------------------
+# Two or more odd counts split every unit: by its fingers where they
+# divide, else by its finger width, and an rppd unit by its length.
+
+[[case]]
+name    = "nmos_mirror_1x3"
+kind    = "simple_mirror"
+device  = "sg13_hv_nmos"
+w       = 3.0
+l       = 1.0
+fingers = 3
+ratio   = [1, 3]
+
+[[case]]
+name    = "pmos_pair_w2_f3"
+kind    = "diff_pair"
+device  = "sg13_hv_pmos"
+w       = 2.0
+l       = 1.0
+fingers = 3
+ratio   = [1, 1]
+
+[[case]]
+name    = "pmos_cascode_1x3"
+kind    = "cascode_mirror"
+device  = "sg13_hv_pmos"
+w       = 2.0
+l       = 1.0
+fingers = 2
+ratio   = [1, 3]
+
+[[case]]
+name    = "nmos_array_3x5"
+kind    = "unit_array"
+device  = "sg13_hv_nmos"
+w       = 1.0
+l       = 1.0
+fingers = 1
+ratio   = [3, 5]
+
+[[case]]
+name    = "rppd_array_1x3"
+kind    = "unit_array"
+device  = "rppd"
+w       = 1.0
+l       = 3.0
+ratio   = [1, 3]
+
+[[case]]
+name    = "rppd_array_1x8"
+kind    = "unit_array"
+device  = "rppd"
+w       = 2.0
+l       = 10.0
+ratio   = [1, 8]
