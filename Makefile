@@ -12,7 +12,7 @@ CELLS   := $(shell sed -n 's/^name *= *"\([a-z0-9_]*\)".*/\1/p' $(CASES))
 SOURCES := $(shell find rebar -name '*.py' -not -path 'rebar/checks/*' -not -name kit_area.py)
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all cells views update-views signoff test checks kit-area figures clean
+.PHONY: all cells views update-views signoff test checks symbol-pins kit-area figures clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -94,6 +94,10 @@ test: cells views
 checks: cells
 	signoff extract signoff/primitives.toml $$($(PYTHON) -m rebar cells $(CASES) --device rppd)
 	$(PYTHON) -m rebar.checks all $(CASES)
+
+# pin order of each committed symbol, netlisted by xschem, against its .subckt line
+symbol-pins: $(VENV)/done
+	$(PYTHON) -m rebar.checks.symbol_pins cells
 
 # layout pictures of the datasheet, one cell of each kind
 FIGURES := nmos_mirror_1x4 nmos_cascode_1x2 nmos_pair_w4_l1 nmos_core_pair_1x4 \
