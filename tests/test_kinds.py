@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from rebar.build import BuildError, load_cases, write_tcl, write_views
+from rebar.cli import main
 from rebar.kinds import kind_of
 from rebar.spec import LETTERS, MIN_RING_OPENING_NM, Spec, SpecError
 from rebar.views.spice import read_subckt
@@ -158,7 +159,7 @@ def new_cases():
 def test_committed_port_list(case):
     _, ports, _ = read_subckt(ROOT / "cells" / f"{case.name}.spice")
     if case.device == "rppd":
-        expected = [f"{p}{k}" for k in range(1, len(case.ratio) + 1) for p in ("a", "b")]
+        expected = [f"{p}{k}" for k in range(1, len(case.ratio) + 1) for p in ("a", "b")] + ["b"]
     elif case.kind in SECTION_PORTS:
         expected = SECTION_PORTS[case.kind](case)
     else:
@@ -179,3 +180,35 @@ def test_grid_holds_the_new_cases():
     rings = {c.device for c in cases if c.ring}
     assert {"sg13_hv_nmos", "sg13_hv_pmos"} <= rings
     assert len(cases) < 40
+
+
+# ----------------------------------------------------------------------
+# Refused specs at the command line
+# ----------------------------------------------------------------------
+
+NARROW = ('name = "narrow"\nkind = "simple_mirror"\ndevice = "sg13_hv_nmos"\n'
+          'w = 0.29\nl = 1.0\nfingers = 2\nratio = [1, 4]\n')
+UNSPLIT_MOS = ('name = "unsplit"\nkind = "diff_pair"\ndevice = "sg13_hv_pmos"\n'
+               'w = 0.5\nl = 1.0\nfingers = 3\nratio = [1, 1]\n')
+UNSPLIT_RPPD = ('name = "unsplit"\nkind = "unit_array"\ndevice = "rppd"\n'
+                'w = 1.0\nl = 0.995\nratio = [1, 3]\n')
+
+
+@pytest.mark.parametrize("text, field, value, limit, way_out", [
+    (NARROW,       "w", "0.29",  "0.3 um", "w of at least 0.3 um"),
+    (UNSPLIT_MOS,  "w", "0.5",   "0.3 um", "fingers in multiples of 2"),
+    (UNSPLIT_RPPD, "l", "0.995", "0.5 um", "l of at least 1 um"),
+])
+@pytest.mark.parametrize("command", ["tcl", "views"])
+def test_refused_spec_stops_each_command_and_writes_nothing(tmp_path, monkeypatch, capsys,
+                                                            text, field, value, limit,
+                                                            way_out, command):
+    (tmp_path / "cases.toml").write_text("[[case]]\n" + text)
+    monkeypatch.chdir(tmp_path)
+    words = [command, "cases.toml"] + (["narrow" if "narrow" in text else "unsplit"]
+                                       if command == "tcl" else ["--out", "views"])
+    assert main(words) == 1
+    message = capsys.readouterr().err
+    assert f"{field} = {value}" in message and limit in message and way_out in message
+    assert "Traceback" not in message
+    assert sorted(p.name for p in tmp_path.rglob("*")) == ["cases.toml"]

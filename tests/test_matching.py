@@ -20,7 +20,7 @@ from rebar.checks.matching import (
     not_applicable,
 )
 from rebar.checks.units import find, row_count
-from rebar.kinds import cascode_mirror, diff_pair, kind_of, rppd_array
+from rebar.kinds import cascode_mirror, diff_pair, kind_of, rppd_array, simple_mirror
 from rebar.layout.mos import Terminals
 from rebar.layout.rppd import chains
 from rebar.pattern import placement
@@ -40,6 +40,8 @@ PAIR_2D = Spec(name="pair", kind="diff_pair", device="sg13_hv_nmos", w=1.0, l=0.
 CASCODE = Spec(name="cascode", kind="cascode_mirror", device="sg13_hv_nmos", w=1.0, l=0.5,
                fingers=2, ratio=(1, 1))
 RPPD    = Spec(name="array", kind="unit_array", device="rppd", w=1.0, l=2.0, ratio=(1, 1))
+MIRROR  = Spec(name="mirror", kind="simple_mirror", device="sg13_hv_nmos", w=1.0, l=0.5,
+               fingers=2, ratio=(1, 4))
 
 
 # ----------------------------------------------------------------------
@@ -412,6 +414,24 @@ def test_one_unit_moved_fails_the_centroid(tmp_path, position, move):
     axis = "x" if move[0] else "y"
     shift = abs(move[0] or move[1])
     assert results["centroid"].figures[f"M.{axis}_spread_nm"] == str(Fraction(shift, 2))
+
+
+@pytest.mark.parametrize("position", [1, 2, 4, 5])
+@pytest.mark.parametrize("move", [(10, 0), (-10, 0), (0, 10)])
+def test_one_unit_of_a_four_unit_device_moved_by_10_nm_fails(tmp_path, position, move):
+    # D B B A B B D: one of four B units moved by 10 nm moves their centroid by 2.5 nm.
+    rows = [(placement(MIRROR), simple_mirror.terminals(MIRROR))]
+    path = draw_mos(tmp_path / "mirror.gds", MIRROR, rows=rows, moves={(0, position): move})
+    results = verdicts(MIRROR, path)
+    assert [check for check, verdict in results.items() if not verdict.passed] == ["centroid"]
+    axis = "x" if move[0] else "y"
+    assert results["centroid"].figures[f"M.{axis}_spread_nm"] == "5/2"
+
+
+def test_four_unit_device_in_place_passes(tmp_path):
+    rows = [(placement(MIRROR), simple_mirror.terminals(MIRROR))]
+    path = draw_mos(tmp_path / "mirror.gds", MIRROR, rows=rows)
+    assert failed(MIRROR, path) == []
 
 
 @pytest.mark.parametrize("moved, still", [("MA", "MB"), ("MB", "MA")])

@@ -370,3 +370,50 @@ def test_from_dict_checks_values():
     with pytest.raises(SpecError) as caught:
         Spec.from_dict({**BASE, "kit": "nokit"})
     assert caught.value.field == "kit"
+
+
+# -- split units ---------------------------------------------------------
+
+@pytest.mark.parametrize("changes, split, unit", [
+    (dict(ratio=(1, 4), fingers=2),                    1, (1000, 1000, 2)),
+    (dict(ratio=(1, 2), fingers=1),                    1, (1000, 1000, 1)),
+    (dict(ratio=(1, 1), fingers=2),                    2, (1000, 1000, 1)),
+    (dict(ratio=(1, 3), fingers=3, w=3.0),             2, (1500, 1000, 3)),
+    (dict(ratio=(1, 1, 1), fingers=4),                 2, (1000, 1000, 2)),
+    (dict(ratio=(1, 1), pattern="interdigitated"),     1, (1000, 1000, 1)),
+    (dict(ratio=(1, 1), pattern="D A B B A D", fingers=2), 2, (1000, 1000, 1)),
+    (dict(ratio=(1, 1), pattern="D A B B A A B B A D", fingers=4), 4, (1000, 1000, 1)),
+])
+def test_drawn_unit_keeps_the_device_size(changes, split, unit):
+    spec = make(**changes)
+    assert spec.split == split
+    assert spec.drawn_unit() == unit
+    w_nm, l_nm, fingers = unit
+    assert split * w_nm * fingers == spec.w_nm * spec.fingers
+
+
+def test_half_finger_width_at_the_generator_limit():
+    assert make(ratio=(1, 1), fingers=1, w=0.6).drawn_unit() == (300, 1000, 1)
+    error = refused("w", ratio=(1, 1), fingers=1, w=0.59)
+    assert "0.3 um" in error.rule and "fingers in multiples of 2" in error.rule
+    assert "interdigitated" in error.rule
+    refused("w", ratio=(1, 1), fingers=1, w=0.605)
+
+
+def test_half_rppd_length_at_the_kit_limit():
+    spec = make(kind="unit_array", device="rppd", ratio=(1, 1), l=1.0)
+    assert spec.drawn_unit() == (1000, 500, 1)
+    error = refused("l", kind="unit_array", device="rppd", ratio=(1, 1), l=0.99)
+    assert "0.5 um" in error.rule and "l of at least 1 um" in error.rule
+    refused("l", kind="unit_array", device="rppd", ratio=(1, 3), l=1.005)
+
+
+def test_one_odd_count_is_never_split():
+    assert make(kind="unit_array", device="rppd", ratio=(1, 8), l=0.5).drawn_unit() \
+        == (1000, 500, 1)
+    assert make(ratio=(3, 4), fingers=1, w=0.3).split == 1
+
+
+def test_unknown_pattern_lists_the_pattern_names():
+    error = refused("pattern", pattern="spiral")
+    assert "common_centroid" in error.rule and "interdigitated" in error.rule

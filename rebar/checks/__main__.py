@@ -37,6 +37,11 @@ def _ring(spec, gds, extracted):
     return check_ring_closure(spec, gds)
 
 
+def _device_size(spec, gds, extracted):
+    from rebar.checks.size import check_device_size
+    return check_device_size(spec, gds)
+
+
 def _rppd_size(spec, gds, extracted):
     from rebar.checks.rppd_size import check_rppd_size
     return check_rppd_size(spec, extracted / f"{spec.name}.spice")
@@ -52,6 +57,7 @@ CHECKS = {
     "unit_count":   (has_devices, _matching("unit_count")),
     "centroid":     (has_devices, _matching("centroid")),
     "end_dummies":  (lambda spec: spec.matched, _matching("end_dummies")),
+    "device_size":  (has_devices, _device_size),
     "ring_closure": (lambda spec: spec.ring or spec.kind == "guard_ring", _ring),
     "rppd_size":    (lambda spec: spec.device == "rppd", _rppd_size),
     "lu_b":         (lambda spec: True, _rules("lu_b")),
