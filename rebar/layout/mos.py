@@ -5,6 +5,7 @@
 from dataclasses import dataclass
 
 from rebar.layout.tcl import Cell, Rect
+from rebar.tech import nm
 
 # ----------------------------------------------------------------------
 # Geometry in nm
@@ -88,6 +89,13 @@ class Unit:
         layers = LAYERS[self.device]
         cell = Cell(name)
         w, l = self.w, self.l
+
+        # A pmos unit carries its own NWell, so Magic finds the bulk when it
+        # extracts the unit alone. The row's NWell overlaps it and merges.
+        if layers["well"] == "nwell":
+            enclose = nm("NW.c1")
+            cell.paint("nwell", Rect(-enclose, -enclose, self.width + enclose, w + enclose))
+
         cell.paint(layers["diff"], Rect(0, 0, self.width, w))
 
         for index in range(self.fingers):
@@ -242,7 +250,7 @@ def draw_rows(name, unit, rows, bulk="b", ring=False, internal=()):
 
     # substrate or well tie
     if ring:
-        content = top_cell.bbox(cells)
+        content = drawn_extent(top_cell, cells)
         inner = Rect(content.x0 - RING_CLEAR, content.y0 - RING_CLEAR,
                      content.x1 + RING_CLEAR, content.y1 + RING_CLEAR)
         metal = draw_ring(top_cell, unit.device, inner, bulk)
@@ -311,9 +319,19 @@ def draw_ring(cell, device, inner, label):
     return Rect(left.x1, bottom.y1, right.x0, top.y0)
 
 
+def drawn_extent(cell, cells):
+    """Extent of a cell and its children without their wells, so the NWell
+    of a pmos unit widens neither the well of its row nor a ring."""
+    boxes = [rect for layer, rect in cell.shapes if layer not in ("nwell", "pwell")]
+    for child, _, x, y in cell.instances:
+        boxes.append(drawn_extent(cells[child], cells).moved(x, y))
+    return Rect(min(b.x0 for b in boxes), min(b.y0 for b in boxes),
+                max(b.x1 for b in boxes), max(b.y1 for b in boxes))
+
+
 def add_well(cell, cells, device):
     """NWell or PWell under every shape of the cell, drawn first."""
-    box = cell.bbox(cells)
+    box = drawn_extent(cell, cells)
     if LAYERS[device]["well"] == "nwell":
         margin = WELL_ENCLOSE
     else:

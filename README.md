@@ -17,6 +17,8 @@ The kinds of the library are listed below. Port names are fixed, so a block or a
 
 Every matched kind is placed in one row with at least one dummy unit at each end. A unit is one device of `fingers` gate stripes on an Activ island of its own. Sources and drains are strapped on Metal1 and routed on Metal2 tracks below the row, gates on Metal2 tracks above it. Dummy gates are strapped to their own source strip, on the source rail of a mirror or pair and on the bulk of a unit_array. The substrate or well tie runs the whole length of the row below the tracks. `common_centroid` places the units of each device mirror symmetric about the row centre (`D A B B A D` for 1:1, `D B A B B A B D` for 1:2). Where any count of the ratio is odd, every device is drawn with twice its units, so a ratio (1, 4) places 2 and 8 units. `interdigitated` alternates the units with no centroid claim.
 
+A pmos unit carries its own NWell, 0.62 um beyond its Activ (NW.c1), inside the NWell of the row, and an nmos or rppd unit lies on the default substrate. Every unit cell therefore extracts on its own in Magic, and a hierarchical extraction (`extract all`, then `ext2spice` with hierarchy on) lists the devices in the unit subcircuit. tests/test_magic_extract.py counts the devices found that way in four grid cells against the placement.
+
 A cascode mirror is drawn in two rows with the same pattern. The lower row holds the mirror devices, whose drains are the nets `x0` to `xN`, and the upper row the cascode devices, whose gates are `cas`. The mirror gates are tied to `in` at the drain of the input cascode, so `cas` must be biased by the user. Nets that run in both rows are joined on Metal3 at the right end.
 
 An rppd unit is one straight body with square contacts in each head (bar 0), drawn by the package's KLayout Python into a GDS cell of its own, because Magic does not write EXTBlock over an rppd body. Magic reads it after `gds readonly true` and keeps its layers. The units of a group are joined in series from `aK` to `bK`, and dummy units have both heads joined. The rppd substrate terminal is node 0 in the subcircuit, and the cell has a substrate tie without a port.
