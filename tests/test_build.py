@@ -3,11 +3,13 @@
 # ----------------------------------------------------------------------
 
 import tomllib
+from fractions import Fraction
 from pathlib import Path
 
 import pytest
 
 from rebar.build import BuildError, find_case, load_cases, run_magic, write_tcl, write_views
+from rebar.spec import LETTERS
 from rebar.views.spice import read_subckt
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -116,17 +118,29 @@ def test_spice_view_has_the_spec_sizes(spec):
         assert (list(ports), list(devices)) == (["tie"], [])
         return
     assert devices
+
+    # totals of each device, whatever its units are split into
+    totals = {}
     for device in devices:
         params = dict(device.params)
         assert device.model == spec.device
+        family = device.name.rstrip("0123456789")
         if spec.device == "rppd":
             assert params["w"] == pytest.approx(spec.w, abs=1e-9)
-            assert params["l"] == pytest.approx(spec.l, abs=1e-9)
             assert params["b"] == 0
-            continue
-        assert params["w"] == pytest.approx(spec.w * spec.fingers, abs=1e-9)
-        assert params["l"] == pytest.approx(spec.l, abs=1e-9)
-        assert params["ng"] == spec.fingers
+            totals[family] = totals.get(family, 0) + Fraction(round(params["l"] * 1000),
+                                                              round(params["w"] * 1000))
+        else:
+            assert params["l"] == pytest.approx(spec.l, abs=1e-9)
+            assert params["w"] == pytest.approx(params["ng"] * spec.drawn_unit()[0] / 1000)
+            totals[family] = totals.get(family, 0) + round(params["w"] * 1000)
+
+    for family, total in totals.items():
+        units = spec.ratio[LETTERS.index(family[-1])]
+        if spec.device == "rppd":
+            assert total == units * Fraction(spec.l_nm, spec.w_nm), family
+        else:
+            assert total == units * spec.fingers * spec.w_nm, family
 
 
 @pytest.mark.parametrize("spec", grid(), ids=lambda spec: spec.name)

@@ -358,7 +358,7 @@ def test_post_exit_code_reaches_the_shell(tmp_path):
 def test_pair_cases_of_the_grid():
     cases = pair_law.pair_cases(GRID)
     assert cases == ["nmos_pair_w4_l1", "nmos_pair_w1p5_l0p45", "nmos_pair_w2_l2_interdigitated",
-                     "pmos_pair_w3_l1", "pmos_pair_w3_l1_ring"]
+                     "pmos_pair_w3_l1", "pmos_pair_w3_l1_ring", "pmos_pair_w2_f3"]
 
 
 def test_bench_writes_every_grid_pair():

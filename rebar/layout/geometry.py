@@ -18,6 +18,7 @@ M1_END        = nm("M1.c1")    # Metal1 end enclosure of Cont
 VIA_CUT       = nm("V1.a")
 VIA_SIDE      = nm("V1.c")     # Metal1 and Metal2 side enclosure of Via1
 VIA_END       = nm("V1.c1")    # Metal1 and Metal2 end enclosure of Via1
+UNIT_NWELL    = nm("NW.c1")    # NWell beyond the P+ Activ of a thick-oxide unit
 
 # Magic draws a via with a 5 nm border around its cut.
 MAGIC_VIA_BORDER = 5
