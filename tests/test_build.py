@@ -136,23 +136,18 @@ def test_committed_views_equal_fresh_ones(spec, tmp_path):
         assert committed.read_text() == fresh.read_text(), f"{committed} is stale"
 
 
-def largest_cases():
-    """Name of the case with the largest GDS, over the grid and for each kind."""
-    sizes = {spec: (ROOT / "build" / "gds" / f"{spec.name}.gds").stat().st_size
-             for spec in grid()}
-    names = {max(sizes, key=sizes.get).name}
-    for kind in {spec.kind for spec in sizes}:
-        of_kind = {spec: size for spec, size in sizes.items() if spec.kind == kind}
-        names.add(max(of_kind, key=of_kind.get).name)
-    return sorted(names)
-
-
-@pytest.mark.parametrize("largest", largest_cases())
-def test_every_view_of_the_largest_case_is_under_50_kb(largest):
+# The largest case of each kind, which takes in the largest of the grid, is
+# found in the test body, so that collection never reads build/.
+@pytest.mark.parametrize("kind", sorted({spec.kind for spec in grid()}))
+def test_every_view_of_the_largest_case_is_under_50_kb(kind, built):
+    sizes = {spec.name: built("gds", f"{spec.name}.gds").stat().st_size
+             for spec in grid() if spec.kind == kind}
+    largest = max(sizes, key=sizes.get)
     files = [
-        ROOT / "build" / "tcl" / f"{largest}.tcl",
-        ROOT / "build" / "gds" / f"{largest}.gds",
-        *sorted((ROOT / "build" / "mag").glob(f"{largest}*.mag")),
+        built("tcl", f"{largest}.tcl"),
+        built("gds", f"{largest}.gds"),
+        built("mag", f"{largest}.mag"),
+        *sorted((ROOT / "build" / "mag").glob(f"{largest}_*.mag")),
         ROOT / "cells" / f"{largest}.spice",
         ROOT / "cells" / f"{largest}.sym",
     ]
@@ -163,3 +158,8 @@ def test_every_view_of_the_largest_case_is_under_50_kb(largest):
 def test_every_committed_file_is_under_50_kb():
     for path in (ROOT / "cells").iterdir():
         assert path.stat().st_size < LIMIT, path
+
+
+def test_missing_build_names_the_make_target(built):
+    with pytest.raises(pytest.fail.Exception, match="build/gds/nokit.gds is missing; run make cells"):
+        built("gds", "nokit.gds")

@@ -569,8 +569,8 @@ def test_not_applicable_check_still_needs_its_gds(tmp_path):
 # ----------------------------------------------------------------------
 
 @pytest.mark.parametrize("spec", load_cases(GRID), ids=lambda spec: spec.name)
-def test_grid_case(spec):
-    path = ROOT / "build" / "gds" / f"{spec.name}.gds"
+def test_grid_case(spec, built):
+    path = built("gds", f"{spec.name}.gds")
     results = check_all(spec, path)
     assert [verdict.check for verdict in results] == list(CHECKS)
     for verdict in results:

@@ -326,6 +326,6 @@ def test_grid_has_ringed_cases():
 
 
 @pytest.mark.parametrize("spec", RINGED, ids=lambda spec: spec.name)
-def test_grid_ring_is_closed(spec):
-    verdict = check_ring_closure(spec, ROOT / "build" / "gds" / f"{spec.name}.gds")
+def test_grid_ring_is_closed(spec, built):
+    verdict = check_ring_closure(spec, built("gds", f"{spec.name}.gds"))
     assert verdict.passed, verdict.line()

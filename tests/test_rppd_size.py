@@ -249,8 +249,10 @@ RPPD_CASES = [spec for spec in load_cases(GRID) if spec.device == "rppd"]
 
 
 @pytest.fixture(scope="session")
-def extracted():
+def extracted(built):
     """Extract every rppd grid cell once, into build/extracted."""
+    for spec in RPPD_CASES:
+        built("mag", f"{spec.name}.mag")
     tool = shutil.which("signoff")
     if tool is None:
         pytest.fail("signoff is not on PATH, so the rppd cells cannot be extracted")

@@ -425,6 +425,6 @@ def test_wide_metal_without_its_layer_in_the_layer_map_fails(tmp_path, monkeypat
 
 @pytest.mark.parametrize("spec", load_cases(GRID), ids=lambda spec: spec.name)
 @pytest.mark.parametrize("check", [check_lu_b, check_wide_metal], ids=["lu_b", "wide_metal"])
-def test_grid_case(check, spec):
-    verdict = check(spec, ROOT / "build" / "gds" / f"{spec.name}.gds")
+def test_grid_case(check, spec, built):
+    verdict = check(spec, built("gds", f"{spec.name}.gds"))
     assert verdict.passed, verdict.line()
