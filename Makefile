@@ -9,7 +9,7 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 CASES   := tests/cases/grid.toml
 CELLS   := $(shell sed -n 's/^name *= *"\([a-z0-9_]*\)".*/\1/p' $(CASES))
-SOURCES := $(shell find rebar -name '*.py' -not -path 'rebar/checks/*' -not -name kit_area.py)
+SOURCES := $(shell find rebar -name '*.py' -not -path 'rebar/checks/*')
 CONFIGS := signoff/primitives.toml
 
 .PHONY: all cells views update-views signoff test checks kit-area figures clean
@@ -103,7 +103,7 @@ figures: cells
 
 # area of each grid cell over one device drawn by the kit's generator
 kit-area: cells
-	$(PYTHON) -m rebar.kit_area $(CASES)
+	$(PYTHON) -m rebar.checks.kit_area $(CASES)
 
 clean:
 	rm -rf build

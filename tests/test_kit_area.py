@@ -9,8 +9,8 @@ import klayout.db as db
 import pytest
 
 from rebar.build import find_case
-from rebar.kit_area import (KitAreaError, area_ratio, bbox_area, check_gates, check_parameters,
-                            draw_kit_device, gates, kit_parameters, main, significant)
+from rebar.checks.kit_area import (KitAreaError, area_ratio, bbox_area, check_gates, check_parameters,
+                                   draw_kit_device, gates, kit_parameters, main, significant)
 from rebar.spec import Spec
 
 ROOT = Path(__file__).resolve().parents[1]

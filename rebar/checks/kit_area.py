@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# rebar/kit_area.py  cell area against the kit's own single device
+# rebar/checks/kit_area.py  cell area against the kit's own single device
 # ----------------------------------------------------------------------
 
 import argparse
@@ -305,7 +305,7 @@ def table(lines):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m rebar.kit_area",
+    parser = argparse.ArgumentParser(prog="python -m rebar.checks.kit_area",
                                      description="bounding-box area of each case "
                                                  "against one kit device of its W, L and fingers")
     parser.add_argument("cases")
@@ -315,7 +315,7 @@ def main(argv=None):
     try:
         specs = load_cases(args.cases)
     except BuildError as error:
-        print(f"rebar.kit_area: {error}", file=sys.stderr)
+        print(f"rebar.checks.kit_area: {error}", file=sys.stderr)
         return 1
 
     # A case that cannot be measured keeps its row, marked failed.
@@ -327,11 +327,11 @@ def main(argv=None):
         except KitAreaError as error:
             failures += 1
             lines.append([spec.name, spec.kind, spec.device, "failed", "failed", "failed"])
-            print(f"rebar.kit_area: {error}", file=sys.stderr)
+            print(f"rebar.checks.kit_area: {error}", file=sys.stderr)
 
     print(table(lines))
     if failures:
-        print(f"rebar.kit_area: {failures} of {len(specs)} cases could not be measured",
+        print(f"rebar.checks.kit_area: {failures} of {len(specs)} cases could not be measured",
               file=sys.stderr)
         return 1
     return 0
