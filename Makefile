@@ -8,9 +8,16 @@ export PDK_ROOT ?= /opt/pdk
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 CASES   := tests/cases/grid.toml
-CELLS   := $(shell sed -n 's/^name *= *"\([a-z0-9_]*\)".*/\1/p' $(CASES))
 SOURCES := $(shell find rebar -name '*.py' -not -path 'rebar/checks/*')
 CONFIGS := signoff/primitives.toml
+
+# The cell list is read when the Makefile is parsed, before the virtual
+# environment exists, so the system python3 runs rebar's own case reader.
+# That path imports only the standard library, as a test in tests/test_build.py checks.
+CELLS   := $(shell PYTHONPATH=$(CURDIR) python3 -m rebar cells $(CASES))
+ifneq ($(.SHELLSTATUS),0)
+$(error python3 -m rebar cells $(CASES) failed, so the cell list is unknown)
+endif
 
 .PHONY: all cells views update-views signoff test checks kit-area figures clean
 .DELETE_ON_ERROR:

@@ -2,6 +2,8 @@
 # tests/test_build.py  case loading, Magic runs and view sizes
 # ----------------------------------------------------------------------
 
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -67,6 +69,32 @@ def test_missing_case_file_and_name_fail(tmp_path):
         load_cases(tmp_path / "none.toml")
     with pytest.raises(BuildError, match="no case named"):
         find_case(GRID, "nokit_cell")
+
+
+# The Makefile lists the cells with the system python3 before the virtual
+# environment exists, so this command must need only the standard library.
+def test_cell_list_needs_only_the_standard_library():
+    probe = ("import sys\n"
+             "before = set(sys.modules)\n"
+             "from rebar.cli import main\n"
+             f"main(['cells', {str(GRID)!r}])\n"
+             "print(' '.join(sorted({name.split('.')[0] for name in set(sys.modules) - before})))\n")
+    result = subprocess.run([sys.executable, "-c", probe], cwd=ROOT, capture_output=True,
+                            text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    *names, imported = result.stdout.splitlines()
+    assert names == [spec.name for spec in grid()]
+    outside = set(imported.split()) - set(sys.stdlib_module_names) - {"rebar"}
+    assert not outside, f"python -m rebar cells imports {sorted(outside)}"
+
+
+def test_make_stops_on_a_bad_case_file(tmp_path):
+    cases = tmp_path / "cases.toml"
+    cases.write_text("[[case]\nname = 1")
+    result = subprocess.run(["make", "-n", "cells", f"CASES={cases}"], cwd=ROOT,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "the cell list is unknown" in result.stderr
 
 
 # ----------------------------------------------------------------------

@@ -118,6 +118,12 @@ def test_kit_device_with_other_fingers_fails(tmp_path):
         check_gates(find_case(GRID, "nmos_pair_w4_l1"), path)
 
 
+def test_gates_without_gatpoly_fail(tmp_path):
+    path = write_gds(tmp_path / "bare.gds", [(0, 0, 4000, 1000)])
+    with pytest.raises(KitAreaError, match="layer GatPoly"):
+        gates(path)
+
+
 # ----------------------------------------------------------------------
 # Command line without Magic
 # ----------------------------------------------------------------------

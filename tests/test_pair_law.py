@@ -373,6 +373,45 @@ def test_bench_writes_every_grid_pair():
 
 def test_grid_without_pairs_fails(tmp_path):
     grid = tmp_path / "grid.toml"
-    grid.write_text('[[case]]\nname = "nmos_mirror_1x1"\nkind = "simple_mirror"\n')
+    grid.write_text('[[case]]\nname = "nmos_mirror_1x1"\nkind = "simple_mirror"\n'
+                    'device = "sg13_hv_nmos"\nw = 2.0\nl = 1.0\n')
     with pytest.raises(LawError, match="holds no diff_pair case"):
         pair_law.pair_cases(grid)
+
+
+# The pair cases come from rebar.build.load_cases, so a case the build
+# would refuse is refused here too.
+@pytest.mark.parametrize("text, says", [
+    ('[[case]]\nname = "nmos_mirror_1x1"\nkind = "simple_mirror"\n', "device = None: missing"),
+    ('[[case]]\nname = "pair"\nkind = "diff_pair"\ndevice = "sg13_hv_nmos"\nw = 2.0\nl = 0.445\n',
+     "l = 0.445"),
+    ("[[case]\nname = 1", "grid.toml"),
+    ("", "holds no \\[\\[case\\]\\]"),
+])
+def test_bad_grid_fails(tmp_path, text, says):
+    grid = tmp_path / "grid.toml"
+    grid.write_text(text)
+    with pytest.raises(LawError, match=says):
+        pair_law.pair_cases(grid)
+
+
+def test_missing_grid_fails(tmp_path):
+    with pytest.raises(LawError, match="no such case file"):
+        pair_law.pair_cases(tmp_path / "none.toml")
+
+
+@pytest.mark.parametrize("text, says", [
+    ('[[case]]\nname = "pair"\nkind = "diff_pair"\n', "device = None: missing"),
+    ('[[case]]\nname = "nmos_mirror_1x1"\nkind = "simple_mirror"\n'
+     'device = "sg13_hv_nmos"\nw = 2.0\nl = 1.0\n', "holds no diff_pair case"),
+])
+def test_schematic_script_refuses_a_bad_grid(tmp_path, text, says):
+    grid = tmp_path / "grid.toml"
+    grid.write_text(text)
+    out = tmp_path / "pair.sch"
+    result = subprocess.run([sys.executable, str(ROOT / "xschem" / "pair_sch.py"), str(out),
+                             "--grid", str(grid)], cwd=ROOT, capture_output=True, text=True,
+                            timeout=60)
+    assert result.returncode != 0
+    assert says in result.stderr
+    assert not out.exists()

@@ -5,6 +5,7 @@
 import os
 import shutil
 import subprocess
+from decimal import Decimal
 from pathlib import Path
 
 import pytest
@@ -139,6 +140,25 @@ def test_worst_w_is_named_in_either_order(tmp_path, first, second, worst):
 def test_lengths(text, um):
     value = length_um(text)
     assert (value is None) if um is None else (value == type(value)(um))
+
+
+@pytest.mark.parametrize("text, um", [
+    ("2e-18T", "2"), ("2e-15G", "2"), ("2e-12meg", "2"), ("2e-12MEG", "2"), ("2e-9k", "2"),
+    ("1mil", "25.4"), ("2e-3M", "2"), ("2000N", "2"), ("2e6p", "2"), ("2e9F", "2"),
+])
+def test_every_suffix(text, um):
+    assert length_um(text) == Decimal(um)
+
+
+@pytest.mark.parametrize("text", ["2um", "2mm", "2megx", "2e", "1.2.3", "--2u", "2e1000", "nan"])
+def test_garbled_lengths(text):
+    assert length_um(text) is None
+
+
+@pytest.mark.parametrize("w", ["1uu", "1e", "one"])
+def test_garbled_width_fails(tmp_path, w):
+    with pytest.raises(CheckError, match=f"w={w} is no length"):
+        check(tmp_path, netlist({3: (w, "2u")}))
 
 
 def test_other_units_pass(tmp_path):

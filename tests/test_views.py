@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import tempfile
+from decimal import Decimal
 from pathlib import Path
 
 import pytest
@@ -87,6 +88,52 @@ def test_length_parse():
     for text in ("4", "4e-6", "4um", "u", "0.45U0"):
         with pytest.raises(ValueError):
             spice.parse_length(text)
+
+
+# ----------------------------------------------------------------------
+# SPICE numbers
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, value", [
+    ("2T", "2e12"), ("2t", "2e12"), ("2G", "2e9"), ("2g", "2e9"),
+    ("2Meg", "2e6"), ("2MEG", "2e6"), ("2meg", "2e6"), ("2K", "2e3"), ("2k", "2e3"),
+    ("2mil", "50.8e-6"), ("2MIL", "50.8e-6"), ("2M", "2e-3"), ("2m", "2e-3"),
+    ("2U", "2e-6"), ("2u", "2e-6"), ("2N", "2e-9"), ("2n", "2e-9"),
+    ("2P", "2e-12"), ("2p", "2e-12"), ("2F", "2e-15"), ("2f", "2e-15"),
+])
+def test_number_suffixes(text, value):
+    assert spice.parse_number(text) == Decimal(value)
+    assert spice.parse_number(text, need_suffix=True) == Decimal(value)
+
+
+@pytest.mark.parametrize("text, value", [
+    ("2", "2"), ("2.", "2"), (".5", "0.5"), ("-2", "-2"), ("+2", "2"), ("2e-6", "2e-6"),
+    ("2E+3", "2e3"), ("2.5e-3u", "2.5e-9"), ("1e999", "1e999"), ("1e-999f", "1e-1014"),
+])
+def test_number_forms(text, value):
+    assert spice.parse_number(text) == Decimal(value)
+
+
+@pytest.mark.parametrize("text", [
+    "", " ", "u", "meg", "2 u", " 2u", "2u ", "2x", "2um", "2mm", "2megx", "2mi", "2e", "2e-",
+    "2e1000", "e6", "1.2.3", "--2", "+-2", "2,5u", "nan", "inf", "0x10", "2u0", None, 2, 2.0,
+])
+def test_garbled_number_fails(text):
+    with pytest.raises(ValueError):
+        spice.parse_number(text)
+
+
+def test_bare_number_fails_where_a_suffix_is_needed():
+    with pytest.raises(ValueError, match="no scale suffix"):
+        spice.parse_number("2e-6", need_suffix=True)
+
+
+@pytest.mark.parametrize("text, um", [
+    ("0.00045m", 0.45), ("450n", 0.45), ("450000p", 0.45), ("450000000f", 0.45),
+    ("0.45U", 0.45), ("1mil", 25.4), ("0.001k", 1e6),
+])
+def test_length_parse_reads_every_suffix(text, um):
+    assert spice.parse_length(text) == pytest.approx(um, rel=1e-12)
 
 
 def test_write_subckt_creates_folders(tmp_path):

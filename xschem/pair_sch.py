@@ -5,9 +5,9 @@
 import argparse
 import re
 import sys
-import tomllib
 from pathlib import Path
 
+from rebar.build import BuildError, load_cases
 from rebar.checks.pair_law import DATA_FILE, DIFF, KIND, TOTAL
 
 ROOT           = Path(__file__).resolve().parents[1]
@@ -41,8 +41,10 @@ ROW     = 300
 
 def pair_cases(grid):
     """(name, device) of every diff_pair case, in file order."""
-    tables = tomllib.loads(Path(grid).read_text()).get("case", [])
-    cases = [(table["name"], table["device"]) for table in tables if table.get("kind") == KIND]
+    try:
+        cases = [(spec.name, spec.device) for spec in load_cases(grid) if spec.kind == KIND]
+    except BuildError as error:
+        sys.exit(f"pair_sch: {error}")
     if not cases:
         sys.exit(f"pair_sch: {grid} holds no {KIND} case")
     missing = [name for name, _ in cases if name not in BIAS]

@@ -4,6 +4,7 @@
 
 import argparse
 import sys
+from importlib import import_module
 from pathlib import Path
 
 from rebar.build import BuildError, load_cases
@@ -18,23 +19,11 @@ PREFIX  = "rebar:check:"
 # Checks and where they apply
 # ----------------------------------------------------------------------
 
-def _matching(name):
+def _check(module, name):
+    """A check whose module is imported only when it runs."""
     def run(spec, gds, extracted):
-        from rebar.checks import matching
-        return getattr(matching, f"check_{name}")(spec, gds)
+        return getattr(import_module(f"rebar.checks.{module}"), f"check_{name}")(spec, gds)
     return run
-
-
-def _rules(name):
-    def run(spec, gds, extracted):
-        from rebar.checks import rules
-        return getattr(rules, f"check_{name}")(spec, gds)
-    return run
-
-
-def _ring(spec, gds, extracted):
-    from rebar.checks.ring import check_ring_closure
-    return check_ring_closure(spec, gds)
 
 
 def _rppd_size(spec, gds, extracted):
@@ -48,14 +37,15 @@ def has_devices(spec):
 
 CHECKS = {
     "finger_count": (lambda spec: has_devices(spec) and spec.device in MOS_DEVICES,
-                     _matching("finger_count")),
-    "unit_count":   (has_devices, _matching("unit_count")),
-    "centroid":     (has_devices, _matching("centroid")),
-    "end_dummies":  (lambda spec: spec.matched, _matching("end_dummies")),
-    "ring_closure": (lambda spec: spec.ring or spec.kind == "guard_ring", _ring),
+                     _check("matching", "finger_count")),
+    "unit_count":   (has_devices, _check("matching", "unit_count")),
+    "centroid":     (has_devices, _check("matching", "centroid")),
+    "end_dummies":  (lambda spec: spec.matched, _check("matching", "end_dummies")),
+    "ring_closure": (lambda spec: spec.ring or spec.kind == "guard_ring",
+                     _check("ring", "ring_closure")),
     "rppd_size":    (lambda spec: spec.device == "rppd", _rppd_size),
-    "lu_b":         (lambda spec: True, _rules("lu_b")),
-    "wide_metal":   (lambda spec: True, _rules("wide_metal")),
+    "lu_b":         (lambda spec: True, _check("rules", "lu_b")),
+    "wide_metal":   (lambda spec: True, _check("rules", "wide_metal")),
 }
 
 

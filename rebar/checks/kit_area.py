@@ -11,8 +11,6 @@ from dataclasses import dataclass
 from fractions import Fraction
 from pathlib import Path
 
-import klayout.db as db
-
 from rebar.build import MAGIC_COMPLAINTS, BuildError, load_cases, magic_rc
 from rebar.checks.gds import CheckError, load
 from rebar.spec import MOS_DEVICES
@@ -20,10 +18,6 @@ from rebar.spec import MOS_DEVICES
 KIT_FOLDER    = Path("build") / "kit_area"
 MAGIC_SECONDS = 120
 NO_DEVICE     = "no device"
-
-# GDS layers of the kit's layer table
-ACTIV   = (1, 0)
-GATPOLY = (5, 0)
 
 
 class KitAreaError(RuntimeError):
@@ -233,15 +227,14 @@ def draw_kit_device(spec, root=".", magic="magic"):
 
 def gates(path):
     """Channel rectangles (GatPoly over Activ) of a GDS as (L, W) in nm."""
-    layout, cell = read_top(path)
-    nm = layout.dbu * 1000
-    activ = db.Region(cell.begin_shapes_rec(layout.layer(*ACTIV)))
-    poly = db.Region(cell.begin_shapes_rec(layout.layer(*GATPOLY)))
-    channels = []
-    for polygon in (activ & poly).merged().each():
-        box = polygon.bbox()
-        channels.append((round(box.width() * nm), round(box.height() * nm)))
-    return sorted(channels)
+    try:
+        gds = load(path)
+        nm = gds.dbu_nm
+        channels = (gds.region("Activ") & gds.region("GatPoly")).merged()
+    except CheckError as error:
+        raise KitAreaError(str(error)) from error
+    boxes = [polygon.bbox() for polygon in channels.each()]
+    return sorted((box.width() * nm, box.height() * nm) for box in boxes)
 
 
 def check_gates(spec, path):

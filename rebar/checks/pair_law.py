@@ -6,11 +6,12 @@ import argparse
 import math
 import os
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+from rebar.build import BuildError, load_cases
 
 # Each device of the pair follows ID = (beta/2)(VGS - VT)^2, and ID1 + ID2 = ISS.
 # Solving for ID1 - ID2 gives Eq. 8.6-42 of the analog systems chapter, Section 8.6,
@@ -203,14 +204,10 @@ def figures(transfer):
 
 def pair_cases(grid):
     """Names of the diff_pair cases of a grid, in file order."""
-    grid = Path(grid)
-    if not grid.is_file():
-        raise LawError(f"{grid}: no such case file")
     try:
-        tables = tomllib.loads(grid.read_text()).get("case", [])
-    except tomllib.TOMLDecodeError as error:
-        raise LawError(f"{grid}: {error}") from error
-    names = [table.get("name") for table in tables if table.get("kind") == KIND]
+        names = [spec.name for spec in load_cases(grid) if spec.kind == KIND]
+    except BuildError as error:
+        raise LawError(str(error)) from error
     if not names:
         raise LawError(f"{grid}: holds no {KIND} case")
     return names

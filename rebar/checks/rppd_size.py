@@ -4,34 +4,18 @@
 
 import re
 from dataclasses import dataclass
-from decimal import Decimal, InvalidOperation
+from decimal import Decimal
 from pathlib import Path
 
 from rebar.checks.gds import CheckError, Verdict
 from rebar.pattern import placement
 from rebar.spec import DUMMY
+from rebar.views.spice import UM, parse_number
 
 CHECK = "rppd_size"
 MODEL = "rppd"
 TOLERANCE_PCT = Decimal(1)
 
-# SPICE scale suffixes, as factors to um
-SCALE_UM = {
-    "t":   Decimal("1e18"),
-    "g":   Decimal("1e15"),
-    "meg": Decimal("1e12"),
-    "k":   Decimal("1e9"),
-    "":    Decimal("1e6"),
-    "m":   Decimal("1e3"),
-    "mil": Decimal("25.4"),
-    "u":   Decimal(1),
-    "n":   Decimal("1e-3"),
-    "p":   Decimal("1e-6"),
-    "f":   Decimal("1e-9"),
-}
-
-_VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?",
-                    re.IGNORECASE)
 _COUNT = re.compile(r"\d+")
 
 
@@ -54,14 +38,10 @@ class Rppd:
 
 def length_um(text):
     """A SPICE length as Decimal um, or None when it does not parse."""
-    found = _VALUE.fullmatch(text)
-    if found is None:
-        return None
     try:
-        number = Decimal(found.group(1))
-    except InvalidOperation:
+        return parse_number(text) / UM
+    except ValueError:
         return None
-    return number * SCALE_UM[(found.group(2) or "").lower()]
 
 
 def _lines(text):

@@ -22,6 +22,13 @@ COORD_LIMIT = 2**31 - 1
 # Layers
 # ----------------------------------------------------------------------
 
+def _open(spec, gds, names):
+    """The cell's Gds, once every layer name is known to the layer map."""
+    for name in names:
+        layer_of(name)
+    return open_cell(gds, spec.name)
+
+
 def _region(gds, name, check, required=False):
     """Merged flat region of a layer, empty where the file lacks an optional layer."""
     layer, datatype = layer_of(name)
@@ -208,9 +215,7 @@ def check_lu_b(spec, gds):
 
     gds is a loaded Gds or the path of the cell's GDS file.
     """
-    for name in LU_B_LAYERS:
-        layer_of(name)
-    gds = open_cell(gds, spec.name)
+    gds = _open(spec, gds, LU_B_LAYERS)
     limit = tech.rule("LU.b")
     limit_dbu = _in_dbu(gds, limit.value, "LU.b")
     activ, ties = lu_b_regions(gds)
@@ -327,9 +332,7 @@ def check_wide_metal(spec, gds):
 
     gds is a loaded Gds or the path of the cell's GDS file.
     """
-    for name in WIDE_LAYERS:
-        layer_of(name)
-    gds = open_cell(gds, spec.name)
+    gds = _open(spec, gds, WIDE_LAYERS)
     scale = db.ICplxTrans(SCALE)
     metals = {name: _region(gds, name, WIDE_METAL) for name in WIDE_LAYERS}
     present = [name for name in WIDE_LAYERS if not metals[name].is_empty()]

@@ -24,12 +24,25 @@ COUNT_KEYS = {
     "rppd":         frozenset({"b"}),
 }
 
-SCALE = {"u": Decimal(1), "n": Decimal("0.001")}
+# SPICE scale suffixes, matched without regard to case
+SCALE = {
+    "t":   Decimal("1e12"),
+    "g":   Decimal("1e9"),
+    "meg": Decimal("1e6"),
+    "k":   Decimal("1e3"),
+    "mil": Decimal("25.4e-6"),
+    "m":   Decimal("1e-3"),
+    "u":   Decimal("1e-6"),
+    "n":   Decimal("1e-9"),
+    "p":   Decimal("1e-12"),
+    "f":   Decimal("1e-15"),
+}
+UM = SCALE["u"]
 
 _NAME = re.compile(r"[a-z0-9_]+\Z")
 _DEVICE_NAME = re.compile(r"[A-Za-z0-9_]+\Z")
 _CELL = re.compile(r"[A-Za-z][A-Za-z0-9_]*\Z")
-_LENGTH = re.compile(r"(\d+(?:\.\d*)?|\.\d+)([un])\Z")
+_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d{1,3})?)(meg|mil|[tgkmunpf])?", re.I)
 _COUNT = re.compile(r"\d+\Z")
 
 
@@ -100,11 +113,24 @@ def format_length(value_um):
     return text + "u"
 
 
+def parse_number(text, need_suffix=False):
+    """Value of a SPICE number as a Decimal, its scale suffix applied."""
+    found = _NUMBER.fullmatch(text) if isinstance(text, str) else None
+    if found is None:
+        raise ValueError(f"{text!r} is no SPICE number")
+    suffix = (found.group(2) or "").lower()
+    if need_suffix and not suffix:
+        raise ValueError(f"{text!r} has no scale suffix")
+    return Decimal(found.group(1)) * SCALE.get(suffix, 1)
+
+
 def parse_length(text):
-    match = _LENGTH.match(text)
-    if not match:
-        raise ValueError(f"length {text!r} must be a number with a u or n suffix")
-    return float(Decimal(match.group(1)) * SCALE[match.group(2)])
+    # The writer puts a suffix on every length, so a bare number, which
+    # SPICE reads as metres, is refused as a hand edit.
+    try:
+        return float(parse_number(text, need_suffix=True) / UM)
+    except ValueError as error:
+        raise ValueError(f"length {text!r} must be a number with a scale suffix: {error}") from None
 
 
 # ----------------------------------------------------------------------
