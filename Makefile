@@ -8,9 +8,16 @@ export PDK_ROOT ?= /opt/pdk
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 CASES   := tests/cases/grid.toml
-CELLS   := $(shell sed -n 's/^name *= *"\([a-z0-9_]*\)".*/\1/p' $(CASES))
-SOURCES := $(shell find rebar -name '*.py' -not -path 'rebar/checks/*' -not -name kit_area.py)
+SOURCES := $(shell find rebar -name '*.py' -not -path 'rebar/checks/*')
 CONFIGS := signoff/primitives.toml
+
+# The cell list is read when the Makefile is parsed, before the virtual
+# environment exists, so the system python3 runs rebar's own case reader.
+# That path imports only the standard library, as a test in tests/test_build.py checks.
+CELLS   := $(shell PYTHONPATH=$(CURDIR) python3 -m rebar cells $(CASES))
+ifneq ($(.SHELLSTATUS),0)
+$(error python3 -m rebar cells $(CASES) failed, so the cell list is unknown)
+endif
 
 .PHONY: all cells views update-views signoff test checks symbol-pins kit-area figures clean
 .DELETE_ON_ERROR:
@@ -92,7 +99,7 @@ test: cells views
 
 # own layout checks on the GDS, rppd sizes from signoff's extraction
 checks: cells
-	signoff extract signoff/primitives.toml $$($(PYTHON) -m rebar cells $(CASES) --device rppd)
+	signoff extract signoff/primitives.toml
 	$(PYTHON) -m rebar.checks all $(CASES)
 
 # pin order of each committed symbol, netlisted by xschem, against its .subckt line
@@ -107,7 +114,7 @@ figures: cells
 
 # area of each grid cell over one device drawn by the kit's generator
 kit-area: cells
-	$(PYTHON) -m rebar.kit_area $(CASES)
+	$(PYTHON) -m rebar.checks.kit_area $(CASES)
 
 clean:
 	rm -rf build

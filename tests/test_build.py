@@ -2,6 +2,8 @@
 # tests/test_build.py  case loading, Magic runs and view sizes
 # ----------------------------------------------------------------------
 
+import subprocess
+import sys
 import tomllib
 from fractions import Fraction
 from pathlib import Path
@@ -69,6 +71,32 @@ def test_missing_case_file_and_name_fail(tmp_path):
         load_cases(tmp_path / "none.toml")
     with pytest.raises(BuildError, match="no case named"):
         find_case(GRID, "nokit_cell")
+
+
+# The Makefile lists the cells with the system python3 before the virtual
+# environment exists, so this command must need only the standard library.
+def test_cell_list_needs_only_the_standard_library():
+    probe = ("import sys\n"
+             "before = set(sys.modules)\n"
+             "from rebar.cli import main\n"
+             f"main(['cells', {str(GRID)!r}])\n"
+             "print(' '.join(sorted({name.split('.')[0] for name in set(sys.modules) - before})))\n")
+    result = subprocess.run([sys.executable, "-c", probe], cwd=ROOT, capture_output=True,
+                            text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    *names, imported = result.stdout.splitlines()
+    assert names == [spec.name for spec in grid()]
+    outside = set(imported.split()) - set(sys.stdlib_module_names) - {"rebar"}
+    assert not outside, f"python -m rebar cells imports {sorted(outside)}"
+
+
+def test_make_stops_on_a_bad_case_file(tmp_path):
+    cases = tmp_path / "cases.toml"
+    cases.write_text("[[case]\nname = 1")
+    result = subprocess.run(["make", "-n", "cells", f"CASES={cases}"], cwd=ROOT,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "the cell list is unknown" in result.stderr
 
 
 # ----------------------------------------------------------------------
@@ -150,23 +178,18 @@ def test_committed_views_equal_fresh_ones(spec, tmp_path):
         assert committed.read_text() == fresh.read_text(), f"{committed} is stale"
 
 
-def largest_cases():
-    """Name of the case with the largest GDS, over the grid and for each kind."""
-    sizes = {spec: (ROOT / "build" / "gds" / f"{spec.name}.gds").stat().st_size
-             for spec in grid()}
-    names = {max(sizes, key=sizes.get).name}
-    for kind in {spec.kind for spec in sizes}:
-        of_kind = {spec: size for spec, size in sizes.items() if spec.kind == kind}
-        names.add(max(of_kind, key=of_kind.get).name)
-    return sorted(names)
-
-
-@pytest.mark.parametrize("largest", largest_cases())
-def test_every_view_of_the_largest_case_is_under_50_kb(largest):
+# The largest case of each kind, which takes in the largest of the grid, is
+# found in the test body, so that collection never reads build/.
+@pytest.mark.parametrize("kind", sorted({spec.kind for spec in grid()}))
+def test_every_view_of_the_largest_case_is_under_50_kb(kind, built):
+    sizes = {spec.name: built("gds", f"{spec.name}.gds").stat().st_size
+             for spec in grid() if spec.kind == kind}
+    largest = max(sizes, key=sizes.get)
     files = [
-        ROOT / "build" / "tcl" / f"{largest}.tcl",
-        ROOT / "build" / "gds" / f"{largest}.gds",
-        *sorted((ROOT / "build" / "mag").glob(f"{largest}*.mag")),
+        built("tcl", f"{largest}.tcl"),
+        built("gds", f"{largest}.gds"),
+        built("mag", f"{largest}.mag"),
+        *sorted((ROOT / "build" / "mag").glob(f"{largest}_*.mag")),
         ROOT / "cells" / f"{largest}.spice",
         ROOT / "cells" / f"{largest}.sym",
     ]
@@ -177,3 +200,8 @@ def test_every_view_of_the_largest_case_is_under_50_kb(largest):
 def test_every_committed_file_is_under_50_kb():
     for path in (ROOT / "cells").iterdir():
         assert path.stat().st_size < LIMIT, path
+
+
+def test_missing_build_names_the_make_target(built):
+    with pytest.raises(pytest.fail.Exception, match="build/gds/nokit.gds is missing; run make cells"):
+        built("gds", "nokit.gds")

@@ -9,8 +9,8 @@ import klayout.db as db
 import pytest
 
 from rebar.build import find_case
-from rebar.kit_area import (KitAreaError, area_ratio, bbox_area, check_gates, check_parameters,
-                            draw_kit_device, gates, kit_parameters, main, significant)
+from rebar.checks.kit_area import (KitAreaError, area_ratio, bbox_area, check_gates, check_parameters,
+                                   draw_kit_device, gates, kit_parameters, main, significant)
 from rebar.spec import Spec
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -116,6 +116,12 @@ def test_kit_device_with_other_fingers_fails(tmp_path):
     assert gates(path) == [(1000, 8000)]
     with pytest.raises(KitAreaError, match="not 2 of"):
         check_gates(find_case(GRID, "nmos_pair_w4_l1"), path)
+
+
+def test_gates_without_gatpoly_fail(tmp_path):
+    path = write_gds(tmp_path / "bare.gds", [(0, 0, 4000, 1000)])
+    with pytest.raises(KitAreaError, match="layer GatPoly"):
+        gates(path)
 
 
 # ----------------------------------------------------------------------

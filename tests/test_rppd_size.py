@@ -5,6 +5,7 @@
 import os
 import shutil
 import subprocess
+from decimal import Decimal
 from pathlib import Path
 
 import pytest
@@ -17,8 +18,9 @@ from rebar.spec import Spec
 ROOT = Path(__file__).resolve().parents[1]
 GRID = ROOT / "tests" / "cases" / "grid.toml"
 
+# Two odd counts split each unit of l 4 um into two of 2 um in series.
 ARRAY = Spec(name="rppd_array_1x1", kind="unit_array", device="rppd",
-             w=1.0, l=2.0, ratio=(1, 1))
+             w=1.0, l=4.0, ratio=(1, 1))
 MOS   = Spec(name="rppd_array_1x1", kind="simple_mirror", device="sg13_hv_nmos",
              w=2.0, l=1.0, fingers=2, ratio=(1, 1))
 
@@ -64,25 +66,30 @@ def test_drawn_sizes_pass(tmp_path):
     verdict = check(tmp_path, netlist())
     assert verdict.passed, verdict.line()
     assert verdict.figures == {"units_found": 4, "dummies_found": 2,
-                               "worst_w_pct": 0.0, "worst_l_pct": 0.0}
+                               "worst_w_pct": 0.0, "worst_l_pct": 0.0,
+                               "group1_squares": 4.0, "group1_squares_pct": 0.0,
+                               "group2_squares": 4.0, "group2_squares_pct": 0.0}
 
 
 def test_l_halved_fails(tmp_path):
     verdict = check(tmp_path, netlist({2: ("1u", "1u")}))
     assert verdict.problems == [
-        "l off the spec's 2 um by more than 1 % on 1 of 6 rppd, worst X2 at 1 um (-50.00 %)"]
+        "l off the drawn unit's 2 um by more than 1 % on 1 of 6 rppd, worst X2 at 1 um (-50.00 %)",
+        "group 2 has 3 squares in series, 1 units of 4/1 um make 4 (-25.00 %)"]
 
 
 def test_w_halved_fails(tmp_path):
     verdict = check(tmp_path, netlist({4: ("0.5u", "2u")}))
     assert verdict.problems == [
-        "w off the spec's 1 um by more than 1 % on 1 of 6 rppd, worst X4 at 0.5 um (-50.00 %)"]
+        "w off the drawn unit's 1 um by more than 1 % on 1 of 6 rppd, worst X4 at 0.5 um (-50.00 %)"]
 
 
 def test_every_l_halved_fails(tmp_path):
     verdict = check(tmp_path, netlist({k: ("1u", "1u") for k in range(6)}))
     assert verdict.problems == [
-        "l off the spec's 2 um by more than 1 % on 6 of 6 rppd, worst X0 at 1 um (-50.00 %)"]
+        "l off the drawn unit's 2 um by more than 1 % on 6 of 6 rppd, worst X0 at 1 um (-50.00 %)",
+        "group 1 has 2 squares in series, 1 units of 4/1 um make 4 (-50.00 %)",
+        "group 2 has 2 squares in series, 1 units of 4/1 um make 4 (-50.00 %)"]
 
 
 @pytest.mark.parametrize("w, l", [("1u", "2.01u"), ("1.005u", "2u")], ids=["l", "w"])
@@ -106,7 +113,7 @@ def test_one_percent_limit(tmp_path, key, value, passes):
     verdict = check(tmp_path, netlist(sizes))
     assert verdict.passed is passes, verdict.line()
     if not passes:
-        assert verdict.problems[0].startswith(f"{key} off the spec's")
+        assert verdict.problems[0].startswith(f"{key} off the drawn unit's")
 
 
 @pytest.mark.parametrize("first, second, worst", [
@@ -117,8 +124,8 @@ def test_one_percent_limit(tmp_path, key, value, passes):
 ])
 def test_worst_l_is_named_in_either_order(tmp_path, first, second, worst):
     verdict = check(tmp_path, netlist({0: ("1u", first), 3: ("1u", second)}))
-    assert verdict.problems == [
-        f"l off the spec's 2 um by more than 1 % on 2 of 6 rppd, worst {worst}"]
+    assert verdict.problems[0] == \
+        f"l off the drawn unit's 2 um by more than 1 % on 2 of 6 rppd, worst {worst}"
     assert abs(verdict.figures["worst_l_pct"]) == 5.0
 
 
@@ -128,8 +135,8 @@ def test_worst_l_is_named_in_either_order(tmp_path, first, second, worst):
 ])
 def test_worst_w_is_named_in_either_order(tmp_path, first, second, worst):
     verdict = check(tmp_path, netlist({1: (first, "2u"), 5: (second, "2u")}))
-    assert verdict.problems == [
-        f"w off the spec's 1 um by more than 1 % on 2 of 6 rppd, worst {worst}"]
+    assert verdict.problems[0] == \
+        f"w off the drawn unit's 1 um by more than 1 % on 2 of 6 rppd, worst {worst}"
     assert verdict.figures["worst_w_pct"] == -3.0
 
 
@@ -139,6 +146,25 @@ def test_worst_w_is_named_in_either_order(tmp_path, first, second, worst):
 def test_lengths(text, um):
     value = length_um(text)
     assert (value is None) if um is None else (value == type(value)(um))
+
+
+@pytest.mark.parametrize("text, um", [
+    ("2e-18T", "2"), ("2e-15G", "2"), ("2e-12meg", "2"), ("2e-12MEG", "2"), ("2e-9k", "2"),
+    ("1mil", "25.4"), ("2e-3M", "2"), ("2000N", "2"), ("2e6p", "2"), ("2e9F", "2"),
+])
+def test_every_suffix(text, um):
+    assert length_um(text) == Decimal(um)
+
+
+@pytest.mark.parametrize("text", ["2um", "2mm", "2megx", "2e", "1.2.3", "--2u", "2e1000", "nan"])
+def test_garbled_lengths(text):
+    assert length_um(text) is None
+
+
+@pytest.mark.parametrize("w", ["1uu", "1e", "one"])
+def test_garbled_width_fails(tmp_path, w):
+    with pytest.raises(CheckError, match=f"w={w} is no length"):
+        check(tmp_path, netlist({3: (w, "2u")}))
 
 
 def test_other_units_pass(tmp_path):
@@ -157,7 +183,8 @@ def test_continuation_line_is_read(tmp_path):
 
 def test_missing_unit_fails(tmp_path):
     verdict = check(tmp_path, netlist(heads=HEADS[1:]))
-    assert verdict.problems == ["3 rppd units with two head nets found, the placement holds 4"]
+    assert verdict.problems == ["3 rppd units with two head nets found, the spec asks for 4",
+                                "group 1: the chain from a1 stops at a1 short of b1"]
 
 
 def test_missing_dummy_fails(tmp_path):
@@ -168,13 +195,50 @@ def test_missing_dummy_fails(tmp_path):
 def test_dummy_with_heads_apart_fails(tmp_path):
     heads = HEADS[:4] + [("net_9_5_n0_43", "net_9_5_0")] + HEADS[5:]
     verdict = check(tmp_path, netlist(heads=heads))
-    assert verdict.problems == ["5 rppd units with two head nets found, the placement holds 4",
+    assert verdict.problems == ["5 rppd units with two head nets found, the spec asks for 4",
                                 "1 rppd dummies with joined heads found, the placement holds 2"]
 
 
 def test_multiplier_counts_its_devices(tmp_path):
+    # The count is right, but the chain of group 1 has lost its a1 head.
     text = netlist(heads=HEADS[1:]).replace("rppd l=2u w=1u\n", "rppd l=2u w=1u m=2\n", 1)
-    assert check(tmp_path, text).passed
+    verdict = check(tmp_path, text)
+    assert verdict.figures["units_found"] == 4
+    assert verdict.problems == ["group 1: the chain from a1 stops at a1 short of b1"]
+
+
+def test_multiplied_rppd_on_a_chain_fails(tmp_path):
+    text = netlist().replace("rppd l=2u w=1u\n", "rppd l=2u w=1u m=2\n", 1)
+    verdict = check(tmp_path, text)
+    assert "group 1: X0 on the chain from a1 has m=2" in verdict.problems
+
+
+def test_group_of_parallel_units_fails(tmp_path):
+    heads = [("a1", "b1"), ("a1", "b1")] + HEADS[2:]
+    verdict = check(tmp_path, netlist(heads=heads))
+    assert verdict.problems == ["group 1: the chain from a1 forks at a1 into X0, X1"]
+
+
+def test_group_with_a_unit_too_many_fails(tmp_path):
+    heads = [("net_1_9_2", "a1"), ("net_1_9_2", "net_x"), ("net_x", "b1")] + HEADS[2:]
+    verdict = check(tmp_path, netlist(heads=heads))
+    assert "group 1 has 6 squares in series, 1 units of 4/1 um make 4 (+50.00 %)" \
+        in verdict.problems
+
+
+# Bodies inside 1 % each, whose series squares fall just inside or past 1 %.
+SQUARES = [
+    ("0.996u", "2.008u", True), ("0.99u", "2.02u", False),
+    ("1.004u", "1.992u", True), ("1.01u", "1.98u", False),
+]
+
+
+@pytest.mark.parametrize("w, l, passes", SQUARES, ids=[f"{w}x{l}" for w, l, _ in SQUARES])
+def test_series_squares_limit(tmp_path, w, l, passes):
+    verdict = check(tmp_path, netlist({0: (w, l), 1: (w, l)}))
+    assert verdict.passed is passes, verdict.line()
+    if not passes:
+        assert verdict.problems[0].startswith("group 1 has")
 
 
 def test_no_rppd_fails(tmp_path):
@@ -249,8 +313,10 @@ RPPD_CASES = [spec for spec in load_cases(GRID) if spec.device == "rppd"]
 
 
 @pytest.fixture(scope="session")
-def extracted():
+def extracted(built):
     """Extract every rppd grid cell once, into build/extracted."""
+    for spec in RPPD_CASES:
+        built("mag", f"{spec.name}.mag")
     tool = shutil.which("signoff")
     if tool is None:
         pytest.fail("signoff is not on PATH, so the rppd cells cannot be extracted")
@@ -266,7 +332,8 @@ def extracted():
 
 def test_grid_has_rppd_cases():
     assert [spec.name for spec in RPPD_CASES] == [
-        "rppd_array_1x1", "rppd_array_1x4", "rppd_single", "rppd_array_1x1_ring"]
+        "rppd_array_1x1", "rppd_array_1x4", "rppd_single", "rppd_array_1x1_ring",
+        "rppd_array_1x3", "rppd_array_1x8"]
 
 
 @pytest.mark.parametrize("spec", RPPD_CASES, ids=lambda spec: spec.name)

@@ -4,34 +4,18 @@
 
 import re
 from dataclasses import dataclass
-from decimal import Decimal, InvalidOperation
+from decimal import Decimal
 from pathlib import Path
 
 from rebar.checks.gds import CheckError, Verdict
 from rebar.pattern import placement
 from rebar.spec import DUMMY
+from rebar.views.spice import UM, parse_number
 
 CHECK = "rppd_size"
 MODEL = "rppd"
 TOLERANCE_PCT = Decimal(1)
 
-# SPICE scale suffixes, as factors to um
-SCALE_UM = {
-    "t":   Decimal("1e18"),
-    "g":   Decimal("1e15"),
-    "meg": Decimal("1e12"),
-    "k":   Decimal("1e9"),
-    "":    Decimal("1e6"),
-    "m":   Decimal("1e3"),
-    "mil": Decimal("25.4"),
-    "u":   Decimal(1),
-    "n":   Decimal("1e-3"),
-    "p":   Decimal("1e-6"),
-    "f":   Decimal("1e-9"),
-}
-
-_VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?",
-                    re.IGNORECASE)
 _COUNT = re.compile(r"\d+")
 
 
@@ -54,14 +38,10 @@ class Rppd:
 
 def length_um(text):
     """A SPICE length as Decimal um, or None when it does not parse."""
-    found = _VALUE.fullmatch(text)
-    if found is None:
-        return None
     try:
-        number = Decimal(found.group(1))
-    except InvalidOperation:
+        return parse_number(text) / UM
+    except ValueError:
         return None
-    return number * SCALE_UM[(found.group(2) or "").lower()]
 
 
 def _lines(text):
@@ -154,10 +134,38 @@ def _um(value):
     return f"{value.normalize():f}"
 
 
-def check_rppd_size(spec, extracted):
-    """Every rppd body against the spec's w and l, and their count.
+def series_squares(found, first, last):
+    """Squares of the series chain of rppd from net first to net last.
 
-    extracted is the netlist that signoff extract writes for the cell.
+    Returns (squares, problem); a chain that forks, stops short or runs in
+    parallel gives no squares and says why.
+    """
+    links = [rppd for rppd in found if not rppd.is_dummy]
+    squares = Decimal(0)
+    net = first
+    used = set()
+    while net != last:
+        onward = [rppd for rppd in links if net in rppd.heads and rppd.name not in used]
+        if not onward:
+            return None, f"the chain from {first} stops at {net} short of {last}"
+        if len(onward) > 1:
+            names = ", ".join(rppd.name for rppd in onward)
+            return None, f"the chain from {first} forks at {net} into {names}"
+        rppd = onward[0]
+        if rppd.m != 1:
+            return None, f"{rppd.name} on the chain from {first} has m={rppd.m}"
+        used.add(rppd.name)
+        squares += rppd.l / rppd.w
+        net = rppd.heads[1] if rppd.heads[0] == net else rppd.heads[0]
+    return squares, None
+
+
+def check_rppd_size(spec, extracted):
+    """Every rppd body, the series squares of every group, and their count.
+
+    extracted is the netlist that signoff extract writes for the cell. A
+    split unit is a share of the spec's length, so each body is held to the
+    drawn unit and each group's squares to the spec.
     """
     if spec.device != "rppd":
         raise CheckError(f"{spec.name} is a {spec.device} cell, not an rppd one")
@@ -165,9 +173,8 @@ def check_rppd_size(spec, extracted):
 
     # signoff extract keeps every dummy as an rppd whose heads share one
     # net, so dummies are counted apart from the units of the groups.
-    tokens = placement(spec)
-    units_placed = sum(1 for token in tokens if token != DUMMY)
-    dummies_placed = len(tokens) - units_placed
+    units_wanted = sum(spec.ratio) * spec.split
+    dummies_placed = placement(spec).count(DUMMY)
     units_found = sum(rppd.m for rppd in found if not rppd.is_dummy)
     dummies_found = sum(rppd.m for rppd in found if rppd.is_dummy)
 
@@ -179,15 +186,16 @@ def check_rppd_size(spec, extracted):
         verdict.problems.append(f"no rppd in the extracted netlist {extracted}")
         return verdict
 
-    if units_found != units_placed:
+    if units_found != units_wanted:
         verdict.problems.append(f"{units_found} rppd units with two head nets found, "
-                                f"the placement holds {units_placed}")
+                                f"the spec asks for {units_wanted}")
     if dummies_found != dummies_placed:
         verdict.problems.append(f"{dummies_found} rppd dummies with joined heads found, "
                                 f"the placement holds {dummies_placed}")
 
-    # sizes, the worst rppd named
-    for key, nominal_nm in (("w", spec.w_nm), ("l", spec.l_nm)):
+    # sizes of every body, the worst rppd named
+    w_nm, l_nm, _ = spec.drawn_unit()
+    for key, nominal_nm in (("w", w_nm), ("l", l_nm)):
         nominal = Decimal(nominal_nm) / 1000
         deviations = [(_deviation_pct(getattr(rppd, key), nominal), rppd) for rppd in found]
         worst_pct, worst = max(deviations, key=lambda pair: abs(pair[0]))
@@ -195,8 +203,24 @@ def check_rppd_size(spec, extracted):
         off = sum(1 for pct, _ in deviations if abs(pct) > TOLERANCE_PCT)
         if off:
             verdict.problems.append(
-                f"{key} off the spec's {_um(nominal)} um by more than {TOLERANCE_PCT} % on "
-                f"{off} of {len(found)} rppd, worst {worst.name} at {_um(getattr(worst, key))} um "
-                f"({worst_pct:+.2f} %)")
+                f"{key} off the drawn unit's {_um(nominal)} um by more than {TOLERANCE_PCT} % "
+                f"on {off} of {len(found)} rppd, worst {worst.name} at "
+                f"{_um(getattr(worst, key))} um ({worst_pct:+.2f} %)")
+
+    # series squares of each group
+    for number, count in enumerate(spec.ratio, start=1):
+        wanted = Decimal(count * spec.l_nm) / Decimal(spec.w_nm)
+        squares, problem = series_squares(found, f"a{number}", f"b{number}")
+        if problem:
+            verdict.problems.append(f"group {number}: {problem}")
+            continue
+        pct = _deviation_pct(squares, wanted)
+        verdict.figures[f"group{number}_squares"] = float(squares)
+        verdict.figures[f"group{number}_squares_pct"] = float(pct)
+        if abs(pct) > TOLERANCE_PCT:
+            verdict.problems.append(
+                f"group {number} has {float(squares):g} squares in series, {count} units of "
+                f"{_um(Decimal(spec.l_nm) / 1000)}/{_um(Decimal(spec.w_nm) / 1000)} um make "
+                f"{float(wanted):g} ({pct:+.2f} %)")
 
     return verdict
