@@ -43,7 +43,7 @@ C {lab_pin.sym} 300 330 0 0 {name=p24 lab=nmos_pair_w4_l1_d1}
 C {ammeter.sym} 450 300 0 0 {name=Vid2_nmos_pair_w4_l1 savecurrent=false}
 C {lab_pin.sym} 450 270 0 0 {name=p25 lab=nmos_pair_w4_l1_dr}
 C {lab_pin.sym} 450 330 0 0 {name=p26 lab=nmos_pair_w4_l1_d2}
-C {isource.sym} 600 300 0 0 {name=Iss_nmos_pair_w4_l1 value=150u}
+C {isource.sym} 600 300 0 0 {name=Iss_nmos_pair_w4_l1 value=75u}
 C {lab_pin.sym} 600 270 0 0 {name=p27 lab=nmos_pair_w4_l1_s}
 C {gnd.sym} 600 330 0 0 {name=l28 lab=GND}
 C {nmos_pair_w1p5_l0p45.sym} 1000 0 0 0 {name=x2}
@@ -75,7 +75,7 @@ C {lab_pin.sym} 1300 330 0 0 {name=p48 lab=nmos_pair_w1p5_l0p45_d1}
 C {ammeter.sym} 1450 300 0 0 {name=Vid2_nmos_pair_w1p5_l0p45 savecurrent=false}
 C {lab_pin.sym} 1450 270 0 0 {name=p49 lab=nmos_pair_w1p5_l0p45_dr}
 C {lab_pin.sym} 1450 330 0 0 {name=p50 lab=nmos_pair_w1p5_l0p45_d2}
-C {isource.sym} 1600 300 0 0 {name=Iss_nmos_pair_w1p5_l0p45 value=55u}
+C {isource.sym} 1600 300 0 0 {name=Iss_nmos_pair_w1p5_l0p45 value=27.5u}
 C {lab_pin.sym} 1600 270 0 0 {name=p51 lab=nmos_pair_w1p5_l0p45_s}
 C {gnd.sym} 1600 330 0 0 {name=l52 lab=GND}
 C {nmos_pair_w2_l2_interdigitated.sym} 2000 0 0 0 {name=x3}
@@ -139,7 +139,7 @@ C {lab_pin.sym} 3300 330 0 0 {name=p96 lab=pmos_pair_w3_l1_dr}
 C {ammeter.sym} 3450 300 0 0 {name=Vid2_pmos_pair_w3_l1 savecurrent=false}
 C {lab_pin.sym} 3450 270 0 0 {name=p97 lab=pmos_pair_w3_l1_d2}
 C {lab_pin.sym} 3450 330 0 0 {name=p98 lab=pmos_pair_w3_l1_dr}
-C {isource.sym} 3600 300 0 0 {name=Iss_pmos_pair_w3_l1 value=30u}
+C {isource.sym} 3600 300 0 0 {name=Iss_pmos_pair_w3_l1 value=15u}
 C {lab_pin.sym} 3600 270 0 0 {name=p99 lab=vdd}
 C {lab_pin.sym} 3600 330 0 0 {name=p100 lab=pmos_pair_w3_l1_s}
 C {pmos_pair_w3_l1_ring.sym} 4000 0 0 0 {name=x5}
@@ -171,7 +171,7 @@ C {lab_pin.sym} 4300 330 0 0 {name=p120 lab=pmos_pair_w3_l1_ring_dr}
 C {ammeter.sym} 4450 300 0 0 {name=Vid2_pmos_pair_w3_l1_ring savecurrent=false}
 C {lab_pin.sym} 4450 270 0 0 {name=p121 lab=pmos_pair_w3_l1_ring_d2}
 C {lab_pin.sym} 4450 330 0 0 {name=p122 lab=pmos_pair_w3_l1_ring_dr}
-C {isource.sym} 4600 300 0 0 {name=Iss_pmos_pair_w3_l1_ring value=30u}
+C {isource.sym} 4600 300 0 0 {name=Iss_pmos_pair_w3_l1_ring value=15u}
 C {lab_pin.sym} 4600 270 0 0 {name=p123 lab=vdd}
 C {lab_pin.sym} 4600 330 0 0 {name=p124 lab=pmos_pair_w3_l1_ring_s}
 C {pmos_pair_w2_f3.sym} 5000 0 0 0 {name=x6}
@@ -203,7 +203,7 @@ C {lab_pin.sym} 5300 330 0 0 {name=p144 lab=pmos_pair_w2_f3_dr}
 C {ammeter.sym} 5450 300 0 0 {name=Vid2_pmos_pair_w2_f3 savecurrent=false}
 C {lab_pin.sym} 5450 270 0 0 {name=p145 lab=pmos_pair_w2_f3_d2}
 C {lab_pin.sym} 5450 330 0 0 {name=p146 lab=pmos_pair_w2_f3_dr}
-C {isource.sym} 5600 300 0 0 {name=Iss_pmos_pair_w2_f3 value=30u}
+C {isource.sym} 5600 300 0 0 {name=Iss_pmos_pair_w2_f3 value=15u}
 C {lab_pin.sym} 5600 270 0 0 {name=p147 lab=vdd}
 C {lab_pin.sym} 5600 330 0 0 {name=p148 lab=pmos_pair_w2_f3_s}
 C {code_shown.sym} -600 -600 0 0 {name=banner only_toplevel=false place=header value="* ----------------------------------------------------------------------

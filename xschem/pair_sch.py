@@ -19,16 +19,16 @@ RULER          = "* " + "-" * 70
 # Bias of each pair case: tail current, gate common mode and drain voltage.
 # I_SS sets 2 ID/gm = sqrt(I_SS/beta) near 300 mV at tt (inversion coefficient
 # 14 to 19) and stays below the current at which the fitted beta peaks at any
-# corner. The 0.45 um pair peaks at 60 uA (ss) to 80 uA (ff), so it runs at
-# 55 uA, 245 mV and an inversion coefficient near 10.
+# corner. The 0.45 um pair runs at 27.5 uA, 247 mV at tt, an inversion
+# coefficient near 10.
 BIAS = {
     # case                              I_SS    V_CM    V_D
-    "nmos_pair_w4_l1":                ("150u", "1.65", "2.5"),
-    "nmos_pair_w1p5_l0p45":           ("55u",  "1.65", "2.5"),
+    "nmos_pair_w4_l1":                ("75u",  "1.65", "2.5"),
+    "nmos_pair_w1p5_l0p45":           ("27.5u", "1.65", "2.5"),
     "nmos_pair_w2_l2_interdigitated": ("30u",  "1.65", "2.5"),
-    "pmos_pair_w3_l1":                ("30u",  "1.65", "0.8"),
-    "pmos_pair_w3_l1_ring":           ("30u",  "1.65", "0.8"),
-    "pmos_pair_w2_f3":                ("30u",  "1.65", "0.8"),
+    "pmos_pair_w3_l1":                ("15u",  "1.65", "0.8"),
+    "pmos_pair_w3_l1_ring":           ("15u",  "1.65", "0.8"),
+    "pmos_pair_w2_f3":                ("15u",  "1.65", "0.8"),
 }
 
 SWEEP_V = ("-0.5", "0.5", "1m")
