@@ -7,20 +7,11 @@ Design review of rebar-bias
 ===========================
 
 The design review of the plan of rebar-bias and its locked specification
-tables was written before any design work, and this table carries its
-findings in the project's terms. Each finding names a case that failed for
-the plan as first written, the fix the project carries, and the test or run
-that covers it. Steps are those of the order of work (the architecture, Section 9).
-
-Issues 2 to 5 are built so far. They take every kind of the library
-(simple and cascode mirrors, the differential pair, MOS and rppd unit arrays
-and guard rings) through layout and ``signoff run signoff/primitives.toml``
-over a grid of 22 cases, with the spec and its validation, common-centroid
-and interdigitated rows, the SPICE and xschem views, a size test, the own
-layout checks and rule scripts of ``make checks`` on the GDS, the pair bench
-against the square law, and two planted faults (a pair spacing cut, caught
-by drc, and a ring segment deleted, caught by the ring check). Any other
-covering test is marked as not built yet, with the step that builds it.
+tables found the cases below, each of which failed for the plan as first
+written. Every finding is carried here with the fix the project carries
+and the test or run that covers it. A finding whose covering part is not
+built yet says so and names the part that will cover it, and its open row
+stands in signoff/pending.
 
 ----------------------------------------------------------------------------
 1. Findings of the design review
@@ -53,9 +44,9 @@ The findings R1 to R10 of the design review are listed below.
        records three attempts (centring, inversion level and K, rppd
        geometry). A crossing that still misses is listed in signoff/pending
        with its best figure.
-     - Not built yet. The sizing test over the crossing grid comes with
-       step 4 of the order of work (not filed yet), and ``make crossings``
-       on the schematic with step 5 of the order of work (not filed yet).
+     - Not built yet. The core sizing will evaluate row 1 over the
+       crossing grid with a test, and ``make crossings`` will run the
+       benches of the block's schematic at every crossing.
    * - R2
      - The mismatch equation took the kit's per-device coefficients as pair
        values and budgeted one pair per branch.
@@ -68,8 +59,9 @@ The findings R1 to R10 of the design review are listed below.
        A_VT and A_beta plus the W and L terms, and variances add along the
        whole chain of a branch. The target is 0.75 % per branch, because a
        sigma from 30 samples spreads by 13 %.
-     - Not built yet. A sizing test against a 300-sample run of one pair,
-       within 15 %, comes with step 4 of the order of work (not filed yet).
+     - Not built yet. The sizing of the block will carry a test of the
+       mismatch equation against a 300-sample run of one pair, within
+       15 %.
    * - R3
      - The start-up acted in the wrong sense.
      - Current injected into ``vgp`` in the zero state (``vgp`` at vdd,
@@ -79,8 +71,7 @@ The findings R1 to R10 of the design review are listed below.
      - The start-up draws current out of ``vgp`` (or injects it into
        ``vgn``) while ``vgn`` is low, and then turns off.
      - Not built yet. The startup bench (supply ramp and forced DC sweep)
-       at every corner comes with step 5 of the order of work (not filed
-       yet).
+       on the block's schematic will cover it at every corner.
    * - R4
      - Forced nodes that a deck cannot reach are dropped with only a
        warning, so row 5 and the start-up fault can run on weaker forcing.
@@ -96,9 +87,8 @@ The findings R1 to R10 of the design review are listed below.
        at the first point, so a missing name is an ngspice error that voids
        the run.
      - Not built yet. The startup bench on the clean copy and under the
-       start-up fault, at ss and cold, comes with steps 5 and 7 of the order
-       of work (not filed yet). The labels come with step 6 of the order of
-       work (not filed yet).
+       start-up fault, at ss and cold, will cover it, and the labels come
+       with the block layout.
    * - R5
      - No kind could build the core pair, the single devices or the
        start-up.
@@ -123,12 +113,14 @@ The findings R1 to R10 of the design review are listed below.
        with no device found.
      - medium
      - Each rppd's w and l in signoff's extracted netlist is compared with
-       the spec within 1 %. The finder also finds rppd bodies (GatPoly with
-       pSD and SalBlock outside Activ) and assigns them by the nets of their
-       heads. A matched cell whose count of found units differs from the
-       spec, zero included, fails.
+       the drawn unit within 1 %, and the series squares of each group,
+       traced from ``aK`` to ``bK``, with the spec's within 1 %. The finder
+       also finds rppd bodies (GatPoly with pSD and SalBlock outside Activ)
+       and assigns them by the nets of their heads. A matched cell whose
+       count of found units differs from the spec, zero included, fails.
      - tests/test_rppd_size.py (l halved fails, 0.5 % long passes, each
-       side of 1 %) and tests/test_matching.py (``D A A B B D`` and a row
+       side of 1 % for a body and for a group's squares, a forked or broken
+       chain fails) and tests/test_matching.py (``D A A B B D`` and a row
        ending in A fail for rppd as for MOS, no units found fails). ``make
        checks`` runs both on every rppd grid case.
    * - R7
@@ -158,12 +150,13 @@ The findings R1 to R10 of the design review are listed below.
      - low
      - Centroids are compared in integer database units by cross-multiplying
        the area-weighted sums. Any difference fails, which is stricter
-       than one grid step, so one unit moved by 10 nm in a device of eight
-       units (a centroid shift of 1.25 nm) fails as well.
+       than one grid step, so one unit moved by 10 nm in a device of four
+       units (a centroid shift of 2.5 nm) fails as well.
      - tests/test_matching.py: a symmetric row whose centroid lies on a
-       half grid point passes, one unit moved by 10 nm fails, and a 5 nm
-       shift of the whole cell changes no verdict. ``make checks`` runs the
-       centroid check on every grid case.
+       half grid point passes, one unit moved by 10 nm fails, one of four
+       units moved by 10 nm (2.5 nm of centroid) fails, and a 5 nm shift of
+       the whole cell changes no verdict. ``make checks`` runs the centroid
+       check on every grid case.
    * - R9
      - The block's GDS would pass 50 KB.
      - One Magic-generated hv nmos with 10 fingers and a ring wrote 68,492
@@ -177,9 +170,9 @@ The findings R1 to R10 of the design review are listed below.
        units are small read-only GDS cells from the package's KLayout
        Python, which Magic reads after ``gds readonly true``.
      - The size test fails any built or committed view of 50 KB or more
-       on the largest grid case and on the largest case of each kind. The same test on the block is not
-       built yet and comes with step 6 of the order of work (not filed
-       yet).
+       on the largest grid case and on the largest case of each kind. The
+       same test on the block is not built yet and comes with the block
+       layout.
    * - R10
      - The drain-voltage error of the b1 mirror was missing from the
        sizing.
@@ -192,18 +185,106 @@ The findings R1 to R10 of the design review are listed below.
        L of at least 2.5 um, or a cascode that holds its drain at the
        diode's voltage with the cascode node's pole in the bandwidth
        equation.
-     - Not built yet. The dc bench's ``b1_ratio`` at tt comes with step 5
-       of the order of work (not filed yet), and a sizing test against one
-       mirror simulated at L 1.5 um with step 4 of the order of work (not
-       filed yet).
+     - Not built yet. The dc bench's ``b1_ratio`` at tt on the block's
+       schematic, and a sizing test against one mirror simulated at L
+       1.5 um, will cover it.
 
 ----------------------------------------------------------------------------
-2. Cases from the second review
+2. Findings on the changed plan
 ----------------------------------------------------------------------------
 
-A second review of the plan (issue 7) worked the three cases below, and
-each of them held for the plan as written. Each concerns a part that is not
-built yet, so the rule that the part must follow is entered with it.
+The findings S1 to S5 were made on the plan after the primitives were
+built, partly on a stand-in cascoded core in ngspice (L 2 um, K = 4,
+5 kOhm, tt, 27 C, 18.96 uA).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 22 6 28 26
+
+   * - Ref
+     - Finding
+     - Failing case
+     - Severity
+     - Fix in the project
+     - Covered by
+   * - S1
+     - A start-up acting on one main gate cannot start a core whose
+       cascodes are self-biased.
+     - On a 10 us ramp to 3.3 V the start-up was fully on and ``vgp`` near
+       0 V, but the PMOS cascode gate sat at 2.97 V, the NMOS cascode gate
+       at 0.13 V and the current in R at 9.9 pA. A second pull-down on the
+       PMOS cascode gate from the same sense node started the core to
+       18.96 uA.
+     - high
+     - The sense node of the start-up also pulls the PMOS cascode gate low.
+     - Not built yet. The sizing's start-up charge estimate and the startup
+       bench at every corner and crossing will cover it.
+   * - S2
+     - The forced DC test from ``.nodeset`` passes a core with no start-up.
+     - With the start-up removed and every zero-state node given a
+       ``.nodeset``, gmin stepping converged to 18.94 uA at 3.0 V, so
+       forced_min_ua passed. A 10 us transient from ``.ic`` without
+       ``uic`` held 0.1 pA without the start-up and 18.96 uA with it.
+     - high
+     - The zero state is held and released, by a DC continuation with the
+       forcing resistance swept from 1 Ohm to 1 TOhm, or by a short
+       transient from ``.ic``, at 3.0, 3.3 and 3.6 V. A copy without the
+       start-up must read near zero.
+     - Not built yet. The startup bench on a schematic copy without the
+       start-up, and the start-up fault after layout, will cover it.
+   * - S3
+     - The rppd bulk is vss in the layout but a net of its own in the
+       schematic.
+     - Magic extracts the rppd with a substrate terminal, which the kit's
+       netgen setup compares. In the block it lands on vss through the
+       ties, while the rppd subcircuit had no bulk port.
+     - medium
+     - Every rppd cell has a bulk port ``b``, labelled on its substrate tie
+       or ring, and each rppd's third terminal is ``b`` in the SPICE view
+       and the symbol.
+     - Every rppd grid case, whose bulk is the named port ``b`` and not
+       ground, passes lvs in ``signoff run signoff/primitives.toml``, and
+       tests/test_rppd.py holds the port and the third terminal. Block lvs,
+       with ``b`` joined to vss, is not built yet and comes with the block
+       layout.
+   * - S4
+     - Half units broke the unit-count invariant, and the plan's 1:2 example
+       broke its own rule.
+     - A (1, 1) pair has two odd counts, so it is drawn in half units, and
+       a check that expects one unit per device fails every pair. With one
+       odd count, 1:2 is ``D B A B D``.
+     - medium
+     - A row splits its units only where two or more counts are odd, and a
+       split unit keeps the device's total (half the fingers, else half the
+       finger width, or half the rppd length in series). The checks count
+       against the spec: drawn units against the ratio and the split,
+       gate width against units times fingers times w, rppd squares per
+       group against the spec's.
+     - tests/test_pattern.py (the rows of every ratio), tests/test_size.py
+       (half units pass, a device drawn with twice its W fails, a body of
+       the right squares and the wrong width fails),
+       tests/test_extracted_size.py (the total W of every MOS device of the
+       grid in signoff's extracted netlist), tests/test_rppd_resistance.py
+       (group A of an rppd (1, 8) reads one unit within 1 %), and
+       ``make checks`` on every grid case, six of them odd-count cases.
+   * - S5
+     - A tolerance of one grid step misses a displaced unit of a device
+       with many units.
+     - In ``D B B A B B D``, moving one M2 unit by 10 nm moves its
+       centroid by 2.5 nm, under the 5 nm step.
+     - low
+     - Centroids must be exactly equal in integer database units.
+     - tests/test_matching.py: one of the four B units of ``D B B A B B D``
+       moved by 10 nm in x or y fails the centroid check with a spread of
+       5/2 nm.
+
+----------------------------------------------------------------------------
+3. Cases worked on the changed plan
+----------------------------------------------------------------------------
+
+The three cases below held for the plan as written. Each concerns a part
+that is not built yet, so the rule that the part must follow is entered
+with it.
 
 .. list-table::
    :header-rows: 1
@@ -223,7 +304,7 @@ built yet, so the rule that the part must follow is entered with it.
      - ``make crossings`` runs every bench that feeds a gating row (dc, ac,
        rout, startup, supply) at every crossing, on the schematic and after
        extraction, and lists any row that was not run.
-     - steps 5 and 7 of the order of work (not filed yet)
+     - the benches of the block, on the schematic and after extraction
      - not built yet; listed in signoff/pending
        (``rebar:review:crossings_all_benches``)
    * - 2
@@ -234,7 +315,7 @@ built yet, so the rule that the part must follow is entered with it.
      - The final value comes from the started DC operating point at the
        same corner and supply. The figure fails if the transient never
        reaches 90 % of it.
-     - step 5 of the order of work (not filed yet)
+     - the startup bench
      - not built yet; listed in signoff/pending
        (``rebar:review:t90_final_value``)
    * - 3
@@ -247,6 +328,6 @@ built yet, so the rule that the part must follow is entered with it.
        corner, chooses the inversion level with the least drift that still
        meets row 1, and gives the remaining error to the multiplier as an
        interface figure before layout.
-     - step 4 of the order of work (not filed yet)
+     - the core sizing
      - not built yet; listed in signoff/pending
        (``rebar:review:beta_r2_drift``)

@@ -17,7 +17,9 @@ matched kind places its units in one common-centroid row with dummies at
 both ends, and every cell carries its own substrate or well tie, either as
 a strip under the row or as a closed tap ring. Each cell comes with a .mag,
 a GDS, a SPICE subcircuit and an xschem symbol, and the two views are
-written from the spec, apart from the layout.
+written from the spec, apart from the layout. Every drawn device equals
+its spec in total W, L and fingers, or in series squares for an rppd
+group, whatever its units are split into.
 
 ----------------------------------------------------------------------------
 2. Kinds and ports
@@ -53,28 +55,383 @@ unit_array from 1, and N the outputs of a mirror.
      - one row, every terminal of a group apart, dummies on ``b``
    * - unit_array
      - rppd
-     - ``aK``, ``bK``
-     - one row, the units of a group in series from ``aK`` to ``bK``
+     - ``aK``, ``bK``, ``b``
+     - one row, the units of a group in series from ``aK`` to ``bK``, the
+       substrate tie on ``b``
    * - guard_ring
      - p+ tap, n+ tap in NWell
      - ``tie``
      - closed ring around an opening of ``w`` by ``l``
 
 Any kind but guard_ring takes ``ring = true``, which draws a closed tap ring
-around the cell in place of the tie strip. The ring is then the bulk ``b``
-of a MOS cell, and the substrate of an rppd cell.
+around the cell in place of the tie strip, and the ring is then the bulk
+``b``. The third terminal of every rppd is ``b`` in the SPICE view, because
+Magic extracts the rppd with a substrate terminal, which LVS compares.
 
 ----------------------------------------------------------------------------
-3. Layout
+3. Placement
+----------------------------------------------------------------------------
+
+A common-centroid row places the units of every device mirror-symmetric
+about its centre. One device with an odd count takes the centre slot, so a
+row never holds more units than the ratio asks for where at most one count
+is odd. Where two or more counts are odd, every unit is split in two, and
+the drawn device keeps the spec's total as shown below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 56
+
+   * - Ratio
+     - Row
+     - Units drawn
+   * - (1, 2)
+     - ``D B A B D``
+     - as the spec
+   * - (1, 4)
+     - ``D B B A B B D``
+     - as the spec
+   * - (1, 2, 2)
+     - ``D B C A C B D``
+     - as the spec
+   * - (1, 1)
+     - ``D A B B A D``
+     - two half units of each device
+   * - (1, 3)
+     - ``D B A B B B B A B D``
+     - two half units for each unit
+
+A MOS unit is split into half its fingers where their count is even, and
+otherwise into fingers of half the width, which must stay 0.30 um or wider
+on the 5 nm grid. An rppd unit is split into two bodies of half its length
+in series, each at least 0.5 um long (Rppd.e). A spec whose units cannot be
+split is refused with a ``SpecError`` that names the ways out (more
+fingers, a wider finger or longer body, a ratio with at most one odd count,
+or the interdigitated pattern). ``interdigitated`` alternates whole units
+and makes no centroid claim, and an explicit row is accepted only where its
+centroids coincide, its units split by its multiple of the ratio.
+
+A split costs the following. A half-width finger has twice the gate
+stripes of the whole device and more edge per um of W. A split rppd unit
+has two more heads in series, which raise the group's resistance over that
+of one whole body: 12.0 % for rppd_array_1x1 (two bodies of 1 um for a
+unit of 2 um, w 1 um) and 8.3 % for rppd_array_1x3 (1.5 um for 3 um), while
+group A of rppd_array_1x8, which is not split, reads one whole body within
+0.01 %. These figures come from 1 V across each group of the netlist of
+``signoff extract`` at tt, against one rppd of the unit's size in the same
+ngspice run (the deck of tests/test_rppd_resistance.py). The squares in
+series are unchanged.
+
+----------------------------------------------------------------------------
+4. Grid of cases
+----------------------------------------------------------------------------
+
+The cases of tests/cases/grid.toml are built and signed off on every run of
+``make test``. The areas are the ``area_um2`` figures of ``signoff run
+signoff/primitives.toml`` in the run made for the split units, where every
+case passed drc and every case with a device passed lvs. The last column is
+the area over one device of the same W, L and fingers drawn by the kit's
+own Magic generator, as printed by ``make kit-area`` in the same tree. The
+kit's MOS device has no substrate tie, and its rppd carries a guard ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 8 22 8 9 9
+
+   * - Cell
+     - Kind
+     - Device
+     - W x fingers / L (um)
+     - Ratio
+     - Area (um2)
+     - Over kit
+   * - nmos_mirror_1x1
+     - simple_mirror
+     - nmos
+     - 2 x 2 / 1, half units
+     - 1:1
+     - 71.41
+     - 7.24
+   * - nmos_mirror_1x4
+     - simple_mirror
+     - nmos
+     - 2 x 2 / 1
+     - 1:4
+     - 131.17
+     - 13.3
+   * - nmos_mirror_1x2x2
+     - simple_mirror
+     - nmos
+     - 1 x 1 / 2, two dummies an end
+     - 1:2:2
+     - 134.35
+     - 24.0
+   * - nmos_mirror_1x3
+     - simple_mirror
+     - nmos
+     - 3 x 3 / 1, half-width units
+     - 1:3
+     - 229.27
+     - 12.3
+   * - pmos_mirror_1x1
+     - simple_mirror
+     - pmos
+     - 3 x 2 / 1, half units
+     - 1:1
+     - 121.13
+     - 6.64
+   * - pmos_mirror_1x2
+     - simple_mirror
+     - pmos
+     - 2 x 2 / 0.8
+     - 1:2
+     - 124.87
+     - 9.88
+   * - nmos_pair_w4_l1
+     - diff_pair
+     - nmos
+     - 4 x 2 / 1, half units
+     - 1:1
+     - 100.34
+     - 5.88
+   * - nmos_pair_w1p5_l0p45
+     - diff_pair
+     - nmos
+     - 1.5 x 1 / 0.45, half-width units
+     - 1:1
+     - 43.05
+     - 11.5
+   * - nmos_pair_w2_l2_interdigitated
+     - diff_pair
+     - nmos
+     - 2 x 4 / 2, interdigitated
+     - 1:1
+     - 232.66
+     - 8.20
+   * - pmos_pair_w3_l1
+     - diff_pair
+     - pmos
+     - 3 x 2 / 1, half units
+     - 1:1
+     - 122.14
+     - 6.70
+   * - pmos_pair_w2_f3
+     - diff_pair
+     - pmos
+     - 2 x 3 / 1, half-width units
+     - 1:1
+     - 197.44
+     - 10.7
+   * - nmos_cascode_1x2
+     - cascode_mirror
+     - nmos
+     - 2 x 2 / 1
+     - 1:2
+     - 214.69
+     - 21.8
+   * - pmos_cascode_1x1
+     - cascode_mirror
+     - pmos
+     - 3 x 2 / 1, half units
+     - 1:1
+     - 242.62
+     - 13.3
+   * - pmos_cascode_1x3
+     - cascode_mirror
+     - pmos
+     - 2 x 2 / 1, half units
+     - 1:3
+     - 310.81
+     - 22.3
+   * - nmos_core_pair_1x4
+     - unit_array
+     - nmos
+     - 5 x 4 / 2, sources apart
+     - 1:4
+     - 697.96
+     - 11.7
+   * - nmos_array_3x5
+     - unit_array
+     - nmos
+     - 1 x 1 / 1, half-width units
+     - 3:5
+     - 196.88
+     - 51.0
+   * - nmos_single
+     - unit_array
+     - nmos
+     - 2 x 2 / 0.5, no dummies
+     - 1
+     - 14.69
+     - 2.06
+   * - pmos_single
+     - unit_array
+     - pmos
+     - 2 x 2 / 0.5, no dummies
+     - 1
+     - 29.45
+     - 2.75
+   * - nmos_mirror_1x1_ring
+     - simple_mirror
+     - nmos
+     - 2 x 2 / 1, p+ ring
+     - 1:1
+     - 108.53
+     - 11.0
+   * - pmos_pair_w3_l1_ring
+     - diff_pair
+     - pmos
+     - 3 x 2 / 1, n+ ring in NWell
+     - 1:1
+     - 162.62
+     - 8.92
+   * - nmos_guard_ring
+     - guard_ring
+     - p+ tap
+     - opening 5 x 3
+     - 
+     - 26.67
+     - no device
+   * - pmos_guard_ring
+     - guard_ring
+     - n+ tap
+     - opening 5 x 3
+     - 
+     - 44.16
+     - no device
+   * - rppd_array_1x1
+     - unit_array
+     - rppd
+     - 1 / 2, half-length units
+     - 1:1
+     - 71.31
+     - 6.63
+   * - rppd_array_1x3
+     - unit_array
+     - rppd
+     - 1 / 3, half-length units
+     - 1:3
+     - 138.64
+     - 10.5
+   * - rppd_array_1x4
+     - unit_array
+     - rppd
+     - 1 / 4
+     - 1:4
+     - 122.63
+     - 7.80
+   * - rppd_array_1x8
+     - unit_array
+     - rppd
+     - 2 / 10
+     - 1:8
+     - 487.25
+     - 11.3
+   * - rppd_single
+     - unit_array
+     - rppd
+     - 0.5 / 1, no dummies
+     - 1
+     - 5.09
+     - 0.770
+   * - rppd_array_1x1_ring
+     - unit_array
+     - rppd
+     - 1 / 2, half-length units, p+ ring
+     - 1:1
+     - 103.32
+     - 9.60
+
+A guard_ring alone holds no device, and ``signoff run`` fails the lvs of a
+cell without devices. The lvs items of the two standalone rings therefore
+stay open in signoff/pending with a ``tool:`` reason, and their drc passes.
+
+----------------------------------------------------------------------------
+5. Layout checks
+----------------------------------------------------------------------------
+
+``make checks`` runs the project's own checks below on the built GDS of
+every grid case they apply to, and on the netlists that ``signoff extract``
+writes for every case. A check that cannot run fails, and a failure listed
+in signoff/pending as ``rebar:check:CHECK:CELL`` is printed as open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 62
+
+   * - Check
+     - Applies to
+     - Fails when
+   * - finger_count
+     - MOS cells
+     - a unit has other than the drawn unit's gate stripes, or a device
+       other than its drawn units times those
+   * - unit_count
+     - cells with devices
+     - the units found for a device differ from its count in the ratio
+       times the split, or the dummies from the row, none found included
+   * - device_size
+     - cells with devices
+     - a device's gate width summed over its stripes differs from units
+       times fingers times w of the spec, a stripe from the spec's l, an
+       rppd body from the spec's w, or an rppd group's series squares from
+       the spec's
+   * - centroid
+     - matched rows in common centroid
+     - the area-weighted centroids of the devices of one row differ at
+       all, compared in integer database units
+   * - end_dummies
+     - matched kinds
+     - a row has fewer than ``dummies`` dummy units at either end
+   * - ring_closure
+     - ringed cells and guard rings
+     - the tap Activ or its Metal1 is not one polygon with one hole, or a
+       device lies outside the hole
+   * - rppd_size
+     - rppd cells
+     - in the netlist of ``signoff extract``, an rppd differs from the
+       drawn unit's w or l by more than 1 %, a group's chain from ``aK``
+       to ``bK`` forks or breaks, or its series squares differ from the
+       spec's by more than 1 %
+   * - lu_b
+     - every cell
+     - a point of N+ Activ outside NWell lies more than 20 um (Euclidean)
+       from a pSD substrate tie
+   * - wide_metal
+     - every cell
+     - a space beside a wide line is under the wide-metal spacing of the
+       kit's rules (M1.e, M1.f, Mn.e, Mn.f and the TopMetal2 rule), with
+       the width and run qualifiers
+
+The last two repeat rules of the kit's deck, which ``signoff run`` also
+applies, and their verdict is reported beside signoff's, never in its
+place. On small probe layouts the kit's deck did not flag two 0.4 um Metal2
+lines 0.235 um apart, nor an N+ strip whose far end lies 20.05 um from a
+tie, and the own scripts flag both.
+
+Two views are checked by pytest as well. ``python -m rebar.checks.symbol_pins``
+netlists every committed symbol with xschem alone and compares each
+instance's pin order with the ``.subckt`` line, and signoff plants a symbol
+writer with its pins in side order (fault ``symbol_side_order``), which it
+must catch. tests/test_magic_extract.py runs Magic's hierarchical
+extraction on an nmos, two pmos and an rppd cell and counts the devices
+against the placement. tests/test_extracted_size.py sums the W of every MOS
+device of the grid in signoff's extracted netlists against the spec.
+
+----------------------------------------------------------------------------
+6. Layout pictures
 ----------------------------------------------------------------------------
 
 One cell of each kind is shown below, drawn from build/gds by ``make
 figures`` with the kit's layer colours (Activ, GatPoly, Cont, metals, vias,
-NWell, SalBlock and pSD only).
+NWell, SalBlock and pSD only). The pictures were drawn from the layout code
+of commit COMMIT, which ``make figures`` records in
+doc/figures/drawn_at.txt.
 
 .. figure:: figures/nmos_mirror_1x4.png
 
-   simple_mirror nmos_mirror_1x4, W 2 um x 2 fingers, L 1 um, 1:4.
+   simple_mirror nmos_mirror_1x4, W 2 um x 2 fingers, L 1 um, 1:4, the
+   input device in the centre slot.
 
 .. figure:: figures/nmos_cascode_1x2.png
 
@@ -82,7 +439,8 @@ NWell, SalBlock and pSD only).
 
 .. figure:: figures/nmos_pair_w4_l1.png
 
-   diff_pair nmos_pair_w4_l1, W 4 um x 2 fingers, L 1 um.
+   diff_pair nmos_pair_w4_l1, W 4 um x 2 fingers, L 1 um, in half units of
+   one finger.
 
 .. figure:: figures/nmos_core_pair_1x4.png
 
@@ -95,14 +453,14 @@ NWell, SalBlock and pSD only).
 
 .. figure:: figures/pmos_pair_w3_l1_ring.png
 
-   diff_pair pmos_pair_w3_l1_ring, W 3 um x 2 fingers, L 1 um, in an n+
-   tap ring in NWell.
+   diff_pair pmos_pair_w3_l1_ring, W 3 um x 2 fingers, L 1 um, in half
+   units of one finger, in an n+ tap ring in NWell.
 
 ----------------------------------------------------------------------------
-4. Differential pair against the square law
+7. Differential pair against the square law
 ----------------------------------------------------------------------------
 
-4.1 Bench
+7.1 Bench
 =========
 
 The pair bench xschem/pair.sch places every diff_pair case of the grid with
@@ -136,16 +494,18 @@ expansion of the law. A cubic term worth 1.05 % of the law's value at the
 range end fails the pair_law limit, and one worth 0.95 % passes
 (tests/test_pair_law.py).
 
-4.2 Tail current
+7.2 Tail current
 ================
 
 The tail current of each pair is chosen so that each device runs at
 2ID/gm = sqrt(I_SS/beta) near 300 mV at tt, an inversion coefficient of 14
 to 20, which is strong inversion below the current at which the fitted beta
-peaks and mobility degradation starts to lower it. The 0.45 um pair reaches
-that peak at 60 uA (ss) to 80 uA (ff), so it runs at 55 uA and 245 mV, near
-an inversion coefficient of 10. Far below these currents the pairs tend to
-the exponential law and the law error grows.
+peaks and mobility degradation starts to lower it. The 0.45 um pair runs at
+27.5 uA and 247 mV, near an inversion coefficient of 10. Far below these
+currents the pairs tend to the exponential law and the law error grows.
+The fitted beta and overdrive below are printed by the post script of the
+pair bench (``python -m rebar.checks.pair_law`` on the tt run of ``signoff
+run signoff/primitives.toml``).
 
 .. list-table::
    :header-rows: 1
@@ -156,29 +516,37 @@ the exponential law and the law error grows.
      - sqrt(I_SS/beta) at tt
      - beta at tt (uA/V^2)
    * - nmos_pair_w4_l1
-     - 150 uA
+     - 75 uA
      - 306 mV
-     - 1600
+     - 800
    * - nmos_pair_w1p5_l0p45
-     - 55 uA
-     - 244 mV
-     - 922
+     - 27.5 uA
+     - 247 mV
+     - 451
    * - nmos_pair_w2_l2_interdigitated
      - 30 uA
      - 295 mV
      - 345
    * - pmos_pair_w3_l1, pmos_pair_w3_l1_ring
-     - 30 uA
+     - 15 uA
      - 306 mV
-     - 321
+     - 161
+   * - pmos_pair_w2_f3
+     - 15 uA
+     - 300 mV
+     - 167
 
-4.3 Results
+The split pairs draw half the W that they were drawn with before units were
+split, and their fitted beta is half the former figure (nmos_pair_w4_l1:
+800 against 1600 uA/V^2), so their tails were halved to keep the overdrive.
+
+7.3 Results
 ===========
 
-The figures below were printed by the pair bench in the ``signoff run
-signoff/primitives.toml`` of issue 5, on the extracted netlists, at the
-three corners of the primitives table. The ringed pmos pair gave the same
-figures as the plain one to the digits shown.
+The figures below were printed by the pair bench in ``signoff run
+signoff/primitives.toml`` on the extracted netlists, at the three corners
+of the primitives table. The ringed pmos pair gave the same figures as the
+plain one to the digits shown.
 
 .. list-table::
    :header-rows: 1
@@ -199,12 +567,12 @@ figures as the plain one to the digits shown.
      - 0.354
      - 0.357
    * - nmos_pair_w1p5_l0p45
-     - 0.175
-     - 0.154
-     - 0.190
-     - 0.330
+     - 0.157
+     - 0.137
+     - 0.173
      - 0.325
-     - 0.334
+     - 0.320
+     - 0.329
    * - nmos_pair_w2_l2_interdigitated
      - 0.297
      - 0.291
@@ -219,6 +587,13 @@ figures as the plain one to the digits shown.
      - 0.347
      - 0.346
      - 0.348
+   * - pmos_pair_w2_f3
+     - 0.251
+     - 0.247
+     - 0.255
+     - 0.349
+     - 0.348
+     - 0.350
 
 The pair_law row is met on every case at every corner, with 0.304 % at
 worst. No case meets the chapter's 0.2 % THD, and none can while it follows

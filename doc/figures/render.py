@@ -2,9 +2,11 @@
 # doc/figures/render.py  layout pictures for the datasheets
 # ----------------------------------------------------------------------
 # Writes doc/figures/CELL.png from build/gds/CELL.gds with the kit's
-# layer colours. Run by `make figures`; the PNG files are generated.
+# layer colours, and the commit that drew them to doc/figures/drawn_at.txt.
+# Run by `make figures`; the PNG files are generated.
 
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -36,7 +38,27 @@ def render(gds, png, layer_properties):
     view.save_image(str(png), WIDTH, HEIGHT)
 
 
+def drawing_commit():
+    """HEAD, where the layout code and the cases are committed as they are."""
+    def git(*words):
+        result = subprocess.run(["git", *words], capture_output=True, text=True)
+        if result.returncode != 0:
+            raise RuntimeError(f"git {' '.join(words)}: {result.stderr.strip()}")
+        return result.stdout.strip()
+
+    changed = git("status", "--porcelain", "--", "rebar", "tests/cases")
+    if changed:
+        raise RuntimeError("the layout code or the cases differ from HEAD, so no commit "
+                           "drew the pictures; commit first:\n" + changed)
+    return git("rev-parse", "--short=12", "HEAD")
+
+
 def main(argv):
+    try:
+        commit = drawing_commit()
+    except (OSError, RuntimeError) as error:
+        print(f"render: {error}", file=sys.stderr)
+        return 1
     root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     layer_properties = root / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
     if not layer_properties.is_file():
@@ -50,6 +72,9 @@ def main(argv):
         png = Path("doc") / "figures" / f"{cell}.png"
         render(gds, png, layer_properties)
         print(png)
+    stamp = Path("doc") / "figures" / "drawn_at.txt"
+    stamp.write_text(f"commit {commit}\n" + "".join(f"{cell}.png\n" for cell in argv))
+    print(stamp)
     return 0
 
 
