@@ -1,11 +1,6 @@
 # ----------------------------------------------------------------------
-# tests/test_symbol_pins.py  pin order of the committed symbols against
-#                            the .subckt lines, netlisted by xschem
+# tests/test_symbol_pins.py  symbol pin order netlisted by xschem
 # ----------------------------------------------------------------------
-#
-# Every symbol of the grid is placed on one generated schematic and
-# netlisted by one xschem run (rebar.checks.symbol_pins). A run that cannot
-# be made or read fails every cell, never skips it.
 
 import stat
 from pathlib import Path

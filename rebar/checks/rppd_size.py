@@ -10,7 +10,7 @@ from pathlib import Path
 from rebar.checks.gds import CheckError, Verdict
 from rebar.pattern import placement
 from rebar.spec import DUMMY
-from rebar.views.spice import UM, parse_number
+from rebar.views.spice import UM, parse_number, statements
 
 CHECK = "rppd_size"
 MODEL = "rppd"
@@ -42,19 +42,6 @@ def length_um(text):
         return parse_number(text) / UM
     except ValueError:
         return None
-
-
-def _lines(text):
-    """Logical lines as (first line number, text), continuations joined."""
-    joined = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.strip()
-        if line.startswith("+") and joined:
-            start, previous = joined[-1]
-            joined[-1] = (start, previous + " " + line[1:].strip())
-        else:
-            joined.append((number, line))
-    return joined
 
 
 def _parse_rppd(path, number, line):
@@ -102,9 +89,11 @@ def read_rppd(path, cell):
 
     subckts = []
     found = []
-    for number, line in _lines(text):
-        if not line or line.startswith("*"):
-            continue
+    try:
+        lines = statements(text, str(path))
+    except ValueError as error:
+        raise CheckError(str(error)) from error
+    for number, line in lines:
         words = line.split()
         if words[0].lower() == ".subckt":
             if len(words) < 2:

@@ -1,21 +1,6 @@
 # ----------------------------------------------------------------------
-# rebar/checks/symbol_pins.py  pin order of each xschem symbol against
-#                              the .subckt line of its SPICE view
+# rebar/checks/symbol_pins.py  symbol pin order against the .subckt line
 # ----------------------------------------------------------------------
-#
-# LVS reads cells/CELL.spice and never the symbol, so a symbol whose pins
-# come out of port order passes every layout check while a bench drawn
-# with it connects the wrong nets. This check places one instance of every
-# symbol on one generated schematic, wires each pin to an iopin n<K>_<pin>,
-# netlists it once with xschem and reads each instance line back.
-#
-# The symbols are netlisted as copies in a folder that holds no .spice.
-# When xschem can open the file that spice_sym_def includes, its
-# has_included_subcircuit() takes the port order from that .subckt line
-# and hides the symbol's own order; that own order is what every netlist
-# gets where the include cannot be read, so it is the one checked here.
-#
-#     python -m rebar.checks.symbol_pins [FOLDER] [--cases GRID]
 
 import argparse
 import os
@@ -27,7 +12,7 @@ import tempfile
 from pathlib import Path
 
 from rebar.build import BuildError, load_cases
-from rebar.views.spice import read_subckt
+from rebar.views.spice import read_subckt, statements
 from rebar.views.symbol import XSCHEM_VERSION
 
 CASES = Path("tests") / "cases" / "grid.toml"
@@ -152,20 +137,12 @@ def run_xschem(schematic, workdir, library):
 # Netlist
 # ----------------------------------------------------------------------
 
-def statements(text):
+def logical_lines(text):
     """Netlist lines with + continuations joined; comments and blank lines dropped."""
-    joined = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not joined:
-                raise PinError(f"netlist line {number}: continuation with nothing before it")
-            joined[-1] += " " + line[1:].strip()
-            continue
-        joined.append(line)
-    return joined
+    try:
+        return [line for _, line in statements(text, "netlist")]
+    except ValueError as error:
+        raise PinError(str(error)) from error
 
 
 def parse_instance(line, index, cell):
@@ -190,7 +167,7 @@ def parse_instance(line, index, cell):
 
 def instance_pins(text, cells):
     """{cell: pins} of every instance x<K> of cells[K] in a netlist, each found exactly once."""
-    lines = statements(text)
+    lines = logical_lines(text)
     if not lines:
         raise PinError("the netlist holds no statement")
     found = {}
@@ -219,7 +196,7 @@ def readable_includes(text):
     Any such file could have given xschem a .subckt port order in place of
     the symbol's own, so the check refuses to read that netlist."""
     found = []
-    for line in statements(text):
+    for line in logical_lines(text):
         fields = line.split(None, 1)
         if fields[0].lower() == ".include" and len(fields) == 2:
             path = Path(fields[1].strip().strip('"'))
@@ -253,6 +230,11 @@ def compare(cell, pins, ports):
 # One folder
 # ----------------------------------------------------------------------
 
+# xschem takes the port order from the .subckt line of the file that
+# spice_sym_def includes, where it can read that file, and so hides the
+# symbol's own order. A bench whose include cannot be read gets the
+# symbol's order, so the symbols are netlisted as copies in a folder that
+# holds no .spice.
 def copy_symbols(folder, cells, target):
     """Byte copies of folder/CELL.sym in target, a new folder without any .spice."""
     target = Path(target)

@@ -186,6 +186,22 @@ def write_subckt(path, cell, ports, devices, description):
 # Reader
 # ----------------------------------------------------------------------
 
+def statements(text, where="text"):
+    """Lines as (first line number, text), + continuations joined, comments dropped."""
+    joined = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise ValueError(f"{where}:{number}: continuation with nothing before it")
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:].strip())
+            continue
+        joined.append((number, line))
+    return joined
+
+
 def read_subckt(source):
     if isinstance(source, Path) or (isinstance(source, str) and "\n" not in source):
         path = Path(source)
@@ -199,24 +215,11 @@ def read_subckt(source):
     else:
         raise ValueError(f"cannot read a subcircuit from {type(source).__name__}")
 
-    # join continuation lines, remembering the first line number of each
-    statements = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not statements:
-                raise ValueError(f"{where}:{number}: continuation with nothing before it")
-            statements[-1][1] += " " + line[1:].strip()
-            continue
-        statements.append([number, line])
-
     cell = None
     ports = None
     devices = []
     ended = False
-    for number, line in statements:
+    for number, line in statements(text, where):
         fields = line.split()
         keyword = fields[0].lower()
 
