@@ -90,14 +90,15 @@ xschem/.spiceinit: $(SPICEINIT)
 # Tests
 # ----------------------------------------------------------------------
 
+# The checks run first, because pytest reads the netlists that they extract.
 test: cells views
-	$(PYTHON) -m pytest -q
 	$(MAKE) --no-print-directory checks
+	$(PYTHON) -m pytest -q
 	signoff run signoff/primitives.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# own layout checks on the GDS, rppd sizes from signoff's extraction
+# own layout checks on the GDS and on signoff's extracted netlists
 checks: cells
 	signoff extract signoff/primitives.toml
 	$(PYTHON) -m rebar.checks all $(CASES)

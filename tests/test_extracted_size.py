@@ -14,7 +14,6 @@ from rebar.views.spice import UM, parse_number
 
 ROOT = Path(__file__).resolve().parents[1]
 GRID = ROOT / "tests" / "cases" / "grid.toml"
-EXTRACTED = ROOT / "build" / "extracted"
 
 MOS_CASES = [spec for spec in load_cases(GRID) if spec.device in MOS_DEVICES
              and spec.kind != "guard_ring"]
@@ -55,10 +54,8 @@ def totals(spec, devices):
 
 
 @pytest.mark.parametrize("spec", MOS_CASES, ids=lambda spec: spec.name)
-def test_extracted_device_width_equals_the_spec(spec):
-    path = EXTRACTED / f"{spec.name}.spice"
-    if not path.is_file():
-        pytest.fail(f"{path} is missing; run make checks, which extracts every cell")
+def test_extracted_device_width_equals_the_spec(spec, built):
+    path = built("extracted", f"{spec.name}.spice", target="checks")
     devices = mos_devices(path.read_text(), spec.device)
     assert {l_nm for *_, l_nm in devices} == {Decimal(spec.l_nm)}
 

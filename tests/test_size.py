@@ -27,21 +27,14 @@ def drawn(tmp_path, spec):
     return gds
 
 
-def built(name):
-    path = ROOT / "build" / "gds" / f"{name}.gds"
-    if not path.is_file():
-        pytest.fail(f"{path} is missing; run make cells first")
-    return path
-
-
 # ----------------------------------------------------------------------
 # Grid
 # ----------------------------------------------------------------------
 
 @pytest.mark.parametrize("spec", [spec for spec in load_cases(GRID) if spec.kind != "guard_ring"],
                          ids=lambda spec: spec.name)
-def test_grid_case_has_the_spec_sizes(spec):
-    verdict = check_device_size(spec, built(spec.name))
+def test_grid_case_has_the_spec_sizes(spec, built):
+    verdict = check_device_size(spec, built("gds", f"{spec.name}.gds"))
     assert verdict.passed, verdict.line()
 
 
