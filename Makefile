@@ -5,16 +5,17 @@
 export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-VENV    := .venv
-PYTHON  := $(VENV)/bin/python
-CASES   := tests/cases/grid.toml
-SOURCES := $(shell find rebar -name '*.py' -not -path 'rebar/checks/*')
-CONFIGS := signoff/primitives.toml
+VENV       := .venv
+PYTHON     := $(VENV)/bin/python
+CASES      := tests/cases
+CASE_FILES := $(wildcard $(CASES)/*.toml)
+SOURCES    := $(shell find rebar -name '*.py' -not -path 'rebar/checks/*' -not -path 'rebar/bias/*')
+CONFIGS    := signoff/primitives.toml
 
 # The cell list is read when the Makefile is parsed, before the virtual
 # environment exists, so the system python3 runs rebar's own case reader.
 # That path imports only the standard library, as a test in tests/test_build.py checks.
-CELLS   := $(shell PYTHONPATH=$(CURDIR) python3 -m rebar cells $(CASES))
+CELLS      := $(shell PYTHONPATH=$(CURDIR) python3 -m rebar cells $(CASES))
 ifneq ($(.SHELLSTATUS),0)
 $(error python3 -m rebar cells $(CASES) failed, so the cell list is unknown)
 endif
@@ -39,7 +40,7 @@ $(VENV)/done: pyproject.toml
 # Cells
 # ----------------------------------------------------------------------
 
-build/tcl/%.tcl: $(CASES) $(SOURCES) | $(VENV)/done
+build/tcl/%.tcl: $(CASE_FILES) $(SOURCES) | $(VENV)/done
 	$(PYTHON) -m rebar tcl $(CASES) $*
 
 build/mag/%.mag build/gds/%.gds: build/tcl/%.tcl
@@ -65,7 +66,7 @@ all test: build/xschem/pair.sch build/xschem/pair.spice xschem/.spiceinit
 
 # The committed xschem/pair.sch is typed out by the same script, and the
 # rebuilt check holds it to this copy.
-build/xschem/pair.sch: xschem/pair_sch.py $(CASES) $(wildcard cells/*.sym) | $(VENV)/done
+build/xschem/pair.sch: xschem/pair_sch.py $(CASE_FILES) $(wildcard cells/*.sym) | $(VENV)/done
 	$(PYTHON) xschem/pair_sch.py $@
 
 # xschem keeps the library path cells relative, so the includes come out

@@ -28,10 +28,33 @@ class BuildError(RuntimeError):
 # ----------------------------------------------------------------------
 
 def load_cases(path):
-    """Specs of every [[case]] in a TOML file, in file order."""
+    """Specs of every [[case]] in a TOML file, or in every TOML file of a folder.
+
+    A folder's files are read in name order, and a case name may stand in
+    only one of them.
+    """
     path = Path(path)
-    if not path.is_file():
+    if path.is_dir():
+        files = sorted(path.glob("*.toml"))
+        if not files:
+            raise BuildError(f"{path}: holds no case file")
+    elif path.is_file():
+        files = [path]
+    else:
         raise BuildError(f"{path}: no such case file")
+
+    specs = []
+    for file in files:
+        specs += _load_file(file)
+
+    names = [spec.name for spec in specs]
+    for name in names:
+        if names.count(name) > 1:
+            raise BuildError(f"{path}: case name {name} is used twice")
+    return specs
+
+
+def _load_file(path):
     try:
         tables = tomllib.loads(path.read_text()).get("case")
     except tomllib.TOMLDecodeError as error:
@@ -45,11 +68,6 @@ def load_cases(path):
             specs.append(Spec.from_dict(table))
         except SpecError as error:
             raise BuildError(f"{path}: case {number}: {error}") from error
-
-    names = [spec.name for spec in specs]
-    for name in names:
-        if names.count(name) > 1:
-            raise BuildError(f"{path}: case name {name} is used twice")
     return specs
 
 

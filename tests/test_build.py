@@ -205,3 +205,18 @@ def test_every_committed_file_is_under_50_kb():
 def test_missing_build_names_the_make_target(built):
     with pytest.raises(pytest.fail.Exception, match="build/gds/nokit.gds is missing; run make cells"):
         built("gds", "nokit.gds")
+
+
+def test_case_folder_reads_every_file_in_name_order(tmp_path):
+    case = 'name = "{}"\nkind = "unit_array"\ndevice = "sg13_hv_nmos"\nw = 1.0\nl = 1.0\nratio = [1]\n'
+    (tmp_path / "b.toml").write_text("[[case]]\n" + case.format("second"))
+    (tmp_path / "a.toml").write_text("[[case]]\n" + case.format("first"))
+    assert [spec.name for spec in load_cases(tmp_path)] == ["first", "second"]
+    (tmp_path / "c.toml").write_text("[[case]]\n" + case.format("first"))
+    with pytest.raises(BuildError, match="first is used twice"):
+        load_cases(tmp_path)
+
+
+def test_empty_case_folder_fails(tmp_path):
+    with pytest.raises(BuildError, match="holds no case file"):
+        load_cases(tmp_path)

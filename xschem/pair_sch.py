@@ -11,7 +11,7 @@ from rebar.build import BuildError, load_cases
 from rebar.checks.pair_law import DATA_FILE, DIFF, KIND, TOTAL
 
 ROOT           = Path(__file__).resolve().parents[1]
-GRID           = ROOT / "tests" / "cases" / "grid.toml"
+GRID           = ROOT / "tests" / "cases"
 CELLS          = ROOT / "cells"
 XSCHEM_VERSION = "3.4.7"
 RULER          = "* " + "-" * 70

@@ -21,7 +21,7 @@ from rebar.build import BuildError, load_cases
 RANGE = 0.3
 
 DATA_FILE = "pair.data"
-GRID      = Path("tests") / "cases" / "grid.toml"
+GRID      = Path("tests") / "cases"
 KIND      = "diff_pair"
 DIFF      = "diff_"
 TOTAL     = "sum_"

@@ -15,7 +15,7 @@ from rebar.build import BuildError, load_cases
 from rebar.views.spice import read_subckt, statements
 from rebar.views.symbol import XSCHEM_VERSION
 
-CASES = Path("tests") / "cases" / "grid.toml"
+CASES = Path("tests") / "cases"
 FOLDER = Path("cells")
 XSCHEMRC = "ihp-sg13g2/libs.tech/xschem/xschemrc"
 XSCHEM_MINUTES = 5
