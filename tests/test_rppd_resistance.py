@@ -4,21 +4,17 @@
 
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from rebar.bias import ngspice
+
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
 RESISTOR_LIB = KIT / "libs.tech" / "ngspice" / "models" / "cornerRES.lib"
 TOLERANCE = 0.01
-SECONDS = 120
-
-_FIGURE = re.compile(r"^(r_\w+) = ([-+0-9.eE]+)$", re.M)
 
 
 def deck(cell, ports, groups, unit):
@@ -30,6 +26,8 @@ def deck(cell, ports, groups, unit):
     lines = [
         f"* {cell} group resistance",
         f".lib {RESISTOR_LIB} res_typ",
+        # dummies with joined heads float at DC
+        ".option rshunt=1e12",
         f".include {EXTRACTED / (cell + '.spice')}",
         f"xcell {' '.join(nets[port] for port in ports)} {cell}",
         f"xunit unit 0 0 rppd w={w}u l={l}u b=0",
@@ -44,22 +42,9 @@ def deck(cell, ports, groups, unit):
 
 
 def resistances(folder, text):
-    """Figures printed by one ngspice run; any error or missing figure fails."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
-    (folder / "group.sp").write_text(text)
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent))
-    result = subprocess.run(["ngspice", "-b", "group.sp"], cwd=folder, env=environment,
-                            stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                            timeout=SECONDS)
-    output = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"^\s*Error", output, re.M | re.I):
-        raise RuntimeError(f"ngspice failed (exit {result.returncode}):\n{output[-2000:]}")
-    figures = {name: float(value) for name, value in _FIGURE.findall(output)}
-    if not figures:
-        raise RuntimeError(f"ngspice printed no figure:\n{output[-2000:]}")
-    return figures
+    """Figures of one ngspice run; any error or missing figure fails."""
+    names = re.findall(r"^print (r_\w+)$", text, re.M)
+    return ngspice.run(text, folder / "run", names)
 
 
 def extracted(cell):
@@ -96,5 +81,5 @@ def test_split_groups_keep_their_resistance(tmp_path, cell, groups, unit, counts
 
 def test_deck_with_a_missing_cell_fails(tmp_path):
     text = deck("nokit_cell", ["a1", "b1", "b"], 1, (2, 10))
-    with pytest.raises(RuntimeError, match="ngspice"):
+    with pytest.raises(ngspice.SimError, match="rppd_array|nokit_cell"):
         resistances(tmp_path, text)

@@ -1,0 +1,284 @@
+# ----------------------------------------------------------------------
+# rebar/bias/core.py  constant-gm core, hand iref and its deck
+# ----------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass, field, replace
+
+from rebar.bias.model import inverse
+
+GRID_UM = 0.005
+
+
+class SizingError(ValueError):
+    """A design the hand equations cannot size or that the kit cannot draw."""
+
+
+# ----------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------
+
+def on_grid(value_um, step=GRID_UM):
+    """A length rounded to the layout grid, never to zero."""
+    return max(step, round(value_um / step) * step)
+
+
+@dataclass(frozen=True)
+class Fet:
+    """One MOS device as drawn: fingers of w on a gate of l, in units."""
+    w: float
+    l: float
+    fingers: int = 1
+    units: int = 1
+
+    @property
+    def width(self):
+        return self.w * self.fingers * self.units
+
+    @property
+    def squares(self):
+        return self.width / self.l
+
+    def netlist(self, name, drain, gate, source, bulk, model):
+        """Instance lines, one per unit, since no m= is put on an instance."""
+        return [f"x{name}_{unit} {drain} {gate} {source} {bulk} {model} "
+                f"w={self.w * self.fingers:.4f}u l={self.l:.4f}u ng={self.fingers}"
+                for unit in range(1, self.units + 1)]
+
+
+def fet_for(squares, l, finger_most=10.0, finger_least=0.3):
+    """A device of about the given squares at length l, in fingers of at most finger_most."""
+    width = squares * l
+    fingers = max(1, math.ceil(width / finger_most - 1e-9))
+    w = on_grid(width / fingers)
+    if w < finger_least:
+        raise SizingError(f"{squares:.3g} squares at l {l} um need a finger of {w} um, "
+                          f"under the {finger_least} um the rows draw")
+    return Fet(w, l, fingers)
+
+
+@dataclass(frozen=True)
+class Resistor:
+    """rppd bodies in series, units of w by l, with an rsil piece if any."""
+    w: float
+    l: float
+    units: int
+    rsil_w: float = 0.0
+    rsil_l: float = 0.0
+
+    @property
+    def squares(self):
+        return self.units * self.l / self.w
+
+    def netlist(self, top, bottom, bulk):
+        nets = [top] + [f"r{k}" for k in range(1, self.units)] + [bottom]
+        if self.rsil_l:
+            nets[-1] = "rsil_top"
+        lines = [f"xr{k} {nets[k - 1]} {nets[k]} {bulk} rppd w={self.w:.4f}u l={self.l:.4f}u b=0"
+                 for k in range(1, self.units + 1)]
+        if self.rsil_l:
+            lines.append(f"xrsil rsil_top {bottom} {bulk} rsil w={self.rsil_w:.4f}u "
+                         f"l={self.rsil_l:.4f}u b=0")
+        return lines
+
+    def resistance(self, rppd, rsil=None):
+        """Resistance from the table's sheet and head figures at one point."""
+        body = self.units * (rppd["rsh"] * self.l / self.w + 2 * rppd["rhead"])
+        if self.rsil_l:
+            if rsil is None:
+                raise SizingError("an rsil piece needs the rsil figures of the table")
+            body += rsil["rsh"] * self.rsil_l / self.rsil_w + 2 * rsil["rhead"]
+        return body
+
+
+# ----------------------------------------------------------------------
+# Core
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Core:
+    """The cascoded core and the two branches that bias its cascodes.
+
+    M1 is the nmos diode, M2 its K-unit copy with R under its source, M3
+    the pmos diode on the M2 side and M4 its copy into M1. Both sides are
+    cascoded (M1C to M4C), each diode closed at its cascode's drain. M5, a
+    third pmos output, feeds the nmos diode MBN that sets vcn, and M6, an
+    nmos copy of M1 with its cascode M6C, pulls the pmos diode MBP that
+    sets vcp.
+    """
+    iref: float
+    k: int
+    m1: Fet
+    pmos: Fet
+    cascode_n: Fet
+    bias_n: Fet
+    bias_p: Fet
+    resistor: Resistor
+    level: str = ""
+    notes: dict = field(default_factory=dict, compare=False)
+
+    @property
+    def m2(self):
+        return replace(self.m1, units=self.k)
+
+
+NMOS = "sg13_hv_nmos"
+PMOS = "sg13_hv_pmos"
+
+
+def solve(function, low, high, steps=200):
+    """Root of an increasing function between low and high by bisection in log space."""
+    if not function(low) < 0 < function(high):
+        raise SizingError(f"no root between {low:.3g} and {high:.3g}")
+    for _ in range(steps):
+        middle = math.sqrt(low * high)
+        if function(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def hand_iref(core, nmos, resistance):
+    """Current of the core from the EKV law of M1 and M2 and the resistance.
+
+    M2's source sits at I R above the substrate, and its bulk on the
+    substrate, so I R = UT (v(IC1) - v(IC2)) with v the inverse of the
+    interpolation and IC2 = IC1 / K. This holds from weak to strong
+    inversion, body effect included through the gate-referred pinch-off.
+    """
+    squares = core.m1.squares
+    ut = nmos.ut
+
+    def excess(current):
+        ic1 = nmos.ic(current, squares)
+        return current * resistance - ut * (inverse(ic1) - inverse(ic1 / core.k))
+
+    return solve(excess, 1e-12, 1e-2)
+
+
+def resistance_for(current, ic1, k, ut):
+    """R that sets the current with M1 at ic1."""
+    return ut * (inverse(ic1) - inverse(ic1 / k)) / current
+
+
+# ----------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------
+
+PROBES = ("vgn", "vgp", "vcn", "vcp", "n1", "n2", "p3", "p4", "rtop", "nb", "pb")
+
+
+def deck(core, corner, nodesets, title=None):
+    """ngspice deck of the core alone at one corner, printing iref and its nodes."""
+    m1, m2, pmos, cas, bn, bp = core.m1, core.m2, core.pmos, core.cascode_n, core.bias_n, core.bias_p
+    lines = [f"* {title or 'core alone'} at {corner.name}"]
+    lines += corner.libraries()
+    lines += [f".temp {corner.temp:g}", f".param vsupply={corner.vdd:g}", ""]
+    lines += ["vdd vdd 0 {vsupply}", "vref vss_ref 0 0", ""]
+
+    # pmos mirror with its cascodes, diode on the M2 side
+    lines += pmos.netlist("m3", "p3", "vgp", "vdd", "vdd", PMOS)
+    lines += pmos.netlist("m3c", "vgp", "vcp", "p3", "vdd", PMOS)
+    lines += pmos.netlist("m4", "p4", "vgp", "vdd", "vdd", PMOS)
+    lines += pmos.netlist("m4c", "vgn", "vcp", "p4", "vdd", PMOS)
+
+    # nmos pair with its cascodes, diode on the M1 side
+    lines += cas.netlist("m1c", "vgn", "vcn", "n1", "0", NMOS)
+    lines += m1.netlist("m1", "n1", "vgn", "0", "0", NMOS)
+    lines += cas.netlist("m2c", "vgp", "vcn", "n2", "0", NMOS)
+    lines += m2.netlist("m2", "n2", "vgn", "rtop", "0", NMOS)
+    lines += core.resistor.netlist("rtop", "vss_ref", "0")
+
+    # cascode bias branches
+    lines += pmos.netlist("m5", "pb", "vgp", "vdd", "vdd", PMOS)
+    lines += pmos.netlist("m5c", "vcn", "vcp", "pb", "vdd", PMOS)
+    lines += bn.netlist("mbn", "vcn", "vcn", "0", "0", NMOS)
+    lines += m1.netlist("m6", "nb", "vgn", "0", "0", NMOS)
+    lines += cas.netlist("m6c", "vcp", "vcn", "nb", "0", NMOS)
+    lines += bp.netlist("mbp", "vcp", "vcp", "vdd", "vdd", PMOS)
+
+    lines += ["", ".nodeset " + " ".join(f"v({node})={value:.4f}"
+                                          for node, value in sorted(nodesets.items()))]
+    lines += ["", ".control", "set num_threads=1", "op",
+              "let iref_ua = i(vref) * 1e6", "print iref_ua"]
+    lines += [f"let v_{node} = v({node})" for node in PROBES]
+    lines += [f"print v_{node}" for node in PROBES]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def figures():
+    return ["iref_ua"] + [f"v_{node}" for node in PROBES]
+
+
+# ----------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Choices:
+    """Own choices of the core that the hand equations do not set."""
+    l_core: float = 2.0           # M1 and M2
+    l_pmos: float = 2.0           # M3 to M5 and their cascodes
+    ic_pmos: float = 10.0
+    l_cascode: float = 1.0        # M1C, M2C, M6C
+    ic_cascode: float = 3.0
+    l_bias: float = 4.0           # MBN and MBP
+    margin: float = 0.15          # V above VDS,sat of every held device
+    rppd_w: float = 2.0
+    rppd_unit_most: float = 20.0  # longest rppd body
+
+
+def size_core(iref, ic1, k, nmos, pmos, rppd, choices=Choices(), vdd=3.3, level=""):
+    """Core sized by hand at one point (process, res, temperature) of the table.
+
+    nmos and pmos are Mos models, rppd the sheet and head figures there.
+    """
+    ut = nmos.ut
+    m1 = fet_for(nmos.squares_for(iref, ic1), choices.l_core)
+    ic1 = nmos.ic(iref, m1.squares)
+
+    # resistor, in bodies of equal length
+    target = resistance_for(iref, ic1, k, ut)
+    per_square = rppd["rsh"] / choices.rppd_w
+    units = 1
+    while True:
+        body = (target / units - 2 * rppd["rhead"]) / per_square
+        if body <= 0:
+            raise SizingError(f"R of {target:.4g} Ohm is under the heads of {units} rppd")
+        if body <= choices.rppd_unit_most:
+            break
+        units += 1
+    resistor = Resistor(choices.rppd_w, on_grid(body), units)
+
+    pmos_fet = fet_for(pmos.squares_for(iref, choices.ic_pmos), choices.l_pmos)
+    cascode = fet_for(nmos.squares_for(iref, choices.ic_cascode), choices.l_cascode)
+
+    # vcn holds M2's drain a margin above its VDS,sat over the top of R
+    drop = iref * resistor.resistance(rppd)
+    held_n = drop + nmos.vdsat(iref, m1.squares * k) + choices.margin
+    vcn = nmos.vgs(iref, cascode.squares, vs=held_n)
+    bias_n = fet_for(nmos.squares_for(iref, _ic_at(nmos, vcn)), choices.l_bias)
+
+    # vcp holds M3's drain a margin above its VSD,sat below vdd
+    held_p = pmos.vdsat(iref, pmos_fet.squares) + choices.margin
+    vsg_bias = pmos.vgs(iref, pmos_fet.squares, vs=held_p)
+    bias_p = fet_for(pmos.squares_for(iref, _ic_at(pmos, vsg_bias)), choices.l_bias)
+
+    notes = {"ic1": ic1, "r_target": target, "drop": drop, "held_n": held_n, "vcn": vcn,
+             "held_p": held_p, "vcp": vdd - vsg_bias,
+             "vgn": nmos.vgs(iref, m1.squares),
+             "vgp": vdd - pmos.vgs(iref, pmos_fet.squares)}
+    return Core(iref, k, m1, pmos_fet, cascode, bias_n, bias_p, resistor, level, notes)
+
+
+def _ic_at(model, vgs):
+    """Inversion coefficient of a grounded-source diode at a gate voltage."""
+    from rebar.bias.model import interpolation
+    return interpolation((vgs - model.vt) / (model.n * model.ut))
+
+
+def nodesets(core):
+    notes = core.notes
+    return {"vgn": notes["vgn"], "vgp": notes["vgp"], "vcn": notes["vcn"], "vcp": notes["vcp"]}

@@ -1,0 +1,73 @@
+# ----------------------------------------------------------------------
+# rebar/bias/model.py  hand model of a MOS device from the table
+# ----------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass
+
+BOLTZMANN = 1.380649e-23
+CHARGE    = 1.602176634e-19
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN * (temp_c + 273.15) / CHARGE
+
+
+def interpolation(v):
+    """EKV forward current over the specific current, ln^2(1 + e^(v/2))."""
+    if v > 80:
+        return (v / 2) ** 2
+    return math.log1p(math.exp(v / 2)) ** 2
+
+
+def inverse(ic):
+    """Normalised pinch-off to source voltage of an inversion coefficient."""
+    if ic <= 0:
+        raise ValueError(f"inversion coefficient {ic} is not positive")
+    root = math.sqrt(ic)
+    # 2 ln(e^root - 1), written so that neither end overflows or cancels
+    if root > 30:
+        return 2 * root
+    return 2 * math.log(math.expm1(root))
+
+
+@dataclass(frozen=True)
+class Mos:
+    """One device kind at one process and temperature.
+
+    vt and beta_sq come from the square-law fit in strong inversion
+    (ID = beta_sq W/L (VGS - VT)^2 / 2), n from the weak-inversion slope.
+    The EKV specific current that joins both ends is 2 n^2 beta_sq UT^2 a
+    square, because the square-law beta of a grounded-source device is the
+    EKV beta over n.
+    """
+    vt: float
+    beta_sq: float
+    n: float
+    temp_c: float
+
+    @property
+    def ut(self):
+        return thermal_voltage(self.temp_c)
+
+    @property
+    def ispec_sq(self):
+        return 2 * self.n ** 2 * self.beta_sq * self.ut ** 2
+
+    def ic(self, current, squares):
+        return current / (self.ispec_sq * squares)
+
+    def squares_for(self, current, ic):
+        return current / (self.ispec_sq * ic)
+
+    def vgs(self, current, squares, vs=0.0):
+        """Gate to bulk voltage for a current, the source vs above the bulk."""
+        return self.vt + self.n * (vs + self.ut * inverse(self.ic(current, squares)))
+
+    def vdsat(self, current, squares):
+        """Saturation voltage, 2 UT sqrt(IC + 1/4) + 3 UT."""
+        return self.ut * (2 * math.sqrt(self.ic(current, squares) + 0.25) + 3)
+
+    def gm_id(self, current, squares):
+        ic = self.ic(current, squares)
+        return 1 / (self.n * self.ut * (0.5 + math.sqrt(0.25 + ic)))
