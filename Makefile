@@ -94,6 +94,7 @@ xschem/.spiceinit: $(SPICEINIT)
 test: cells views
 	$(MAKE) --no-print-directory checks
 	$(PYTHON) -m pytest -q
+	$(PYTHON) -m rebar.bias.characterise --check
 	signoff run signoff/primitives.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
