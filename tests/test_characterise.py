@@ -136,7 +136,7 @@ def test_early_voltage_against_small_signal(fresh, tmp_path, device):
 def test_specific_current_by_hand(fresh):
     # UT at 125 C is 8.617e-5 V/K times 398.15 K, or 34.31 mV.
     figures = entry(fresh, NMOS, HOT, 2)
-    by_hand = 2 * figures["n"] * figures["beta_sq"] * 0.03431 ** 2
+    by_hand = 2 * figures["n"] ** 2 * figures["beta_sq"] * 0.03431 ** 2
     assert abs(figures["ispec_sq"] / by_hand - 1) < 1e-3
 
 
@@ -308,7 +308,7 @@ def test_fit_recovers_a_square_law():
     law = ch.fit_square_law(vgs, current, 5, 1.4, 0.025)
     assert law.vt == pytest.approx(0.6, rel=1e-6)
     assert law.beta_sq == pytest.approx(1e-4, rel=1e-6)
-    ispec = 2 * 1.4 * 1e-4 * 0.025 ** 2 * 5
+    ispec = 2 * 1.4 ** 2 * 1e-4 * 0.025 ** 2 * 5
     for gate, level in zip((law.vgs_low, law.vgs_high), ch.FIT_IC):
         assert gate == pytest.approx(0.6 + math.sqrt(2 * level * ispec / (1e-4 * 5)), abs=0.002)
 
@@ -351,7 +351,7 @@ def test_early_voltage_of_a_lambda_model():
     # ID = I (1 + VDS / VA) gives ID / gds = VA + VDS, here 20 + 1.2 V over 2 um.
     vgs, current = square_law()
     low, middle, high = (current * (1 + vds / 20) for vds in (1.19, 1.2, 1.21))
-    ispec = 2 * 1.4 * 1e-4 * 0.025 ** 2 * 5
+    ispec = 2 * 1.4 ** 2 * 1e-4 * 0.025 ** 2 * 5
     va, gate = ch.early_voltage(vgs, low, middle, high, ispec, 2)
     assert va == pytest.approx(21.2 / 2, rel=1e-6)
     with pytest.raises(ch.CharacteriseError, match="not positive"):

@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from rebar.bias import corners, ngspice
+from rebar.bias.model import specific_current, thermal_voltage
 
 ROOT      = Path(__file__).resolve().parents[2]
 DECKS     = Path(__file__).resolve().parent / "characterisation"
@@ -50,8 +51,6 @@ RES_LINEARITY = 1e-4
 
 WORKERS   = 4
 TOLERANCE = 1e-6
-K_OVER_Q  = 8.617333262e-5
-KELVIN    = 273.15
 
 SWEEPS = {
     "saturation": VDS_SAT,
@@ -91,7 +90,7 @@ class Point:
 
     @property
     def ut(self):
-        return K_OVER_Q * (self.temp + KELVIN)
+        return thermal_voltage(self.temp)
 
 
 def _grid(sections, temps):
@@ -244,7 +243,7 @@ def fit_square_law(vgs, current, aspect, n, ut):
     beta = float(np.max(np.gradient(np.sqrt(2 * current), vgs)) ** 2 / aspect)
     chosen = None
     for _ in range(FIT_PASSES):
-        ispec = 2 * n * beta * ut ** 2 * aspect
+        ispec = specific_current(beta, n, ut) * aspect
         picked = pick_range(current, FIT_IC[0] * ispec, FIT_IC[1] * ispec)
         if chosen is not None and np.array_equal(picked, chosen):
             return SquareLaw(vt, beta, float(vgs[chosen[0]]), float(vgs[chosen[-1]]))
@@ -310,10 +309,7 @@ def mos_figures(device, point, length, folder):
         n, vgs_peak = slope_factor(vgs, current, point.ut)
         law = fit_square_law(vgs, current, ASPECT, n, point.ut)
 
-        # beta_sq is the square-law slope, which the charge-sheet model puts at
-        # mu Cox / n, so this I_spec is n times below EKV's 2 n mu Cox UT^2 and
-        # IC reads n times above EKV's. gm/ID is tabled against this same IC.
-        ispec = 2 * n * law.beta_sq * point.ut ** 2
+        ispec = specific_current(law.beta_sq, n, point.ut)
         gm_id = at_inversion(current, gm_over_id(vgs, current), ispec * ASPECT, IC_POINTS)
         va, vgs_early = early_voltage(vgs, sweeps["early_low"][1], sweeps["early"][1],
                                       sweeps["early_high"][1], ispec * ASPECT, length)

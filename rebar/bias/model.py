@@ -13,6 +13,14 @@ def thermal_voltage(temp_c):
     return BOLTZMANN * (temp_c + 273.15) / CHARGE
 
 
+def specific_current(beta_sq, n, ut):
+    """EKV specific current of one square, from the square-law beta of a grounded-source device.
+
+    The square-law slope is the EKV beta over n, so I_spec = 2 n^2 beta_sq UT^2.
+    """
+    return 2 * n ** 2 * beta_sq * ut ** 2
+
+
 def interpolation(v):
     """EKV forward current over the specific current, ln^2(1 + e^(v/2))."""
     if v > 80:
@@ -36,10 +44,8 @@ class Mos:
     """One device kind at one process and temperature.
 
     vt and beta_sq come from the square-law fit in strong inversion
-    (ID = beta_sq W/L (VGS - VT)^2 / 2), n from the weak-inversion slope.
-    The EKV specific current that joins both ends is 2 n^2 beta_sq UT^2 a
-    square, because the square-law beta of a grounded-source device is the
-    EKV beta over n.
+    (ID = beta_sq W/L (VGS - VT)^2 / 2), n from the weak-inversion slope,
+    and the specific current that joins both ends from specific_current.
     """
     vt: float
     beta_sq: float
@@ -52,7 +58,7 @@ class Mos:
 
     @property
     def ispec_sq(self):
-        return 2 * self.n ** 2 * self.beta_sq * self.ut ** 2
+        return specific_current(self.beta_sq, self.n, self.ut)
 
     def ic(self, current, squares):
         return current / (self.ispec_sq * squares)
