@@ -20,7 +20,7 @@ ifneq ($(.SHELLSTATUS),0)
 $(error python3 -m rebar cells $(CASES) failed, so the cell list is unknown)
 endif
 
-.PHONY: all cells views update-views signoff test checks symbol-pins kit-area figures clean
+.PHONY: all cells views update-views signoff test checks sizing symbol-pins kit-area figures clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -96,9 +96,15 @@ test: cells views
 	$(MAKE) --no-print-directory checks
 	$(PYTHON) -m pytest -q
 	$(PYTHON) -m rebar.bias.characterise --check
+	$(PYTHON) -m rebar.bias.sizing --check
 	signoff run signoff/primitives.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# characterisation table and sizing of the bias, written anew
+sizing: $(VENV)/done
+	$(PYTHON) -m rebar.bias.characterise
+	$(PYTHON) -m rebar.bias.sizing
 
 # own layout checks on the GDS and on signoff's extracted netlists
 checks: cells

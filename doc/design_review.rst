@@ -44,9 +44,13 @@ The findings R1 to R10 of the design review are listed below.
        records three attempts (centring, inversion level and K, rppd
        geometry). A crossing that still misses is listed in signoff/pending
        with its best figure.
-     - Not built yet. The core sizing will evaluate row 1 over the
-       crossing grid with a test, and ``make crossings`` will run the
-       benches of the block's schematic at every crossing.
+     - The core sizing (``python -m rebar.bias.sizing``, doc/reports/sizing.rst)
+       runs the core alone at the five corners and the sixteen crossings
+       for five inversion levels, centres R, and records the three
+       attempts. The eight crossings that still miss, by under 4.5 %, are
+       listed in signoff/pending (``rebar:sizing:iref``), and
+       tests/test_sizing.py holds the list to the report. ``make
+       crossings`` on the block's schematic is not built yet.
    * - R2
      - The mismatch equation took the kit's per-device coefficients as pair
        values and budgeted one pair per branch.
@@ -328,6 +332,10 @@ with it.
        corner, chooses the inversion level with the least drift that still
        meets row 1, and gives the remaining error to the multiplier as an
        interface figure before layout.
-     - the core sizing
-     - not built yet; listed in signoff/pending
-       (``rebar:review:beta_r2_drift``)
+     - the core sizing, then the dc bench
+     - The core sizing prints beta R^2 iref over tt at every corner and
+       crossing, and chose the level of least drift (6.4 % at worst on
+       the core alone); tests/test_sizing.py holds the figure at hot to a
+       hand product of the table's beta and R and the simulated iref. The
+       dc bench of the block is not built yet, so the row stays in
+       signoff/pending (``rebar:review:beta_r2_drift``)

@@ -342,6 +342,45 @@ kit's MOS device has no substrate tie, and its rppd carries a guard ring.
      - 103.32
      - 9.60
 
+The cells of the bias generator's core, written to tests/cases/bias.toml
+by the sizing of the block (doc/reports/sizing.rst), are built and signed
+off with the grid in the same run. Their areas are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 8 22 8 9
+
+   * - Cell
+     - Kind
+     - Device
+     - W x fingers / L (um)
+     - Ratio
+     - Area (um2)
+   * - bias_core_pair
+     - unit_array
+     - nmos
+     - 9.695 x 9 / 2
+     - 1:4
+     - 2229.6
+   * - bias_core_cascodes
+     - unit_array
+     - nmos
+     - 7.27 x 2 / 1, half units
+     - 1:1
+     - 162.7
+   * - bias_core_mirror
+     - cascode_mirror
+     - pmos
+     - 8.02 x 3 / 2, half-width units
+     - 1:1:1
+     - 1205.6
+   * - bias_core_rppd
+     - unit_array
+     - rppd
+     - 2 / 20.45, two in series
+     - 2
+     - 276.5
+
 A guard_ring alone holds no device, and ``signoff run`` fails the lvs of a
 cell without devices. The lvs items of the two standalone rings therefore
 stay open in signoff/pending with a ``tool:`` reason, and their drc passes.

@@ -37,9 +37,10 @@ def test_grid_has_the_required_cases():
     assert len(pairs) >= 2
 
 
-def test_signoff_lists_every_grid_case():
+def test_signoff_lists_every_case():
     config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
-    assert sorted(config["library"]["cells"]) == sorted(spec.name for spec in grid())
+    cases = load_cases(ROOT / "tests" / "cases")
+    assert sorted(config["library"]["cells"]) == sorted(spec.name for spec in cases)
 
 
 def test_bad_case_writes_nothing(tmp_path):

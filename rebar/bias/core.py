@@ -169,12 +169,14 @@ def resistance_for(current, ic1, k, ut):
 PROBES = ("vgn", "vgp", "vcn", "vcp", "n1", "n2", "p3", "p4", "rtop", "nb", "pb")
 
 
-def deck(core, corner, nodesets, title=None):
+def deck(core, corner, guesses, title=None):
     """ngspice deck of the core alone at one corner, printing iref and its nodes."""
     m1, m2, pmos, cas, bn, bp = core.m1, core.m2, core.pmos, core.cascode_n, core.bias_n, core.bias_p
     lines = [f"* {title or 'core alone'} at {corner.name}"]
     lines += corner.libraries()
-    lines += [f".temp {corner.temp:g}", f".param vsupply={corner.vdd:g}", ""]
+    lines += [f".temp {corner.temp:g}", f".param vsupply={corner.vdd:g}"]
+    # tight enough that the operating point does not depend on the first guess
+    lines += [".options reltol=1e-6 abstol=1e-15 vntol=1e-9", ""]
     lines += ["vdd vdd 0 {vsupply}", "vref vss_ref 0 0", ""]
 
     # pmos mirror with its cascodes, diode on the M2 side
@@ -199,7 +201,7 @@ def deck(core, corner, nodesets, title=None):
     lines += bp.netlist("mbp", "vcp", "vcp", "vdd", "vdd", PMOS)
 
     lines += ["", ".nodeset " + " ".join(f"v({node})={value:.4f}"
-                                          for node, value in sorted(nodesets.items()))]
+                                          for node, value in sorted(guesses.items()))]
     lines += ["", ".control", "set num_threads=1", "op",
               "let iref_ua = i(vref) * 1e6", "print iref_ua"]
     lines += [f"let v_{node} = v({node})" for node in PROBES]
@@ -279,6 +281,27 @@ def _ic_at(model, vgs):
     return interpolation((vgs - model.vt) / (model.n * model.ut))
 
 
-def nodesets(core):
-    notes = core.notes
-    return {"vgn": notes["vgn"], "vgp": notes["vgp"], "vcn": notes["vcn"], "vcp": notes["vcp"]}
+def nodesets(core, nmos, pmos, vdd):
+    """First guesses of the gate nodes from the hand model at one corner."""
+    current = core.iref
+    return {
+        "vgn": nmos.vgs(current, core.m1.squares),
+        "vgp": vdd - pmos.vgs(current, core.pmos.squares),
+        "vcn": nmos.vgs(current, core.bias_n.squares),
+        "vcp": vdd - pmos.vgs(current, core.bias_p.squares),
+    }
+
+
+def from_sizes(sizes):
+    """The core of a sizing table's core part."""
+    devices = sizes["devices"]
+
+    def fet(name):
+        entry = devices[name]
+        return Fet(entry["w"], entry["l"], entry["fingers"], entry["units"])
+
+    resistor = sizes["R"]
+    return Core(sizes["iref_ua"] * 1e-6, sizes["k"], fet("M1"), fet("M3"), fet("M1C"),
+                fet("MBN"), fet("MBP"),
+                Resistor(resistor["w"], resistor["l"], resistor["units"]), sizes["level"],
+                {"ic1": sizes["ic1"]})

@@ -6,16 +6,15 @@ import argparse
 import json
 import math
 import sys
-from dataclasses import asdict, dataclass, replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from rebar.bias import ngspice
-from rebar.bias.characterise import load_table
+from rebar.bias.characterise import TableError, load_table
 from rebar.bias.core import (
     NMOS,
     PMOS,
     Choices,
-    Resistor,
     SizingError,
     deck,
     figures,
@@ -26,10 +25,12 @@ from rebar.bias.core import (
 )
 from rebar.bias.corners import crossings, main_corners
 from rebar.bias.model import Mos
+from rebar.bias.report import report
 
 ROOT       = Path(__file__).resolve().parents[2]
 SIZES      = ROOT / "rebar" / "bias" / "sizes.json"
 REPORT     = ROOT / "doc" / "reports" / "sizing.rst"
+CASES      = ROOT / "tests" / "cases" / "bias.toml"
 RUNS       = ROOT / "build" / "bias"
 
 IREF       = 10e-6
@@ -67,7 +68,8 @@ class Result:
     corner: str
     predicted_ua: float
     simulated_ua: float
-    drift: float             # beta R^2 iref over its typical value, minus 1
+    drift: object            # beta R^2 iref over its typical value, minus 1, or None
+    product: float           # beta_sq R^2 iref, in A/V^2 Ohm^2 uA
 
 
 def window_margin(values, window=ROW1):
@@ -86,14 +88,18 @@ def spread(values):
     return max(values) / min(values)
 
 
-def evaluate(core, corners, table, choices, folder):
-    """Hand and simulated iref, and the drift, at every corner."""
+def evaluate(core, corners, table, choices, folder, typical=None):
+    """Hand and simulated iref, and the drift, at every corner.
+
+    The drift is taken against the beta R^2 iref of the tt corner, which is
+    one of the corners or given as typical; without either it is left out.
+    """
     jobs = []
     for corner in corners:
         nmos = mos(table, NMOS, corner.process, corner.temp, choices.l_core)
         pmos = mos(table, PMOS, corner.process, corner.temp, choices.l_pmos)
-        moved = replace(core, notes=_nodesets_at(core, nmos, pmos, corner.vdd))
-        jobs.append((deck(moved, corner, nodesets(moved)), folder / corner.name, figures()))
+        guesses = nodesets(core, nmos, pmos, corner.vdd)
+        jobs.append((deck(core, corner, guesses), folder / corner.name, figures()))
     runs = ngspice.run_all(jobs, ngspice.workers())
 
     rows = []
@@ -104,19 +110,11 @@ def evaluate(core, corners, table, choices, folder):
         product = nmos.beta_sq * ohms ** 2 * run["iref_ua"]
         rows.append((corner.name, predicted, run["iref_ua"], product))
 
-    typical = next((row for row in rows if row[0] == "tt"), None)
     if typical is None:
-        raise SizingError("the drift is taken against the tt corner, which is missing")
-    return [Result(name, predicted, simulated, product / typical[3] - 1)
+        typical = next((row[3] for row in rows if row[0] == "tt"), None)
+    return [Result(name, predicted, simulated,
+                   None if typical is None else product / typical - 1, product)
             for name, predicted, simulated, product in rows]
-
-
-def _nodesets_at(core, nmos, pmos, vdd):
-    notes = dict(core.notes)
-    notes["vgn"] = nmos.vgs(core.iref, core.m1.squares)
-    notes["vgp"] = vdd - pmos.vgs(core.iref, core.pmos.squares)
-    notes["vcp"] = vdd - (core.notes["held_p"] + pmos.vgs(core.iref, core.pmos.squares))
-    return notes
 
 
 def centred(core, table, choices, folder, corners, centre=None):
@@ -166,47 +164,287 @@ class Design:
         return max(0.0, -window_margin([result.simulated_ua for result in self.crossing]))
 
 
+DRIFT_STEP = 0.001                # drifts are compared at the report's 0.1 %
+
+
 def choose(designs, margin=MARGIN):
-    """Row 1 with the margin first, then the least drift, then the least crossing miss."""
+    """Row 1 with the margin first, then the least drift, then the least crossing miss.
+
+    Drifts are compared at the report's resolution of 0.1 %, so that a
+    difference the report cannot show does not overrule the crossings.
+    """
     eligible = [design for design in designs if design.margin >= margin]
     if not eligible:
         raise SizingError(f"no design meets row 1 at the five corners with {margin:.0%} margin")
-    return min(eligible, key=lambda design: (design.drift, design.crossing_miss))
+    return min(eligible, key=lambda design: (round(design.drift / DRIFT_STEP),
+                                             design.crossing_miss))
 
 
 def study(table, levels=LEVELS, k=K, choices=Choices(), folder=RUNS):
-    mains = main_corners()
-    crosses = crossings()
-    typical = next(corner for corner in mains if corner.name == "tt")
+    """One centred design for each inversion level of M1."""
+    return [design_at(table, level, k, choices, folder) for level in levels]
+
+
+def typical_points(table, choices):
+    typical = next(corner for corner in main_corners() if corner.name == "tt")
     nmos = mos(table, NMOS, typical.process, typical.temp, choices.l_core)
     pmos = mos(table, PMOS, typical.process, typical.temp, choices.l_pmos)
     rppd = resistor_point(table, "rppd", typical.res, typical.temp)
+    return typical, nmos, pmos, rppd
 
-    designs = []
-    for level in levels:
-        name = f"ic{level:g}"
-        core = size_core(IREF, level, k, nmos, pmos, rppd, choices, typical.vdd, name)
-        core, main = centred(core, table, choices, folder / name, mains)
-        crossing = evaluate(core, crosses, table, choices, folder / name / "crossings")
-        designs.append(Design(core, main, crossing))
-    return designs
+
+def design_at(table, level, k, choices, folder, name=None):
+    typical, nmos, pmos, rppd = typical_points(table, choices)
+    name = name or f"ic{level:g}"
+    core = size_core(IREF, level, k, nmos, pmos, rppd, choices, typical.vdd, name)
+    return finished(core, table, choices, folder / name)
+
+
+def finished(core, table, choices, folder, centre_on=None):
+    """A core centred on the five corners (or on the crossings) and run at both."""
+    targets = crossings() if centre_on == "crossings" else main_corners()
+    core, results = centred(core, table, choices, folder, targets)
+    main = results if centre_on != "crossings" else evaluate(core, main_corners(), table,
+                                                              choices, folder / "main")
+    typical = next(result.product for result in main if result.corner == "tt")
+    crossing = evaluate(core, crossings(), table, choices, folder / "crossings", typical)
+    return Design(core, main, crossing)
+
+
+# ----------------------------------------------------------------------
+# Attempts at the crossings
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Attempt:
+    name: str
+    change: str
+    design: object
+    kept: bool
+    reason: str
+
+
+def attempts(chosen, table, choices=Choices(), folder=RUNS):
+    """The three attempts at the crossings, each judged by the rules of the choice."""
+    found = []
+    level = chosen.core.notes["ic1"]
+
+    # 1. centring on the crossings
+    moved = finished(chosen.core, table, choices, folder / "attempt_centre", "crossings")
+    found.append(_judged("centring", "R centred on the crossings' least and greatest iref",
+                         moved, chosen))
+
+    # 2. inversion level and K
+    for k in (2, 8):
+        other = design_at(table, level, k, choices, folder / "attempt_k", f"k{k}")
+        found.append(_judged(f"K = {k}", f"K of {k} at the chosen inversion level", other,
+                             chosen))
+
+    # 3. the resistor: one long body, then an rsil piece for a third of R
+    resistor = chosen.core.resistor
+    long_body = replace(resistor, l=on_grid(resistor.l * resistor.units), units=1)
+    core = replace(chosen.core, resistor=long_body)
+    found.append(_judged("one rppd body", "R as one body, the least head resistance",
+                         finished(core, table, choices, folder / "attempt_body"), chosen))
+
+    rsil = resistor_point(table, "rsil", "typ", 27)
+    rppd = resistor_point(table, "rppd", "typ", 27)
+    total = resistor.resistance(rppd)
+    rsil_l = on_grid((total / 3 - 2 * rsil["rhead"]) * RSIL_W / rsil["rsh"])
+    kept_rppd = replace(resistor, l=on_grid(resistor.l * 2 / 3))
+    core = replace(chosen.core, resistor=replace(kept_rppd, rsil_w=RSIL_W, rsil_l=rsil_l))
+    for centre_on in (None, "crossings"):
+        design = finished(core, table, choices, folder / f"attempt_rsil_{centre_on or 'main'}",
+                          centre_on)
+        where = "the crossings" if centre_on else "the five corners"
+        found.append(_judged(f"rsil, centred on {where}",
+                             f"a third of R in rsil ({RSIL_W:g} um wide), centred on {where}",
+                             design, chosen))
+    return found
+
+
+RSIL_W = 0.5
+
+
+def _judged(name, change, design, chosen):
+    """Kept only where the rules of the choice rank it above the chosen design."""
+    if design.margin < MARGIN:
+        return Attempt(name, change, design, False,
+                       f"row 1 margin {design.margin:.1%} at the five corners, under 5 %")
+    if choose([chosen, design]) is chosen:
+        if round(design.drift / DRIFT_STEP) > round(chosen.drift / DRIFT_STEP):
+            reason = f"drift {design.drift:.1%} over the chosen {chosen.drift:.1%}"
+        else:
+            reason = (f"crossing miss {design.crossing_miss:.1%} over the chosen "
+                      f"{chosen.crossing_miss:.1%}")
+        return Attempt(name, change, design, False, reason)
+    return Attempt(name, change, design, True, "ranks above the chosen design")
+
+
+def final(chosen, tried):
+    """The chosen design, or a kept attempt that the rules rank above it."""
+    kept = [attempt.design for attempt in tried if attempt.kept]
+    return choose([chosen, *kept])
+
+
+def tracking(table, core, choices=Choices()):
+    """1 / (beta R^2) at each of the five corners over its tt value, and the drift floor.
+
+    The floor is the least worst drift that row 1's window leaves to a
+    current that must stay inside it: none where the spread fits.
+    """
+    values = {}
+    for corner in main_corners():
+        beta = mos(table, NMOS, corner.process, corner.temp, choices.l_core).beta_sq
+        ohms = resistance(table, core.resistor, corner.res, corner.temp)
+        values[corner.name] = 1 / (beta * ohms ** 2)
+    typical = values["tt"]
+    ratios = {name: value / typical for name, value in values.items()}
+    return ratios, drift_floor(spread(list(ratios.values())))
+
+
+def drift_floor(tracked_spread, window=ROW1):
+    """Least worst drift that squeezes a spread into the window, split evenly."""
+    excess = tracked_spread / (window[1] / window[0])
+    return max(0.0, (excess - 1) / (excess + 1))
+
+
+def crossing_misses(design):
+    """(corner, predicted uA, simulated uA) of every crossing outside row 1."""
+    low, high = ROW1
+    return [(result.corner, result.predicted_ua, result.simulated_ua)
+            for result in design.crossing if not low <= result.simulated_ua <= high]
+
+
+# ----------------------------------------------------------------------
+# Sizing table and cases
+# ----------------------------------------------------------------------
+
+GENERATED = ("generated by rebar.bias.sizing from rebar/bias/characterisation/table.json; "
+             "do not edit by hand, run python -m rebar.bias.sizing")
+
+
+def _fet(fet, device):
+    return {"device": device, "w": round(fet.w, 4), "l": round(fet.l, 4),
+            "fingers": fet.fingers, "units": fet.units}
+
+
+def core_sizes(design):
+    core = design.core
+    devices = {
+        "M1":  _fet(core.m1, NMOS),
+        "M2":  _fet(core.m2, NMOS),
+        "M1C": _fet(core.cascode_n, NMOS),
+        "M2C": _fet(core.cascode_n, NMOS),
+        "M3":  _fet(core.pmos, PMOS),
+        "M3C": _fet(core.pmos, PMOS),
+        "M4":  _fet(core.pmos, PMOS),
+        "M4C": _fet(core.pmos, PMOS),
+        "M5":  _fet(core.pmos, PMOS),
+        "M5C": _fet(core.pmos, PMOS),
+        "M6":  _fet(core.m1, NMOS),
+        "M6C": _fet(core.cascode_n, NMOS),
+        "MBN": _fet(core.bias_n, NMOS),
+        "MBP": _fet(core.bias_p, PMOS),
+    }
+    resistor = core.resistor
+    return {
+        "level":   core.level,
+        "ic1":     round(core.notes["ic1"], 4),
+        "iref_ua": round(core.iref * 1e6, 4),
+        "k":       core.k,
+        "devices": devices,
+        "R":       {"device": "rppd", "w": round(resistor.w, 4), "l": round(resistor.l, 4),
+                    "units": resistor.units},
+    }
+
+
+def sizes_text(design):
+    return json.dumps({"generated": GENERATED, "core": core_sizes(design)}, indent=2) + "\n"
+
+
+# cells of the core, each a primitive of the library
+CELLS = (
+    ("bias_core_pair",     "unit_array",     NMOS, "M1",  lambda k: [1, k]),
+    ("bias_core_cascodes", "unit_array",     NMOS, "M1C", lambda k: [1, 1]),
+    ("bias_core_mirror",   "cascode_mirror", PMOS, "M3",  lambda k: [1, 1, 1]),
+)
+
+
+def cases_text(design):
+    sizes = core_sizes(design)
+    lines = ["# " + "-" * 70,
+             "# tests/cases/bias.toml  cells of the bias generator",
+             "# " + "-" * 70,
+             f"# {GENERATED}", ""]
+    for name, kind, device, source, ratio in CELLS:
+        fet = sizes["devices"][source]
+        lines += ["[[case]]", f'name    = "{name}"', f'kind    = "{kind}"',
+                  f'device  = "{device}"', f"w       = {fet['w']:g}", f"l       = {fet['l']:g}",
+                  f"fingers = {fet['fingers']}", f"ratio   = {ratio(sizes['k'])}", ""]
+    resistor = sizes["R"]
+    lines += ["[[case]]", 'name    = "bias_core_rppd"', 'kind    = "unit_array"',
+              'device  = "rppd"', f"w       = {resistor['w']:g}", f"l       = {resistor['l']:g}",
+              f"ratio   = [{resistor['units']}]", ""]
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------
+
+def reason_for(designs, chosen, final):
+    eligible = [design.core.level for design in designs if design.margin >= MARGIN]
+    text = (f"Of the levels studied, {', '.join(eligible)} meet row 1 at the five corners "
+            f"with 5 % margin at both ends. Among them {chosen.core.level} has the least "
+            f"drift at the report's resolution, {chosen.drift:.1%}, and the least "
+            f"crossing miss of those equal in drift, {chosen.crossing_miss:.1%}.")
+    if final is not chosen:
+        text += (f" The attempt that centres R on the crossings keeps the drift at "
+                 f"{final.drift:.1%} and lowers the crossing miss to "
+                 f"{final.crossing_miss:.1%}, so it is the chosen core.")
+    return text
+
+
+def outputs(table, folder=RUNS):
+    """Texts of sizes.json, bias.toml and the report, and the crossing misses."""
+    designs = study(table, folder=folder)
+    chosen = choose(designs)
+    tried = attempts(chosen, table, folder=folder)
+    best = final(chosen, tried)
+    sizes = core_sizes(best)
+    found = crossing_misses(best)
+    text = report(table, designs, chosen, tried, best, reason_for(designs, chosen, best),
+                  sizes, found, tracking(table, best.core))
+    return {SIZES: sizes_text(best), CASES: cases_text(best), REPORT: text}, found
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m rebar.bias.sizing")
-    parser.parse_args(argv)
+    parser.add_argument("--check", action="store_true",
+                        help="compare a fresh run with the committed files")
+    args = parser.parse_args(argv)
     try:
-        table = load_table()
-        designs = study(table)
-        chosen = choose(designs)
-    except (SizingError, ngspice.SimError) as error:
+        texts, found = outputs(load_table())
+    except (SizingError, TableError, ngspice.SimError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
-    for design in designs:
-        print(design.core.level, f"margin {design.margin:+.3f}", f"drift {design.drift:.3f}",
-              f"crossing miss {design.crossing_miss:.3f}",
-              [round(result.simulated_ua, 2) for result in design.main])
-    print("chosen", chosen.core.level)
+
+    if args.check:
+        stale = [path for path, text in texts.items()
+                 if not path.is_file() or path.read_text() != text]
+        for path in stale:
+            print(f"sizing: {path.relative_to(ROOT)} differs from a fresh run", file=sys.stderr)
+        if stale:
+            return 1
+        print(f"sizing: {len(texts)} files equal a fresh run")
+    else:
+        for path, text in texts.items():
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(text)
+            print(path.relative_to(ROOT))
+    for corner, predicted, simulated in found:
+        print(f"crossing miss {corner}: hand {predicted:.2f} uA, simulated {simulated:.2f} uA")
     return 0
 
 
