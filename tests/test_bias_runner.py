@@ -104,3 +104,9 @@ def test_garbled_corner_table_fails(tmp_path, text, message):
 def test_missing_corner_table_fails(tmp_path):
     with pytest.raises(CornerError, match="no such"):
         read_corners(tmp_path / "none.toml")
+
+
+def test_run_folder_holds_the_kit_init_with_one_thread(tmp_path):
+    ngspice.run(divider(prints="let half = v(b)\nprint half"), tmp_path / "run", ["half"])
+    init = (tmp_path / "run" / ".spiceinit").read_text()
+    assert "osdi" in init and init.rstrip().endswith("set num_threads=1")

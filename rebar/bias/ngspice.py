@@ -45,7 +45,10 @@ def run(deck, folder, figures):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    shutil.copy(root / SPICEINIT, folder / ".spiceinit")
+    # ngspice starts a second thread for the OSDI models whatever OMP says,
+    # so the kit's .spiceinit is copied with a line that holds it to one.
+    kit_init = (root / SPICEINIT).read_text()
+    (folder / ".spiceinit").write_text(kit_init + "\nset num_threads=1\n")
     (folder / "deck.sp").write_text(deck)
 
     environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(root), OMP_NUM_THREADS="1")

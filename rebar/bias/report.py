@@ -108,13 +108,14 @@ def trade(designs, tracked):
     lines += ["The five corners are listed below, iref in uA.", ""]
     lines += _table(header, rows)
 
-    header = ["Crossing"] + [f"{design.core.level} sim / drift" for design in designs]
+    header = ["Crossing"] + [f"{design.core.level} hand / sim / drift" for design in designs]
     rows = []
     for index, corner in enumerate(crossings()):
         row = [corner.name]
         for design in designs:
             result = design.crossing[index]
-            row.append(f"{result.simulated_ua:.2f} / {_pct(result.drift)} %")
+            row.append(f"{result.predicted_ua:.2f} / {result.simulated_ua:.2f} / "
+                       f"{_pct(result.drift)} %")
         rows.append(row)
     rows.append(["max over min"] + [f"{spread_of(design.crossing):.3f}" for design in designs])
     rows.append(["miss"] + [f"{design.crossing_miss * 100:.1f} %" for design in designs])
