@@ -16,8 +16,11 @@ import pytest
 from rebar.bias import characterise as ch
 from rebar.bias.ngspice import SimError, run
 
-RESISTOR_LIB = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech"
-                / "ngspice" / "models" / "resistors_mod.lib")
+MODELS       = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech"
+                / "ngspice" / "models")
+RESISTOR_LIB = MODELS / "resistors_mod.lib"
+MOS_CARDS    = MODELS / "sg13g2_moshv_parm.lib"
+EPSILON_0    = 8.8541878128e-12
 
 COLD, ROOM, HOT = ch.Point("tt", -40), ch.Point("tt", 27), ch.Point("tt", 125)
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
@@ -78,6 +81,47 @@ print gds
 .endc
 .end
 """
+
+
+def ac_deck(device, w, l, vgs):
+    """cgg in saturation on xg and cdb of the off device xd, by 1 MHz ac sources."""
+    sign = ch.DEVICES[device]
+    return f"""* ac {device} W {w} um L {l} um
+.lib cornerMOShv.lib mos_tt
+.temp 27
+.options reltol=1e-6 abstol=1e-16
+xg dg gg 0 0 {device} w={w}u l={l}u ng=1
+vdg dg 0 dc {sign * 1.2}
+vgg gg 0 dc {sign * vgs} ac 1
+xd dd 0 0 bd {device} w={w}u l={l}u ng=1
+vdd dd 0 dc {sign * 1.0} ac 1
+vbd bd 0 0
+.control
+set num_threads=1
+set numdgt=12
+op
+let id = {-sign} * i(vdg)
+let cjd = @n.xd.n{device}[cjd]
+print id
+print cjd
+ac lin 1 1e6 1e6
+let cgg = imag(-i(vgg)) / (2 * pi * 1e6)
+let cdb = imag(i(vbd)) / (2 * pi * 1e6)
+print cgg
+print cdb
+.endc
+.end
+"""
+
+
+def card_parameter(model, name):
+    """Leading number of a PSP parameter, which the tt section scales by 1."""
+    text = MOS_CARDS.read_text()
+    card = re.search(rf"^\.model {model} .*?(?=^\.model|\Z)", text, re.M | re.S)
+    assert card, f"{MOS_CARDS} has no .model {model}"
+    value = re.search(rf"\b{name}\s*=\s*'?\s*([-+0-9.eE]+)", card.group(0))
+    assert value, f"{model} in {MOS_CARDS} has no {name}"
+    return float(value.group(1))
 
 
 def model_parameter(model, name):
@@ -191,6 +235,30 @@ def test_sheet_resistance_follows_tc1(fresh, kind, model):
     assert math.copysign(1, change) == math.copysign(1, tc1), (change, tc1)
 
 
+@pytest.mark.parametrize("device", [NMOS, PMOS])
+def test_capacitances_against_a_wider_device(fresh, tmp_path, device):
+    # W 20 um L 2 um, so W/L 10 for cgg and twice the width for cdb
+    figures = record(fresh, device, ROOM, 2)
+    table = entry(fresh, device, ROOM, 2)
+    result = simulate(tmp_path, "ac", ac_deck(device, 20, 2, figures.vgs_cgg),
+                      ["id", "cjd", "cgg", "cdb"])
+    assert abs(result["id"] / (10 * figures.ispec_sq * 10) - 1) < 0.02, result
+    assert abs(result["cgg"] / (table["cgg_per_um2"] * 40) - 1) < 0.1, result
+    assert abs(result["cdb"] / (2 * table["cdb_per_um"] * 10) - 1) < 0.1, result
+    assert abs(result["cjd"] / result["cdb"] - 1) < 0.05, result
+
+
+@pytest.mark.parametrize("device", [NMOS, PMOS])
+def test_gate_capacitance_by_hand(fresh, device):
+    # toxo and lov of sg13g2_hv_*_psp in sg13g2_moshv_parm.lib, epsroxo 3.9
+    model = f"sg13g2_{device.removeprefix('sg13_')}_psp"
+    cox = 3.9 * EPSILON_0 / card_parameter(model, "toxo") * 1e-12
+    overlap = card_parameter(model, "lov") * 1e6
+    by_hand = cox * (2 / 3 * 10 * 2 + 2 * overlap * 10)
+    ratio = entry(fresh, device, ROOM, 2)["cgg_per_um2"] * 20 / by_hand
+    assert 1 / 1.5 < ratio < 1.5, (ratio, by_hand)
+
+
 def test_committed_table_matches_these_decks(fresh):
     committed = ch.load_table()
     table = fresh[1]
@@ -233,6 +301,35 @@ def test_mos_deck_that_writes_no_sweep_names_the_deck(tmp_path, monkeypatch):
     edited_decks(tmp_path, monkeypatch, "mos.sp", "wrdata early.dat i(vs)", "")
     with pytest.raises(ch.CharacteriseError, match="mos sg13_hv_pmos tt_27 L 1 um: wrote no early.dat"):
         ch.characterise(tmp_path / "runs", devices=(PMOS,), lengths=(1,), points=[ROOM], kinds=())
+
+
+def test_caps_deck_that_fails_names_the_deck(tmp_path, monkeypatch):
+    edited_decks(tmp_path, monkeypatch, "caps.sp", ".lib cornerMOShv.lib mos_{process}", "")
+    with pytest.raises(SimError, match="caps sg13_hv_nmos tt_27 L 2 um: ngspice"):
+        ch.characterise(tmp_path / "runs", devices=(NMOS,), lengths=(2,), points=[ROOM], kinds=())
+
+
+def test_caps_deck_that_prints_no_capacitance_names_the_deck(tmp_path, monkeypatch):
+    edited_decks(tmp_path, monkeypatch, "caps.sp", "print cdb", "")
+    with pytest.raises(SimError, match="caps sg13_hv_pmos tt_27 L 2 um: printed no value for cdb"):
+        ch.characterise(tmp_path / "runs", devices=(PMOS,), lengths=(2,), points=[ROOM], kinds=())
+
+
+def test_capacitances_per_area_and_width():
+    found = ch.capacitances("deck", 2, {"cgg": 60e-15, "cdb": 3e-15})
+    assert found == pytest.approx({"cgg_per_um2": 3e-15, "cdb_per_um": 0.3e-15})
+
+
+@pytest.mark.parametrize("name", ["cgg", "cdb"])
+@pytest.mark.parametrize("value, fails", [(1e-30, False), (0.0, True), (-1e-30, True),
+                                          (float("nan"), True)])
+def test_capacitance_must_be_positive(name, value, fails):
+    printed = {"cgg": 60e-15, "cdb": 3e-15, name: value}
+    if fails:
+        with pytest.raises(ch.CharacteriseError, match=f"deck: {name} is .* not positive"):
+            ch.capacitances("deck", 2, printed)
+    else:
+        assert ch.capacitances("deck", 2, printed)
 
 
 def sweep_file(path, rows):
@@ -405,6 +502,8 @@ def test_garbled_table_fails(committed):
     ("mos", "sg13_hv_nmos", "ff_-40", "l_um", "4"),
     ("mos", "sg13_hv_pmos", "tt_27", "l_um", "1", "n"),
     ("mos", "sg13_hv_pmos", "tt_27", "l_um", "1", "gm_id", "0.3"),
+    ("mos", "sg13_hv_nmos", "ss_125", "l_um", "4", "cgg_per_um2"),
+    ("mos", "sg13_hv_pmos", "ff_-40", "l_um", "1", "cdb_per_um"),
     ("rppd", "bcs_-40"),
     ("rsil", "wcs_125", "rhead"),
 ])

@@ -42,6 +42,20 @@ FIT_PASSES  = 20
 EARLY_IC    = 10.0
 IC_POINTS   = (0.1, 0.3, 1, 3, 10, 30, 100)
 
+# capacitances
+# The gate bias of cgg is read off the early sweep, so cgg is taken at its VDS.
+CGG_IC        = 10.0
+CGG_VDS       = VDS_EARLY
+CDB_VDB       = 1.0
+CAP_FREQUENCY = 1e6
+CGG_METHOD    = ("Im(I) / omega of a 1 MHz ac source on the gate of xg in caps.sp, with "
+                 "the drain held by its dc source at cgg_vds_v and the bulk on the source, "
+                 "at the VGS where the sweep at cgg_vds_v reaches IC cgg_ic, over drawn W L")
+CDB_METHOD    = ("Im(I) / omega of the bulk source of xd in caps.sp under a 1 MHz ac source "
+                 "on the drain, with VGS 0 and the drain cdb_vdb_v above bulk and source, "
+                 "over drawn W, one finger with as=0 ad=0, for which the kit's subcircuit "
+                 "gives AD = W x 0.34 um and PD = 2 (W + 0.34 um)")
+
 # resistor bodies
 RESISTORS     = ("rppd", "rsil")
 RES_WIDTH     = 2
@@ -58,12 +72,15 @@ SWEEPS = {
     "early":      VDS_EARLY,
     "early_high": VDS_EARLY + VDS_DELTA,
 }
-MOS_FIGURES = ("vt", "beta_sq", "n", "ispec_sq", "gm_id", "va_per_um")
+FIT_FIGURES = ("vt", "beta_sq", "n", "ispec_sq", "gm_id", "va_per_um")
+CAP_FIGURES = ("cgg_per_um2", "cdb_per_um")
+MOS_FIGURES = FIT_FIGURES + CAP_FIGURES
 RES_FIGURES = ("rsh", "rhead", "rhead_w")
 
 UNITS = {
     "vt": "V", "beta_sq": "A/V^2", "n": "1", "ispec_sq": "A", "gm_id": "1/V",
-    "va_per_um": "V/um", "rsh": "Ohm/sq", "rhead": "Ohm", "rhead_w": "Ohm um",
+    "va_per_um": "V/um", "cgg_per_um2": "F/um2", "cdb_per_um": "F/um",
+    "rsh": "Ohm/sq", "rhead": "Ohm", "rhead_w": "Ohm um",
 }
 
 
@@ -130,6 +147,15 @@ def mos_deck(device, point, length):
         vgs_stop=f"{polarity * VGS_STOP:g}", vgs_step=f"{polarity * VGS_STEP:g}", **fields)
 
 
+def caps_deck(device, point, length, vgs):
+    polarity = DEVICES[device]
+    return _template("caps.sp").format(
+        device=device, point=point.key, process=point.section, temp=f"{point.temp:g}",
+        w=f"{ASPECT * length:g}", l=f"{length:g}", vgs_cgg=f"{polarity * vgs:.9g}",
+        vds_cgg=f"{polarity * CGG_VDS:g}", vds_cdb=f"{polarity * CDB_VDB:g}",
+        frequency=f"{CAP_FREQUENCY:g}")
+
+
 def resistor_deck(kind, point, length):
     return _template("resistor.sp").format(
         kind=kind, point=point.key, section=point.section, temp=f"{point.temp:g}",
@@ -142,6 +168,10 @@ def _title(deck):
 
 def mos_folder(runs, device, point, length):
     return Path(runs) / "mos" / device / point.key / f"l{length:g}"
+
+
+def caps_folder(runs, device, point, length):
+    return Path(runs) / "caps" / device / point.key / f"l{length:g}"
 
 
 def resistor_folder(runs, kind, point, length):
@@ -291,9 +321,10 @@ class MosFigures:
     vgs_peak: float
     vgs_fit: tuple
     vgs_early: float
+    vgs_cgg: float
 
     def entry(self):
-        return {name: getattr(self, name) for name in MOS_FIGURES}
+        return {name: getattr(self, name) for name in FIT_FIGURES}
 
 
 def mos_figures(device, point, length, folder):
@@ -313,10 +344,24 @@ def mos_figures(device, point, length, folder):
         gm_id = at_inversion(current, gm_over_id(vgs, current), ispec * ASPECT, IC_POINTS)
         va, vgs_early = early_voltage(vgs, sweeps["early_low"][1], sweeps["early"][1],
                                       sweeps["early_high"][1], ispec * ASPECT, length)
+        vgs_cgg = at_inversion(sweeps["early"][1], vgs, ispec * ASPECT, [CGG_IC])[f"{CGG_IC:g}"]
     except CharacteriseError as error:
         raise CharacteriseError(f"{title}: {error}") from None
     return MosFigures(law.vt, law.beta_sq, n, ispec, gm_id, va, vgs_peak,
-                      (law.vgs_low, law.vgs_high), vgs_early)
+                      (law.vgs_low, law.vgs_high), vgs_early, vgs_cgg)
+
+
+# ----------------------------------------------------------------------
+# Capacitances
+# ----------------------------------------------------------------------
+
+def capacitances(title, length, printed):
+    """cgg per um2 of drawn gate area and cdb per um of drawn width from one caps deck."""
+    for name in ("cgg", "cdb"):
+        if not printed[name] > 0:
+            raise CharacteriseError(f"{title}: {name} is {printed[name]:.4g} F, not positive")
+    width = ASPECT * length
+    return {"cgg_per_um2": printed["cgg"] / (width * length), "cdb_per_um": printed["cdb"] / width}
 
 
 # ----------------------------------------------------------------------
@@ -357,14 +402,21 @@ def characterise(runs=RUNS, workers=WORKERS, devices=tuple(DEVICES), lengths=LEN
     jobs += [(resistor_deck(*case), resistor_folder(runs, *case), ["r"]) for case in res_cases]
     results = ngspice.run_all(jobs, min(workers, WORKERS))
 
+    # capacitances at the gate bias of each fit
+    fits = {case: mos_figures(*case, mos_folder(runs, *case)) for case in mos_cases}
+    cap_jobs = [(caps_deck(*case, fits[case].vgs_cgg), caps_folder(runs, *case), ["cgg", "cdb"])
+                for case in mos_cases]
+    printed = ngspice.run_all(cap_jobs, min(workers, WORKERS))
+
     table = {"generated": GENERATED,
              "conditions": conditions(),
              "units": UNITS,
              "mos": {}}
-    for device, point, length in mos_cases:
-        figures = mos_figures(device, point, length, mos_folder(runs, device, point, length))
+    for (device, point, length), deck, caps in zip(mos_cases, cap_jobs, printed):
+        figures = fits[device, point, length].entry()
+        figures.update(capacitances(_title(deck[0]), length, caps))
         lengths_of = table["mos"].setdefault(device, {}).setdefault(point.key, {"l_um": {}})
-        lengths_of["l_um"][f"{length:g}"] = figures.entry()
+        lengths_of["l_um"][f"{length:g}"] = figures
 
     resistances = {}
     for (kind, point, length), result in zip(res_cases, results[len(mos_cases):]):
@@ -388,6 +440,12 @@ def conditions():
         "vds_early_v":      VDS_EARLY,
         "vds_early_step_v": VDS_DELTA,
         "early_ic":         EARLY_IC,
+        "cgg_ic":           CGG_IC,
+        "cgg_vds_v":        CGG_VDS,
+        "cdb_vdb_v":        CDB_VDB,
+        "cap_frequency_hz": CAP_FREQUENCY,
+        "cgg_method":       CGG_METHOD,
+        "cdb_method":       CDB_METHOD,
         "res_width_um":     RES_WIDTH,
         "res_lengths_um":   list(RES_LENGTHS),
         "res_current_a":    RES_CURRENT,
