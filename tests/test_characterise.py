@@ -317,7 +317,7 @@ def test_caps_deck_that_prints_no_capacitance_names_the_deck(tmp_path, monkeypat
 
 def test_capacitances_per_area_and_width():
     found = ch.capacitances("deck", 2, {"cgg": 60e-15, "cdb": 3e-15})
-    assert found == pytest.approx({"cgg_per_um2": 3e-15, "cdb_per_um": 0.3e-15})
+    assert found == pytest.approx({"cgg_per_um2": 3e-15, "cdb_per_um": 0.3e-15}, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("name", ["cgg", "cdb"])
