@@ -48,7 +48,9 @@ build/mag/%.mag build/gds/%.gds: build/tcl/%.tcl
 
 cells: $(CELLS:%=build/mag/%.mag)
 
+# written afresh, so that a case taken out leaves no stale view behind
 views: $(VENV)/done
+	rm -rf build/views
 	$(PYTHON) -m rebar views $(CASES) --out build/views
 
 update-views: views

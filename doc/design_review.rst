@@ -63,9 +63,13 @@ The findings R1 to R10 of the design review are listed below.
        A_VT and A_beta plus the W and L terms, and variances add along the
        whole chain of a branch. The target is 0.75 % per branch, because a
        sigma from 30 samples spreads by 13 %.
-     - Not built yet. The sizing of the block will carry a test of the
-       mismatch equation against a 300-sample run of one pair, within
-       15 %.
+     - rebar/bias/mismatch.py reads the kit's per-instance coefficients and
+       adds the pairs of each branch's chain; the sizing report gives every
+       branch's sigma (0.73 % at worst, b1). tests/test_mismatch.py holds
+       the equation to a 300-sample ngspice run of a 1:1 pmos and nmos
+       mirror of the sizing's units within 15 %, and an area four times
+       larger to about half the sigma. The 30-sample rows on the block are
+       not built yet.
    * - R3
      - The start-up acted in the wrong sense.
      - Current injected into ``vgp`` in the zero state (``vgp`` at vdd,
@@ -74,8 +78,10 @@ The findings R1 to R10 of the design review are listed below.
      - high
      - The start-up draws current out of ``vgp`` (or injects it into
        ``vgn``) while ``vgn`` is low, and then turns off.
-     - Not built yet. The startup bench (supply ramp and forced DC sweep)
-       on the block's schematic will cover it at every corner.
+     - The sizing sizes MST1, which draws current out of vgp while the
+       sense node is high, and gives its current, the charge it moves and
+       its working leak at every corner (doc/reports/sizing.rst, Section
+       10). The startup bench on the block's schematic is not built yet.
    * - R4
      - Forced nodes that a deck cannot reach are dropped with only a
        warning, so row 5 and the start-up fault can run on weaker forcing.
@@ -189,9 +195,12 @@ The findings R1 to R10 of the design review are listed below.
        L of at least 2.5 um, or a cascode that holds its drain at the
        diode's voltage with the cascode node's pole in the bandwidth
        equation.
-     - Not built yet. The dc bench's ``b1_ratio`` at tt on the block's
-       schematic, and a sizing test against one mirror simulated at L
-       1.5 um, will cover it.
+     - b1 is a cascode mirror whose cascodes hold both drains at one
+       voltage, and the sizing gives its remaining error and f3dB with the
+       input cascode's junction and the bias source in C_in.
+       tests/test_block.py holds the drain-voltage term dVDS / (VA' L) to
+       one uncascoded mirror simulated at L 1.5 um within 30 %. The dc
+       bench's ``b1_ratio`` on the block's schematic is not built yet.
 
 ----------------------------------------------------------------------------
 2. Findings on the changed plan
@@ -221,8 +230,11 @@ built, partly on a stand-in cascoded core in ngspice (L 2 um, K = 4,
        18.96 uA.
      - high
      - The sense node of the start-up also pulls the PMOS cascode gate low.
-     - Not built yet. The sizing's start-up charge estimate and the startup
-       bench at every corner and crossing will cover it.
+     - The sense node drives MST1 on vgp and MST2 on vcp, and the sizing's
+       start-up estimate covers the charge of both gate nodes at every
+       corner and at the two 3.0 V crossings (5.6 times at worst in 5 us,
+       doc/reports/sizing.rst, Section 10). The startup bench at every
+       corner and crossing is not built yet.
    * - S2
      - The forced DC test from ``.nodeset`` passes a core with no start-up.
      - With the start-up removed and every zero-state node given a

@@ -342,13 +342,15 @@ kit's MOS device has no substrate tie, and its rppd carries a guard ring.
      - 103.32
      - 9.60
 
-The cells of the bias generator's core, written to tests/cases/bias.toml
-by the sizing of the block (doc/reports/sizing.rst), are built and signed
-off with the grid in the same run. Their areas are listed below.
+The cells of the bias generator, written to tests/cases/bias.toml by the
+sizing of the block (doc/reports/sizing.rst), are built and signed off
+with the grid in the same run. Their areas are listed below. They add up
+to 35878 um2, a first estimate of the block's area before
+placement and routing, over the 20 000 um2 of the area stretch row.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 8 22 8 9
+   :widths: 30 14 8 22 14 9
 
    * - Cell
      - Kind
@@ -359,27 +361,75 @@ off with the grid in the same run. Their areas are listed below.
    * - bias_core_pair
      - unit_array
      - nmos
-     - 9.695 x 9 / 2
-     - 1:4
-     - 2229.6
+     - 5.45 x 1 / 2
+     - 1:2:1
+     - 282.4
    * - bias_core_cascodes
      - unit_array
      - nmos
-     - 7.27 x 2 / 1, half units
-     - 1:1
-     - 162.7
-   * - bias_core_mirror
+     - 8.73 x 5 / 1
+     - 1:1:1
+     - 648.6
+   * - bias_pmos_mirror
      - cascode_mirror
      - pmos
-     - 8.02 x 3 / 2, half-width units
-     - 1:1:1
-     - 1205.6
+     - 8.36 x 6 / 4, ring
+     - 1:1:1:1:1:10:2:2:1
+     - 21799.0
+   * - bias_sink_mirror
+     - cascode_mirror
+     - nmos
+     - 8.92 x 4 / 8, ring
+     - 1:2:2:2:1
+     - 9795.4
+   * - bias_b1_mirror
+     - cascode_mirror
+     - nmos
+     - 9.7 x 9 / 2, ring
+     - 1:1
+     - 2465.5
+   * - bias_diode_vcn
+     - unit_array
+     - nmos
+     - 2.69 x 1 / 4
+     - 1
+     - 30.7
+   * - bias_diode_vcs
+     - unit_array
+     - nmos
+     - 2.14 x 1 / 4
+     - 1
+     - 27.5
+   * - bias_diode_vcp
+     - unit_array
+     - pmos
+     - 5.27 x 1 / 4
+     - 1
+     - 69.8
+   * - bias_startup_sense
+     - unit_array
+     - nmos
+     - 1.36 x 1 / 2
+     - 1
+     - 15.1
+   * - bias_startup_pull
+     - unit_array
+     - nmos
+     - 0.6 x 1 / 4
+     - 1:1
+     - 155.1
+   * - bias_startup_load
+     - unit_array
+     - pmos
+     - 0.3 x 1 / 53.545
+     - 1
+     - 262.5
    * - bias_core_rppd
      - unit_array
      - rppd
-     - 2 / 20.45, two in series
-     - 2
-     - 276.5
+     - 2 / 18.485, in series
+     - 3
+     - 326.2
 
 A guard_ring alone holds no device, and ``signoff run`` fails the lvs of a
 cell without devices. The lvs items of the two standalone rings therefore

@@ -110,3 +110,19 @@ def test_run_folder_holds_the_kit_init_with_one_thread(tmp_path):
     ngspice.run(divider(prints="let half = v(b)\nprint half"), tmp_path / "run", ["half"])
     init = (tmp_path / "run" / ".spiceinit").read_text()
     assert "osdi" in init and init.rstrip().endswith("set num_threads=1")
+
+
+# ----------------------------------------------------------------------
+# Hand model
+# ----------------------------------------------------------------------
+
+def test_gm_id_follows_the_sweep_between_its_points():
+    from rebar.bias.model import Mos
+    model = Mos(0.6, 1e-4, 1.4, 27, ((1.0, 20.0), (10.0, 10.0)))
+    squares = 1.0
+    at = lambda ic: model.gm_id(ic * model.ispec_sq * squares, squares)
+    assert at(1.0) == pytest.approx(20.0)
+    assert at(10.0) == pytest.approx(10.0)
+    assert at(10 ** 0.5) == pytest.approx(15.0)
+    # outside the sweep the EKV law stands in
+    assert at(100.0) == pytest.approx(1 / (1.4 * model.ut * (0.5 + (100.25) ** 0.5)))

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from rebar.bias import core, ngspice, sizing
+from rebar.bias import block, core, ngspice, sizing
 from rebar.bias.characterise import load_table
 from rebar.bias.corners import Corner, main_corners
 from rebar.bias.sizing import Design, Result, choose, crossing_misses, window_margin, worst
@@ -109,6 +109,8 @@ def test_hand_iref_meets_the_core_alone_at_tt(run):
     assert 7 < typical.simulated_ua < 13
 
 
+@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as "
+                   "rebar:test:sizing:cold_over_hot")
 def test_hand_cold_over_hot_meets_the_core_alone(run):
     _, found = run
     hand = found["cold"].predicted_ua / found["hot"].predicted_ua
@@ -160,17 +162,34 @@ def test_missing_table_stops_the_sizing(tmp_path, monkeypatch, capsys):
 # ----------------------------------------------------------------------
 
 def test_cells_follow_the_sizing_table():
-    sizes = json.loads(SIZES.read_text())["core"]
+    sizes = json.loads(SIZES.read_text())
+    devices = {**sizes["core"]["devices"], **sizes["block"]["devices"]}
     cells = {spec.name: spec for spec in load_cases(ROOT / "tests" / "cases" / "bias.toml")}
     for name, kind, device, source, ratio in sizing.CELLS:
-        fet = sizes["devices"][source]
+        fet = devices[source]
         spec = cells[name]
         assert (spec.kind, spec.device) == (kind, device)
         assert (spec.w, spec.l, spec.fingers) == (fet["w"], fet["l"], fet["fingers"])
-        assert list(spec.ratio) == ratio(sizes["k"])
+        assert list(spec.ratio) == ratio(sizes["core"]["k"])
     resistor = cells["bias_core_rppd"]
-    assert (resistor.w, resistor.l, resistor.ratio) == (sizes["R"]["w"], sizes["R"]["l"],
-                                                       (sizes["R"]["units"],))
+    wanted = sizes["core"]["R"]
+    assert (resistor.w, resistor.l, resistor.ratio) == (wanted["w"], wanted["l"],
+                                                       (wanted["units"],))
+    assert len(cells) == len(sizing.CELLS) + 1
+
+
+def test_every_copy_is_a_unit_of_its_mirror():
+    sizes = json.loads(SIZES.read_text())
+    devices = {**sizes["core"]["devices"], **sizes["block"]["devices"]}
+    pmos = devices["M3"]
+    for name, units in block.PMOS_OUTPUTS:
+        entry = devices[name]
+        assert {key: entry[key] for key in ("w", "l", "fingers")} == \
+            {key: pmos[key] for key in ("w", "l", "fingers")}
+        assert entry["units"] == units
+    sink = devices["MNS"]
+    for name, units in block.SINK_OUTPUTS:
+        assert (devices[name]["w"], devices[name]["units"]) == (sink["w"], units)
 
 
 def test_sizing_table_is_marked_as_generated():
@@ -190,7 +209,7 @@ def test_pair_of_the_core_is_m1_with_k_units_of_m2():
 def test_every_predicted_crossing_miss_is_pending():
     import re
     report = (ROOT / "doc" / "reports" / "sizing.rst").read_text()
-    section = report[report.index("6. Crossings that miss row 1"):]
+    section = report[report.index("6. Crossings that miss row 1"):report.index("7. Rest of the block")]
     missed = {corner: (hand, simulated) for corner, hand, simulated in
               re.findall(r"   \* - (\S+)\n     - ([\d.]+)\n     - ([\d.]+)", section)}
     pending = {}

@@ -50,7 +50,8 @@ def fet_for(squares, l, finger_most=10.0, finger_least=0.3):
     """A device of about the given squares at length l, in fingers of at most finger_most."""
     width = squares * l
     fingers = max(1, math.ceil(width / finger_most - 1e-9))
-    w = on_grid(width / fingers)
+    # on a 10 nm step, so that a unit split in two stays on the layout grid
+    w = on_grid(width / fingers, 2 * GRID_UM)
     if w < finger_least:
         raise SizingError(f"{squares:.3g} squares at l {l} um need a finger of {w} um, "
                           f"under the {finger_least} um the rows draw")
@@ -140,21 +141,31 @@ def solve(function, low, high, steps=200):
 
 
 def hand_iref(core, nmos, resistance):
-    """Current of the core from the EKV law of M1 and M2 and the resistance.
+    """Current of the core from the characterised gm/ID of M1 and the resistance.
 
-    M2's source sits at I R above the substrate, and its bulk on the
-    substrate, so I R = UT (v(IC1) - v(IC2)) with v the inverse of the
-    interpolation and IC2 = IC1 / K. This holds from weak to strong
-    inversion, body effect included through the gate-referred pinch-off.
+    M1 carries I in its squares and M2 the same I in K times as many, so
+    their gates differ by the integral of dI / gm from I / K to I. M2's bulk
+    is on the substrate and its source at I R, which the gate sees n times,
+    so I R = (1 / n) * integral of d ln IC / (gm/ID). With the EKV gm/ID
+    this is UT (v(IC1) - v(IC1 / K)), and with the table's gm/ID it
+    follows the device into strong inversion.
     """
     squares = core.m1.squares
-    ut = nmos.ut
 
     def excess(current):
-        ic1 = nmos.ic(current, squares)
-        return current * resistance - ut * (inverse(ic1) - inverse(ic1 / core.k))
+        return current * resistance - gate_step(nmos, current, squares, core.k) / nmos.n
 
     return solve(excess, 1e-12, 1e-2)
+
+
+def gate_step(model, current, squares, k, steps=200):
+    """Gate voltage of a device at current over that at current / k."""
+    span = math.log(k)
+    total = 0.0
+    for index in range(steps):
+        level = current * math.exp(-span * (index + 0.5) / steps)
+        total += 1 / model.gm_id(level, squares)
+    return total * span / steps
 
 
 def resistance_for(current, ic1, k, ut):
@@ -221,13 +232,13 @@ def figures():
 @dataclass(frozen=True)
 class Choices:
     """Own choices of the core that the hand equations do not set."""
-    l_core: float = 2.0           # M1 and M2
-    l_pmos: float = 2.0           # M3 to M5 and their cascodes
+    l_core: float = 2.0           # M1, M2 and M6
+    l_pmos: float = 4.0           # every pmos copy of M3 and its cascode
     ic_pmos: float = 10.0
     l_cascode: float = 1.0        # M1C, M2C, M6C
-    ic_cascode: float = 3.0
+    ic_cascode: float = 1.0
     l_bias: float = 4.0           # MBN and MBP
-    margin: float = 0.15          # V above VDS,sat of every held device
+    margin: float = 0.10          # V above VDS,sat of every held device
     rppd_w: float = 2.0
     rppd_unit_most: float = 20.0  # longest rppd body
 

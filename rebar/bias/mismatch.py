@@ -16,7 +16,7 @@ import numpy as np
 from rebar.bias import ngspice
 from rebar.bias.characterise import TableError, load_table
 from rebar.bias.core import NMOS, PMOS, Fet
-from rebar.bias.sizing import mos
+from rebar.bias.model import mos
 from rebar.views.spice import parse_number
 
 ROOT      = Path(__file__).resolve().parents[2]

@@ -51,6 +51,7 @@ class Mos:
     beta_sq: float
     n: float
     temp_c: float
+    gm_id_points: tuple = ()    # (IC, gm/ID) of the characterised sweep, IC rising
 
     @property
     def ut(self):
@@ -75,5 +76,20 @@ class Mos:
         return self.ut * (2 * math.sqrt(self.ic(current, squares) + 0.25) + 3)
 
     def gm_id(self, current, squares):
+        """gm/ID from the characterised sweep, interpolated in ln IC, where it
+        reaches the inversion coefficient, else from the EKV law."""
         ic = self.ic(current, squares)
+        points = self.gm_id_points
+        if points and points[0][0] <= ic <= points[-1][0]:
+            for (low, below), (high, above) in zip(points, points[1:]):
+                if low <= ic <= high:
+                    share = math.log(ic / low) / math.log(high / low)
+                    return below + share * (above - below)
         return 1 / (self.n * self.ut * (0.5 + math.sqrt(0.25 + ic)))
+
+
+def mos(table, device, process, temp, l):
+    """The Mos of one device, process, temperature and length of the table."""
+    point = table["mos"][device][f"{process}_{temp:g}"]["l_um"][f"{l:g}"]
+    points = tuple(sorted((float(ic), value) for ic, value in point["gm_id"].items()))
+    return Mos(point["vt"], point["beta_sq"], point["n"], temp, points)

@@ -183,7 +183,8 @@ def misses(final, found):
     return lines + _table(["Crossing", "Hand iref (uA)", "Simulated iref (uA)"], rows)
 
 
-def report(table, designs, chosen, tried, final, reason, sizes, found, tracked):
+def report(table, designs, chosen, tried, final, reason, sizes, found, tracked, prediction,
+           block_sizes, limits):
     lines = [
         ".. " + "-" * 70,
         ".. doc/reports/sizing.rst  sizing report of the bias generator",
@@ -217,4 +218,136 @@ def report(table, designs, chosen, tried, final, reason, sizes, found, tracked):
     lines += chosen_design(final, reason, sizes)
     lines += attempts(chosen, tried)
     lines += misses(final, found)
+    lines += block_sections(prediction, block_sizes, limits)
     return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------
+# Rest of the block
+# ----------------------------------------------------------------------
+
+RAMP_US = 10.0      # the startup bench's supply ramp
+
+
+def _limit(entry):
+    low, high = entry.get("min"), entry.get("max")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    return f"at least {low:g}" if low is not None else f"at most {high:g}"
+
+
+def _margin(value, entry):
+    """Relative distance inside the limit; negative where it is missed."""
+    found = []
+    if entry.get("min") is not None:
+        found.append((value - entry["min"]) / abs(entry["min"]))
+    if entry.get("max") is not None:
+        found.append((entry["max"] - value) / abs(entry["max"]))
+    return min(found)
+
+
+def predicted_rows(prediction, limits):
+    """(row, corner, figure) of every row the hand figures reach."""
+    rows = prediction.rows
+    found = []
+    for corner in prediction.corners:
+        found.append(("iref", corner, rows["iref_ua"][corner]))
+        found.append(("f3db", corner, rows["f3db_mhz"][corner]))
+        for branch, value in rows["rout_mohm"][corner].items():
+            found.append((f"rout_{branch}", corner, value))
+        current, charge, time, leak = prediction.startup[corner]
+        found.append(("startup_time", corner, RAMP_US + time * 1e6))
+        found.append(("startup_forced", corner, rows["iref_ua"][corner]))
+        found.append(("line_iref", corner, _iref_pct(prediction, corner)))
+        for branch, value in rows["supply_pct"][corner].items():
+            if branch != "iref":
+                found.append((f"line_{branch}", corner, value))
+        for branch, value in rows["psrr_db"][corner].items():
+            found.append((f"psrr_{branch}", corner, value))
+        for branch, value in rows["settle_ns"][corner].items():
+            found.append((f"settle_{branch}", corner, value))
+    for branch, value in prediction.tt["ratio"].items():
+        found.append((f"ratio_{branch}", "tt", value))
+    for branch, value in prediction.tt["sigma"].items():
+        found.append((f"sigma_{branch}", "tt", value))
+    return [(row, corner, value) for row, corner, value in found if row in limits]
+
+
+def _iref_pct(prediction, corner):
+    return prediction.rows["supply_pct"][corner]["iref"]
+
+
+def block_sections(prediction, block_sizes, limits):
+    lines = _section(7, "Rest of the block")
+    block = prediction.block
+    lines += [
+        "Every pmos copy is a unit of M3 under vcp, in one cascode mirror with",
+        "M3 as its diode: M4 and M5 of the core, the feeds of the sink diode, of",
+        "the diode MBS that sets vcs and of b1, and the source branches b5, b6",
+        "and b8. The sinks b2, b3, b4 and b7 copy the diode MNS, fed by a pmos",
+        "copy, never M1, in a cascode mirror of units in strong inversion for",
+        "matching, their cascodes on vcs. b1 is a one-to-one cascode mirror at",
+        "ten times iref whose input b1_in is fed by ten pmos units and takes the",
+        "signal current. The cascodes of b1 and of the sinks hold both sides of",
+        "each mirror at one drain voltage. The start-up senses vgn with MSN",
+        "against the long pmos MSL whose gate is on vss, and while vgn is low the",
+        "sense node turns on MST1, which draws current out of vgp, and MST2,",
+        "which pulls vcp low.",
+        "",
+        f"vcs sits at {block.vcs:.3f} V at tt. The devices beyond the core are",
+        "listed below.",
+        "",
+    ]
+    rows = [[name, fet["device"], f"{fet['w']:g}", f"{fet['l']:g}", str(fet["fingers"]),
+             str(fet["units"])] for name, fet in block_sizes["devices"].items()]
+    lines += _table(["Device", "Kind", "W (um)", "L (um)", "Fingers", "Units"], rows)
+
+    lines += _section(8, "Predicted rows")
+    lines += [
+        "Every row that a hand figure reaches is listed below at each corner with",
+        "its margin, negative where it is missed. iref is the core alone in",
+        "ngspice and iref_pct its change from 3.0 to 3.6 V there. Each branch",
+        "adds to that the step across its pmos stack over the stack's R_out.",
+        "The ratios are the drain-voltage errors that the cascodes leave, the",
+        "sigmas the kit's mismatch along each branch's chain, f3dB gm / (2 pi",
+        "C_in) of b1, R_out gm2 ro2 ro1, psrr the feed stack's admittance at",
+        "1 MHz, settle 4.6 time constants of the cascode's source node, and",
+        f"t90 the {RAMP_US:g} us ramp plus the time the start-up current takes to",
+        "move the charge of the gates on vgp and vcp. forced_min_ua is iref",
+        "itself, assuming the start-up releases the zero state.",
+        "",
+    ]
+    found = predicted_rows(prediction, limits)
+    table_rows = []
+    for row, corner, value in found:
+        entry = limits[row]
+        margin = _margin(value, entry)
+        mark = " (stretch)" if entry.get("stretch") else ""
+        table_rows.append([row + mark, corner, f"{value:.4g}", _limit(entry),
+                           f"{margin * 100:+.1f} %"])
+    lines += _table(["Row", "Corner", "Figure", "Limit", "Margin"], table_rows)
+
+    lines += _section(9, "Headroom")
+    lines += ["VDS minus VDS,sat of every held device at 3.0 V is listed below,",
+              "in V, at the slow cold and the fast hot crossing, with the iref that",
+              "the core alone gives there.", ""]
+    names = list(prediction.headroom)
+    devices = [device for device, _ in prediction.headroom[names[0]]]
+    rows = []
+    for index, device in enumerate(devices):
+        rows.append([device] + [f"{prediction.headroom[name][index][1]:+.3f}" for name in names])
+    lines += _table(["Device"] + names, rows)
+
+    lines += _section(10, "Start-up")
+    lines += ["The start-up current with the sense node at vdd, the charge of the",
+              "gates on vgp and vcp from vdd to their working values, the time it",
+              "takes, and the current of the pull-down devices in the working state",
+              "are listed below. The current times 5 us must cover the charge.", ""]
+    rows = []
+    for corner, (current, charge, time, leak) in prediction.startup.items():
+        rows.append([corner, f"{current * 1e6:.2f}", f"{charge * 1e12:.2f}",
+                     f"{time * 1e6:.3f}", f"{current * 5e-6 / charge:.1f}",
+                     f"{leak * 1e9:.3g}"])
+    lines += _table(["Corner", "Current (uA)", "Charge (pC)", "Time (us)",
+                     "Current x 5 us over charge", "Working leak (nA)"], rows)
+    return lines

@@ -6,6 +6,7 @@ import argparse
 import json
 import math
 import sys
+import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -24,13 +25,22 @@ from rebar.bias.core import (
     size_core,
 )
 from rebar.bias.corners import crossings, main_corners
-from rebar.bias.model import Mos
+from rebar.bias.block import (
+    PMOS_OUTPUTS,
+    SINK_OUTPUTS,
+    BlockChoices,
+    block_sizes,
+    size_block,
+)
+from rebar.bias.model import mos
+from rebar.bias.predict import Models, predict
 from rebar.bias.report import report
 
 ROOT       = Path(__file__).resolve().parents[2]
 SIZES      = ROOT / "rebar" / "bias" / "sizes.json"
 REPORT     = ROOT / "doc" / "reports" / "sizing.rst"
 CASES      = ROOT / "tests" / "cases" / "bias.toml"
+LIMITS     = ROOT / "signoff" / "rebar_bias.limits.toml"
 RUNS       = ROOT / "build" / "bias"
 
 IREF       = 10e-6
@@ -44,11 +54,6 @@ CENTRINGS  = 3                    # runs that move R to the centre of the window
 # ----------------------------------------------------------------------
 # Table points
 # ----------------------------------------------------------------------
-
-def mos(table, device, process, temp, l):
-    point = table["mos"][device][f"{process}_{temp:g}"]["l_um"][f"{l:g}"]
-    return Mos(point["vt"], point["beta_sq"], point["n"], temp)
-
 
 def resistor_point(table, kind, res, temp):
     return table[kind][f"{res}_{temp:g}"]
@@ -267,7 +272,14 @@ RSIL_W = 0.5
 
 
 def _judged(name, change, design, chosen):
-    """Kept only where the rules of the choice rank it above the chosen design."""
+    """Kept only where the rules of the choice rank it above the chosen design.
+
+    A design with an rsil piece is never kept, because the library draws no
+    rsil cell; its figures are still recorded.
+    """
+    if design.core.resistor.rsil_l and choose([chosen, design]) is design:
+        return Attempt(name, change, design, False,
+                       "ranks above the chosen design, but the library draws no rsil cell")
     if design.margin < MARGIN:
         return Attempt(name, change, design, False,
                        f"row 1 margin {design.margin:.1%} at the five corners, under 5 %")
@@ -359,30 +371,48 @@ def core_sizes(design):
     }
 
 
-def sizes_text(design):
-    return json.dumps({"generated": GENERATED, "core": core_sizes(design)}, indent=2) + "\n"
+def sizes_text(sizes):
+    return json.dumps({"generated": GENERATED, **sizes}, indent=2) + "\n"
 
 
-# cells of the core, each a primitive of the library
+# cells of the block, each a primitive of the library, with the device of
+# sizes.json whose unit it draws and its ratio for a core of K
 CELLS = (
-    ("bias_core_pair",     "unit_array",     NMOS, "M1",  lambda k: [1, k]),
-    ("bias_core_cascodes", "unit_array",     NMOS, "M1C", lambda k: [1, 1]),
-    ("bias_core_mirror",   "cascode_mirror", PMOS, "M3",  lambda k: [1, 1, 1]),
+    ("bias_core_pair",     "unit_array",     NMOS, "M1",    lambda k: [1, k, 1]),
+    ("bias_core_cascodes", "unit_array",     NMOS, "M1C",   lambda k: [1, 1, 1]),
+    ("bias_pmos_mirror",   "cascode_mirror", PMOS, "M3",
+     lambda k: [1] + [units for _, units in PMOS_OUTPUTS]),
+    ("bias_sink_mirror",   "cascode_mirror", NMOS, "MNS",
+     lambda k: [1] + [units for _, units in SINK_OUTPUTS]),
+    ("bias_b1_mirror",     "cascode_mirror", NMOS, "MNB1I", lambda k: [1, 1]),
+    ("bias_diode_vcn",     "unit_array",     NMOS, "MBN",   lambda k: [1]),
+    ("bias_diode_vcs",     "unit_array",     NMOS, "MBS",   lambda k: [1]),
+    ("bias_diode_vcp",     "unit_array",     PMOS, "MBP",   lambda k: [1]),
+    ("bias_startup_sense", "unit_array",     NMOS, "MSN",   lambda k: [1]),
+    ("bias_startup_pull",  "unit_array",     NMOS, "MST1",  lambda k: [1, 1]),
+    ("bias_startup_load",  "unit_array",     PMOS, "MSL",   lambda k: [1]),
 )
 
 
-def cases_text(design):
-    sizes = core_sizes(design)
+def cases_text(sizes):
     lines = ["# " + "-" * 70,
              "# tests/cases/bias.toml  cells of the bias generator",
              "# " + "-" * 70,
              f"# {GENERATED}", ""]
+    devices = {**sizes["core"]["devices"], **sizes["block"]["devices"]}
     for name, kind, device, source, ratio in CELLS:
-        fet = sizes["devices"][source]
+        fet = devices[source]
+        counts = ratio(sizes["core"]["k"])
         lines += ["[[case]]", f'name    = "{name}"', f'kind    = "{kind}"',
                   f'device  = "{device}"', f"w       = {fet['w']:g}", f"l       = {fet['l']:g}",
-                  f"fingers = {fet['fingers']}", f"ratio   = {ratio(sizes['k'])}", ""]
-    resistor = sizes["R"]
+                  f"fingers = {fet['fingers']}", f"ratio   = {counts}"]
+        if counts == [1]:
+            lines.append("dummies = 0")
+        if kind == "cascode_mirror":
+            # two rows of tall units reach past 20 um of a tie strip (LU.b)
+            lines.append("ring    = true")
+        lines.append("")
+    resistor = sizes["core"]["R"]
     lines += ["[[case]]", 'name    = "bias_core_rppd"', 'kind    = "unit_array"',
               'device  = "rppd"', f"w       = {resistor['w']:g}", f"l       = {resistor['l']:g}",
               f"ratio   = [{resistor['units']}]", ""]
@@ -393,17 +423,67 @@ def cases_text(design):
 # Command line
 # ----------------------------------------------------------------------
 
-def reason_for(designs, chosen, final):
+def reason_for(designs, chosen, final, tried):
     eligible = [design.core.level for design in designs if design.margin >= MARGIN]
     text = (f"Of the levels studied, {', '.join(eligible)} meet row 1 at the five corners "
             f"with 5 % margin at both ends. Among them {chosen.core.level} has the least "
             f"drift at the report's resolution, {chosen.drift:.1%}, and the least "
             f"crossing miss of those equal in drift, {chosen.crossing_miss:.1%}.")
     if final is not chosen:
-        text += (f" The attempt that centres R on the crossings keeps the drift at "
-                 f"{final.drift:.1%} and lowers the crossing miss to "
-                 f"{final.crossing_miss:.1%}, so it is the chosen core.")
+        attempt = next(attempt for attempt in tried if attempt.design is final)
+        text += (f" The attempt '{attempt.name}' of Section 5 ({attempt.change}) ranks "
+                 f"above it by the same rules, with a drift of {final.drift:.1%} and a "
+                 f"crossing miss of {final.crossing_miss:.1%}, so it is the chosen core.")
     return text
+
+
+def limits(path=LIMITS):
+    """Rows of the block's locked table, by name."""
+    try:
+        specs = tomllib.loads(Path(path).read_text())["spec"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"{path}: the block's rows cannot be read ({error})") from error
+    return {spec["name"]: spec for spec in specs}
+
+
+def models_at(table, core, corner, choices=Choices(), block_choices=BlockChoices()):
+    point = f"{corner.process}_{corner.temp:g}"
+    figures = {(device, float(length)): entry
+               for device in (NMOS, PMOS)
+               for length, entry in table["mos"][device][point]["l_um"].items()}
+    return Models(
+        core=mos(table, NMOS, corner.process, corner.temp, choices.l_core),
+        cascode=mos(table, NMOS, corner.process, corner.temp, choices.l_cascode),
+        sink=mos(table, NMOS, corner.process, corner.temp, block_choices.sink_l),
+        bias=mos(table, NMOS, corner.process, corner.temp, block_choices.bias_l),
+        pmos=mos(table, PMOS, corner.process, corner.temp, choices.l_pmos),
+        figures=figures,
+        resistance=resistance(table, core.resistor, corner.res, corner.temp))
+
+
+def block_prediction(final, table, folder, choices=Choices(), block_choices=BlockChoices()):
+    """The block sized around the final core, and its hand figures."""
+    mains = main_corners()
+    typical = mains[0]
+    models = models_at(table, final.core, typical, choices, block_choices)
+    block = size_block(final.core, models.core, models.sink, models.bias, models.pmos,
+                       block_choices)
+
+    # iref from 3.0 to 3.6 V on the core alone at each corner
+    low = [replace(corner, vdd=3.0) for corner in mains]
+    high = [replace(corner, vdd=3.6) for corner in mains]
+    at_low = evaluate(final.core, low, table, choices, folder / "supply_3v0")
+    at_high = evaluate(final.core, high, table, choices, folder / "supply_3v6")
+    supply_pct = {corner.name: 100 * (up.simulated_ua / down.simulated_ua - 1)
+                  for corner, down, up in zip(mains, at_low, at_high)}
+
+    crosses = crossings()
+    wanted = ("ss_rwcs_m40_3v0", "ff_rbcs_p125_3v0")
+    headroom_corners = [(corner, result) for corner, result in zip(crosses, final.crossing)
+                        if corner.name in wanted]
+    return predict(final, block,
+                   lambda corner: models_at(table, final.core, corner, choices, block_choices),
+                   supply_pct, mains, headroom_corners)
 
 
 def outputs(table, folder=RUNS):
@@ -412,11 +492,24 @@ def outputs(table, folder=RUNS):
     chosen = choose(designs)
     tried = attempts(chosen, table, folder=folder)
     best = final(chosen, tried)
-    sizes = core_sizes(best)
+    if best is not chosen and not best.core.level.endswith("centred"):
+        # a kept attempt of another K or resistor is centred on the crossings too
+        moved = finished(best.core, table, Choices(), folder / "final_centre", "crossings")
+        moved = replace(moved, core=replace(moved.core, level=best.core.level + ", centred"))
+        if choose([best, moved]) is moved:
+            tried = tried + [Attempt("centring the kept attempt",
+                                     "the kept attempt, its R centred on the crossings",
+                                     moved, True, "ranks above the kept attempt")]
+            best = moved
+    prediction = block_prediction(best, table, folder)
+    sizes = {"core": core_sizes(best),
+             "block": {"vcs_v": round(prediction.block.vcs, 4),
+                       "devices": block_sizes(prediction.block)}}
     found = crossing_misses(best)
-    text = report(table, designs, chosen, tried, best, reason_for(designs, chosen, best),
-                  sizes, found, tracking(table, best.core))
-    return {SIZES: sizes_text(best), CASES: cases_text(best), REPORT: text}, found
+    text = report(table, designs, chosen, tried, best, reason_for(designs, chosen, best, tried),
+                  sizes["core"], found, tracking(table, best.core), prediction,
+                  sizes["block"], limits())
+    return {SIZES: sizes_text(sizes), CASES: cases_text(sizes), REPORT: text}, found
 
 
 def main(argv=None):

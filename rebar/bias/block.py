@@ -1,0 +1,239 @@
+# ----------------------------------------------------------------------
+# rebar/bias/block.py  copy tree, branches and start-up of the bias
+# ----------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass
+
+from rebar.bias.core import Fet, SizingError, fet_for, solve
+from rebar.bias.model import interpolation
+
+# ----------------------------------------------------------------------
+# Branches
+# ----------------------------------------------------------------------
+
+SINK_VOLTS   = 1.2
+SOURCE_VOLTS = 2.1
+
+
+@dataclass(frozen=True)
+class Branch:
+    name: str
+    ratio: int
+    sense: str          # "sink" or "source"
+    row4: bool          # held to the output-resistance row
+
+    @property
+    def held_at(self):
+        return SINK_VOLTS if self.sense == "sink" else SOURCE_VOLTS
+
+
+BRANCHES = (
+    Branch("b1", 10, "sink",   False),
+    Branch("b2", 2,  "sink",   True),
+    Branch("b3", 2,  "sink",   True),
+    Branch("b4", 2,  "sink",   True),
+    Branch("b5", 2,  "source", True),
+    Branch("b6", 2,  "source", True),
+    Branch("b7", 1,  "sink",   False),
+    Branch("b8", 1,  "source", False),
+)
+
+# outputs of the pmos bank after M3, its diode: M4 and M5 of the core, the
+# feeds of the sink diode, of the sink cascode diode and of b1, then the
+# source branches
+PMOS_OUTPUTS = (("M4", 1), ("M5", 1), ("MPS", 1), ("MPBS", 1), ("MPB1", 10),
+                ("MPB5", 2), ("MPB6", 2), ("MPB8", 1))
+SINK_OUTPUTS = (("MNB2", 2), ("MNB3", 2), ("MNB4", 2), ("MNB7", 1))
+
+
+# ----------------------------------------------------------------------
+# Block devices
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class BlockChoices:
+    """Own choices of the block beyond the core."""
+    sink_ic: float = 10.0         # sink and b1 units, strong inversion for matching
+    sink_l: float = 8.0
+    sink_margin: float = 0.07     # V above VDS,sat that vcs holds a sink unit
+    b1_l: float = 2.0
+    bias_l: float = 4.0           # MBS, the diode that sets vcs
+    sense_share: float = 0.25     # squares of the sense device over those of M1
+    pull_w: float = 0.6           # pull-down devices, one finger each
+    pull_l: float = 4.0
+    load_w: float = 0.3           # pmos load of the sense node, gate on vss
+    load_current: float = 0.5e-6  # at tt, well under the sense device's pull
+
+
+@dataclass(frozen=True)
+class Block:
+    core: object
+    sink: Fet          # one sink unit at iref, also the unit of its cascode
+    bias_s: Fet        # MBS, the diode that sets vcs
+    b1: Fet            # one side of the wide-band mirror at ten times iref
+    sense: Fet         # MSN, gate on vgn
+    pull: Fet          # MST1 on vgp and MST2 on vcp
+    load: Fet          # MSL, pmos, gate on vss
+    vcs: float         # at the point the block was sized
+
+
+def size_block(core, nmos, nmos_sink, nmos_bias, pmos, choices=BlockChoices()):
+    """The rest of the block around a sized core, at the tt point of the table.
+
+    nmos is the model at the core's L, nmos_sink at the sink unit's and
+    nmos_bias at MBS's. The sinks and b1 share vcs, set by MBS from a pmos
+    copy so that a sink unit sits sink_margin above its VDS,sat; b1 runs at
+    ten times iref at the sink unit's inversion coefficient.
+    """
+    iref = core.iref
+    sink = fet_for(nmos_sink.squares_for(iref, choices.sink_ic), choices.sink_l)
+    held = nmos_sink.vdsat(iref, sink.squares) + choices.sink_margin
+    vcs = nmos_sink.vgs(iref, sink.squares, vs=held)
+    ic_bias = interpolation((vcs - nmos_bias.vt) / (nmos_bias.n * nmos_bias.ut))
+    bias_s = fet_for(nmos_bias.squares_for(iref, ic_bias), choices.bias_l)
+
+    b1 = fet_for(nmos.squares_for(10 * iref, choices.sink_ic), choices.b1_l)
+    sense = fet_for(core.m1.squares * choices.sense_share, core.m1.l)
+    pull = Fet(choices.pull_w, choices.pull_l)
+
+    # load length for its current at tt with its gate on vss
+    drive = 3.3 - pmos.vt
+    length = choices.load_w * pmos.beta_sq / 2 * drive ** 2 / choices.load_current
+    load = Fet(choices.load_w, round(length / 0.005) * 0.005)
+    if load.l > 100:
+        raise SizingError(f"the start-up load needs l {load.l:.1f} um")
+    return Block(core, sink, bias_s, b1, sense, pull, load, vcs)
+
+
+def fet_entry(fet, device):
+    return {"device": device, "w": round(fet.w, 4), "l": round(fet.l, 4),
+            "fingers": fet.fingers, "units": fet.units}
+
+
+def block_sizes(block):
+    """Every device of the block beyond the core, for sizes.json."""
+    core = block.core
+    devices = {}
+    for name, units in PMOS_OUTPUTS[2:]:
+        copy = Fet(core.pmos.w, core.pmos.l, core.pmos.fingers, units)
+        devices[name] = fet_entry(copy, "sg13_hv_pmos")
+        devices[name + "C"] = fet_entry(copy, "sg13_hv_pmos")
+    sink = block.sink
+    devices["MNS"] = fet_entry(sink, "sg13_hv_nmos")
+    devices["MNSC"] = fet_entry(sink, "sg13_hv_nmos")
+    for name, units in SINK_OUTPUTS:
+        copy = Fet(sink.w, sink.l, sink.fingers, units)
+        devices[name] = fet_entry(copy, "sg13_hv_nmos")
+        devices[name + "C"] = fet_entry(copy, "sg13_hv_nmos")
+    devices["MBS"] = fet_entry(block.bias_s, "sg13_hv_nmos")
+    for name in ("MNB1I", "MNB1IC", "MNB1", "MNB1C"):
+        devices[name] = fet_entry(block.b1, "sg13_hv_nmos")
+    devices["MSN"] = fet_entry(block.sense, "sg13_hv_nmos")
+    devices["MST1"] = fet_entry(block.pull, "sg13_hv_nmos")
+    devices["MST2"] = fet_entry(block.pull, "sg13_hv_nmos")
+    devices["MSL"] = fet_entry(block.load, "sg13_hv_pmos")
+    return devices
+
+
+# ----------------------------------------------------------------------
+# Hand figures
+# ----------------------------------------------------------------------
+
+def source_of(model, current, squares, gate):
+    """Source above the bulk at which a device carries a current with its gate at gate."""
+    def excess(vs):
+        return model.vgs(current, squares, vs=vs) - gate
+    if excess(1e-6) > 0:
+        return 0.0
+    return solve(excess, 1e-6, 3.0)
+
+
+def headroom(block, models, iref, vdd, drop):
+    """VDS minus VDS,sat of every held device, in V, at one corner.
+
+    models holds the Mos of "core" (nmos at the core's L), "sink" (nmos at
+    the sink unit's L), "bias" (nmos at MBS's L), "cascode" (nmos at the
+    core cascode's L) and "pmos" (at the pmos unit's L) at that corner;
+    iref is the corner's current and drop the voltage on R.
+    """
+    core = block.core
+    nmos, sink_model, pmos = models["core"], models["sink"], models["pmos"]
+    cascode_model, bias_model = models["cascode"], models["bias"]
+
+    vcn = bias_model.vgs(iref, core.bias_n.squares)
+    vcs = bias_model.vgs(iref, block.bias_s.squares)
+    vsg_bias = pmos.vgs(iref, core.bias_p.squares)
+    vcp = vdd - vsg_bias
+    vgn = nmos.vgs(iref, core.m1.squares)
+    vgp = vdd - pmos.vgs(iref, core.pmos.squares)
+
+    core_held = source_of(cascode_model, iref, core.cascode_n.squares, vcn)
+    core_sat = cascode_model.vdsat(iref, core.cascode_n.squares)
+    sink_held = source_of(sink_model, iref, block.sink.squares, vcs)
+    sink_sat = sink_model.vdsat(iref, block.sink.squares)
+    vgs_sink = sink_model.vgs(iref, block.sink.squares)
+    b1_current = 10 * iref
+    b1_held = source_of(nmos, b1_current, block.b1.squares, vcs)
+    b1_sat = nmos.vdsat(b1_current, block.b1.squares)
+    vgs_b1 = nmos.vgs(b1_current, block.b1.squares)
+    vsd_copy = _pmos_source(pmos, iref, core.pmos.squares, vsg_bias)
+    p_sat = pmos.vdsat(iref, core.pmos.squares)
+    top = vdd - vsd_copy        # drain of every pmos copy, source of its cascode
+
+    return [
+        ("M1",                       core_held - nmos.vdsat(iref, core.m1.squares)),
+        ("M2",                       core_held - drop - nmos.vdsat(iref, core.m2.squares)),
+        ("M1C",                      vgn - core_held - core_sat),
+        ("M2C",                      vgp - core_held - core_sat),
+        ("M6C",                      vcp - core_held - core_sat),
+        ("M3 and every pmos copy",   vsd_copy - p_sat),
+        ("M3C",                      top - vgp - p_sat),
+        ("M4C",                      top - vgn - p_sat),
+        ("M5C",                      top - vcn - p_sat),
+        ("MPBSC",                    top - vcs - p_sat),
+        ("MNS and every sink unit",  sink_held - sink_sat),
+        ("MNSC",                     vgs_sink - sink_held - sink_sat),
+        ("MPSC",                     top - vgs_sink - p_sat),
+        ("MNB1I and MNB1",           b1_held - b1_sat),
+        ("MNB1IC",                   vgs_b1 - b1_held - b1_sat),
+        ("MPB1C",                    top - vgs_b1 - p_sat),
+        ("MNB1C at 1.2 V",           1.2 - b1_held - b1_sat),
+        ("sink cascodes at 1.2 V",   1.2 - sink_held - sink_sat),
+        ("source cascodes at 2.1 V", top - 2.1 - p_sat),
+    ]
+
+
+def _pmos_source(model, current, squares, vsg_gate):
+    """VSD of a pmos copy whose cascode gate sits vsg_gate below vdd."""
+    def excess(vsd):
+        return model.vgs(current, squares, vs=vsd) - vsg_gate
+    if excess(1e-6) > 0:
+        return 0.0
+    return solve(excess, 1e-6, 3.0)
+
+
+def output_resistance(current, cascode_squares, model_cascode, va_cascode, va_device,
+                      l_cascode, l_device):
+    """gm2 ro2 ro1 of a cascoded output at a current."""
+    gm = model_cascode.gm_id(current, cascode_squares) * current
+    ro_cascode = va_cascode * l_cascode / current
+    ro_device = va_device * l_device / current
+    return gm * ro_cascode * ro_device
+
+
+def bandwidth(b1, gm, cgg_per_um2, cdb_per_um, source_cdb):
+    """gm / (2 pi C_in) of the b1 mirror, C_in of both gates, the input
+    cascode's drain junction and the bias source's output capacitance."""
+    gate = cgg_per_um2 * b1.width * b1.l
+    c_in = 2 * gate + cdb_per_um * b1.width + source_cdb
+    return gm / (2 * math.pi * c_in), c_in
+
+
+def drain_error(vds_in, vds_out, va_per_um, l):
+    """dI/I between a diode at vds_in and its copy at vds_out, dVDS / (VA' L)."""
+    return (vds_out - vds_in) / (va_per_um * l)
+
+
+def startup_time(charge, current):
+    return charge / current

@@ -12,7 +12,7 @@ An rppd unit is one straight body with square contacts in each head, drawn by th
 
 A spec is checked when it is made. A bad value raises `SpecError`, which names the field, the value and the rule, and no file is written. A pmos unit carries its own NWell, so every unit cell extracts on its own in Magic.
 
-The bias generator is sized from the kit's own devices. `python -m rebar.bias.characterise` measures VT, beta, the slope factor, gm/ID and the Early voltage of single hv devices and the sheet and head resistance of rppd and rsil at the corners of the specification into rebar/bias/characterisation/table.json, and `python -m rebar.bias.sizing` sizes the constant-gm core from that table alone, runs the core in ngspice at every corner and crossing, chooses its inversion level and writes rebar/bias/sizes.json, the core's cells in tests/cases/bias.toml and doc/reports/sizing.rst. `make sizing` runs both.
+The bias generator is sized from the kit's own devices. `python -m rebar.bias.characterise` measures VT, beta, the slope factor, gm/ID and the Early voltage of single hv devices and the sheet and head resistance of rppd and rsil at the corners of the specification into rebar/bias/characterisation/table.json, and `python -m rebar.bias.sizing` sizes the constant-gm core from that table alone, runs the core in ngspice at every corner and crossing and chooses its inversion level, then sizes the copy tree, the eight branches, the wide-band mirror of b1 and the start-up by hand, with the kit's mismatch coefficients. It writes every device to rebar/bias/sizes.json, the block's cells to tests/cases/bias.toml and the predicted figure of every row to doc/reports/sizing.rst. `make sizing` runs both.
 
 `signoff` signs the cells off: drc, lvs, extraction, the pair bench against the square law, the committed views and the planted faults. It merges parallel devices, drops shorted dummies and does not compare resistor bodies, so the project checks the built GDS and signoff's extracted netlists with its own KLayout Python (rebar/checks) against the spec.
 
