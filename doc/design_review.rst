@@ -197,7 +197,9 @@ The findings R1 to R10 of the design review are listed below.
        equation.
      - b1 is a cascode mirror whose cascodes hold both drains at one
        voltage, and the sizing gives its remaining error and f3dB with the
-       input cascode's junction and the bias source in C_in.
+       input cascode's junction and the bias source in C_in and the pole of
+       the input cascode's source node (69 to 81 MHz over the five
+       corners).
        tests/test_block.py holds the drain-voltage term dVDS / (VA' L) to
        one uncascoded mirror simulated at L 1.5 um within 30 %. The dc
        bench's ``b1_ratio`` on the block's schematic is not built yet.

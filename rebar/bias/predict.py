@@ -122,16 +122,25 @@ def ratios(block, models, iref, vdd):
 
 
 def bandwidth(block, models, iref):
-    """f3dB of b1 in MHz: gm / (2 pi C_in), both gates, the input cascode's
-    drain junction and the output of the ten pmos units that bias it."""
+    """f3dB of b1 in MHz, and C_in.
+
+    The input pole is gm / (2 pi C_in), C_in of both gates, the input
+    cascode's drain junction and the output of the ten pmos units that bias
+    it. The signal also passes the input cascode, whose source node (its
+    gate to source and the diode's drain junction) gives a second pole; the
+    two are joined as 1 / f3dB = 1 / f_in + 1 / f_cascode.
+    """
     b1 = block.b1
     current = 10 * iref
     gm = models.core.gm_id(current, b1.squares) * current
-    gates = 2 * models.cgg(NMOS, b1.l) * b1.width * b1.l
+    gate = models.cgg(NMOS, b1.l) * b1.width * b1.l
     junction = drain_cap(b1, 1, models, NMOS)
     source = drain_cap(block.core.pmos, 10, models, PMOS)
-    c_in = gates + junction + source
-    return gm / (2 * math.pi * c_in) / 1e6, c_in
+    c_in = 2 * gate + junction + source
+    node = 2 / 3 * gate + junction
+    inner = gm / (2 * math.pi * c_in)
+    cascode = gm / (2 * math.pi * node)
+    return 1 / (1 / inner + 1 / cascode) / 1e6, c_in
 
 
 def output_resistances(block, models, iref):
