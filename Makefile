@@ -10,7 +10,7 @@ PYTHON     := $(VENV)/bin/python
 CASES      := tests/cases
 CASE_FILES := $(wildcard $(CASES)/*.toml)
 SOURCES    := $(shell find rebar -name '*.py' -not -path 'rebar/checks/*' -not -path 'rebar/bias/*')
-CONFIGS    := signoff/primitives.toml
+CONFIGS    := signoff/primitives.toml signoff/rebar_bias.toml
 
 # The cell list is read when the Makefile is parsed, before the virtual
 # environment exists, so the system python3 runs rebar's own case reader.
@@ -20,7 +20,7 @@ ifneq ($(.SHELLSTATUS),0)
 $(error python3 -m rebar cells $(CASES) failed, so the cell list is unknown)
 endif
 
-.PHONY: all cells views update-views signoff test checks sizing symbol-pins kit-area figures clean
+.PHONY: all cells views update-views block-views signoff test checks sizing symbol-pins kit-area figures clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -90,6 +90,52 @@ xschem/.spiceinit: $(SPICEINIT)
 	cp $< $@
 
 # ----------------------------------------------------------------------
+# Block schematic and its benches
+# ----------------------------------------------------------------------
+
+XSCHEM_RUN  = HOME=$(CURDIR)/$(XSCHEM_HOME) xschem -n -s -q -x -r --rcfile $(XSCHEMRC)
+BENCHES     := dc ac rout supply
+BLOCK_VIEWS := build/xschem/rebar_bias.sch build/xschem/rebar_bias.sym \
+               build/xschem/rebar_bias.cell.spice \
+               $(BENCHES:%=build/xschem/bench_%.sch) $(BENCHES:%=build/xschem/bench_%.spice)
+
+all test: $(BLOCK_VIEWS)
+
+# The script types out the schematic and the block's symbol together.
+build/xschem/rebar_bias.sym: build/xschem/rebar_bias.sch
+build/xschem/rebar_bias.sch: xschem/rebar_bias_sch.py rebar/bias/block.py $(wildcard cells/bias_*.sym) | $(VENV)/done
+	$(PYTHON) xschem/rebar_bias_sch.py $@ --symbol build/xschem/rebar_bias.sym
+
+# netlisted as the subcircuit rebar_bias; beside the cells its includes
+# name them without the folder
+build/xschem/rebar_bias.cell.spice: xschem/rebar_bias.sch $(wildcard cells/bias_*.sym)
+	mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+	$(XSCHEM_RUN) --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :cells' \
+	    -o $(@D) -N rebar_bias.cell.spice $(CURDIR)/xschem/rebar_bias.sch
+	sed -i -e 's|^\*\* sch_path: .*/xschem/|** sch_path: xschem/|' \
+	       -e 's|^\.include cells/|.include |' $@
+
+build/xschem/bench_%.sch: xschem/bias_benches_sch.py rebar/bias/block.py cells/rebar_bias.sym | $(VENV)/done
+	$(PYTHON) xschem/bias_benches_sch.py $* $@
+
+build/xschem/bench_%.spice: xschem/bench_%.sch cells/rebar_bias.sym
+	mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+	$(XSCHEM_RUN) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :cells' \
+	    -o $(@D) -N bench_$*.spice $(CURDIR)/xschem/bench_$*.sch
+	sed -i -e 's|^\*\* sch_path: .*/xschem/|** sch_path: xschem/|' \
+	       -e 's|^\.include cells/|.include ../cells/|' $@
+
+# committed copies, made by hand after a change of the sizing or the scripts
+block-views: $(BLOCK_VIEWS)
+	cp build/xschem/rebar_bias.sch xschem/rebar_bias.sch
+	cp build/xschem/rebar_bias.sym cells/rebar_bias.sym
+	$(MAKE) --no-print-directory build/xschem/rebar_bias.cell.spice
+	cp build/xschem/rebar_bias.cell.spice cells/rebar_bias.spice
+	for bench in $(BENCHES); do cp build/xschem/bench_$$bench.sch xschem/; done
+	$(MAKE) --no-print-directory $(BENCHES:%=build/xschem/bench_%.spice)
+	for bench in $(BENCHES); do cp build/xschem/bench_$$bench.spice xschem/; done
+
+# ----------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------
 
@@ -100,6 +146,7 @@ test: cells views
 	$(PYTHON) -m rebar.bias.characterise --check
 	$(PYTHON) -m rebar.bias.sizing --check
 	signoff run signoff/primitives.toml
+	signoff run signoff/rebar_bias.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -47,6 +47,35 @@ PMOS_OUTPUTS = (("M4", 1), ("M5", 1), ("MPS", 1), ("MPBS", 1), ("MPB1", 10),
 SINK_OUTPUTS = (("MNB2", 2), ("MNB3", 2), ("MNB4", 2), ("MNB7", 1))
 
 
+# pins of the block cell, in the order of its subcircuit
+PINS = (("vdd", "inout"), ("vss", "inout"), ("vss_ref", "inout"), ("b1_in", "in"),
+        ("b1", "out"), ("b2", "out"), ("b3", "out"), ("b4", "out"), ("b5", "out"),
+        ("b6", "out"), ("b7", "out"), ("b8", "out"))
+
+# cells of the block and the net on each of their ports
+INSTANCES = (
+    ("xcore",  "bias_core_pair",     dict(d1="n1", g1="vgn", s1="vss", d2="n2", g2="vgn",
+                                          s2="rtop", d3="nb", g3="vgn", s3="vss", b="vss")),
+    ("xcas",   "bias_core_cascodes", dict(d1="vgn", g1="vcn", s1="n1", d2="vgp", g2="vcn",
+                                          s2="n2", d3="vcp", g3="vcn", s3="nb", b="vss")),
+    ("xr",     "bias_core_rppd",     dict(a1="rtop", b1="vss_ref", b="vss")),
+    ("xpmos",  "bias_pmos_mirror",   dict(**{"in": "vgp"}, out1="vgn", out2="vcn",
+                                          out3="sink_in", out4="vcs", out5="b1_in", out6="b5",
+                                          out7="b6", out8="b8", cas="vcp", s="vdd", b="vdd")),
+    ("xsink",  "bias_sink_mirror",   dict(**{"in": "sink_in"}, out1="b2", out2="b3", out3="b4",
+                                          out4="b7", cas="vcs", s="vss", b="vss")),
+    ("xb1",    "bias_b1_mirror",     dict(**{"in": "b1_in"}, out1="b1", cas="vcs", s="vss",
+                                          b="vss")),
+    ("xvcn",   "bias_diode_vcn",     dict(d1="vcn", g1="vcn", s1="vss", b="vss")),
+    ("xvcs",   "bias_diode_vcs",     dict(d1="vcs", g1="vcs", s1="vss", b="vss")),
+    ("xvcp",   "bias_diode_vcp",     dict(d1="vcp", g1="vcp", s1="vdd", b="vdd")),
+    ("xsense", "bias_startup_sense", dict(d1="sense", g1="vgn", s1="vss", b="vss")),
+    ("xpull",  "bias_startup_pull",  dict(d1="vgp", g1="sense", s1="vss", d2="vcp", g2="sense",
+                                          s2="vss", b="vss")),
+    ("xload",  "bias_startup_load",  dict(d1="sense", g1="vss", s1="vdd", b="vdd")),
+)
+
+
 # ----------------------------------------------------------------------
 # Block devices
 # ----------------------------------------------------------------------
