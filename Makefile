@@ -99,7 +99,15 @@ BLOCK_VIEWS := build/xschem/rebar_bias.sch build/xschem/rebar_bias.sym \
                build/xschem/rebar_bias.cell.spice \
                $(BENCHES:%=build/xschem/bench_%.sch) $(BENCHES:%=build/xschem/bench_%.spice)
 
-all test: $(BLOCK_VIEWS)
+all test: $(BLOCK_VIEWS) build/views/rebar_bias.spice build/views/rebar_bias.sym
+
+# The block's views stand beside those of the cases, so that the rebuilt
+# check of the primitives sees every file of cells/; views empties the
+# folder first.
+build/views/rebar_bias.spice: build/xschem/rebar_bias.cell.spice views
+	cp $< $@
+build/views/rebar_bias.sym: build/xschem/rebar_bias.sym views
+	cp $< $@
 
 # The script types out the schematic and the block's symbol together.
 build/xschem/rebar_bias.sym: build/xschem/rebar_bias.sch
