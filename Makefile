@@ -20,7 +20,7 @@ ifneq ($(.SHELLSTATUS),0)
 $(error python3 -m rebar cells $(CASES) failed, so the cell list is unknown)
 endif
 
-.PHONY: all cells views update-views block-views signoff test checks sizing symbol-pins kit-area figures clean
+.PHONY: all cells views update-views block-views signoff test checks crossings sizing symbol-pins kit-area figures clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -162,6 +162,17 @@ test: cells views
 sizing: $(VENV)/done
 	$(PYTHON) -m rebar.bias.characterise
 	$(PYTHON) -m rebar.bias.sizing
+
+# the block's benches on its schematic at every crossing, and their report
+CROSSINGS_RUN := signoff sim signoff/rebar_bias_crossings.toml dc ac rout supply --schematic
+# signoff sim exits 1 on a missed row, which the crossings are known to
+# hold; the report fails on any figure the run did not give, and the run
+# empties its folder first, so no earlier figure stands in.
+crossings: $(BLOCK_VIEWS) | $(VENV)/done
+	$(CROSSINGS_RUN) || true
+	$(PYTHON) -m rebar.bias.crossings \
+	    build/signoff/rebar_bias_crossings.sim.dc+ac+rout+supply/spec/values.csv \
+	    --command '$(CROSSINGS_RUN)'
 
 # own layout checks on the GDS and on signoff's extracted netlists
 checks: cells

@@ -50,7 +50,9 @@ The findings R1 to R10 of the design review are listed below.
        attempts. The eight crossings that still miss, by under 4.5 %, are
        listed in signoff/pending (``rebar:sizing:iref``), and
        tests/test_sizing.py holds the list to the report. ``make
-       crossings`` on the block's schematic is not built yet.
+       crossings`` runs the dc, ac, rout and supply benches on the block's
+       schematic at every crossing (doc/reports/crossings.rst), where iref
+       misses at the same eight crossings, 6.49 to 14.48 uA.
    * - R2
      - The mismatch equation took the kit's per-device coefficients as pair
        values and budgeted one pair per branch.
