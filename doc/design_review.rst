@@ -303,7 +303,7 @@ built, partly on a stand-in cascoded core in ngspice (L 2 um, K = 4,
 ----------------------------------------------------------------------------
 
 The three cases below held for the plan as written. Each concerns a part
-that is not built yet, so the rule that the part must follow is entered
+that was not built then, so the rule that the part must follow is entered
 with it.
 
 .. list-table::
@@ -325,7 +325,10 @@ with it.
        rout, startup, supply) at every crossing, on the schematic and after
        extraction, and lists any row that was not run.
      - the benches of the block, on the schematic and after extraction
-     - not built yet; listed in signoff/pending
+     - ``make crossings`` runs the dc, ac, rout and supply benches on the
+       schematic at every crossing (doc/reports/crossings.rst); the startup
+       bench and the runs after extraction are not built yet, so the case
+       stays listed in signoff/pending
        (``rebar:review:crossings_all_benches``)
    * - 2
      - The t90 figure can pass when the core has not started.

@@ -2,7 +2,6 @@
 # rebar/bias/block.py  copy tree, branches and start-up of the bias
 # ----------------------------------------------------------------------
 
-import math
 from dataclasses import dataclass
 
 from rebar.bias.core import Fet, SizingError, fet_for, solve
@@ -206,7 +205,7 @@ def headroom(block, models, iref, vdd, drop):
     b1_held = source_of(nmos, b1_current, block.b1.squares, vcs)
     b1_sat = nmos.vdsat(b1_current, block.b1.squares)
     vgs_b1 = nmos.vgs(b1_current, block.b1.squares)
-    vsd_copy = _pmos_source(pmos, iref, core.pmos.squares, vsg_bias)
+    vsd_copy = source_of(pmos, iref, core.pmos.squares, vsg_bias)
     p_sat = pmos.vdsat(iref, core.pmos.squares)
     top = vdd - vsd_copy        # drain of every pmos copy, source of its cascode
 
@@ -227,42 +226,12 @@ def headroom(block, models, iref, vdd, drop):
         ("MNB1I and MNB1",           b1_held - b1_sat),
         ("MNB1IC",                   vgs_b1 - b1_held - b1_sat),
         ("MPB1C",                    top - vgs_b1 - p_sat),
-        ("MNB1C at 1.2 V",           1.2 - b1_held - b1_sat),
-        ("sink cascodes at 1.2 V",   1.2 - sink_held - sink_sat),
-        ("source cascodes at 2.1 V", top - 2.1 - p_sat),
+        ("MNB1C at 1.2 V",           SINK_VOLTS - b1_held - b1_sat),
+        ("sink cascodes at 1.2 V",   SINK_VOLTS - sink_held - sink_sat),
+        ("source cascodes at 2.1 V", top - SOURCE_VOLTS - p_sat),
     ]
-
-
-def _pmos_source(model, current, squares, vsg_gate):
-    """VSD of a pmos copy whose cascode gate sits vsg_gate below vdd."""
-    def excess(vsd):
-        return model.vgs(current, squares, vs=vsd) - vsg_gate
-    if excess(1e-6) > 0:
-        return 0.0
-    return solve(excess, 1e-6, 3.0)
-
-
-def output_resistance(current, cascode_squares, model_cascode, va_cascode, va_device,
-                      l_cascode, l_device):
-    """gm2 ro2 ro1 of a cascoded output at a current."""
-    gm = model_cascode.gm_id(current, cascode_squares) * current
-    ro_cascode = va_cascode * l_cascode / current
-    ro_device = va_device * l_device / current
-    return gm * ro_cascode * ro_device
-
-
-def bandwidth(b1, gm, cgg_per_um2, cdb_per_um, source_cdb):
-    """gm / (2 pi C_in) of the b1 mirror, C_in of both gates, the input
-    cascode's drain junction and the bias source's output capacitance."""
-    gate = cgg_per_um2 * b1.width * b1.l
-    c_in = 2 * gate + cdb_per_um * b1.width + source_cdb
-    return gm / (2 * math.pi * c_in), c_in
 
 
 def drain_error(vds_in, vds_out, va_per_um, l):
     """dI/I between a diode at vds_in and its copy at vds_out, dVDS / (VA' L)."""
     return (vds_out - vds_in) / (va_per_um * l)
-
-
-def startup_time(charge, current):
-    return charge / current
