@@ -25,6 +25,8 @@ Two commands set up and run everything on a fresh machine, from the project's ro
 | `make` | builds every cell and its views, runs the own layout checks, then `signoff run` on each configuration |
 | `make test` | installs the virtual environment, builds every cell, runs the own layout checks and pytest, holds the characterisation table and the sizing to fresh runs, runs `signoff run signoff/primitives.toml` whole and prints signoff/pending |
 
+`make crossings` runs the dc, ac, rout and supply benches of the block on its schematic at every crossing of the specification and writes doc/reports/crossings.rst.
+
 The project needs these tools on the PATH: `signoff` (the sign-off command of this machine), `magic`, `xschem`, `ngspice` and `klayout`, with the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk). `.ci/run` installs the Debian packages it is missing and then calls `make test`. It passes with an empty HOME.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, and no release is cut while that list holds a row.
