@@ -122,7 +122,7 @@ def ratios(block, models, iref, vdd):
 
 
 def bandwidth(block, models, iref):
-    """f3dB of b1 in MHz, and C_in.
+    """f3dB of b1 in MHz.
 
     The input pole is gm / (2 pi C_in), C_in of both gates, the input
     cascode's drain junction and the output of the ten pmos units that bias
@@ -140,7 +140,7 @@ def bandwidth(block, models, iref):
     node = 2 / 3 * gate + junction
     inner = gm / (2 * math.pi * c_in)
     cascode = gm / (2 * math.pi * node)
-    return 1 / (1 / inner + 1 / cascode) / 1e6, c_in
+    return 1 / (1 / inner + 1 / cascode) / 1e6
 
 
 def output_resistances(block, models, iref):
@@ -270,7 +270,6 @@ class Prediction:
     tt: dict                 # figures held at tt only (ratios, sigmas)
     headroom: dict           # corner name -> [(device, margin)]
     startup: dict            # corner name -> (current A, charge C, time s, leak A)
-    c_in: float              # F, b1's input at tt
 
 
 def predict(final, block, models_at, supply_pct, corners, headroom_corners):
@@ -288,7 +287,7 @@ def predict(final, block, models_at, supply_pct, corners, headroom_corners):
         models = models_at(corner)
         iref = result.simulated_ua * 1e-6
         rows["iref_ua"][corner.name] = result.simulated_ua
-        rows["f3db_mhz"][corner.name] = bandwidth(block, models, iref)[0]
+        rows["f3db_mhz"][corner.name] = bandwidth(block, models, iref)
         rows["rout_mohm"][corner.name] = output_resistances(block, models, iref)
         rows["supply_pct"][corner.name] = {"iref": supply_pct[corner.name],
                                            **supply(block, models, iref,
@@ -303,7 +302,6 @@ def predict(final, block, models_at, supply_pct, corners, headroom_corners):
     iref_tt = final.main[0].simulated_ua * 1e-6
     tt = {"ratio": ratios(block, typical, iref_tt, corners[0].vdd),
           "sigma": sigmas(block, typical, iref_tt)}
-    _, c_in = bandwidth(block, typical, iref_tt)
 
     margins = {}
     for corner, result in headroom_corners:
@@ -314,5 +312,4 @@ def predict(final, block, models_at, supply_pct, corners, headroom_corners):
         current, charge, time = startup(block, models, corner.vdd, iref)
         leak, _ = startup_leak(block, models, iref)
         start[corner.name] = (current, charge, time, leak)
-    return Prediction(block, [corner.name for corner in corners], rows, tt, margins, start,
-                      c_in)
+    return Prediction(block, [corner.name for corner in corners], rows, tt, margins, start)

@@ -94,35 +94,32 @@ def trade(designs, tracked):
         "each corner.",
         "",
     ]
-    header = ["Corner"] + [f"{design.core.level} hand / sim / drift" for design in designs]
-    rows = []
-    for index, corner in enumerate(main_corners()):
-        row = [corner.name]
-        for design in designs:
-            result = design.main[index]
-            row.append(f"{result.predicted_ua:.2f} / {result.simulated_ua:.2f} / "
-                       f"{_pct(result.drift)} %")
-        rows.append(row)
+    rows = _figures("Corner", main_corners(), designs, lambda design: design.main)
     rows.append(["row 1 margin"] + [f"{design.margin * 100:.1f} %" for design in designs])
     rows.append(["worst drift"] + [f"{design.drift * 100:.1f} %" for design in designs])
     lines += ["The five corners are listed below, iref in uA.", ""]
-    lines += _table(header, rows)
+    lines += _table(rows[0], rows[1:])
 
-    header = ["Crossing"] + [f"{design.core.level} hand / sim / drift" for design in designs]
-    rows = []
-    for index, corner in enumerate(crossings()):
-        row = [corner.name]
-        for design in designs:
-            result = design.crossing[index]
-            row.append(f"{result.predicted_ua:.2f} / {result.simulated_ua:.2f} / "
-                       f"{_pct(result.drift)} %")
-        rows.append(row)
+    rows = _figures("Crossing", crossings(), designs, lambda design: design.crossing)
     rows.append(["max over min"] + [f"{spread_of(design.crossing):.3f}" for design in designs])
     rows.append(["miss"] + [f"{design.crossing_miss * 100:.1f} %" for design in designs])
     lines += ["The sixteen crossings are listed below, iref in uA. The window of",
               "row 1 allows a max over min of 13/7 = 1.857.", ""]
-    lines += _table(header, rows)
+    lines += _table(rows[0], rows[1:])
     return lines
+
+
+def _figures(label, corners, designs, results_of):
+    """Header and a row a corner of hand iref, simulated iref and drift of each design."""
+    rows = [[label] + [f"{design.core.level} hand / sim / drift" for design in designs]]
+    for index, corner in enumerate(corners):
+        row = [corner.name]
+        for design in designs:
+            result = results_of(design)[index]
+            row.append(f"{result.predicted_ua:.2f} / {result.simulated_ua:.2f} / "
+                       f"{_pct(result.drift)} %")
+        rows.append(row)
+    return rows
 
 
 def spread_of(results):
