@@ -123,7 +123,8 @@ build/xschem/rebar_bias.cell.spice: xschem/rebar_bias.sch $(wildcard cells/bias_
 	sed -i -e 's|^\*\* sch_path: .*/xschem/|** sch_path: xschem/|' \
 	       -e 's|^\.include cells/|.include |' $@
 
-build/xschem/bench_%.sch: xschem/bias_benches_sch.py rebar/bias/block.py cells/rebar_bias.sym | $(VENV)/done
+build/xschem/bench_%.sch: xschem/bias_benches_sch.py rebar/bias/block.py cells/rebar_bias.sym \
+                         rebar/bias/sizes.json rebar/bias/interface.json | $(VENV)/done
 	$(PYTHON) xschem/bias_benches_sch.py $* $@
 
 build/xschem/bench_%.spice: xschem/bench_%.sch cells/rebar_bias.sym
@@ -153,14 +154,22 @@ test: cells views
 	$(PYTHON) -m pytest -q
 	$(PYTHON) -m rebar.bias.characterise --check
 	$(PYTHON) -m rebar.bias.sizing --check
+	$(PYTHON) -m rebar.bias.interface --check
 	signoff run signoff/primitives.toml
 	signoff run signoff/rebar_bias.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 # characterisation table and sizing of the bias, written anew
+# The sizing's simulated figures run the committed benches, and the dc bench
+# divides by the typical product that a run of itself gives, so the views
+# and both records are renewed until they follow the new sizes.
 sizing: $(VENV)/done
 	$(PYTHON) -m rebar.bias.characterise
+	$(PYTHON) -m rebar.bias.sizing
+	$(MAKE) --no-print-directory update-views block-views
+	$(PYTHON) -m rebar.bias.interface
+	$(MAKE) --no-print-directory block-views
 	$(PYTHON) -m rebar.bias.sizing
 
 # the block's benches on its schematic at every crossing, and their report

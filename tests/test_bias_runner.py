@@ -56,6 +56,21 @@ def test_ngspice_error_fails(tmp_path):
         ngspice.run(deck, tmp_path / "run", ["half"])
 
 
+def test_singular_matrix_warning_that_stepping_solves_passes(tmp_path):
+    deck = divider("floating").replace("r2 b 0 1k", "r2 b 0 1k\nc1 b x 1p\nc2 x 0 1p")
+    found = ngspice.run(deck.replace("print v(b)", "let half = v(b)\nprint half"),
+                        tmp_path / "run", ["half"])
+    assert "Warning: singular matrix" in (tmp_path / "run" / "deck.log").read_text()
+    assert found["half"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_singular_matrix_that_stays_fails(tmp_path):
+    deck = divider("shorted").replace("r2 b 0 1k", "r2 b 0 1k\nv2 a 0 2")
+    with pytest.raises(ngspice.SimError, match="divider shorted"):
+        ngspice.run(deck.replace("print v(b)", "let half = v(b)\nprint half"),
+                    tmp_path / "run", ["half"])
+
+
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ngspice.SimError, match="not on PATH"):

@@ -54,6 +54,17 @@ C {gnd.sym} 900 630 0 0 {name=l32 lab=GND}
 C {vsource.sym} 1050 600 0 0 {name=vb8 value=2.1 savecurrent=false}
 C {lab_pin.sym} 1050 570 0 0 {name=p33 lab=b8}
 C {gnd.sym} 1050 630 0 0 {name=l34 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} -600 600 0 0 {name=mon model=sg13_hv_nmos spiceprefix=X w=5.45u l=2u ng=1 m=1}
+C {lab_pin.sym} -580 570 0 0 {name=p35 lab=mon_d}
+C {lab_pin.sym} -620 600 0 0 {name=p36 lab=mon_g}
+C {gnd.sym} -580 630 0 0 {name=l37 lab=GND}
+C {gnd.sym} -580 600 0 0 {name=l38 lab=GND}
+C {vsource.sym} -750 600 0 0 {name=vmon_d value=1.65 savecurrent=false}
+C {lab_pin.sym} -750 570 0 0 {name=p39 lab=mon_d}
+C {gnd.sym} -750 630 0 0 {name=l40 lab=GND}
+C {vsource.sym} -900 600 0 0 {name=vmon_g value=0 savecurrent=false}
+C {lab_pin.sym} -900 570 0 0 {name=p41 lab=mon_g}
+C {gnd.sym} -900 630 0 0 {name=l42 lab=GND}
 C {code_shown.sym} -600 -600 0 0 {name=banner only_toplevel=false place=header value="* ----------------------------------------------------------------------
 * xschem/dc.spice  netlisted by xschem from xschem/dc.sch
 * ----------------------------------------------------------------------"}
@@ -82,4 +93,17 @@ let b7_ratio = -i(vb7) / (1 * iref)
 print b7_ratio
 let b8_ratio = i(vb8) / (1 * iref)
 print b8_ratio
+let r_core = v(xdut.rtop) / iref
+set opplot = $curplot
+dc vmon_g 0.4 1.8 0.005
+let mon_id = -i(vmon_d)
+let mon_lo = 0.624536 * \{$opplot\}.iref
+let mon_hi = 3.12268 * \{$opplot\}.iref
+meas dc mon_vgs_lo when mon_id=$&mon_lo
+meas dc mon_vgs_hi when mon_id=$&mon_hi
+let beta = ((sqrt(2 * mon_hi) - sqrt(2 * mon_lo)) / (mon_vgs_hi - mon_vgs_lo)) ^ 2
+let beta_r2_iref_raw = beta * \{$opplot\}.r_core ^ 2 * \{$opplot\}.iref
+print beta_r2_iref_raw
+let beta_r2_iref = beta_r2_iref_raw / 0.118187
+print beta_r2_iref
 .endc"}

@@ -3,16 +3,26 @@
 # ----------------------------------------------------------------------
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
+from rebar.bias import interface
 from rebar.bias.block import BRANCHES, SINK_VOLTS, SOURCE_VOLTS
+from rebar.bias.characterise import FIT_IC, VDS_SAT
 from rebar.views.sheet import XSCHEM_VERSION, Sheet, code, pin_places
 
 ROOT  = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
+SIZES = ROOT / "rebar" / "bias" / "sizes.json"
 RULER = "* " + "-" * 70
 ROW   = 300
+
+# pin places of the kit's MOS symbol
+KIT_MOS = {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)}
+
+# gate sweep of the beta monitor, wide enough for its fit range at every corner
+MONITOR_SWEEP = (0.4, 1.8, 0.005)
 
 BENCHES = ("dc", "ac", "rout", "supply")
 
@@ -44,6 +54,23 @@ def circuit(sheet, b1_ac):
                     Sheet.TWO_PINS, {"p": branch.name, "m": "GND"})
 
 
+def monitor(sheet, unit):
+    """A unit of M1 beside the block, whose beta the dc bench measures."""
+    sheet.place("sg13g2_pr/sg13_hv_nmos.sym", -600, 2 * ROW,
+                f"name=mon model=sg13_hv_nmos spiceprefix=X w={unit['w']:g}u l={unit['l']:g}u "
+                f"ng={unit['fingers']} m=1", KIT_MOS,
+                {"d": "mon_d", "g": "mon_g", "s": "GND", "b": "GND"})
+    sheet.place("vsource.sym", -750, 2 * ROW, f"name=vmon_d value={VDS_SAT:g} savecurrent=false",
+                Sheet.TWO_PINS, {"p": "mon_d", "m": "GND"})
+    sheet.place("vsource.sym", -900, 2 * ROW, "name=vmon_g value=0 savecurrent=false",
+                Sheet.TWO_PINS, {"p": "mon_g", "m": "GND"})
+
+
+def core_unit():
+    core = json.loads(SIZES.read_text())["core"]
+    return core["devices"]["M1"], core["ic1"]
+
+
 def current(branch):
     """Current out of the block at a branch, positive for its sense."""
     sign = "-" if branch.sense == "sink" else ""
@@ -55,7 +82,32 @@ def dc_commands():
     for branch in BRANCHES:
         lines += [f"let {branch.name}_ratio = {current(branch)} / ({branch.ratio} * iref)",
                   f"print {branch.name}_ratio"]
-    return lines
+    return lines + interface_commands()
+
+
+def interface_commands():
+    """beta R^2 iref, beta of one M1 unit and R of the core at their own corner.
+
+    beta is the square of the slope of sqrt(2 ID) of the monitor between the
+    currents at which M1 sits at the ends of the characterisation's fit range
+    at tt, so the range follows iref over the corners.
+    """
+    _, ic1 = core_unit()
+    start, stop, step = MONITOR_SWEEP
+    typical = interface.read()
+    return ["let r_core = v(xdut.rtop) / iref",
+            "set opplot = $curplot",
+            f"dc vmon_g {start:g} {stop:g} {step:g}",
+            "let mon_id = -i(vmon_d)",
+            f"let mon_lo = {FIT_IC[0] / ic1:.6g} * {{$opplot}}.iref",
+            f"let mon_hi = {FIT_IC[1] / ic1:.6g} * {{$opplot}}.iref",
+            "meas dc mon_vgs_lo when mon_id=$&mon_lo",
+            "meas dc mon_vgs_hi when mon_id=$&mon_hi",
+            "let beta = ((sqrt(2 * mon_hi) - sqrt(2 * mon_lo)) / (mon_vgs_hi - mon_vgs_lo)) ^ 2",
+            "let beta_r2_iref_raw = beta * {$opplot}.r_core ^ 2 * {$opplot}.iref",
+            "print beta_r2_iref_raw",
+            f"let beta_r2_iref = beta_r2_iref_raw / {typical:.{interface.DIGITS}g}",
+            "print beta_r2_iref"]
 
 
 def ac_commands():
@@ -97,6 +149,8 @@ COMMANDS = {"dc": dc_commands, "ac": ac_commands, "rout": rout_commands,
 def schematic_text(bench):
     sheet = Sheet()
     circuit(sheet, bench == "ac")
+    if bench == "dc":
+        monitor(sheet, core_unit()[0])
     control = "\n".join([".lib cornerMOShv.lib mos_tt", ".lib cornerRES.lib res_typ",
                          ".param vdd=3.3", ".control", "set num_threads=1",
                          *COMMANDS[bench](), ".endc"])

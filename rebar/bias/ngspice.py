@@ -14,8 +14,11 @@ SPICEINIT = f"{KIT}/libs.tech/ngspice/.spiceinit"
 RUN_MINUTES = 10
 
 _FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+# A singular matrix that ngspice reports as a warning is one that its gmin or
+# source stepping went on to solve; one it cannot solve ends in an error line.
 _FAILURE = re.compile(r"^\s*(error|fatal)|\berror:|could not find|no such|not found|"
-                      r"singular matrix|timestep too small|simulation\(s\) aborted",
+                      r"^(?!\s*warning: singular matrix).*singular matrix|"
+                      r"timestep too small|simulation\(s\) aborted",
                       re.IGNORECASE)
 
 

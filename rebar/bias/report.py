@@ -181,7 +181,7 @@ def misses(final, found):
 
 
 def report(table, designs, chosen, tried, final, reason, sizes, found, tracked, prediction,
-           block_sizes, limits):
+           block_sizes, limits, simulated):
     lines = [
         ".. " + "-" * 70,
         ".. doc/reports/sizing.rst  sizing report of the bias generator",
@@ -216,6 +216,7 @@ def report(table, designs, chosen, tried, final, reason, sizes, found, tracked, 
     lines += attempts(chosen, tried)
     lines += misses(final, found)
     lines += block_sections(prediction, block_sizes, limits)
+    lines += simulated_section(prediction, final, simulated)
     return "\n".join(lines) + "\n"
 
 
@@ -349,3 +350,44 @@ def block_sections(prediction, block_sizes, limits):
     lines += _table(["Corner", "Current (uA)", "Charge (pC)", "Time (us)",
                      "Current x 5 us over charge", "Working leak (nA)"], rows)
     return lines
+
+
+# ----------------------------------------------------------------------
+# Simulated at tt
+# ----------------------------------------------------------------------
+
+def _bench(name):
+    return f"xschem/bench_{name}.spice"
+
+
+def simulated_section(prediction, final, simulated):
+    """Predicted and simulated figures at tt, side by side."""
+    rows = prediction.rows
+    pairs = [("iref (uA)", rows["iref_ua"]["tt"], simulated["iref_ua"], _bench("dc"))]
+    for branch, value in prediction.tt["ratio"].items():
+        pairs.append((f"{branch} ratio", value, simulated[f"{branch}_ratio"], _bench("dc")))
+    pairs.append(("b1 f3dB (MHz)", rows["f3db_mhz"]["tt"], simulated["f3db_mhz"], _bench("ac")))
+    for branch, value in rows["rout_mohm"]["tt"].items():
+        pairs.append((f"{branch} R_out (MOhm)", value, simulated[f"{branch}_mohm"],
+                      _bench("rout")))
+    for branch, value in rows["supply_pct"]["tt"].items():
+        pairs.append((f"{branch} change, 3.0 to 3.6 V (%)", value, simulated[f"{branch}_pct"],
+                      _bench("supply")))
+    pairs.append(("beta R^2 iref drift, five corners (%)", final.drift * 100,
+                  simulated["drift"] * 100, _bench("dc") + " at the five corners"))
+
+    lines = _section(11, "Simulated at tt")
+    lines += [
+        "The figures predicted in Section 8 are set beside the block's",
+        "schematic (cells/rebar_bias.spice) in its own testbenches below.",
+        "``python -m rebar.bias.sizing`` runs each committed bench at tt under",
+        "build/bias/block, and the dc bench at the other four corners as well for",
+        "the drift, whose predicted figure is the core alone's with the table's",
+        "beta and R. ``signoff sim signoff/rebar_bias.toml BENCH --schematic",
+        "--corner tt`` prints the same figures. Both drifts are the greatest",
+        "change of beta R^2 iref from tt over the five corners, in magnitude.",
+        "",
+    ]
+    table = [[name, f"{predicted:.5g}", f"{value:.5g}", bench]
+             for name, predicted, value, bench in pairs]
+    return lines + _table(["Figure", "Predicted", "Simulated", "Bench"], table)

@@ -10,7 +10,7 @@ import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from rebar.bias import ngspice
+from rebar.bias import benches, ngspice
 from rebar.bias.characterise import TableError, load_table
 from rebar.bias.core import (
     NMOS,
@@ -26,6 +26,7 @@ from rebar.bias.core import (
 )
 from rebar.bias.corners import crossings, main_corners
 from rebar.bias.block import (
+    BRANCHES,
     PMOS_OUTPUTS,
     SINK_OUTPUTS,
     BlockChoices,
@@ -482,6 +483,35 @@ def block_prediction(final, table, folder, choices=Choices(), block_choices=Bloc
                    supply_pct, mains, headroom_corners)
 
 
+BENCH_FIGURES = {
+    "dc":     ["iref_ua", *[f"{branch.name}_ratio" for branch in BRANCHES], "beta_r2_iref"],
+    "ac":     ["f3db_mhz"],
+    "rout":   [f"{branch.name}_mohm" for branch in BRANCHES if branch.row4],
+    "supply": ["iref_pct", *[f"{branch.name}_pct" for branch in BRANCHES]],
+}
+
+
+def simulated(folder):
+    """The block's committed benches at tt, and the dc bench at the other corners.
+
+    The benches instantiate cells/rebar_bias.spice, so they hold the sizes
+    of the last make block-views.
+    """
+    mains = main_corners()
+    typical = mains[0]
+    jobs = [(benches.deck(name, typical), folder / name, figures)
+            for name, figures in BENCH_FIGURES.items()]
+    jobs += [(benches.deck("dc", corner), folder / f"dc_{corner.name}", ["beta_r2_iref"])
+             for corner in mains[1:]]
+    runs = ngspice.run_all(jobs, ngspice.workers())
+    found = {}
+    for run in runs[:len(BENCH_FIGURES)]:
+        found.update(run)
+    products = [found["beta_r2_iref"]] + [run["beta_r2_iref"] for run in runs[len(BENCH_FIGURES):]]
+    found["drift"] = abs(worst([product - 1 for product in products]))
+    return found
+
+
 def outputs(table, folder=RUNS):
     """Texts of sizes.json, bias.toml and the report, and the crossing misses."""
     designs = study(table, folder=folder)
@@ -504,7 +534,7 @@ def outputs(table, folder=RUNS):
     found = crossing_misses(best)
     text = report(table, designs, chosen, tried, best, reason_for(designs, chosen, best, tried),
                   sizes["core"], found, tracking(table, best.core), prediction,
-                  sizes["block"], limits())
+                  sizes["block"], limits(), simulated(folder / "block"))
     return {SIZES: sizes_text(sizes), CASES: cases_text(sizes), REPORT: text}, found
 
 
@@ -515,7 +545,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         texts, found = outputs(load_table())
-    except (SizingError, TableError, ngspice.SimError) as error:
+    except (SizingError, TableError, ngspice.SimError, benches.BenchError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
 
