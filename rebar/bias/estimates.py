@@ -1,0 +1,480 @@
+# ----------------------------------------------------------------------
+# rebar/bias/estimates.py  f3dB and R_out from the block's op
+# ----------------------------------------------------------------------
+
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from rebar.bias import ngspice
+from rebar.bias.block import BRANCHES
+from rebar.views.spice import read_subckt, statements
+
+ROOT       = Path(__file__).resolve().parents[2]
+CELLS      = ROOT / "cells"
+BLOCK      = CELLS / "rebar_bias.spice"
+BENCH_AC   = ROOT / "xschem" / "bench_ac.spice"
+BENCH_ROUT = ROOT / "xschem" / "bench_rout.spice"
+
+DUT        = "xdut"
+INPUT      = "b1_in"
+OUTPUT     = "b1"
+INCLUDE    = ".include ../cells/rebar_bias.spice"
+TT_LINES   = (".lib cornerMOShv.lib mos_tt", ".lib cornerRES.lib res_typ")
+PARAMETERS = ("ids", "gm", "gds", "gmb", "cgg", "cdd", "css", "cjd", "cjs")
+
+F3DB_SPREAD = 0.25      # either way, of the bench's figure
+ROUT_FACTOR = 1.5       # either way, of the bench's figure
+HALF_POWER  = math.sqrt(0.5)
+
+ROUT_BRANCHES = tuple(branch.name for branch in BRANCHES if branch.row4)
+ROUT_FIGURES  = tuple(f"{name}_mohm" for name in ROUT_BRANCHES)
+
+
+class EstimateError(ValueError):
+    """A netlist, deck or op point that an estimate cannot be made from."""
+
+
+# ----------------------------------------------------------------------
+# Block devices
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Mos:
+    path: str           # instance path below the bench's dut, xb1.xma1
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+
+    def terminals_on(self, net):
+        return [name for name, on in (("d", self.drain), ("g", self.gate), ("s", self.source),
+                                      ("b", self.bulk)) if on == net]
+
+
+def read_block(path=BLOCK):
+    """Pins of the block's subcircuit and (instance, cell, nets) of its instances."""
+    path = Path(path)
+    if not path.is_file():
+        raise EstimateError(f"no block netlist at {path}")
+    try:
+        lines = statements(path.read_text(), str(path))
+    except ValueError as error:
+        raise EstimateError(str(error)) from None
+
+    pins = None
+    instances = []
+    for number, line in lines:
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1] == "rebar_bias":
+            pins = tuple(net.lower() for net in fields[2:])
+        elif keyword == ".ends" and pins is not None:
+            return pins, instances
+        elif pins is not None and keyword.startswith("x") and len(fields) > 2:
+            instances.append((keyword, fields[-1], tuple(net.lower() for net in fields[1:-1])))
+        elif pins is not None:
+            raise EstimateError(f"{path}:{number}: cannot read {line!r}")
+    raise EstimateError(f"{path}: no complete .subckt rebar_bias")
+
+
+def flat_devices(path=BLOCK, cells=CELLS):
+    """(instance path, model, nets) of every device of the block, nets named
+    as in the block, so xb1.x0 is the source of b1's input cascode."""
+    found = []
+    for instance, cell, nets in read_block(path)[1]:
+        try:
+            name, ports, inner = read_subckt(Path(cells) / f"{cell}.spice")
+        except ValueError as error:
+            raise EstimateError(str(error)) from None
+        if name != cell or len(ports) != len(nets):
+            raise EstimateError(f"{instance}: cell {cell} has ports {' '.join(ports)}, "
+                                f"the block gives {len(nets)} nets")
+        outside = dict(zip(ports, nets))
+        for device in inner:
+            mapped = tuple(outside.get(net, f"{instance}.{net}") for net in device.nets)
+            found.append((f"{instance}.x{device.name.lower()}", device.model, mapped))
+    return found
+
+
+def block_devices(path=BLOCK, cells=CELLS):
+    """Every MOS device of the block."""
+    return [Mos(name, model, *nets) for name, model, nets in flat_devices(path, cells)
+            if model in ("sg13_hv_nmos", "sg13_hv_pmos")]
+
+
+def resistor_nodes(path=BLOCK, cells=CELLS):
+    """Inner nets of the block on a resistor, in netlist order."""
+    pins = set(read_block(path)[0])
+    found = []
+    for _, model, nets in flat_devices(path, cells):
+        if model != "rppd":
+            continue
+        found += [net for net in nets if net not in pins and net not in found]
+    return found
+
+
+def on_net(devices, net, terminal):
+    return [device for device in devices if terminal in device.terminals_on(net)]
+
+
+def one_source(cascodes, what):
+    sources = {device.source for device in cascodes}
+    if len(sources) != 1:
+        raise EstimateError(f"{what}: cascodes on {len(sources)} source nets, one expected")
+    return sources.pop()
+
+
+@dataclass(frozen=True)
+class Mirror:
+    """Devices of b1's cascoded mirror and the pmos devices that feed it."""
+    input_cascodes: tuple
+    inputs: tuple
+    outputs: tuple
+    output_cascodes: tuple
+    feeds: tuple
+
+
+def b1_mirror(devices):
+    on_input = on_net(devices, INPUT, "d")
+    gated = on_net(devices, INPUT, "g")
+    if not gated:
+        raise EstimateError(f"no device has its gate on {INPUT}")
+    loop_drains = {device.drain for device in gated}
+    input_cascodes = [device for device in on_input if device.source in loop_drains]
+    if not input_cascodes:
+        raise EstimateError(f"no cascode on {INPUT} feeds a device gated by {INPUT}")
+    node = one_source(input_cascodes, "b1 input")
+    inputs = [device for device in gated if device.drain == node]
+    outputs = [device for device in gated if device.drain != node]
+    output_cascodes = [device for device in on_net(devices, OUTPUT, "d")
+                       if device.source in {output.drain for output in outputs}]
+    if not outputs or not output_cascodes:
+        raise EstimateError(f"no cascoded output of the mirror on {INPUT} reaches {OUTPUT}")
+    one_source(output_cascodes, "b1 output")
+    feeds = [device for device in on_input if device not in input_cascodes]
+    return Mirror(tuple(input_cascodes), tuple(inputs), tuple(outputs),
+                  tuple(output_cascodes), tuple(feeds))
+
+
+def branch_devices(devices, branch):
+    """(output cascodes, bottom devices under them) of one branch."""
+    cascodes = on_net(devices, branch, "d")
+    if not cascodes:
+        raise EstimateError(f"no device has its drain on {branch}")
+    node = one_source(cascodes, branch)
+    bottoms = on_net(devices, node, "d")
+    if not bottoms:
+        raise EstimateError(f"{branch}: no device under its cascodes on {node}")
+    return tuple(cascodes), tuple(bottoms)
+
+
+def op_devices(devices):
+    """Devices whose op values the estimates read, in netlist order."""
+    mirror = b1_mirror(devices)
+    instance = mirror.inputs[0].path.split(".")[0]
+    wanted = {device.path for device in devices if device.path.split(".")[0] == instance}
+    for group in (mirror.input_cascodes, mirror.inputs, mirror.outputs,
+                  mirror.output_cascodes, mirror.feeds):
+        wanted.update(device.path for device in group)
+    for branch in ROUT_BRANCHES:
+        for group in branch_devices(devices, branch):
+            wanted.update(device.path for device in group)
+    return [device for device in devices if device.path in wanted]
+
+
+# ----------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------
+
+_CONTROL = re.compile(r"^\.control\s*$.*?^\.endc\s*$", re.MULTILINE | re.DOTALL | re.IGNORECASE)
+
+
+@dataclass(frozen=True)
+class OpPoint:
+    devices: dict       # {device path: {parameter: value}}
+    nodes: dict         # {net: V} of the resistor nodes
+
+
+def bench_copy(text, block=BLOCK, nodes=None):
+    """A bench deck that runs outside xschem/, at tt, from a given start.
+
+    The first Newton solve of an op or of a dc sweep finds a node of the
+    rppd string singular, and ngspice then converges by gmin stepping. The
+    runner refuses any singular matrix line, so the copy skips that solve
+    of the op with noopiter and starts each dc sweep from the resistor
+    node voltages of an op (nodes) by .nodeset.
+    """
+    lines = text.splitlines()
+    for needed in TT_LINES:
+        if needed not in (line.strip() for line in lines):
+            raise EstimateError(f"the bench has no '{needed}' line, so it does not run at tt")
+    places = [k for k, line in enumerate(lines) if line.strip() == INCLUDE]
+    if len(places) != 1:
+        raise EstimateError(f"the bench has {len(places)} '{INCLUDE}' lines, one expected")
+    added = [f".include {Path(block).resolve()}", ".option noopiter"]
+    if nodes:
+        added.append(".nodeset " + " ".join(f"v({DUT}.{net})={volts:.6g}"
+                                            for net, volts in nodes.items()))
+    lines[places[0]] = "\n".join(added)
+    return "\n".join(lines) + "\n"
+
+
+def figure_name(path, parameter):
+    return f"{path.replace('.', '_')}_{parameter}"
+
+
+def op_deck(bench, devices, nodes, block=BLOCK):
+    """The bench with its .control block replaced by op and prints of each device
+    and resistor node.
+
+    Returns the deck and {figure name: (device path or net, parameter or "v")}.
+    """
+    names = {}
+    body = [".control", "op"]
+    for device in devices:
+        for parameter in PARAMETERS:
+            names[figure_name(device.path, parameter)] = (device.path, parameter)
+            body.append(f"let {figure_name(device.path, parameter)} = "
+                        f"@n.{DUT}.{device.path}.n{device.model}[{parameter}]")
+    for net in nodes:
+        names[figure_name(net, "v")] = (net, "v")
+        body.append(f"let {figure_name(net, 'v')} = v({DUT}.{net})")
+    if len(names) != len(devices) * len(PARAMETERS) + len(nodes):
+        raise EstimateError("two figures of the op share one name")
+    body += [f"print {name}" for name in names]
+    body.append(".endc")
+
+    text = bench_copy(bench, block)
+    blocks = _CONTROL.findall(text)
+    if len(blocks) != 1:
+        raise EstimateError(f"the bench has {len(blocks)} .control blocks, one expected")
+    return _CONTROL.sub(lambda _: "\n".join(body), text), names
+
+
+def op_point(found, names):
+    """The op point from the printed figures."""
+    devices = {}
+    nodes = {}
+    for name, (where, parameter) in names.items():
+        if name not in found:
+            raise EstimateError(f"the op printed no {name}")
+        value = found[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value):
+            raise EstimateError(f"{name} = {value!r} is no finite number")
+        if parameter == "v":
+            nodes[where] = float(value)
+        else:
+            devices.setdefault(where, {})[parameter] = float(value)
+    return OpPoint(devices, nodes)
+
+
+def run_op(bench, folder, block=BLOCK, cells=CELLS):
+    """Op values of every device the estimates read, from one run of the bench at tt."""
+    devices = op_devices(block_devices(block, cells))
+    deck, names = op_deck(bench, devices, resistor_nodes(block, cells), block)
+    return op_point(ngspice.run(deck, folder, list(names)), names)
+
+
+def run_bench(bench, folder, figures, nodes=None, block=BLOCK):
+    return ngspice.run(bench_copy(bench, block, nodes), folder, list(figures))
+
+
+# ----------------------------------------------------------------------
+# Estimates
+# ----------------------------------------------------------------------
+
+def value(op, device, parameter):
+    if device.path not in op.devices:
+        raise EstimateError(f"no op values of {device.path}")
+    if parameter not in op.devices[device.path]:
+        raise EstimateError(f"no {parameter} of {device.path}")
+    return op.devices[device.path][parameter]
+
+
+def total(op, devices, *parameters):
+    return sum(value(op, device, parameter) for device in devices for parameter in parameters)
+
+
+def node_capacitance(op, devices, net):
+    """Sum over every device terminal on a net, gates by cgg, drains and sources
+    by their intrinsic and junction parts."""
+    found = 0.0
+    for device in devices:
+        for terminal in device.terminals_on(net):
+            if terminal == "g":
+                found += value(op, device, "cgg")
+            elif terminal == "d":
+                found += value(op, device, "cdd") + value(op, device, "cjd")
+            elif terminal == "s":
+                found += value(op, device, "css") + value(op, device, "cjs")
+            else:
+                raise EstimateError(f"{device.path} has its bulk on {net}")
+    if not found > 0:
+        raise EstimateError(f"capacitance on {net} is {found}")
+    return found
+
+
+def positive(amount, what):
+    if not amount > 0:
+        raise EstimateError(f"{what} is {amount}, not positive")
+    return amount
+
+
+@dataclass(frozen=True)
+class Loop:
+    """Small-signal figures of b1's mirror, in S and F."""
+    gm_in: float            # input devices
+    gm_out: float           # output devices
+    c_in: float             # on b1_in
+    gm_cascode_in: float    # gm + gmb of the input cascodes
+    c_node_in: float        # on the input cascodes' source
+    gm_cascode_out: float
+    c_node_out: float
+
+
+def b1_loop(op, devices):
+    mirror = b1_mirror(devices)
+    node_in = mirror.input_cascodes[0].source
+    node_out = mirror.output_cascodes[0].source
+    return Loop(
+        gm_in=positive(total(op, mirror.inputs, "gm"), "gm of b1's inputs"),
+        gm_out=positive(total(op, mirror.outputs, "gm"), "gm of b1's outputs"),
+        c_in=node_capacitance(op, devices, INPUT),
+        gm_cascode_in=positive(total(op, mirror.input_cascodes, "gm", "gmb"),
+                               "gm of b1's input cascodes"),
+        c_node_in=node_capacitance(op, devices, node_in),
+        gm_cascode_out=positive(total(op, mirror.output_cascodes, "gm", "gmb"),
+                                "gm of b1's output cascodes"),
+        c_node_out=node_capacitance(op, devices, node_out))
+
+
+def f3db_simple(loop):
+    """gm / (2 pi C_in) of the input node alone, in MHz."""
+    return loop.gm_in / (2 * math.pi * loop.c_in) / 1e6
+
+
+def gain_two_node(loop, hertz):
+    """|i(b1) / i(b1_in)| with the input cascode's source in the diode loop and
+    the output cascode's source in the path to b1.
+
+    A cascode's source is loaded by gm + gmb of the cascode, because its
+    bulk stays on vss while the source moves.
+    """
+    s = 2j * math.pi * hertz
+    admittance = s * loop.c_in + loop.gm_in / (1 + s * loop.c_node_in / loop.gm_cascode_in)
+    output = loop.gm_out / (1 + s * loop.c_node_out / loop.gm_cascode_out)
+    return abs(output / admittance)
+
+
+def f3db_two_node(loop, low=1e3, high=1e11, steps_per_decade=200):
+    """First frequency, in MHz, at which the two-node gain falls to 0.707 of
+    its value at low."""
+    reference = gain_two_node(loop, low)
+    decades = math.log10(high / low)
+    previous = low
+    for step in range(1, int(decades * steps_per_decade) + 1):
+        hertz = low * 10 ** (step / steps_per_decade)
+        if gain_two_node(loop, hertz) < HALF_POWER * reference:
+            below, above = previous, hertz
+            for _ in range(60):
+                middle = math.sqrt(below * above)
+                if gain_two_node(loop, middle) < HALF_POWER * reference:
+                    above = middle
+                else:
+                    below = middle
+            return math.sqrt(below * above) / 1e6
+        previous = hertz
+    raise EstimateError(f"the two-node gain stays above 0.707 up to {high:.3g} Hz")
+
+
+def rout_estimates(op, devices):
+    """gm2 ro2 ro1 of each branch of the rout bench, in MOhm.
+
+    gm2 leaves out the body effect of the cascode, as the hand figure of
+    predict.rout does, so the estimate comes out low by about 1 + gmb / gm.
+    """
+    found = {}
+    for branch in ROUT_BRANCHES:
+        cascodes, bottoms = branch_devices(devices, branch)
+        gm = positive(total(op, cascodes, "gm"), f"gm of {branch}'s cascodes")
+        ro_cascode = 1 / positive(total(op, cascodes, "gds"), f"gds of {branch}'s cascodes")
+        ro_bottom = 1 / positive(total(op, bottoms, "gds"), f"gds of {branch}'s bottom devices")
+        found[f"{branch}_mohm"] = gm * ro_cascode * ro_bottom / 1e6
+    return found
+
+
+# ----------------------------------------------------------------------
+# Comparisons
+# ----------------------------------------------------------------------
+
+def ratio(estimate, bench, what):
+    for figure, side in ((estimate, "estimate"), (bench, "bench")):
+        if isinstance(figure, bool) or not isinstance(figure, (int, float)):
+            raise EstimateError(f"{what}: the {side} figure {figure!r} is no number")
+        if not math.isfinite(figure) or figure <= 0:
+            raise EstimateError(f"{what}: the {side} figure {figure!r} is not positive")
+    return estimate / bench
+
+
+def f3db_agrees(estimate, bench):
+    return abs(ratio(estimate, bench, "f3db") - 1) <= F3DB_SPREAD
+
+
+def rout_agrees(estimate, bench, what="rout"):
+    found = ratio(estimate, bench, what)
+    return 1 / ROUT_FACTOR <= found <= ROUT_FACTOR
+
+
+def rout_misses(estimates, bench):
+    """Figures of the rout bench that their estimate misses by more than the factor."""
+    misses = []
+    for name in ROUT_FIGURES:
+        for table, side in ((estimates, "estimates"), (bench, "bench")):
+            if name not in table:
+                raise EstimateError(f"the {side} hold no {name}")
+        if not rout_agrees(estimates[name], bench[name], name):
+            misses.append(name)
+    return misses
+
+
+# ----------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m rebar.bias.estimates")
+    parser.add_argument("folder", help="new folder for the runs, emptied first")
+    args = parser.parse_args(argv)
+    folder = Path(args.folder)
+    try:
+        devices = block_devices()
+        ac = BENCH_AC.read_text()
+        op = run_op(ac, folder / "op")
+        f3db = run_bench(ac, folder / "ac", ["f3db_mhz"], op.nodes)["f3db_mhz"]
+        rout = run_bench(BENCH_ROUT.read_text(), folder / "rout", ROUT_FIGURES, op.nodes)
+        loop = b1_loop(op, devices)
+        estimated = rout_estimates(op, devices)
+    except (EstimateError, ngspice.SimError, OSError) as error:
+        print(f"estimates: {error}", file=sys.stderr)
+        return 1
+
+    rows = [("f3db_mhz simple", f3db_simple(loop), f3db),
+            ("f3db_mhz two-node", f3db_two_node(loop), f3db)]
+    rows += [(name, estimated[name], rout[name]) for name in ROUT_FIGURES]
+    print(f"{'figure':<20}{'estimate':>12}{'bench':>12}{'ratio':>8}  agrees")
+    for name, estimate, bench in rows:
+        agrees = f3db_agrees(estimate, bench) if name.startswith("f3db") else \
+            rout_agrees(estimate, bench, name)
+        print(f"{name:<20}{estimate:>12.4g}{bench:>12.4g}{estimate / bench:>8.3f}  "
+              f"{'yes' if agrees else 'no'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
