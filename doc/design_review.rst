@@ -199,12 +199,17 @@ The findings R1 to R10 of the design review are listed below.
        equation.
      - b1 is a cascode mirror whose cascodes hold both drains at one
        voltage, and the sizing gives its remaining error and f3dB with the
-       input cascode's junction and the bias source in C_in and the pole of
-       the input cascode's source node (69 to 81 MHz over the five
-       corners).
+       input cascode's junction and the bias source in C_in and both
+       cascodes' source nodes in the loop (113 to 134 MHz by hand over the
+       five corners, doc/reports/sizing.rst, Section 8).
        tests/test_block.py holds the drain-voltage term dVDS / (VA' L) to
-       one uncascoded mirror simulated at L 1.5 um within 30 %. The dc
-       bench's ``b1_ratio`` on the block's schematic is not built yet.
+       one uncascoded mirror simulated at L 1.5 um within 30 %. On the
+       block's schematic, ``signoff run signoff/rebar_bias.toml`` gives
+       ``b1_ratio`` 1.0005 and f3dB 172 MHz at tt. tests/test_estimates.py
+       holds that f3dB to the same two-node loop built from the op values
+       of the ac bench (146 MHz, within 25 %). The plain gm / (2 pi C_in)
+       of the op, 114 MHz, misses the 25 % and is listed
+       (``rebar:test:estimates:simple_f3db``).
 
 ----------------------------------------------------------------------------
 2. Findings on the changed plan
@@ -353,8 +358,11 @@ with it.
        interface figure before layout.
      - the core sizing, then the dc bench
      - The core sizing prints beta R^2 iref over tt at every corner and
-       crossing, and chose the level of least drift (6.4 % at worst on
+       crossing, and chose the level of least drift (5.8 % at worst on
        the core alone); tests/test_sizing.py holds the figure at hot to a
        hand product of the table's beta and R and the simulated iref. The
-       dc bench of the block is not built yet, so the row stays in
-       signoff/pending (``rebar:review:beta_r2_drift``)
+       dc bench prints ``beta_r2_iref`` on the block at every corner, with
+       beta measured on a unit of M1 beside the block and R read from the
+       core, 0.942 at hot and 5.8 % at worst in ``signoff run
+       signoff/rebar_bias.toml``. tests/test_interface.py holds the hot
+       figure to the table's hand product within 0.015.

@@ -14,8 +14,7 @@ from rebar.bias.estimates import EstimateError, Loop, Mos, OpPoint
 
 ROOT  = Path(__file__).resolve().parents[1]
 FAULT = ROOT / "tests" / "faults" / "ac_swapped.patch"
-AC    = estimates.BENCH_AC.read_text()
-ROUT  = estimates.BENCH_ROUT.read_text()
+AC    = (ROOT / "xschem" / "bench_ac.spice").read_text()
 
 
 def paths(devices):
@@ -59,10 +58,6 @@ def test_op_devices_hold_every_b1_device_and_no_other_branch():
                    for path in chosen)
 
 
-def test_resistor_nodes_are_the_inner_nets_of_the_rppd_string():
-    assert estimates.resistor_nodes() == ["rtop", "xr.a1_1", "xr.a1_2"]
-
-
 def test_missing_block_netlist_fails(tmp_path):
     with pytest.raises(EstimateError, match="no block netlist"):
         estimates.block_devices(tmp_path / "rebar_bias.spice")
@@ -91,56 +86,44 @@ def test_mirror_without_its_input_cascode_fails():
 # Decks
 # ----------------------------------------------------------------------
 
-def test_bench_copy_points_at_the_block_and_starts_from_the_nodes():
-    text = estimates.bench_copy(ROUT, nodes={"rtop": 0.066, "xr.a1_1": 0.044})
-    assert estimates.INCLUDE not in text
-    assert f".include {estimates.BLOCK}\n.option noopiter\n" in text
-    assert ".nodeset v(xdut.rtop)=0.066 v(xdut.xr.a1_1)=0.044\n" in text
-
-
-@pytest.mark.parametrize("old, new, message", [
-    (".lib cornerMOShv.lib mos_tt", ".lib cornerMOShv.lib mos_ss", "does not run at tt"),
-    (".lib cornerRES.lib res_typ", "", "does not run at tt"),
-    (estimates.INCLUDE, "", "0 '.include"),
-    (estimates.INCLUDE, estimates.INCLUDE + "\n" + estimates.INCLUDE, "2 '.include"),
-])
-def test_bench_copy_refuses_another_bench(old, new, message):
-    with pytest.raises(EstimateError, match=message):
-        estimates.bench_copy(AC.replace(old, new))
+def test_op_run_of_a_bench_without_its_cell_include_fails(tmp_path):
+    bench = tmp_path / "bench_ac.spice"
+    bench.write_text(AC.replace(".include ../cells/rebar_bias.spice", ""))
+    with pytest.raises(EstimateError, match="0 cell include lines"):
+        estimates.run_op(tmp_path / "op", bench)
 
 
 def test_op_deck_replaces_the_control_block():
     devices = estimates.block_devices()[:2]
-    deck, names = estimates.op_deck(AC, devices, ["rtop"])
+    deck, names = estimates.op_deck(AC, devices)
     assert "meas ac" not in deck and deck.count(".control") == 1
     assert "let xcore_xma1_gm = @n.xdut.xcore.xma1.nsg13_hv_nmos[gm]" in deck
-    assert "let rtop_v = v(xdut.rtop)" in deck
-    assert len(names) == 2 * len(estimates.PARAMETERS) + 1
-    assert names["rtop_v"] == ("rtop", "v")
+    assert len(names) == 2 * len(estimates.PARAMETERS)
+    assert names["xcore_xma1_gm"] == ("xcore.xma1", "gm")
 
 
 def test_op_deck_without_a_control_block_fails():
     text = AC.replace(".control", "* control").replace(".endc", "* endc")
     with pytest.raises(EstimateError, match="0 .control blocks"):
-        estimates.op_deck(text, estimates.block_devices()[:1], [])
+        estimates.op_deck(text, estimates.block_devices()[:1])
 
 
 # ----------------------------------------------------------------------
 # Op values
 # ----------------------------------------------------------------------
 
-NAMES = {"xb1_xma1_gm": ("xb1.xma1", "gm"), "rtop_v": ("rtop", "v")}
+NAMES = {"xb1_xma1_gm": ("xb1.xma1", "gm"), "xb1_xma1_gds": ("xb1.xma1", "gds")}
 
 
-def test_op_point_sorts_devices_and_nodes():
-    point = estimates.op_point({"xb1_xma1_gm": 3e-4, "rtop_v": 0.066}, NAMES)
-    assert point == OpPoint({"xb1.xma1": {"gm": 3e-4}}, {"rtop": 0.066})
+def test_op_point_sorts_devices():
+    point = estimates.op_point({"xb1_xma1_gm": 3e-4, "xb1_xma1_gds": 2e-6}, NAMES)
+    assert point == OpPoint({"xb1.xma1": {"gm": 3e-4, "gds": 2e-6}})
 
 
 @pytest.mark.parametrize("found, message", [
-    ({"xb1_xma1_gm": 3e-4}, "printed no rtop_v"),
-    ({"xb1_xma1_gm": float("nan"), "rtop_v": 0.066}, "no finite number"),
-    ({"xb1_xma1_gm": float("inf"), "rtop_v": 0.066}, "no finite number"),
+    ({"xb1_xma1_gm": 3e-4}, "printed no xb1_xma1_gds"),
+    ({"xb1_xma1_gm": float("nan"), "xb1_xma1_gds": 2e-6}, "no finite number"),
+    ({"xb1_xma1_gm": float("inf"), "xb1_xma1_gds": 2e-6}, "no finite number"),
 ])
 def test_op_point_refuses_a_missing_or_bad_figure(found, message):
     with pytest.raises(EstimateError, match=message):
@@ -171,15 +154,14 @@ def test_garbled_or_missing_op_line_fails(tmp_path, monkeypatch, script, error, 
     tools = fake_ngspice(tmp_path / "bin", script)
     monkeypatch.setenv("PATH", f"{tools}:{Path('/usr/bin')}:{Path('/bin')}")
     with pytest.raises(error, match=message):
-        estimates.run_op(AC, tmp_path / "op")
+        estimates.run_op(tmp_path / "op")
 
 
 def test_fake_op_lines_that_read_well_pass(tmp_path, monkeypatch):
     tools = fake_ngspice(tmp_path / "bin", PRINTED)
     monkeypatch.setenv("PATH", f"{tools}:{Path('/usr/bin')}:{Path('/bin')}")
-    point = estimates.run_op(AC, tmp_path / "op")
+    point = estimates.run_op(tmp_path / "op")
     assert point.devices["xb1.xma1"]["gm"] == 1e-6
-    assert sorted(point.nodes) == ["rtop", "xr.a1_1", "xr.a1_2"]
 
 
 # ----------------------------------------------------------------------
@@ -194,17 +176,18 @@ BRANCH = [unit(f"xsink.xmcb{k}", "b2", "vcs", "xsink.x1") for k in (1, 2, 3, 4)]
          [unit(f"xsink.xmb{k}", "xsink.x1", "sink_in", "vss") for k in (1, 2, 3, 4)]
 
 
-def branch_op(gm=1e-4, gds=1e-7, bottom_gds=1e-7):
-    devices = {f"xsink.xmcb{k}": {"gm": gm, "gds": gds} for k in (1, 2, 3, 4)}
-    devices.update({f"xsink.xmb{k}": {"gm": gm, "gds": bottom_gds} for k in (1, 2, 3, 4)})
-    return OpPoint(devices, {})
+def branch_op(gm=1e-4, gmb=0.25e-4, gds=1e-7, bottom_gds=1e-7):
+    devices = {f"xsink.xmcb{k}": {"gm": gm, "gmb": gmb, "gds": gds} for k in (1, 2, 3, 4)}
+    devices.update({f"xsink.xmb{k}": {"gm": gm, "gmb": gmb, "gds": bottom_gds}
+                    for k in (1, 2, 3, 4)})
+    return OpPoint(devices)
 
 
 def test_rout_is_gm2_ro2_ro1_of_the_summed_units(monkeypatch):
     monkeypatch.setattr(estimates, "ROUT_BRANCHES", ("b2",))
     found = estimates.rout_estimates(branch_op(bottom_gds=2e-7), BRANCH)
-    # 4e-4 S * 2.5 MOhm * 1.25 MOhm
-    assert found == {"b2_mohm": pytest.approx(1.25e3, rel=1e-12)}
+    # (4e-4 + 1e-4) S * 2.5 MOhm * 1.25 MOhm
+    assert found == {"b2_mohm": pytest.approx(1.5625e3, rel=1e-12)}
 
 
 def test_rout_without_a_device_fails(monkeypatch):
@@ -249,13 +232,13 @@ def test_two_node_f3db_falls_to_the_simple_one_without_the_nodes():
 
 
 def test_two_node_f3db_beyond_the_sweep_fails():
-    with pytest.raises(EstimateError, match="stays above 0.707"):
+    with pytest.raises(ValueError, match="stays above 0.707"):
         estimates.f3db_two_node(LOOP, high=1e6)
 
 
 def test_node_capacitance_refuses_a_bulk_on_the_node():
     device = Mos("xb1.xma1", "sg13_hv_nmos", "x0", "b1_in", "vss", "b1_in")
-    op = OpPoint({"xb1.xma1": {"cgg": 1e-13}}, {})
+    op = OpPoint({"xb1.xma1": {"cgg": 1e-13}})
     with pytest.raises(EstimateError, match="bulk on b1_in"):
         estimates.node_capacitance(op, [device], "b1_in")
 
@@ -315,9 +298,9 @@ def test_rout_misses_refuse_a_missing_figure(side):
 def tt(tmp_path_factory):
     """Op point, ac figure and rout figures of the block at tt, one run each."""
     folder = tmp_path_factory.mktemp("estimates")
-    op = estimates.run_op(AC, folder / "op")
-    ac = estimates.run_bench(AC, folder / "ac", ["f3db_mhz"], op.nodes)
-    rout = estimates.run_bench(ROUT, folder / "rout", estimates.ROUT_FIGURES, op.nodes)
+    op = estimates.run_op(folder / "op")
+    ac = estimates.run_bench("ac", folder / "ac", ["f3db_mhz"])
+    rout = estimates.run_bench("rout", folder / "rout", estimates.ROUT_FIGURES)
     devices = estimates.block_devices()
     return {"op": op, "devices": devices, "loop": estimates.b1_loop(op, devices),
             "f3db": ac["f3db_mhz"], "rout": rout}
@@ -361,8 +344,7 @@ def test_swapped_ac_drive_fails_the_comparison(tt, tmp_path):
     assert copy.read_text() != AC
 
     try:
-        figure = estimates.run_bench(copy.read_text(), tmp_path / "ac", ["f3db_mhz"],
-                                     tt["op"].nodes)["f3db_mhz"]
+        figure = estimates.run_bench("ac", tmp_path / "ac", ["f3db_mhz"], copy)["f3db_mhz"]
     except ngspice.SimError as error:
         assert "f3db" in str(error)
     else:

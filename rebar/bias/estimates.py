@@ -9,26 +9,23 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from rebar.bias import ngspice
+from rebar.bias import benches, ngspice
 from rebar.bias.block import BRANCHES
+from rebar.bias.corners import main_corners
+from rebar.bias.predict import Loop, f3db_simple, f3db_two_node
 from rebar.views.spice import read_subckt, statements
 
 ROOT       = Path(__file__).resolve().parents[2]
 CELLS      = ROOT / "cells"
 BLOCK      = CELLS / "rebar_bias.spice"
-BENCH_AC   = ROOT / "xschem" / "bench_ac.spice"
-BENCH_ROUT = ROOT / "xschem" / "bench_rout.spice"
 
 DUT        = "xdut"
 INPUT      = "b1_in"
 OUTPUT     = "b1"
-INCLUDE    = ".include ../cells/rebar_bias.spice"
-TT_LINES   = (".lib cornerMOShv.lib mos_tt", ".lib cornerRES.lib res_typ")
 PARAMETERS = ("ids", "gm", "gds", "gmb", "cgg", "cdd", "css", "cjd", "cjs")
 
 F3DB_SPREAD = 0.25      # either way, of the bench's figure
 ROUT_FACTOR = 1.5       # either way, of the bench's figure
-HALF_POWER  = math.sqrt(0.5)
 
 ROUT_BRANCHES = tuple(branch.name for branch in BRANCHES if branch.row4)
 ROUT_FIGURES  = tuple(f"{name}_mohm" for name in ROUT_BRANCHES)
@@ -105,17 +102,6 @@ def block_devices(path=BLOCK, cells=CELLS):
     """Every MOS device of the block."""
     return [Mos(name, model, *nets) for name, model, nets in flat_devices(path, cells)
             if model in ("sg13_hv_nmos", "sg13_hv_pmos")]
-
-
-def resistor_nodes(path=BLOCK, cells=CELLS):
-    """Inner nets of the block on a resistor, in netlist order."""
-    pins = set(read_block(path)[0])
-    found = []
-    for _, model, nets in flat_devices(path, cells):
-        if model != "rppd":
-            continue
-        found += [net for net in nets if net not in pins and net not in found]
-    return found
 
 
 def on_net(devices, net, terminal):
@@ -197,42 +183,20 @@ _CONTROL = re.compile(r"^\.control\s*$.*?^\.endc\s*$", re.MULTILINE | re.DOTALL 
 @dataclass(frozen=True)
 class OpPoint:
     devices: dict       # {device path: {parameter: value}}
-    nodes: dict         # {net: V} of the resistor nodes
 
 
-def bench_copy(text, block=BLOCK, nodes=None):
-    """A bench deck that runs outside xschem/, at tt, from a given start.
-
-    The first Newton solve of an op or of a dc sweep finds a node of the
-    rppd string singular, and ngspice then converges by gmin stepping. The
-    runner refuses any singular matrix line, so the copy skips that solve
-    of the op with noopiter and starts each dc sweep from the resistor
-    node voltages of an op (nodes) by .nodeset.
-    """
-    lines = text.splitlines()
-    for needed in TT_LINES:
-        if needed not in (line.strip() for line in lines):
-            raise EstimateError(f"the bench has no '{needed}' line, so it does not run at tt")
-    places = [k for k, line in enumerate(lines) if line.strip() == INCLUDE]
-    if len(places) != 1:
-        raise EstimateError(f"the bench has {len(places)} '{INCLUDE}' lines, one expected")
-    added = [f".include {Path(block).resolve()}", ".option noopiter"]
-    if nodes:
-        added.append(".nodeset " + " ".join(f"v({DUT}.{net})={volts:.6g}"
-                                            for net, volts in nodes.items()))
-    lines[places[0]] = "\n".join(added)
-    return "\n".join(lines) + "\n"
+def typical():
+    return next(corner for corner in main_corners() if corner.name == "tt")
 
 
 def figure_name(path, parameter):
     return f"{path.replace('.', '_')}_{parameter}"
 
 
-def op_deck(bench, devices, nodes, block=BLOCK):
-    """The bench with its .control block replaced by op and prints of each device
-    and resistor node.
+def op_deck(deck, devices):
+    """A bench deck with its .control block replaced by op and prints of each device.
 
-    Returns the deck and {figure name: (device path or net, parameter or "v")}.
+    Returns the deck and {figure name: (device path, parameter)}.
     """
     names = {}
     body = [".control", "op"]
@@ -241,25 +205,20 @@ def op_deck(bench, devices, nodes, block=BLOCK):
             names[figure_name(device.path, parameter)] = (device.path, parameter)
             body.append(f"let {figure_name(device.path, parameter)} = "
                         f"@n.{DUT}.{device.path}.n{device.model}[{parameter}]")
-    for net in nodes:
-        names[figure_name(net, "v")] = (net, "v")
-        body.append(f"let {figure_name(net, 'v')} = v({DUT}.{net})")
-    if len(names) != len(devices) * len(PARAMETERS) + len(nodes):
+    if len(names) != len(devices) * len(PARAMETERS):
         raise EstimateError("two figures of the op share one name")
     body += [f"print {name}" for name in names]
     body.append(".endc")
 
-    text = bench_copy(bench, block)
-    blocks = _CONTROL.findall(text)
+    blocks = _CONTROL.findall(deck)
     if len(blocks) != 1:
         raise EstimateError(f"the bench has {len(blocks)} .control blocks, one expected")
-    return _CONTROL.sub(lambda _: "\n".join(body), text), names
+    return _CONTROL.sub(lambda _: "\n".join(body), deck), names
 
 
 def op_point(found, names):
     """The op point from the printed figures."""
     devices = {}
-    nodes = {}
     for name, (where, parameter) in names.items():
         if name not in found:
             raise EstimateError(f"the op printed no {name}")
@@ -267,22 +226,25 @@ def op_point(found, names):
         if isinstance(value, bool) or not isinstance(value, (int, float)) \
                 or not math.isfinite(value):
             raise EstimateError(f"{name} = {value!r} is no finite number")
-        if parameter == "v":
-            nodes[where] = float(value)
-        else:
-            devices.setdefault(where, {})[parameter] = float(value)
-    return OpPoint(devices, nodes)
+        devices.setdefault(where, {})[parameter] = float(value)
+    return OpPoint(devices)
 
 
-def run_op(bench, folder, block=BLOCK, cells=CELLS):
-    """Op values of every device the estimates read, from one run of the bench at tt."""
+def run_op(folder, bench=None, block=BLOCK, cells=CELLS):
+    """Op values of every device the estimates read, from the ac bench at tt."""
     devices = op_devices(block_devices(block, cells))
-    deck, names = op_deck(bench, devices, resistor_nodes(block, cells), block)
+    try:
+        deck, names = op_deck(benches.deck("ac", typical(), bench), devices)
+    except benches.BenchError as error:
+        raise EstimateError(str(error)) from None
     return op_point(ngspice.run(deck, folder, list(names)), names)
 
 
-def run_bench(bench, folder, figures, nodes=None, block=BLOCK):
-    return ngspice.run(bench_copy(bench, block, nodes), folder, list(figures))
+def run_bench(name, folder, figures, bench=None):
+    try:
+        return benches.run(name, typical(), folder, list(figures), bench)
+    except benches.BenchError as error:
+        raise EstimateError(str(error)) from None
 
 
 # ----------------------------------------------------------------------
@@ -326,18 +288,6 @@ def positive(amount, what):
     return amount
 
 
-@dataclass(frozen=True)
-class Loop:
-    """Small-signal figures of b1's mirror, in S and F."""
-    gm_in: float            # input devices
-    gm_out: float           # output devices
-    c_in: float             # on b1_in
-    gm_cascode_in: float    # gm + gmb of the input cascodes
-    c_node_in: float        # on the input cascodes' source
-    gm_cascode_out: float
-    c_node_out: float
-
-
 def b1_loop(op, devices):
     mirror = b1_mirror(devices)
     node_in = mirror.input_cascodes[0].source
@@ -354,55 +304,16 @@ def b1_loop(op, devices):
         c_node_out=node_capacitance(op, devices, node_out))
 
 
-def f3db_simple(loop):
-    """gm / (2 pi C_in) of the input node alone, in MHz."""
-    return loop.gm_in / (2 * math.pi * loop.c_in) / 1e6
-
-
-def gain_two_node(loop, hertz):
-    """|i(b1) / i(b1_in)| with the input cascode's source in the diode loop and
-    the output cascode's source in the path to b1.
-
-    A cascode's source is loaded by gm + gmb of the cascode, because its
-    bulk stays on vss while the source moves.
-    """
-    s = 2j * math.pi * hertz
-    admittance = s * loop.c_in + loop.gm_in / (1 + s * loop.c_node_in / loop.gm_cascode_in)
-    output = loop.gm_out / (1 + s * loop.c_node_out / loop.gm_cascode_out)
-    return abs(output / admittance)
-
-
-def f3db_two_node(loop, low=1e3, high=1e11, steps_per_decade=200):
-    """First frequency, in MHz, at which the two-node gain falls to 0.707 of
-    its value at low."""
-    reference = gain_two_node(loop, low)
-    decades = math.log10(high / low)
-    previous = low
-    for step in range(1, int(decades * steps_per_decade) + 1):
-        hertz = low * 10 ** (step / steps_per_decade)
-        if gain_two_node(loop, hertz) < HALF_POWER * reference:
-            below, above = previous, hertz
-            for _ in range(60):
-                middle = math.sqrt(below * above)
-                if gain_two_node(loop, middle) < HALF_POWER * reference:
-                    above = middle
-                else:
-                    below = middle
-            return math.sqrt(below * above) / 1e6
-        previous = hertz
-    raise EstimateError(f"the two-node gain stays above 0.707 up to {high:.3g} Hz")
-
-
 def rout_estimates(op, devices):
     """gm2 ro2 ro1 of each branch of the rout bench, in MOhm.
 
-    gm2 leaves out the body effect of the cascode, as the hand figure of
-    predict.rout does, so the estimate comes out low by about 1 + gmb / gm.
+    gm2 is gm + gmb of the cascodes, whose bulk stays on its rail while
+    their source moves.
     """
     found = {}
     for branch in ROUT_BRANCHES:
         cascodes, bottoms = branch_devices(devices, branch)
-        gm = positive(total(op, cascodes, "gm"), f"gm of {branch}'s cascodes")
+        gm = positive(total(op, cascodes, "gm", "gmb"), f"gm of {branch}'s cascodes")
         ro_cascode = 1 / positive(total(op, cascodes, "gds"), f"gds of {branch}'s cascodes")
         ro_bottom = 1 / positive(total(op, bottoms, "gds"), f"gds of {branch}'s bottom devices")
         found[f"{branch}_mohm"] = gm * ro_cascode * ro_bottom / 1e6
@@ -454,10 +365,9 @@ def main(argv=None):
     folder = Path(args.folder)
     try:
         devices = block_devices()
-        ac = BENCH_AC.read_text()
-        op = run_op(ac, folder / "op")
-        f3db = run_bench(ac, folder / "ac", ["f3db_mhz"], op.nodes)["f3db_mhz"]
-        rout = run_bench(BENCH_ROUT.read_text(), folder / "rout", ROUT_FIGURES, op.nodes)
+        op = run_op(folder / "op")
+        f3db = run_bench("ac", folder / "ac", ["f3db_mhz"])["f3db_mhz"]
+        rout = run_bench("rout", folder / "rout", ROUT_FIGURES)
         loop = b1_loop(op, devices)
         estimated = rout_estimates(op, devices)
     except (EstimateError, ngspice.SimError, OSError) as error:

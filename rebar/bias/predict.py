@@ -11,6 +11,7 @@ from rebar.bias.mismatch import chain_sigma, pair_sigma
 from rebar.bias.model import interpolation
 
 STEP_SETTLE = math.log(100)      # time constants to settle within 1 %
+HALF_POWER  = math.sqrt(0.5)
 PSRR_HZ     = 1e6
 SUPPLY_STEP = 0.6                # V, from 3.0 to 3.6 V
 
@@ -121,14 +122,65 @@ def ratios(block, models, iref, vdd):
     return found
 
 
+@dataclass(frozen=True)
+class Loop:
+    """Small-signal figures of b1's mirror, in S and F."""
+    gm_in: float            # input devices
+    gm_out: float           # output devices
+    c_in: float             # on b1_in
+    gm_cascode_in: float    # gm + gmb of the input cascodes
+    c_node_in: float        # on the input cascodes' source
+    gm_cascode_out: float
+    c_node_out: float
+
+
+def f3db_simple(loop):
+    """gm / (2 pi C_in) of the input node alone, in MHz."""
+    return loop.gm_in / (2 * math.pi * loop.c_in) / 1e6
+
+
+def gain_two_node(loop, hertz):
+    """|i(b1) / i(b1_in)| with the input cascode's source in the diode loop and
+    the output cascode's source in the path to b1.
+
+    A cascode's source is loaded by gm + gmb of the cascode, because its
+    bulk stays on vss while the source moves.
+    """
+    s = 2j * math.pi * hertz
+    admittance = s * loop.c_in + loop.gm_in / (1 + s * loop.c_node_in / loop.gm_cascode_in)
+    output = loop.gm_out / (1 + s * loop.c_node_out / loop.gm_cascode_out)
+    return abs(output / admittance)
+
+
+def f3db_two_node(loop, low=1e3, high=1e11, steps_per_decade=200):
+    """First frequency, in MHz, at which the two-node gain falls to 0.707 of
+    its value at low."""
+    reference = gain_two_node(loop, low)
+    decades = math.log10(high / low)
+    previous = low
+    for step in range(1, int(decades * steps_per_decade) + 1):
+        hertz = low * 10 ** (step / steps_per_decade)
+        if gain_two_node(loop, hertz) < HALF_POWER * reference:
+            below, above = previous, hertz
+            for _ in range(60):
+                middle = math.sqrt(below * above)
+                if gain_two_node(loop, middle) < HALF_POWER * reference:
+                    above = middle
+                else:
+                    below = middle
+            return math.sqrt(below * above) / 1e6
+        previous = hertz
+    raise ValueError(f"the two-node gain stays above 0.707 up to {high:.3g} Hz")
+
+
 def bandwidth(block, models, iref):
     """f3dB of b1 in MHz.
 
-    The input pole is gm / (2 pi C_in), C_in of both gates, the input
-    cascode's drain junction and the output of the ten pmos units that bias
-    it. The signal also passes the input cascode, whose source node (its
-    gate to source and the diode's drain junction) gives a second pole; the
-    two are joined as 1 / f3dB = 1 / f_in + 1 / f_cascode.
+    C_in holds both gates, the input cascode's drain junction and the output
+    of the ten pmos units that feed it. The input cascode's source node (its
+    gate to source and the diode's drain junction) sits inside the diode's
+    loop and the output cascode's in the path to b1, both driven by n gm of
+    their cascode, whose bulk stays on vss.
     """
     b1 = block.b1
     current = 10 * iref
@@ -136,11 +188,12 @@ def bandwidth(block, models, iref):
     gate = models.cgg(NMOS, b1.l) * b1.width * b1.l
     junction = drain_cap(b1, 1, models, NMOS)
     source = drain_cap(block.core.pmos, 10, models, PMOS)
-    c_in = 2 * gate + junction + source
     node = 2 / 3 * gate + junction
-    inner = gm / (2 * math.pi * c_in)
-    cascode = gm / (2 * math.pi * node)
-    return 1 / (1 / inner + 1 / cascode) / 1e6
+    cascode = models.core.n * gm
+    loop = Loop(gm_in=gm, gm_out=gm, c_in=2 * gate + junction + source,
+                gm_cascode_in=cascode, c_node_in=node, gm_cascode_out=cascode,
+                c_node_out=node)
+    return f3db_two_node(loop)
 
 
 def output_resistances(block, models, iref):
