@@ -5,6 +5,10 @@
 export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
+# Every tool runs this checkout's package, even with a virtual environment
+# whose editable install points at another checkout.
+export PYTHONPATH := $(CURDIR)
+
 VENV       := .venv
 PYTHON     := $(VENV)/bin/python
 CASES      := tests/cases
@@ -94,7 +98,7 @@ xschem/.spiceinit: $(SPICEINIT)
 # ----------------------------------------------------------------------
 
 XSCHEM_RUN  = HOME=$(CURDIR)/$(XSCHEM_HOME) xschem -n -s -q -x -r --rcfile $(XSCHEMRC)
-BENCHES     := dc ac rout supply
+BENCHES     := dc ac rout supply startup
 BLOCK_VIEWS := build/xschem/rebar_bias.sch build/xschem/rebar_bias.sym \
                build/xschem/rebar_bias.cell.spice \
                $(BENCHES:%=build/xschem/bench_%.sch) $(BENCHES:%=build/xschem/bench_%.spice)
@@ -173,14 +177,14 @@ sizing: $(VENV)/done
 	$(PYTHON) -m rebar.bias.sizing
 
 # the block's benches on its schematic at every crossing, and their report
-CROSSINGS_RUN := signoff sim signoff/rebar_bias_crossings.toml dc ac rout supply --schematic
+CROSSINGS_RUN := signoff sim signoff/rebar_bias_crossings.toml dc ac rout supply startup --schematic
 # signoff sim exits 1 on a missed row, which the crossings are known to
 # hold; the report fails on any figure the run did not give, and the run
 # empties its folder first, so no earlier figure stands in.
 crossings: $(BLOCK_VIEWS) | $(VENV)/done
 	$(CROSSINGS_RUN) || true
 	$(PYTHON) -m rebar.bias.crossings \
-	    build/signoff/rebar_bias_crossings.sim.dc+ac+rout+supply/spec/values.csv \
+	    build/signoff/rebar_bias_crossings.sim.dc+ac+rout+supply+startup/spec/values.csv \
 	    --command '$(CROSSINGS_RUN)'
 
 # own layout checks on the GDS and on signoff's extracted netlists

@@ -83,7 +83,12 @@ The findings R1 to R10 of the design review are listed below.
      - The sizing sizes MST1, which draws current out of vgp while the
        sense node is high, and gives its current, the charge it moves and
        its working leak at every corner (doc/reports/sizing.rst, Section
-       10). The startup bench on the block's schematic is not built yet.
+       10). On the block's schematic the startup bench starts the core on
+       a 10 us ramp (t90 5.7 to 7.7 us) and from the held zero state at
+       3.0, 3.3 and 3.6 V (forced_min_ua 7.77 uA at worst, cold) at the
+       five corners in ``signoff run signoff/rebar_bias.toml``, and the
+       start-up's current in the working state stays under 1e-4 % of iref
+       (tests/test_startup.py).
    * - R4
      - Forced nodes that a deck cannot reach are dropped with only a
        warning, so row 5 and the start-up fault can run on weaker forcing.
@@ -98,9 +103,14 @@ The findings R1 to R10 of the design review are listed below.
        on metal in the top cell. The startup bench prints each forced node
        at the first point, so a missing name is an ngspice error that voids
        the run.
-     - Not built yet. The startup bench on the clean copy and under the
-       start-up fault, at ss and cold, will cover it, and the labels come
-       with the block layout.
+     - The startup bench holds twelve nodes (vgn, vcn, n1, n2, nb, rtop,
+       vgp, vcp, the pmos mid nodes xpmos.x0 to x2 and sense) by ``.ic``
+       and prints each at the first point of every release.
+       tests/test_startup.py holds that all twelve are printed and that a
+       misspelt node voids the run. The opened start-up on the schematic
+       (tests/faults/startup_open.patch) reads under 1 uA at tt, ss and
+       cold. The labels in the top cell and the run under the layout fault
+       come with the block layout.
    * - R5
      - No kind could build the core pair, the single devices or the
        start-up.
@@ -255,8 +265,12 @@ built, partly on a stand-in cascoded core in ngspice (L 2 um, K = 4,
        forcing resistance swept from 1 Ohm to 1 TOhm, or by a short
        transient from ``.ic``, at 3.0, 3.3 and 3.6 V. A copy without the
        start-up must read near zero.
-     - Not built yet. The startup bench on a schematic copy without the
-       start-up, and the start-up fault after layout, will cover it.
+     - The startup bench releases the ``.ic`` state in a transient at
+       3.0, 3.3 and 3.6 V. With the start-up opened in a copy of the
+       block's netlist, forced_min_ua reads under 1 uA at tt, ss and cold,
+       and with it in place 7.77 uA at worst (tests/test_startup.py,
+       ``signoff run signoff/rebar_bias.toml``). The start-up fault after
+       layout is not built yet and comes with the block layout.
    * - S3
      - The rppd bulk is vss in the layout but a net of its own in the
        schematic.
@@ -344,8 +358,10 @@ with it.
        same corner and supply. The figure fails if the transient never
        reaches 90 % of it.
      - the startup bench
-     - not built yet; listed in signoff/pending
-       (``rebar:review:t90_final_value``)
+     - The startup bench runs the op of the started core at the corner
+       and supply first and measures t90 against 90 % of its iref. With
+       the start-up opened the measure fails and the run is void at tt,
+       ss and cold (tests/test_startup.py).
    * - 3
      - beta R^2 I drifts when the core runs near weak inversion.
      - Near weak inversion I = n (kT/q) ln K / R, with no beta in it. By

@@ -21,7 +21,7 @@ C {lab_pin.sym} 130 10 0 0 {name=p9 lab=b5}
 C {lab_pin.sym} 130 30 0 0 {name=p10 lab=b6}
 C {lab_pin.sym} 130 50 0 0 {name=p11 lab=b7}
 C {lab_pin.sym} 130 70 0 0 {name=p12 lab=b8}
-C {vsource.sym} -600 300 0 0 {name=vsupply value=\{vdd\} savecurrent=false}
+C {vsource.sym} -600 300 0 0 {name=vsupply value="\{vdd\}" savecurrent=false}
 C {lab_pin.sym} -600 270 0 0 {name=p13 lab=vdd}
 C {gnd.sym} -600 330 0 0 {name=l14 lab=GND}
 C {vsource.sym} -450 300 0 0 {name=vref value=0 savecurrent=false}

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from rebar.bias import interface
-from rebar.bias.block import BRANCHES, SINK_VOLTS, SOURCE_VOLTS
+from rebar.bias.block import BRANCHES, SINK_VOLTS, SOURCE_VOLTS, STARTUP_PULLS, ZERO_STATE
 from rebar.bias.characterise import FIT_IC, VDS_SAT
 from rebar.views.sheet import XSCHEM_VERSION, Sheet, code, pin_places
 
@@ -24,7 +24,14 @@ KIT_MOS = {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)}
 # gate sweep of the beta monitor, wide enough for its fit range at every corner
 MONITOR_SWEEP = (0.4, 1.8, 0.005)
 
-BENCHES = ("dc", "ac", "rout", "supply")
+BENCHES = ("dc", "ac", "rout", "supply", "startup")
+
+# supply of the startup bench: DC for its op, a ramp from vfrom in its transients
+RAMP_US       = 10
+RAMP_RUN_US   = 30
+FORCED_RUN_US = 20
+FORCED_VOLTS  = (3.0, 3.3, 3.6)
+STARTUP_SUPPLY = f"dc \\{{vrun\\}} pwl(0 \\{{vfrom\\}} {RAMP_US}u \\{{vrun\\}})"
 
 
 # ----------------------------------------------------------------------
@@ -35,13 +42,13 @@ def held(branch):
     return SINK_VOLTS if branch.sense == "sink" else SOURCE_VOLTS
 
 
-def circuit(sheet, b1_ac):
+def circuit(sheet, b1_ac, supply="\\{vdd\\}"):
     """The block fed from {vdd}, iref read at vss_ref, every output held."""
     pins = pin_places(CELLS / "rebar_bias.sym")
     nets = {pin: pin for pin in pins}
     nets["vss"] = "GND"
     sheet.place("rebar_bias.sym", 0, 0, "name=xdut", pins, nets)
-    sheet.place("vsource.sym", -600, ROW, "name=vsupply value=\\{vdd\\} savecurrent=false",
+    sheet.place("vsource.sym", -600, ROW, f'name=vsupply value="{supply}" savecurrent=false',
                 Sheet.TWO_PINS, {"p": "vdd", "m": "GND"})
     sheet.place("vsource.sym", -450, ROW, "name=vref value=0 savecurrent=false",
                 Sheet.TWO_PINS, {"p": "vss_ref", "m": "GND"})
@@ -142,17 +149,67 @@ def supply_commands():
     return lines
 
 
+def startup_commands():
+    """t90 on a supply ramp, then the zero state held and released at each supply.
+
+    The zero state is held by the .ic lines, which ngspice keeps only for the
+    op at the start of each transient, so every transient releases it. Each
+    forced node is printed at the first point, so a name that the netlist
+    lacks is an error and voids the run.
+    """
+    lines = ["op", "let iref = i(vref)",
+             "let startup_leak_pct = 100 * ("
+             + " + ".join(f"@n.xdut.{device}.nsg13_hv_nmos[ids]" for device in STARTUP_PULLS)
+             + ") / iref",
+             "print startup_leak_pct",
+             "set opplot = $curplot",
+             f"tran 20n {RAMP_RUN_US}u",
+             "let iref_t = i(vref)",
+             "let target = 0.9 * {$opplot}.iref",
+             "meas tran t90_s when iref_t=$&target rise=1",
+             "let t90_us = t90_s * 1e6",
+             "print t90_us"]
+    kept = []
+    for volts in FORCED_VOLTS:
+        tag = f"{volts:.1f}".replace(".", "v")
+        lines += [f"alterparam vic={volts:g}", f"alterparam vrun={volts:g}",
+                  f"alterparam vfrom={volts:g}", "reset",
+                  f"tran 10n {FORCED_RUN_US}u",
+                  "let iref_t = i(vref)",
+                  f"let final_{tag}_ua = iref_t[length(iref_t) - 1] * 1e6",
+                  f"print final_{tag}_ua",
+                  f'set kept_{tag} = "$&final_{tag}_ua"']
+        kept.append(f"$kept_{tag}")
+        for node, _ in ZERO_STATE:
+            name = f"first_{tag}_{node.replace('.', '_')}"
+            lines += [f"let {name} = v(xdut.{node})[0]", f"print {name}"]
+    return lines + [f"compose finals values {' '.join(kept)}",
+                    "let forced_min_ua = vecmin(finals)",
+                    "print forced_min_ua"]
+
+
+def startup_cards():
+    """Parameters of the startup supply and the zero state that .ic holds."""
+    held = " ".join(f"v(xdut.{node})={'0' if rail == 'vss' else '{vic}'}"
+                    for node, rail in ZERO_STATE)
+    return [".param vrun={vdd} vfrom=0 vic=0", f".ic {held}"]
+
+
 COMMANDS = {"dc": dc_commands, "ac": ac_commands, "rout": rout_commands,
-            "supply": supply_commands}
+            "supply": supply_commands, "startup": startup_commands}
 
 
 def schematic_text(bench):
     sheet = Sheet()
-    circuit(sheet, bench == "ac")
+    if bench == "startup":
+        circuit(sheet, False, STARTUP_SUPPLY)
+    else:
+        circuit(sheet, bench == "ac")
     if bench == "dc":
         monitor(sheet, core_unit()[0])
+    cards = startup_cards() if bench == "startup" else []
     control = "\n".join([".lib cornerMOShv.lib mos_tt", ".lib cornerRES.lib res_typ",
-                         ".param vdd=3.3", ".control", "set num_threads=1",
+                         ".param vdd=3.3", *cards, ".control", "set num_threads=1",
                          *COMMANDS[bench](), ".endc"])
     banner = "\n".join([RULER, f"* xschem/{bench}.spice  netlisted by xschem from xschem/{bench}.sch",
                         RULER])

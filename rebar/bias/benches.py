@@ -23,11 +23,12 @@ def _replace_one(text, pattern, new, what, path):
     return text
 
 
-def deck(name, corner, bench=None):
+def deck(name, corner, bench=None, cells=CELLS):
     """The text of a committed bench, set to a corner, that runs in any folder.
 
     The bench's own tt model sections and supply are replaced by the
-    corner's, its temperature is added, and its cell include is made absolute.
+    corner's, its temperature is added, and its cell include is made
+    absolute, into cells or a copy of them.
     """
     path = Path(bench) if bench else XSCHEM / f"bench_{name}.spice"
     if not path.is_file():
@@ -39,10 +40,10 @@ def deck(name, corner, bench=None):
     text = _replace_one(text, r"^\.param vdd=\S+$",
                         f".param vdd={corner.vdd:g}\n.temp {corner.temp:g}", "supply", path)
     text = _replace_one(text, r"^\.include \.\./cells/rebar_bias\.spice$",
-                        f".include {CELLS}/rebar_bias.spice", "cell include", path)
+                        f".include {Path(cells).resolve()}/rebar_bias.spice", "cell include", path)
     return text
 
 
-def run(name, corner, folder, figures, bench=None):
+def run(name, corner, folder, figures, bench=None, cells=CELLS):
     """Named figures of one bench at one corner, in its own run folder."""
-    return ngspice.run(deck(name, corner, bench), Path(folder), figures)
+    return ngspice.run(deck(name, corner, bench, cells), Path(folder), figures)

@@ -75,6 +75,19 @@ INSTANCES = (
 )
 
 
+# Nodes of the core's zero-current state and the rail each sits on: the core
+# and cascode gates, the cascode mid nodes (the pmos ones are the mirror
+# cell's x0 to x2), the top of R and the start-up's sense node.
+ZERO_STATE = (
+    ("vgn", "vss"), ("vcn", "vss"), ("n1", "vss"), ("n2", "vss"), ("nb", "vss"),
+    ("rtop", "vss"), ("vgp", "vdd"), ("vcp", "vdd"), ("xpmos.x0", "vdd"),
+    ("xpmos.x1", "vdd"), ("xpmos.x2", "vdd"), ("sense", "vdd"),
+)
+
+# the start-up's pull-down devices, whose current in the working state is printed
+STARTUP_PULLS = ("xpull.xma1", "xpull.xma2", "xpull.xmb1", "xpull.xmb2")
+
+
 # ----------------------------------------------------------------------
 # Block devices
 # ----------------------------------------------------------------------

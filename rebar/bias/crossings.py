@@ -17,7 +17,8 @@ RULER    = "-" * 76
 BENCHES  = (("dc", "dc bench", ["iref"]),
             ("ac", "ac bench", ["f3db"]),
             ("rout", "rout bench", ["rout_b2", "rout_b3", "rout_b4", "rout_b5", "rout_b6"]),
-            ("supply", "supply bench", ["line_iref"] + [f"line_b{k}" for k in range(1, 9)]))
+            ("supply", "supply bench", ["line_iref"] + [f"line_b{k}" for k in range(1, 9)]),
+            ("startup", "startup bench", ["startup_time", "startup_forced"]))
 
 
 class CrossingsError(ValueError):
@@ -60,12 +61,12 @@ def report(values, corners, rows, command):
              "Bias generator at the crossings",
              "=======================================", "",
              RULER, "1. Runs", RULER, "",
-             "The dc, ac, rout and supply benches ran on the block's schematic at",
+             "The dc, ac, rout, supply and startup benches, every bench that feeds",
+             "a binding row, ran on the block's schematic at",
              f"the {len(corners)} corners of the crossings table (``{command}``), one",
-             "run folder and one thread each. The startup bench does not exist yet,",
-             "so the start-up rows are not run here, and no bench has run after",
-             "extraction, because the block has no layout yet. A figure outside its",
-             "row is marked with an asterisk.", ""]
+             "run folder and one thread each. No bench has run after extraction,",
+             "because the block has no layout yet. A figure outside its row is",
+             "marked with an asterisk.", ""]
     missed = []
     for number, (bench, title, names) in enumerate(BENCHES, start=2):
         lines += ["", RULER, f"{number}. {title.capitalize()}", RULER, "",

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import argparse
+import json
 import math
 import re
 import sys
@@ -10,9 +11,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from rebar.bias import benches, ngspice
-from rebar.bias.block import BRANCHES
+from rebar.bias.block import BRANCHES, BlockChoices, block_sizes, size_block
+from rebar.bias.characterise import load_table
+from rebar.bias.core import from_sizes
 from rebar.bias.corners import main_corners
-from rebar.bias.predict import Loop, f3db_simple, f3db_two_node
+from rebar.bias.predict import Loop, f3db_simple, f3db_two_node, startup
+from rebar.bias.sizing import SIZES, models_at
 from rebar.views.spice import read_subckt, statements
 
 ROOT       = Path(__file__).resolve().parents[2]
@@ -24,8 +28,10 @@ INPUT      = "b1_in"
 OUTPUT     = "b1"
 PARAMETERS = ("ids", "gm", "gds", "gmb", "cgg", "cdd", "css", "cjd", "cjs")
 
-F3DB_SPREAD = 0.25      # either way, of the bench's figure
-ROUT_FACTOR = 1.5       # either way, of the bench's figure
+F3DB_SPREAD    = 0.25   # either way, of the bench's figure
+ROUT_FACTOR    = 1.5    # either way, of the bench's figure
+STARTUP_FACTOR = 2.0    # either way, of the bench's figure
+RAMP_US        = 10.0   # the startup bench's supply ramp
 
 ROUT_BRANCHES = tuple(branch.name for branch in BRANCHES if branch.row4)
 ROUT_FIGURES  = tuple(f"{name}_mohm" for name in ROUT_BRANCHES)
@@ -352,6 +358,64 @@ def rout_misses(estimates, bench):
         if not rout_agrees(estimates[name], bench[name], name):
             misses.append(name)
     return misses
+
+
+# ----------------------------------------------------------------------
+# Start-up
+# ----------------------------------------------------------------------
+
+def hand_startup(corners, iref_ua):
+    """C dV / I of the start-up in us at each corner, with the block resized
+    from sizes.json at tt exactly as the sizing sizes it."""
+    table = load_table()
+    sizes = json.loads(SIZES.read_text())
+    core = from_sizes(sizes["core"])
+    models = models_at(table, core, typical())
+    block = size_block(core, models.core, models.sink, models.bias, models.pmos,
+                       BlockChoices())
+    if block_sizes(block) != sizes["block"]["devices"]:
+        raise EstimateError("the block resized from sizes.json differs from its devices there")
+    found = {}
+    for corner in corners:
+        if corner.name not in iref_ua:
+            raise EstimateError(f"no iref at {corner.name}")
+        _, _, time = startup(block, models_at(table, core, corner), corner.vdd,
+                             iref_ua[corner.name] * 1e-6)
+        found[corner.name] = time * 1e6
+    return found
+
+
+def weakest(times):
+    """The corner whose start-up takes longest, the first of equals."""
+    if not times:
+        raise EstimateError("no start-up times to choose from")
+    return max(times, key=lambda name: times[name])
+
+
+def startup_agrees(measured, hand):
+    found = ratio(measured, hand, "start-up")
+    return 1 / STARTUP_FACTOR <= found <= STARTUP_FACTOR
+
+
+def release_deck(corner, cells=CELLS):
+    """The startup bench holding the zero state at the corner's supply and
+    releasing it, to time iref to 90 % of the started op."""
+    volts = f"{corner.vdd:g}"
+    control = "\n".join([
+        ".control", "set num_threads=1",
+        f"alterparam vic={volts}", f"alterparam vrun={volts}", f"alterparam vfrom={volts}",
+        "reset", "op", "let started = i(vref)", "set opplot = $curplot",
+        "tran 2n 5u", "let iref_t = i(vref)", "let target = 0.9 * {$opplot}.started",
+        "meas tran release_s when iref_t=$&target rise=1",
+        "let release_us = release_s * 1e6", "print release_us", ".endc"])
+    try:
+        deck = benches.deck("startup", corner, cells=cells)
+    except benches.BenchError as error:
+        raise EstimateError(str(error)) from None
+    blocks = _CONTROL.findall(deck)
+    if len(blocks) != 1:
+        raise EstimateError(f"the startup bench has {len(blocks)} .control blocks, one expected")
+    return _CONTROL.sub(lambda _: control, deck)
 
 
 # ----------------------------------------------------------------------

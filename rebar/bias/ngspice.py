@@ -71,6 +71,11 @@ def run(deck, folder, figures):
         if _FAILURE.search(line):
             raise SimError(f"{title}: ngspice said '{line.strip()}'; see {folder}/deck.log")
 
+    return read_figures(log, figures, title, folder)
+
+
+def read_figures(log, figures, title, folder):
+    """Every named figure of a log, printed once as "name = number"."""
     found = {}
     for line in log.splitlines():
         match = _FIGURE.match(line)

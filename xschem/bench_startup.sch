@@ -1,0 +1,180 @@
+v {xschem version=3.4.7 file_version=1.2
+* ----------------------------------------------------------------------
+* xschem/startup.sch  startup testbench of the bias generator, typed out by xschem/bias_benches_sch.py
+* ----------------------------------------------------------------------
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {rebar_bias.sym} 0 0 0 0 {name=xdut}
+C {lab_pin.sym} -20 130 0 0 {name=p1 lab=vdd}
+C {gnd.sym} 0 -130 0 0 {name=l2 lab=GND}
+C {lab_pin.sym} 20 130 0 0 {name=p3 lab=vss_ref}
+C {lab_pin.sym} -130 0 0 0 {name=p4 lab=b1_in}
+C {lab_pin.sym} 130 -70 0 0 {name=p5 lab=b1}
+C {lab_pin.sym} 130 -50 0 0 {name=p6 lab=b2}
+C {lab_pin.sym} 130 -30 0 0 {name=p7 lab=b3}
+C {lab_pin.sym} 130 -10 0 0 {name=p8 lab=b4}
+C {lab_pin.sym} 130 10 0 0 {name=p9 lab=b5}
+C {lab_pin.sym} 130 30 0 0 {name=p10 lab=b6}
+C {lab_pin.sym} 130 50 0 0 {name=p11 lab=b7}
+C {lab_pin.sym} 130 70 0 0 {name=p12 lab=b8}
+C {vsource.sym} -600 300 0 0 {name=vsupply value="dc \{vrun\} pwl(0 \{vfrom\} 10u \{vrun\})" savecurrent=false}
+C {lab_pin.sym} -600 270 0 0 {name=p13 lab=vdd}
+C {gnd.sym} -600 330 0 0 {name=l14 lab=GND}
+C {vsource.sym} -450 300 0 0 {name=vref value=0 savecurrent=false}
+C {lab_pin.sym} -450 270 0 0 {name=p15 lab=vss_ref}
+C {gnd.sym} -450 330 0 0 {name=l16 lab=GND}
+C {isource.sym} -300 300 0 0 {name=iin value="0"}
+C {gnd.sym} -300 270 0 0 {name=l17 lab=GND}
+C {lab_pin.sym} -300 330 0 0 {name=p18 lab=b1_in}
+C {vsource.sym} 0 600 0 0 {name=vb1 value=1.2 savecurrent=false}
+C {lab_pin.sym} 0 570 0 0 {name=p19 lab=b1}
+C {gnd.sym} 0 630 0 0 {name=l20 lab=GND}
+C {vsource.sym} 150 600 0 0 {name=vb2 value=1.2 savecurrent=false}
+C {lab_pin.sym} 150 570 0 0 {name=p21 lab=b2}
+C {gnd.sym} 150 630 0 0 {name=l22 lab=GND}
+C {vsource.sym} 300 600 0 0 {name=vb3 value=1.2 savecurrent=false}
+C {lab_pin.sym} 300 570 0 0 {name=p23 lab=b3}
+C {gnd.sym} 300 630 0 0 {name=l24 lab=GND}
+C {vsource.sym} 450 600 0 0 {name=vb4 value=1.2 savecurrent=false}
+C {lab_pin.sym} 450 570 0 0 {name=p25 lab=b4}
+C {gnd.sym} 450 630 0 0 {name=l26 lab=GND}
+C {vsource.sym} 600 600 0 0 {name=vb5 value=2.1 savecurrent=false}
+C {lab_pin.sym} 600 570 0 0 {name=p27 lab=b5}
+C {gnd.sym} 600 630 0 0 {name=l28 lab=GND}
+C {vsource.sym} 750 600 0 0 {name=vb6 value=2.1 savecurrent=false}
+C {lab_pin.sym} 750 570 0 0 {name=p29 lab=b6}
+C {gnd.sym} 750 630 0 0 {name=l30 lab=GND}
+C {vsource.sym} 900 600 0 0 {name=vb7 value=1.2 savecurrent=false}
+C {lab_pin.sym} 900 570 0 0 {name=p31 lab=b7}
+C {gnd.sym} 900 630 0 0 {name=l32 lab=GND}
+C {vsource.sym} 1050 600 0 0 {name=vb8 value=2.1 savecurrent=false}
+C {lab_pin.sym} 1050 570 0 0 {name=p33 lab=b8}
+C {gnd.sym} 1050 630 0 0 {name=l34 lab=GND}
+C {code_shown.sym} -600 -600 0 0 {name=banner only_toplevel=false place=header value="* ----------------------------------------------------------------------
+* xschem/startup.spice  netlisted by xschem from xschem/startup.sch
+* ----------------------------------------------------------------------"}
+C {code_shown.sym} -600 900 0 0 {name=commands only_toplevel=false value=".lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.param vdd=3.3
+.param vrun=\{vdd\} vfrom=0 vic=0
+.ic v(xdut.vgn)=0 v(xdut.vcn)=0 v(xdut.n1)=0 v(xdut.n2)=0 v(xdut.nb)=0 v(xdut.rtop)=0 v(xdut.vgp)=\{vic\} v(xdut.vcp)=\{vic\} v(xdut.xpmos.x0)=\{vic\} v(xdut.xpmos.x1)=\{vic\} v(xdut.xpmos.x2)=\{vic\} v(xdut.sense)=\{vic\}
+.control
+set num_threads=1
+op
+let iref = i(vref)
+let startup_leak_pct = 100 * (@n.xdut.xpull.xma1.nsg13_hv_nmos[ids] + @n.xdut.xpull.xma2.nsg13_hv_nmos[ids] + @n.xdut.xpull.xmb1.nsg13_hv_nmos[ids] + @n.xdut.xpull.xmb2.nsg13_hv_nmos[ids]) / iref
+print startup_leak_pct
+set opplot = $curplot
+tran 20n 30u
+let iref_t = i(vref)
+let target = 0.9 * \{$opplot\}.iref
+meas tran t90_s when iref_t=$&target rise=1
+let t90_us = t90_s * 1e6
+print t90_us
+alterparam vic=3
+alterparam vrun=3
+alterparam vfrom=3
+reset
+tran 10n 20u
+let iref_t = i(vref)
+let final_3v0_ua = iref_t[length(iref_t) - 1] * 1e6
+print final_3v0_ua
+set kept_3v0 = \"$&final_3v0_ua\"
+let first_3v0_vgn = v(xdut.vgn)[0]
+print first_3v0_vgn
+let first_3v0_vcn = v(xdut.vcn)[0]
+print first_3v0_vcn
+let first_3v0_n1 = v(xdut.n1)[0]
+print first_3v0_n1
+let first_3v0_n2 = v(xdut.n2)[0]
+print first_3v0_n2
+let first_3v0_nb = v(xdut.nb)[0]
+print first_3v0_nb
+let first_3v0_rtop = v(xdut.rtop)[0]
+print first_3v0_rtop
+let first_3v0_vgp = v(xdut.vgp)[0]
+print first_3v0_vgp
+let first_3v0_vcp = v(xdut.vcp)[0]
+print first_3v0_vcp
+let first_3v0_xpmos_x0 = v(xdut.xpmos.x0)[0]
+print first_3v0_xpmos_x0
+let first_3v0_xpmos_x1 = v(xdut.xpmos.x1)[0]
+print first_3v0_xpmos_x1
+let first_3v0_xpmos_x2 = v(xdut.xpmos.x2)[0]
+print first_3v0_xpmos_x2
+let first_3v0_sense = v(xdut.sense)[0]
+print first_3v0_sense
+alterparam vic=3.3
+alterparam vrun=3.3
+alterparam vfrom=3.3
+reset
+tran 10n 20u
+let iref_t = i(vref)
+let final_3v3_ua = iref_t[length(iref_t) - 1] * 1e6
+print final_3v3_ua
+set kept_3v3 = \"$&final_3v3_ua\"
+let first_3v3_vgn = v(xdut.vgn)[0]
+print first_3v3_vgn
+let first_3v3_vcn = v(xdut.vcn)[0]
+print first_3v3_vcn
+let first_3v3_n1 = v(xdut.n1)[0]
+print first_3v3_n1
+let first_3v3_n2 = v(xdut.n2)[0]
+print first_3v3_n2
+let first_3v3_nb = v(xdut.nb)[0]
+print first_3v3_nb
+let first_3v3_rtop = v(xdut.rtop)[0]
+print first_3v3_rtop
+let first_3v3_vgp = v(xdut.vgp)[0]
+print first_3v3_vgp
+let first_3v3_vcp = v(xdut.vcp)[0]
+print first_3v3_vcp
+let first_3v3_xpmos_x0 = v(xdut.xpmos.x0)[0]
+print first_3v3_xpmos_x0
+let first_3v3_xpmos_x1 = v(xdut.xpmos.x1)[0]
+print first_3v3_xpmos_x1
+let first_3v3_xpmos_x2 = v(xdut.xpmos.x2)[0]
+print first_3v3_xpmos_x2
+let first_3v3_sense = v(xdut.sense)[0]
+print first_3v3_sense
+alterparam vic=3.6
+alterparam vrun=3.6
+alterparam vfrom=3.6
+reset
+tran 10n 20u
+let iref_t = i(vref)
+let final_3v6_ua = iref_t[length(iref_t) - 1] * 1e6
+print final_3v6_ua
+set kept_3v6 = \"$&final_3v6_ua\"
+let first_3v6_vgn = v(xdut.vgn)[0]
+print first_3v6_vgn
+let first_3v6_vcn = v(xdut.vcn)[0]
+print first_3v6_vcn
+let first_3v6_n1 = v(xdut.n1)[0]
+print first_3v6_n1
+let first_3v6_n2 = v(xdut.n2)[0]
+print first_3v6_n2
+let first_3v6_nb = v(xdut.nb)[0]
+print first_3v6_nb
+let first_3v6_rtop = v(xdut.rtop)[0]
+print first_3v6_rtop
+let first_3v6_vgp = v(xdut.vgp)[0]
+print first_3v6_vgp
+let first_3v6_vcp = v(xdut.vcp)[0]
+print first_3v6_vcp
+let first_3v6_xpmos_x0 = v(xdut.xpmos.x0)[0]
+print first_3v6_xpmos_x0
+let first_3v6_xpmos_x1 = v(xdut.xpmos.x1)[0]
+print first_3v6_xpmos_x1
+let first_3v6_xpmos_x2 = v(xdut.xpmos.x2)[0]
+print first_3v6_xpmos_x2
+let first_3v6_sense = v(xdut.sense)[0]
+print first_3v6_sense
+compose finals values $kept_3v0 $kept_3v3 $kept_3v6
+let forced_min_ua = vecmin(finals)
+print forced_min_ua
+.endc"}
