@@ -94,7 +94,7 @@ xschem/.spiceinit: $(SPICEINIT)
 # ----------------------------------------------------------------------
 
 XSCHEM_RUN  = HOME=$(CURDIR)/$(XSCHEM_HOME) xschem -n -s -q -x -r --rcfile $(XSCHEMRC)
-BENCHES     := dc ac rout supply
+BENCHES     := dc ac rout supply psrr settle
 BLOCK_VIEWS := build/xschem/rebar_bias.sch build/xschem/rebar_bias.sym \
                build/xschem/rebar_bias.cell.spice \
                $(BENCHES:%=build/xschem/bench_%.sch) $(BENCHES:%=build/xschem/bench_%.spice)

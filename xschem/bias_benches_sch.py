@@ -24,7 +24,18 @@ KIT_MOS = {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)}
 # gate sweep of the beta monitor, wide enough for its fit range at every corner
 MONITOR_SWEEP = (0.4, 1.8, 0.005)
 
-BENCHES = ("dc", "ac", "rout", "supply")
+BENCHES = ("dc", "ac", "rout", "supply", "psrr", "settle")
+
+# settle bench, one window for each branch in turn
+SETTLE_START   = 1e-6       # s, first step
+SETTLE_WINDOW  = 3e-6       # s, from one step to the next
+SETTLE_GAP     = 50e-9      # s, from a window's end to the next step
+SETTLE_EDGE    = 1e-9       # s
+SETTLE_STEP    = 1.0        # V, toward the other rail
+SETTLE_CEILING = 2e-9       # s, largest time step
+SETTLE_BAND    = 0.01
+SETTLE_HOLD    = 1e-6       # s, flat end of each window
+SETTLE_FLAT    = 1e-3       # largest relative move inside the hold
 
 
 # ----------------------------------------------------------------------
@@ -35,13 +46,17 @@ def held(branch):
     return SINK_VOLTS if branch.sense == "sink" else SOURCE_VOLTS
 
 
-def circuit(sheet, b1_ac):
-    """The block fed from {vdd}, iref read at vss_ref, every output held."""
+def circuit(sheet, b1_ac, supply_ac=False, outputs=None):
+    """The block fed from {vdd}, iref read at vss_ref, every output held.
+
+    outputs gives the value of a branch's source, its held voltage if None.
+    """
     pins = pin_places(CELLS / "rebar_bias.sym")
     nets = {pin: pin for pin in pins}
     nets["vss"] = "GND"
     sheet.place("rebar_bias.sym", 0, 0, "name=xdut", pins, nets)
-    sheet.place("vsource.sym", -600, ROW, "name=vsupply value=\\{vdd\\} savecurrent=false",
+    supply = '"\\{vdd\\} ac 1"' if supply_ac else "\\{vdd\\}"
+    sheet.place("vsource.sym", -600, ROW, f"name=vsupply value={supply} savecurrent=false",
                 Sheet.TWO_PINS, {"p": "vdd", "m": "GND"})
     sheet.place("vsource.sym", -450, ROW, "name=vref value=0 savecurrent=false",
                 Sheet.TWO_PINS, {"p": "vss_ref", "m": "GND"})
@@ -49,8 +64,9 @@ def circuit(sheet, b1_ac):
     sheet.place("isource.sym", -300, ROW, f'name=iin value="{value}"', Sheet.TWO_PINS,
                 {"p": "GND", "m": "b1_in"})
     for index, branch in enumerate(BRANCHES):
+        value = outputs(branch) if outputs else f"{held(branch):g}"
         sheet.place("vsource.sym", 150 * index, 2 * ROW,
-                    f"name=v{branch.name} value={held(branch):g} savecurrent=false",
+                    f"name=v{branch.name} value={value} savecurrent=false",
                     Sheet.TWO_PINS, {"p": branch.name, "m": "GND"})
 
 
@@ -142,13 +158,73 @@ def supply_commands():
     return lines
 
 
+def psrr_commands():
+    lines = ["op"]
+    for branch in BRANCHES:
+        lines.append(f"let {branch.name}_dc = {current(branch)}")
+    lines += ["set opplot = $curplot", "ac lin 1 1e6 1e6"]
+    for branch in BRANCHES:
+        lines += [f"let {branch.name}_db = -20 * log10(mag(i(v{branch.name})) / "
+                  f"{{$opplot}}.{branch.name}_dc)",
+                  f"print {branch.name}_db"]
+    return lines
+
+
+def settle_window(index):
+    """Step and end of the window of the branch at an index of BRANCHES."""
+    start = SETTLE_START + index * SETTLE_WINDOW
+    return start, start + SETTLE_WINDOW - SETTLE_GAP
+
+
+def settle_source(branch):
+    start, _ = settle_window(BRANCHES.index(branch))
+    volts = held(branch)
+    moved = volts + SETTLE_STEP if branch.sense == "sink" else volts - SETTLE_STEP
+    return f'"pwl(0 {volts:g} {start:g} {volts:g} {start + SETTLE_EDGE:g} {moved:g})"'
+
+
+def settle_commands():
+    """Settling of each branch in its own window, in ns.
+
+    The band is 1 % of the current at the end of the window, and the figure
+    runs from the step to the last crossing of the band.
+    """
+    stop, _ = settle_window(len(BRANCHES))
+    # Trapezoidal integration leaves the current of a stepped source ringing
+    # from one time point to the next for microseconds, so gear is used.
+    lines = ["option method=gear", f"tran {SETTLE_EDGE:g} {stop:g} 0 {SETTLE_CEILING:g}"]
+    for index, branch in enumerate(BRANCHES):
+        name = branch.name
+        start, end = settle_window(index)
+        lines += [f"let {name}_i = {current(branch)}",
+                  f"meas tran {name}_end find {name}_i at={end:g}",
+                  f"let {name}_dev = abs({name}_i - {name}_end) / abs({name}_end)",
+                  f"meas tran {name}_tail max {name}_dev from={end - SETTLE_HOLD:g} to={end:g}",
+                  # A branch that never leaves the band has no crossing, so
+                  # the measure fails and the run is void rather than 0 ns.
+                  f"meas tran {name}_last when {name}_dev={SETTLE_BAND:g} cross=LAST "
+                  f"from={start:g} to={end:g}",
+                  f"let {name}_ns = ({name}_last - {start:g}) * 1e9",
+                  f"print {name}_ns",
+                  # A current still moving at the end of its window has no
+                  # settled value to measure against, so the run is made void.
+                  f"if {name}_tail > {SETTLE_FLAT:g}",
+                  f"echo Error: {name} moves by over {100 * SETTLE_FLAT:g} percent in the last "
+                  f"{SETTLE_HOLD * 1e9:g} ns of its window",
+                  "end"]
+    return lines
+
+
 COMMANDS = {"dc": dc_commands, "ac": ac_commands, "rout": rout_commands,
-            "supply": supply_commands}
+            "supply": supply_commands, "psrr": psrr_commands, "settle": settle_commands}
+
+# circuit() arguments beyond the ac drive of b1
+CIRCUITS = {"psrr": {"supply_ac": True}, "settle": {"outputs": settle_source}}
 
 
 def schematic_text(bench):
     sheet = Sheet()
-    circuit(sheet, bench == "ac")
+    circuit(sheet, bench == "ac", **CIRCUITS.get(bench, {}))
     if bench == "dc":
         monitor(sheet, core_unit()[0])
     control = "\n".join([".lib cornerMOShv.lib mos_tt", ".lib cornerRES.lib res_typ",
