@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * ----------------------------------------------------------------------
-* xschem/dc.sch  dc testbench of the bias generator, typed out by xschem/bias_benches_sch.py
+* xschem/bench_dc.sch  dc testbench of the bias generator, typed out by xschem/bias_benches_sch.py
 * ----------------------------------------------------------------------
 }
 G {}
@@ -66,7 +66,7 @@ C {vsource.sym} -900 600 0 0 {name=vmon_g value=0 savecurrent=false}
 C {lab_pin.sym} -900 570 0 0 {name=p41 lab=mon_g}
 C {gnd.sym} -900 630 0 0 {name=l42 lab=GND}
 C {code_shown.sym} -600 -600 0 0 {name=banner only_toplevel=false place=header value="* ----------------------------------------------------------------------
-* xschem/dc.spice  netlisted by xschem from xschem/dc.sch
+* xschem/bench_dc.spice  netlisted by xschem from xschem/bench_dc.sch
 * ----------------------------------------------------------------------"}
 C {code_shown.sym} -600 900 0 0 {name=commands only_toplevel=false value=".lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ

@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * ----------------------------------------------------------------------
-* xschem/startup.sch  startup testbench of the bias generator, typed out by xschem/bias_benches_sch.py
+* xschem/bench_startup.sch  startup testbench of the bias generator, typed out by xschem/bias_benches_sch.py
 * ----------------------------------------------------------------------
 }
 G {}
@@ -55,7 +55,7 @@ C {vsource.sym} 1050 600 0 0 {name=vb8 value=2.1 savecurrent=false}
 C {lab_pin.sym} 1050 570 0 0 {name=p33 lab=b8}
 C {gnd.sym} 1050 630 0 0 {name=l34 lab=GND}
 C {code_shown.sym} -600 -600 0 0 {name=banner only_toplevel=false place=header value="* ----------------------------------------------------------------------
-* xschem/startup.spice  netlisted by xschem from xschem/startup.sch
+* xschem/bench_startup.spice  netlisted by xschem from xschem/bench_startup.sch
 * ----------------------------------------------------------------------"}
 C {code_shown.sym} -600 900 0 0 {name=commands only_toplevel=false value=".lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
