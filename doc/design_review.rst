@@ -252,8 +252,12 @@ built, partly on a stand-in cascoded core in ngspice (L 2 um, K = 4,
      - The sense node drives MST1 on vgp and MST2 on vcp, and the sizing's
        start-up estimate covers the charge of both gate nodes at every
        corner and at the two 3.0 V crossings (5.6 times at worst in 5 us,
-       doc/reports/sizing.rst, Section 10). The startup bench at every
-       corner and crossing is not built yet.
+       doc/reports/sizing.rst, Section 10). The startup bench starts the
+       block's schematic on the ramp at every corner and crossing, t90 8.45
+       us at worst (ss, bcs, 125 C, 3.0 V), and from the held zero state
+       (``signoff run signoff/rebar_bias.toml``, ``make crossings``).
+       At hot, the weakest corner by hand, the release from the zero state
+       takes 0.56 us against 0.77 us of C dV / I (tests/test_startup.py).
    * - S2
      - The forced DC test from ``.nodeset`` passes a core with no start-up.
      - With the start-up removed and every zero-state node given a
@@ -344,10 +348,10 @@ with it.
        rout, startup, supply) at every crossing, on the schematic and after
        extraction, and lists any row that was not run.
      - the benches of the block, on the schematic and after extraction
-     - ``make crossings`` runs the dc, ac, rout and supply benches on the
-       schematic at every crossing (doc/reports/crossings.rst); the startup
-       bench and the runs after extraction are not built yet, so the case
-       stays listed in signoff/pending
+     - ``make crossings`` runs the dc, ac, rout, supply and startup
+       benches on the schematic at every crossing
+       (doc/reports/crossings.rst). The runs after extraction are not
+       built yet, so the case stays listed in signoff/pending
        (``rebar:review:crossings_all_benches``)
    * - 2
      - The t90 figure can pass when the core has not started.
