@@ -530,7 +530,9 @@ def outputs(table, folder=RUNS):
     prediction = block_prediction(best, table, folder)
     sizes = {"core": core_sizes(best),
              "block": {"vcs_v": round(prediction.block.vcs, 4),
-                       "devices": block_sizes(prediction.block)}}
+                       "devices": block_sizes(prediction.block)},
+             "predicted": {"sigma": {branch: round(value, 6)
+                                     for branch, value in prediction.tt["sigma"].items()}}}
     found = crossing_misses(best)
     text = report(table, designs, chosen, tried, best, reason_for(designs, chosen, best, tried),
                   sizes["core"], found, tracking(table, best.core), prediction,
