@@ -20,7 +20,7 @@ ifneq ($(.SHELLSTATUS),0)
 $(error python3 -m rebar cells $(CASES) failed, so the cell list is unknown)
 endif
 
-.PHONY: all cells views update-views block-views signoff test checks crossings sizing symbol-pins kit-area figures clean
+.PHONY: all cells views update-views block-views signoff test checks crossings mc sizing symbol-pins kit-area figures clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -182,6 +182,24 @@ crossings: $(BLOCK_VIEWS) | $(VENV)/done
 	$(PYTHON) -m rebar.bias.crossings \
 	    build/signoff/rebar_bias_crossings.sim.dc+ac+rout+supply/spec/values.csv \
 	    --command '$(CROSSINGS_RUN)'
+
+# sigma of the branch ratios over 300 samples beside the 30 of the sign-off
+# rows, and the mismatch report
+MC_RUN    := signoff sim signoff/rebar_bias.toml dc --samples 300 --schematic
+MC_CI_RUN := signoff sim signoff/rebar_bias.toml dc --samples 30 --schematic
+MC_VALUES := build/signoff/rebar_bias.sim.dc/spec/values.csv
+# Both runs write one folder, so the 30-sample table is copied out first.
+# signoff sim exits 1 on a missed row, which the report must still show.
+# The report fails on any sigma that a run did not give and on a table of
+# another sample count, so a folder left by the other run cannot stand in.
+mc: | $(VENV)/done
+	rm -rf build/mc
+	mkdir -p build/mc
+	$(MC_CI_RUN) || true
+	cp $(MC_VALUES) build/mc/values_30.csv
+	$(MC_RUN) || true
+	$(PYTHON) -m rebar.bias.mc $(MC_VALUES) build/mc/values_30.csv \
+	    --command '$(MC_RUN)' --ci-command '$(MC_CI_RUN)'
 
 # own layout checks on the GDS and on signoff's extracted netlists
 checks: cells
