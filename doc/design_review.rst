@@ -70,8 +70,12 @@ The findings R1 to R10 of the design review are listed below.
        branch's sigma (0.73 % at worst, b1). tests/test_mismatch.py holds
        the equation to a 300-sample ngspice run of a 1:1 pmos and nmos
        mirror of the sizing's units within 15 %, and an area four times
-       larger to about half the sigma. The 30-sample rows on the block are
-       not built yet.
+       larger to about half the sigma. On the block's schematic the 30
+       samples of ``signoff run signoff/rebar_bias.toml`` give 0.32 to
+       0.73 %, and ``make mc`` gives 0.33 to 0.72 % at 300 samples, within
+       2.2 % of the sizing's prediction for every branch
+       (doc/reports/mc.rst, tests/test_mc.py). No run after extraction
+       exists yet.
    * - R3
      - The start-up acted in the wrong sense.
      - Current injected into ``vgp`` in the zero state (``vgp`` at vdd,

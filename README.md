@@ -31,6 +31,8 @@ Two commands set up and run everything on a fresh machine, from the project's ro
 
 `make crossings` runs the dc, ac, rout, supply and startup benches of the block, every bench that feeds a binding row, on its schematic at every crossing of the specification and writes doc/reports/crossings.rst.
 
+`make mc` runs the dc bench at 300 and at 30 mismatch samples through `signoff sim --schematic` and writes the sigma of each branch ratio beside the sizing's prediction to doc/reports/mc.rst (about 3.5 min on three cores).
+
 The project needs these tools on the PATH: `signoff` (the sign-off command of this machine), `magic`, `xschem`, `ngspice` and `klayout`, with the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk). `.ci/run` installs the Debian packages it is missing and then calls `make test`. It passes with an empty HOME.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, and no release is cut while that list holds a row.
