@@ -22,7 +22,8 @@ def full(iref_slow=9.0):
     for _, _, names in BENCHES:
         for name in names:
             for corner in CORNERS:
-                values[(name, corner)] = {"iref": 10.0, "f3db": 100.0}.get(name, 1.0)
+                values[(name, corner)] = {"iref": 10.0, "f3db": 100.0, "startup_time": 6.0,
+                                          "startup_forced": 9.0}.get(name, 1.0)
                 if name.startswith("rout"):
                     values[(name, corner)] = 500.0
     values[("iref", "slow")] = iref_slow
@@ -51,3 +52,14 @@ def test_missing_and_garbled_tables_fail(tmp_path):
         read_values(table(tmp_path, {}, header="a,b"))
     with pytest.raises(CrossingsError, match="cannot read"):
         read_values(table(tmp_path, {("iref", "tt"): "many"}))
+
+
+@pytest.mark.parametrize("row, value, missed", [("startup_forced", 6.99, True),
+                                                ("startup_forced", 7.0, False),
+                                                ("startup_time", 15.0, False),
+                                                ("startup_time", 15.01, True)])
+def test_a_startup_figure_just_past_its_row_is_marked(tmp_path, row, value, missed):
+    values = full()
+    values[(row, "slow")] = value
+    _, found = report(read_values(table(tmp_path, values)), CORNERS, limits(), "run")
+    assert found == ([(row, "slow", value)] if missed else [])
