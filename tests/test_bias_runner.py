@@ -5,7 +5,7 @@
 import pytest
 
 from rebar.bias import ngspice
-from rebar.bias.corners import CornerError, crossings, main_corners, read_corners
+from rebar.bias.corners import CornerError, crossings, main_corners, read_corners, typical
 
 RESISTOR = """* divider {title}
 v1 a 0 1
@@ -114,6 +114,21 @@ def test_garbled_corner_table_fails(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(CornerError, match=message):
         read_corners(path)
+
+
+CORNER = '[[corner]]\nname = "{}"\nprocess = "tt"\nres = "typ"\nvdd = 3.3\ntemp = 27\n'
+
+
+def test_typical_corner_is_tt():
+    assert typical().name == "tt" and typical() == main_corners()[0]
+
+
+@pytest.mark.parametrize("names, count", [(["ss"], 0), (["tt", "tt"], 2)])
+def test_table_without_one_tt_fails(tmp_path, names, count):
+    path = tmp_path / "limits.toml"
+    path.write_text("".join(CORNER.format(name) for name in names))
+    with pytest.raises(CornerError, match=f"{count} corners named tt"):
+        typical(path)
 
 
 def test_missing_corner_table_fails(tmp_path):

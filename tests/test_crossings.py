@@ -63,3 +63,10 @@ def test_a_startup_figure_just_past_its_row_is_marked(tmp_path, row, value, miss
     values[(row, "slow")] = value
     _, found = report(read_values(table(tmp_path, values)), CORNERS, limits(), "run")
     assert found == ([(row, "slow", value)] if missed else [])
+
+
+def test_a_figure_given_twice_fails(tmp_path):
+    path = table(tmp_path, full())
+    path.write_text(path.read_text() + "iref,slow,9.0,u,schematic\n")
+    with pytest.raises(CrossingsError, match="iref is given twice at slow"):
+        read_values(path)

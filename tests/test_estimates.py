@@ -3,8 +3,6 @@
 # ----------------------------------------------------------------------
 
 import math
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -330,17 +328,8 @@ def test_rout_within_factor_at_every_branch(tt):
     assert estimates.rout_misses(found, tt["rout"]) == [], figures
 
 
-def test_swapped_ac_drive_fails_the_comparison(tt, tmp_path):
-    assert FAULT.read_text().splitlines()[0].startswith("Deliberate test bug")
-    tool = shutil.which("patch")
-    if tool is None:
-        pytest.fail("patch is not on PATH, so the planted fault cannot be tried")
-    (tmp_path / "xschem").mkdir()
-    copy = tmp_path / "xschem" / "bench_ac.spice"
-    copy.write_text(AC)
-    done = subprocess.run([tool, "-p1", "-i", str(FAULT)], cwd=tmp_path,
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
+def test_swapped_ac_drive_fails_the_comparison(tt, tmp_path, planted):
+    copy = planted(tmp_path, FAULT, "xschem/bench_ac.spice") / "xschem" / "bench_ac.spice"
     assert copy.read_text() != AC
 
     try:

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 
 import math
-import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -11,7 +10,7 @@ import pytest
 
 from rebar.bias import benches, estimates, ngspice
 from rebar.bias.block import BRANCHES
-from rebar.bias.corners import main_corners
+from rebar.bias.corners import typical
 
 ROOT    = Path(__file__).resolve().parents[1]
 PSRR    = (ROOT / "xschem" / "bench_psrr.spice").read_text()
@@ -28,9 +27,6 @@ SINE_STEP  = 5e-9           # s, largest time step
 SINE_SPREAD_DB = 1.0
 HAND_SPREAD_DB = 20 * math.log10(2)
 
-_CONTROL = re.compile(r"^\.control\s*$.*?^\.endc\s*$", re.M | re.S)
-
-
 def current(branch):
     sign = "-" if branch.sense == "sink" else ""
     return f"{sign}i(v{branch.name})"
@@ -42,12 +38,12 @@ def sine_deck(text):
     Each branch's figure is its current's part at the sine's frequency, from
     its products with a sine and a cosine over whole cycles.
     """
-    if text.count(SUPPLY) != 1 or len(_CONTROL.findall(text)) != 1:
+    if text.count(SUPPLY) != 1 or len(benches.CONTROL.findall(text)) != 1:
         raise ValueError("the bench holds no single ac supply and .control block")
     text = text.replace(SUPPLY, f"vsupply vdd GND sin({{vdd}} {SINE_VOLTS:g} {SINE_HZ:g})")
     stop = SINE_START + SINE_CYCLES / SINE_HZ
     span = f"from={SINE_START:g} to={stop:g}"
-    lines = [".control", "set num_threads=1", "option method=gear",
+    lines = ["option method=gear",
              f"tran 1e-9 {stop:g} 0 {SINE_STEP:g}", f"let phase = 2 * pi * {SINE_HZ:g} * time"]
     for branch in BRANCHES:
         name = branch.name
@@ -60,8 +56,7 @@ def sine_deck(text):
                   f"let {name}_db = -20 * log10(2 * sqrt({name}_in ^ 2 + {name}_quad ^ 2) "
                   f"* {SINE_HZ:g} / {SINE_CYCLES} / {SINE_VOLTS:g} / {name}_mean)",
                   f"print {name}_db"]
-    lines.append(".endc")
-    return _CONTROL.sub(lambda _: "\n".join(lines), text)
+    return benches.with_control(text, lines)
 
 
 def agrees(bench_db, other_db, spread_db):
@@ -127,9 +122,8 @@ def test_agreement_refuses_a_bad_figure(bench, other):
 def run(text, folder):
     path = folder.with_suffix(".spice")
     path.write_text(text)
-    corner = next(corner for corner in main_corners() if corner.name == "tt")
     try:
-        return benches.run("psrr", corner, folder, FIGURES, path)
+        return benches.run("psrr", typical(), folder, FIGURES, path)
     except ngspice.SimError as error:
         return error
 

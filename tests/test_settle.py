@@ -4,8 +4,6 @@
 
 import math
 import re
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -13,7 +11,7 @@ import pytest
 
 from rebar.bias import benches, ngspice
 from rebar.bias.block import BRANCHES, SINK_VOLTS, SOURCE_VOLTS
-from rebar.bias.corners import main_corners
+from rebar.bias.corners import typical
 
 ROOT    = Path(__file__).resolve().parents[1]
 FAULT   = ROOT / "tests" / "faults" / "settle_reversed.patch"
@@ -65,17 +63,8 @@ def wrong_steps(text):
     return wrong
 
 
-def patched(folder):
-    assert FAULT.read_text().splitlines()[0].startswith("Deliberate test bug")
-    tool = shutil.which("patch")
-    if tool is None:
-        pytest.fail("patch is not on PATH, so the planted fault cannot be tried")
-    (folder / "xschem").mkdir(parents=True)
-    copy = folder / "xschem" / "bench_settle.spice"
-    copy.write_text(SETTLE)
-    done = subprocess.run([tool, "-p1", "-i", str(FAULT)], cwd=folder,
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
+def patched(folder, planted):
+    copy = planted(folder, FAULT, "xschem/bench_settle.spice") / "xschem" / "bench_settle.spice"
     assert copy.read_text() != SETTLE
     return copy
 
@@ -118,8 +107,8 @@ def test_steps_are_staggered_in_branch_order():
     assert times == sorted(times) and len(set(times)) == len(times)
 
 
-def test_reversed_fault_is_a_wrong_step(tmp_path):
-    assert wrong_steps(patched(tmp_path).read_text()) == ["b2"]
+def test_reversed_fault_is_a_wrong_step(tmp_path, planted):
+    assert wrong_steps(patched(tmp_path, planted).read_text()) == ["b2"]
 
 
 @pytest.mark.parametrize("held, moved, wrong", [
@@ -150,19 +139,18 @@ def test_garbled_step_fails(old, new, message):
 def run(text, folder):
     path = folder.with_suffix(".spice")
     path.write_text(text)
-    corner = next(corner for corner in main_corners() if corner.name == "tt")
     try:
-        return benches.run("settle", corner, folder, FIGURES, path)
+        return benches.run("settle", typical(), folder, FIGURES, path)
     except ngspice.SimError as error:
         return error
 
 
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory):
+def runs(tmp_path_factory, planted):
     """The committed deck, the fault, a cut window and a flat branch, three at a time."""
     folder = tmp_path_factory.mktemp("settle")
     decks = {"committed": SETTLE,
-             "reversed": patched(folder / "fault").read_text(),
+             "reversed": patched(folder / "fault", planted).read_text(),
              "cut": window_cut(SETTLE, "b2", 2e-9),
              "flat": held_flat(SETTLE, "b2")}
     with ThreadPoolExecutor(max_workers=3) as pool:

@@ -3,14 +3,13 @@
 # ----------------------------------------------------------------------
 
 import re
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from rebar.bias import benches, estimates, ngspice
+from rebar.bias.block import RAMP_US
 from rebar.bias.corners import main_corners
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -20,17 +19,9 @@ ROW5    = {"t90_us": 15.0, "forced_min_ua": 7.0}
 LEAK    = 1.0            # % of iref, the start-up's current in the working state
 
 
-def patched_cells(folder, patch):
+def patched_cells(folder, patch, planted):
     """A copy of cells/ with a deliberate test bug applied."""
-    tool = shutil.which("patch")
-    if tool is None:
-        pytest.fail("patch is not on PATH, so the planted fault cannot be tried")
-    assert patch.read_text().startswith("Deliberate test bug")
-    shutil.copytree(ROOT / "cells", folder / "cells")
-    done = subprocess.run([tool, "-p1", "-i", str(patch)], cwd=folder,
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return folder / "cells"
+    return planted(folder, patch, "cells") / "cells"
 
 
 def void_run(name, folder, figures, cells):
@@ -69,9 +60,8 @@ def leak_deck(corner):
     deck = benches.deck("startup", corner)
     lines = deck.splitlines()
     start = lines.index(".control")
-    stop = next(number for number, line in enumerate(lines) if line.startswith("tran "))
-    return "\n".join(lines[:stop] + [".endc"] + lines[lines.index(".endc") + 1:]) + "\n" \
-        if start < stop else pytest.fail("the startup bench runs no op before its ramp")
+    ramp = next(number for number, line in enumerate(lines) if line.startswith("tran "))
+    return benches.with_control(deck, lines[start + 1:ramp])
 
 
 def test_startup_current_in_the_working_state_at_every_corner(tmp_path):
@@ -103,10 +93,10 @@ def test_missing_forced_node_voids_the_run(tmp_path):
 # ----------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def opened(tmp_path_factory):
+def opened(tmp_path_factory, planted):
     """The startup bench with the start-up opened, at tt, ss and cold."""
     folder = tmp_path_factory.mktemp("opened")
-    cells = patched_cells(folder, FAULTS / "startup_open.patch")
+    cells = patched_cells(folder, FAULTS / "startup_open.patch", planted)
     names = ("tt", "ss", "cold")
     with ThreadPoolExecutor(max_workers=min(len(names), ngspice.workers())) as pool:
         runs = pool.map(lambda name: void_run(name, folder / name, ["forced_min_ua"], cells),
@@ -132,8 +122,8 @@ def test_opened_startup_never_reaches_t90(opened, name):
 @pytest.mark.xfail(strict=True, reason="with the pull-down devices ten times longer the bench "
                    "still gives t90 9.91 us at tt and 11.04 us at hot, under the 15 us, because "
                    "the core starts on the ramp before the supply is up")
-def test_tenth_startup_current_fails_t90(tmp_path):
-    cells = patched_cells(tmp_path, FAULTS / "startup_tenth.patch")
+def test_tenth_startup_current_fails_t90(tmp_path, planted):
+    cells = patched_cells(tmp_path, FAULTS / "startup_tenth.patch", planted)
     try:
         found = benches.run("startup", CORNERS["tt"], tmp_path / "run", ["t90_us"], cells=cells)
     except ngspice.SimError:
@@ -158,7 +148,7 @@ def test_weakest_corner_is_hot(hand):
 
 def test_t90_against_ramp_and_charge_over_current(clean, hand):
     name = estimates.weakest(hand)
-    assert estimates.startup_agrees(clean[name]["t90_us"], estimates.RAMP_US + hand[name])
+    assert estimates.startup_agrees(clean[name]["t90_us"], RAMP_US + hand[name])
 
 
 def test_release_against_charge_over_current(tmp_path, hand):

@@ -8,7 +8,14 @@ import sys
 from pathlib import Path
 
 from rebar.bias import interface
-from rebar.bias.block import BRANCHES, SINK_VOLTS, SOURCE_VOLTS, STARTUP_PULLS, ZERO_STATE
+from rebar.bias.block import (
+    BRANCHES,
+    RAMP_US,
+    SINK_VOLTS,
+    SOURCE_VOLTS,
+    STARTUP_PULLS,
+    ZERO_STATE,
+)
 from rebar.bias.characterise import FIT_IC, VDS_SAT
 from rebar.views.sheet import XSCHEM_VERSION, Sheet, code, pin_places
 
@@ -27,11 +34,10 @@ MONITOR_SWEEP = (0.4, 1.8, 0.005)
 BENCHES = ("dc", "ac", "rout", "supply", "startup", "psrr", "settle")
 
 # supply of the startup bench: DC for its op, a ramp from vfrom in its transients
-RAMP_US       = 10
 RAMP_RUN_US   = 30
 FORCED_RUN_US = 20
 FORCED_VOLTS  = (3.0, 3.3, 3.6)
-STARTUP_SUPPLY = f"dc \\{{vrun\\}} pwl(0 \\{{vfrom\\}} {RAMP_US}u \\{{vrun\\}})"
+STARTUP_SUPPLY = f"dc \\{{vrun\\}} pwl(0 \\{{vfrom\\}} {RAMP_US:g}u \\{{vrun\\}})"
 
 # settle bench, one window for each branch in turn
 SETTLE_START   = 1e-6       # s, first step

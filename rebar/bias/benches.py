@@ -12,6 +12,9 @@ XSCHEM = ROOT / "xschem"
 CELLS  = ROOT / "cells"
 
 
+CONTROL = re.compile(r"^\.control\s*$.*?^\.endc\s*$", re.MULTILINE | re.DOTALL | re.IGNORECASE)
+
+
 class BenchError(RuntimeError):
     """A testbench that is missing or does not hold the lines it must."""
 
@@ -47,3 +50,12 @@ def deck(name, corner, bench=None, cells=CELLS):
 def run(name, corner, folder, figures, bench=None, cells=CELLS):
     """Named figures of one bench at one corner, in its own run folder."""
     return ngspice.run(deck(name, corner, bench, cells), Path(folder), figures)
+
+
+def with_control(deck, commands):
+    """A deck with its one .control block replaced by commands, on one thread."""
+    found = len(CONTROL.findall(deck))
+    if found != 1:
+        raise BenchError(f"the bench has {found} .control blocks, where one is expected")
+    body = "\n".join([".control", "set num_threads=1", *commands, ".endc"])
+    return CONTROL.sub(lambda _: body, deck)

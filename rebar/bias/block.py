@@ -84,6 +84,9 @@ ZERO_STATE = (
     ("xpmos.x1", "vdd"), ("xpmos.x2", "vdd"), ("sense", "vdd"),
 )
 
+# supply ramp of the startup bench
+RAMP_US = 10.0
+
 # the start-up's pull-down devices, whose current in the working state is printed
 STARTUP_PULLS = ("xpull.xma1", "xpull.xma2", "xpull.xmb1", "xpull.xmb2")
 

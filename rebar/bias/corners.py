@@ -63,6 +63,14 @@ def main_corners():
     return read_corners(CORNERS)
 
 
+def typical(path=CORNERS):
+    """The typical corner of the block's table."""
+    found = [corner for corner in read_corners(path) if corner.name == "tt"]
+    if len(found) != 1:
+        raise CornerError(f"{path}: {len(found)} corners named tt, where one is expected")
+    return found[0]
+
+
 def crossings():
     """The crossings of the ranges, without the typical corner they repeat."""
     return [corner for corner in read_corners(CROSSINGS) if corner.name != "tt"]

@@ -3,11 +3,11 @@
 # ----------------------------------------------------------------------
 
 import argparse
-import csv
 import sys
 import tomllib
 from pathlib import Path
 
+from rebar.bias import values
 from rebar.bias.corners import read_corners
 
 ROOT     = Path(__file__).resolve().parents[2]
@@ -27,20 +27,10 @@ class CrossingsError(ValueError):
 
 def read_values(path):
     """{(row, corner): value} of the rows a signoff run measured on the schematic."""
-    path = Path(path)
-    if not path.is_file():
-        raise CrossingsError(f"{path}: no values table; run make crossings")
-    found = {}
-    with path.open() as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise CrossingsError(f"{path}: not a values table of signoff")
-        for record in reader:
-            try:
-                found[(record["row"], record["where"])] = float(record["value"])
-            except (TypeError, ValueError):
-                raise CrossingsError(f"{path}: cannot read {record}") from None
-    return found
+    try:
+        return values.read_values(path, "crossings")
+    except values.ValuesError as error:
+        raise CrossingsError(str(error)) from None
 
 
 def limits(path=LIMITS):

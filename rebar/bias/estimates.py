@@ -5,7 +5,6 @@
 import argparse
 import json
 import math
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,7 +13,7 @@ from rebar.bias import benches, ngspice
 from rebar.bias.block import BRANCHES, BlockChoices, block_sizes, size_block
 from rebar.bias.characterise import load_table
 from rebar.bias.core import from_sizes
-from rebar.bias.corners import main_corners
+from rebar.bias.corners import typical
 from rebar.bias.predict import Loop, f3db_simple, f3db_two_node, startup
 from rebar.bias.sizing import SIZES, models_at
 from rebar.views.spice import read_subckt, statements
@@ -31,7 +30,6 @@ PARAMETERS = ("ids", "gm", "gds", "gmb", "cgg", "cdd", "css", "cjd", "cjs")
 F3DB_SPREAD    = 0.25   # either way, of the bench's figure
 ROUT_FACTOR    = 1.5    # either way, of the bench's figure
 STARTUP_FACTOR = 2.0    # either way, of the bench's figure
-RAMP_US        = 10.0   # the startup bench's supply ramp
 
 ROUT_BRANCHES = tuple(branch.name for branch in BRANCHES if branch.row4)
 ROUT_FIGURES  = tuple(f"{name}_mohm" for name in ROUT_BRANCHES)
@@ -183,16 +181,9 @@ def op_devices(devices):
 # Decks
 # ----------------------------------------------------------------------
 
-_CONTROL = re.compile(r"^\.control\s*$.*?^\.endc\s*$", re.MULTILINE | re.DOTALL | re.IGNORECASE)
-
-
 @dataclass(frozen=True)
 class OpPoint:
     devices: dict       # {device path: {parameter: value}}
-
-
-def typical():
-    return next(corner for corner in main_corners() if corner.name == "tt")
 
 
 def figure_name(path, parameter):
@@ -205,7 +196,7 @@ def op_deck(deck, devices):
     Returns the deck and {figure name: (device path, parameter)}.
     """
     names = {}
-    body = [".control", "op"]
+    body = ["op"]
     for device in devices:
         for parameter in PARAMETERS:
             names[figure_name(device.path, parameter)] = (device.path, parameter)
@@ -214,12 +205,10 @@ def op_deck(deck, devices):
     if len(names) != len(devices) * len(PARAMETERS):
         raise EstimateError("two figures of the op share one name")
     body += [f"print {name}" for name in names]
-    body.append(".endc")
-
-    blocks = _CONTROL.findall(deck)
-    if len(blocks) != 1:
-        raise EstimateError(f"the bench has {len(blocks)} .control blocks, one expected")
-    return _CONTROL.sub(lambda _: "\n".join(body), deck), names
+    try:
+        return benches.with_control(deck, body), names
+    except benches.BenchError as error:
+        raise EstimateError(str(error)) from None
 
 
 def op_point(found, names):
@@ -401,21 +390,16 @@ def release_deck(corner, cells=CELLS):
     """The startup bench holding the zero state at the corner's supply and
     releasing it, to time iref to 90 % of the started op."""
     volts = f"{corner.vdd:g}"
-    control = "\n".join([
-        ".control", "set num_threads=1",
+    commands = [
         f"alterparam vic={volts}", f"alterparam vrun={volts}", f"alterparam vfrom={volts}",
         "reset", "op", "let started = i(vref)", "set opplot = $curplot",
         "tran 2n 5u", "let iref_t = i(vref)", "let target = 0.9 * {$opplot}.started",
         "meas tran release_s when iref_t=$&target rise=1",
-        "let release_us = release_s * 1e6", "print release_us", ".endc"])
+        "let release_us = release_s * 1e6", "print release_us"]
     try:
-        deck = benches.deck("startup", corner, cells=cells)
+        return benches.with_control(benches.deck("startup", corner, cells=cells), commands)
     except benches.BenchError as error:
         raise EstimateError(str(error)) from None
-    blocks = _CONTROL.findall(deck)
-    if len(blocks) != 1:
-        raise EstimateError(f"the startup bench has {len(blocks)} .control blocks, one expected")
-    return _CONTROL.sub(lambda _: control, deck)
 
 
 # ----------------------------------------------------------------------

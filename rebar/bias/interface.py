@@ -10,7 +10,7 @@ from pathlib import Path
 
 from rebar.bias import benches, ngspice
 from rebar.bias.core import NMOS
-from rebar.bias.corners import CornerError, main_corners
+from rebar.bias.corners import CornerError, typical
 from rebar.bias.model import mos
 from rebar.bias.sizing import resistance
 
@@ -33,18 +33,11 @@ class InterfaceError(RuntimeError):
     """A typical value that cannot be measured or read."""
 
 
-def typical_corner():
-    try:
-        return next(corner for corner in main_corners() if corner.name == "tt")
-    except (CornerError, StopIteration) as error:
-        raise InterfaceError(f"no tt corner in the block's table: {error!r}") from None
-
-
 def measure(folder=RUNS, bench=None):
     """The dc bench's beta R^2 iref at tt, before it is normalised."""
     try:
-        found = benches.run("dc", typical_corner(), Path(folder) / "tt", [RAW], bench)
-    except (benches.BenchError, ngspice.SimError) as error:
+        found = benches.run("dc", typical(), Path(folder) / "tt", [RAW], bench)
+    except (CornerError, benches.BenchError, ngspice.SimError) as error:
         raise InterfaceError(str(error)) from None
     value = found[RAW]
     if not value > 0:

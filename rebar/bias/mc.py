@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 
 import argparse
-import csv
 import json
 import math
 import re
@@ -12,6 +11,7 @@ import textwrap
 import tomllib
 from pathlib import Path
 
+from rebar.bias import values
 from rebar.bias.block import BRANCHES
 
 ROOT     = Path(__file__).resolve().parents[2]
@@ -55,32 +55,23 @@ def sigma_rows(path=LIMITS):
 
 def read_sigmas(path, samples, rows):
     """{branch: sigma} of one signoff sim run of a number of samples."""
-    path = Path(path)
-    if not path.is_file():
-        raise McError(f"{path}: no values table; run make mc")
+    try:
+        table = values.read_values(path, "mc")
+    except values.ValuesError as error:
+        raise McError(str(error)) from None
     where = f"{TYPICAL}, sigma of {samples} samples"
-    names = {row["name"]: branch for branch, row in rows.items()}
     found = {}
-    with path.open() as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise McError(f"{path}: not a values table of signoff")
-        for record in reader:
-            branch = names.get(record["row"])
-            if branch is None:
-                continue
-            if record["where"] != where:
-                raise McError(f"{path}: {record['row']} is taken at '{record['where']}', "
-                              f"not '{where}'")
-            if branch in found:
-                raise McError(f"{path}: {record['row']} is given twice")
-            try:
-                value = float(record["value"])
-            except (TypeError, ValueError):
-                value = math.nan
-            if not math.isfinite(value) or value < 0:
-                raise McError(f"{path}: cannot read {record['row']} = {record['value']}")
-            found[branch] = value
+    for branch, row in rows.items():
+        name = row["name"]
+        if (name, where) not in table:
+            taken = [place for row_name, place in table if row_name == name]
+            if taken:
+                raise McError(f"{path}: {name} is taken at '{taken[0]}', not '{where}'")
+            continue
+        value = table[(name, where)]
+        if value < 0:
+            raise McError(f"{path}: cannot read {name} = {value:g}")
+        found[branch] = value
     missing = [branch for branch in rows if branch not in found]
     if missing:
         raise McError(f"{path}: the run holds no sigma of {', '.join(missing)}")

@@ -2,6 +2,7 @@
 # rebar/bias/report.py  sizing report of the bias generator
 # ----------------------------------------------------------------------
 
+from rebar.bias.block import RAMP_US
 from rebar.bias.core import NMOS, PMOS
 from rebar.bias.corners import crossings, main_corners
 
@@ -224,7 +225,6 @@ def report(table, designs, chosen, tried, final, reason, sizes, found, tracked, 
 # Rest of the block
 # ----------------------------------------------------------------------
 
-RAMP_US = 10.0      # the startup bench's supply ramp
 
 
 def _limit(entry):

@@ -24,7 +24,7 @@ from rebar.bias.core import (
     on_grid,
     size_core,
 )
-from rebar.bias.corners import crossings, main_corners
+from rebar.bias.corners import crossings, main_corners, typical as typical_corner
 from rebar.bias.block import (
     BRANCHES,
     PMOS_OUTPUTS,
@@ -193,11 +193,11 @@ def study(table, levels=LEVELS, k=K, choices=Choices(), folder=RUNS):
 
 
 def typical_points(table, choices):
-    typical = next(corner for corner in main_corners() if corner.name == "tt")
-    nmos = mos(table, NMOS, typical.process, typical.temp, choices.l_core)
-    pmos = mos(table, PMOS, typical.process, typical.temp, choices.l_pmos)
-    rppd = resistor_point(table, "rppd", typical.res, typical.temp)
-    return typical, nmos, pmos, rppd
+    point = typical_corner()
+    nmos = mos(table, NMOS, point.process, point.temp, choices.l_core)
+    pmos = mos(table, PMOS, point.process, point.temp, choices.l_pmos)
+    rppd = resistor_point(table, "rppd", point.res, point.temp)
+    return point, nmos, pmos, rppd
 
 
 def design_at(table, level, k, choices, folder, name=None):
