@@ -27,11 +27,6 @@ SINE_STEP  = 5e-9           # s, largest time step
 SINE_SPREAD_DB = 1.0
 HAND_SPREAD_DB = 20 * math.log10(2)
 
-def current(branch):
-    sign = "-" if branch.sense == "sink" else ""
-    return f"{sign}i(v{branch.name})"
-
-
 def sine_deck(text):
     """The psrr bench with a 10 mV sine on the supply in place of its ac drive.
 
@@ -47,7 +42,7 @@ def sine_deck(text):
              f"tran 1e-9 {stop:g} 0 {SINE_STEP:g}", f"let phase = 2 * pi * {SINE_HZ:g} * time"]
     for branch in BRANCHES:
         name = branch.name
-        lines += [f"let {name}_i = {current(branch)}",
+        lines += [f"let {name}_i = {branch.current}",
                   f"meas tran {name}_mean avg {name}_i {span}",
                   f"let {name}_sin = ({name}_i - {name}_mean) * sin(phase)",
                   f"let {name}_cos = ({name}_i - {name}_mean) * cos(phase)",

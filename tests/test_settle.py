@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from rebar.bias import benches, ngspice
-from rebar.bias.block import BRANCHES, SINK_VOLTS, SOURCE_VOLTS
+from rebar.bias.block import BRANCHES
 from rebar.bias.corners import typical
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -55,7 +55,7 @@ def wrong_steps(text):
     wrong = []
     for branch in BRANCHES:
         held, _, moved = steps(text)[branch.name]
-        volts = SINK_VOLTS if branch.sense == "sink" else SOURCE_VOLTS
+        volts = branch.held_at
         toward = 1 if branch.sense == "sink" else -1
         if not (math.isclose(held, volts, abs_tol=1e-9)
                 and math.isclose(moved - held, toward * STEP_VOLTS, abs_tol=1e-9)):

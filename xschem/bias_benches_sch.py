@@ -8,14 +8,7 @@ import sys
 from pathlib import Path
 
 from rebar.bias import interface
-from rebar.bias.block import (
-    BRANCHES,
-    RAMP_US,
-    SINK_VOLTS,
-    SOURCE_VOLTS,
-    STARTUP_PULLS,
-    ZERO_STATE,
-)
+from rebar.bias.block import BRANCHES, RAMP_US, STARTUP_PULLS, ZERO_STATE
 from rebar.bias.characterise import FIT_IC, VDS_SAT
 from rebar.views.sheet import XSCHEM_VERSION, Sheet, code, pin_places
 
@@ -55,10 +48,6 @@ SETTLE_FLAT    = 1e-3       # largest relative move inside the hold
 # Sheet of every bench
 # ----------------------------------------------------------------------
 
-def held(branch):
-    return SINK_VOLTS if branch.sense == "sink" else SOURCE_VOLTS
-
-
 def circuit(sheet, b1_ac, supply="\\{vdd\\}", outputs=None):
     """The block fed from {vdd}, iref read at vss_ref, every output held.
 
@@ -76,7 +65,7 @@ def circuit(sheet, b1_ac, supply="\\{vdd\\}", outputs=None):
     sheet.place("isource.sym", -300, ROW, f'name=iin value="{value}"', Sheet.TWO_PINS,
                 {"p": "GND", "m": "b1_in"})
     for index, branch in enumerate(BRANCHES):
-        value = outputs(branch) if outputs else f"{held(branch):g}"
+        value = outputs(branch) if outputs else f"{branch.held_at:g}"
         sheet.place("vsource.sym", 150 * index, 2 * ROW,
                     f"name=v{branch.name} value={value} savecurrent=false",
                     Sheet.TWO_PINS, {"p": branch.name, "m": "GND"})
@@ -99,16 +88,10 @@ def core_unit():
     return core["devices"]["M1"], core["ic1"]
 
 
-def current(branch):
-    """Current out of the block at a branch, positive for its sense."""
-    sign = "-" if branch.sense == "sink" else ""
-    return f"{sign}i(v{branch.name})"
-
-
 def dc_commands():
     lines = ["op", "let iref = i(vref)", "let iref_ua = iref * 1e6", "print iref_ua"]
     for branch in BRANCHES:
-        lines += [f"let {branch.name}_ratio = {current(branch)} / ({branch.ratio} * iref)",
+        lines += [f"let {branch.name}_ratio = {branch.current} / ({branch.ratio} * iref)",
                   f"print {branch.name}_ratio"]
     return lines + interface_commands()
 
@@ -152,7 +135,7 @@ def rout_commands():
     for branch in BRANCHES:
         if not branch.row4:
             continue
-        volts = held(branch)
+        volts = branch.held_at
         lines += [f"dc v{branch.name} {volts - 0.1:g} {volts + 0.1:g} 0.1",
                   f"let {branch.name}_mohm = 0.2 / abs(i(v{branch.name})[2] - "
                   f"i(v{branch.name})[0]) / 1e6",
@@ -164,7 +147,7 @@ def supply_commands():
     lines = ["dc vsupply 3.0 3.6 0.6", "let iref = i(vref)",
              "let iref_pct = 100 * (iref[1] / iref[0] - 1)", "print iref_pct"]
     for branch in BRANCHES:
-        lines += [f"let out_{branch.name} = {current(branch)}",
+        lines += [f"let out_{branch.name} = {branch.current}",
                   f"let {branch.name}_pct = 100 * (out_{branch.name}[1] / out_{branch.name}[0] - 1)",
                   f"print {branch.name}_pct"]
     return lines
@@ -220,7 +203,7 @@ def startup_cards():
 def psrr_commands():
     lines = ["op"]
     for branch in BRANCHES:
-        lines.append(f"let {branch.name}_dc = {current(branch)}")
+        lines.append(f"let {branch.name}_dc = {branch.current}")
     lines += ["set opplot = $curplot", "ac lin 1 1e6 1e6"]
     for branch in BRANCHES:
         lines += [f"let {branch.name}_db = -20 * log10(mag(i(v{branch.name})) / "
@@ -237,7 +220,7 @@ def settle_window(index):
 
 def settle_source(branch):
     start, _ = settle_window(BRANCHES.index(branch))
-    volts = held(branch)
+    volts = branch.held_at
     moved = volts + SETTLE_STEP if branch.sense == "sink" else volts - SETTLE_STEP
     return f'"pwl(0 {volts:g} {start:g} {volts:g} {start + SETTLE_EDGE:g} {moved:g})"'
 
@@ -255,7 +238,7 @@ def settle_commands():
     for index, branch in enumerate(BRANCHES):
         name = branch.name
         start, end = settle_window(index)
-        lines += [f"let {name}_i = {current(branch)}",
+        lines += [f"let {name}_i = {branch.current}",
                   f"meas tran {name}_end find {name}_i at={end:g}",
                   f"let {name}_dev = abs({name}_i - {name}_end) / abs({name}_end)",
                   f"meas tran {name}_tail max {name}_dev from={end - SETTLE_HOLD:g} to={end:g}",

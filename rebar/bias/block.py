@@ -26,6 +26,12 @@ class Branch:
     def held_at(self):
         return SINK_VOLTS if self.sense == "sink" else SOURCE_VOLTS
 
+    @property
+    def current(self):
+        """Current out of the block into the bench's source vNAME, positive for its sense."""
+        sign = "-" if self.sense == "sink" else ""
+        return f"{sign}i(v{self.name})"
+
 
 BRANCHES = (
     Branch("b1", 10, "sink",   False),
