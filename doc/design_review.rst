@@ -390,3 +390,114 @@ with it.
        core, 0.942 at hot and 5.8 % at worst in ``signoff run
        signoff/rebar_bias.toml``. tests/test_interface.py holds the hot
        figure to the table's hand product within 0.015.
+
+----------------------------------------------------------------------------
+4. Findings on the plan for the composite resistor
+----------------------------------------------------------------------------
+
+The findings T1 to T6 were made on the plan after the block's schematic
+missed row 1 at eight crossings and its resistor became rppd in series with
+rsil. The failing cases were worked on a rebuilt netlist of the block with
+an rsil share of 0.525 (R of 7327 Ohm).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 22 6 28 26
+
+   * - Ref
+     - Finding
+     - Failing case
+     - Severity
+     - Fix in the project
+     - Covered by
+   * - T1
+     - One shared cascode bias cannot keep the b1 mirror and the sink
+       mirror saturated at 100 uA.
+     - With b1 at 100 uA, the b1 input device sits at +39 mV (ff, wcs,
+       -40 C, 3.0 V) and its input cascode at +42 mV (ff, bcs, 125 C,
+       3.6 V), while the sink mirror's input cascode needs a vcs diode at
+       least 1.12 times wider. At ss, bcs, 125 C b1 carries 120.5 uA on its
+       own.
+     - medium
+     - Every device that must be saturated keeps 50 mV of VDS - VDSAT at
+       every corner and crossing, at the branches' own currents and with
+       b1 at 100 uA. b1 gets a cascode bias of its own, or units resized
+       so that one window opens, and the ac bench sets b1 to 100 uA in
+       either direction.
+     - Not built yet. Issue 18 (the composite core resistor) builds the
+       sizing's margin table over the 21 points at both currents and the
+       ac bench's setting of b1.
+   * - T2
+     - The startup bench stops on an ngspice error after extraction, so the
+       start-up fault would count as caught without being tested.
+     - ``startup_leak_pct`` reads a device parameter of the start-up, and
+       signoff renumbers the devices of an extracted netlist, so the run
+       ends on "no such device or model name" and is void.
+     - medium
+     - No bench reads a device parameter. The start-up's working current
+       is the change in iref when a bench resistor from the sense node to
+       vss is stepped from 1 TOhm to 1 Ohm, and the start-up fault must be
+       caught by forced_min_ua with a valid run.
+     - Not built yet. Issue 20 (the block layout) changes the bench and
+       labels the forced nodes, and issue 21 (the block after extraction)
+       plants the start-up fault. The open row is
+       ``rebar:block:startup_leak_extracted``.
+   * - T3
+     - rsil bodies were checked nowhere.
+     - The unit finder looked only for rppd's layers and signoff does not
+       compare resistor bodies, so an rsil cell drawn with l halved would
+       pass, and an rsil array would find no units.
+     - medium
+     - rsil is a device of unit_array, drawn by the same unit writer as
+       rppd. The size check, the unit finder, the unit count and the ring
+       check know rsil by its own layers (GatPoly under PolyRes and RES,
+       with no pSD, nSD or SalBlock), and the size check reads the rsil
+       lines of signoff's extracted netlist.
+     - The grid cases rsil_single, rsil_array_1x2 (common centroid) and
+       rsil_array_1x1_ring pass drc, lvs and pex in ``signoff run
+       signoff/primitives.toml`` and every own check in ``make checks``.
+       tests/test_rsil.py fails an rsil cell whose spec asks for twice the
+       drawn l, on the GDS and on the extracted netlist, and holds the
+       extracted rsil_single to the kit's sheet and head figures within
+       5 %. tests/test_resistor_size.py fails an rsil body of half its l,
+       an rsil cell extracted with rppd bodies and the reverse.
+       tests/test_matching.py finds the units of a sketched rsil array,
+       fails ``D A A B B D`` and a unit moved by 10 nm, counts zero units
+       where the markers lie off every GatPoly, and refuses a body under
+       SalBlock.
+   * - T4
+     - The drift figure was defined two ways.
+     - The plan fitted beta at fixed currents, the dc bench at currents
+       proportional to each corner's iref. On the composite core they
+       differ in sign at ss (-1.10 against +1.68 %) and at ff (+1.06
+       against -2.13 %).
+     - low
+     - One definition, the bench's: beta is the squared slope of
+       sqrt(2 ID) of a unit of M1 between 0.62 and 3.1 times the corner's
+       own iref.
+     - The dc bench prints ``beta_r2_iref`` by this definition on the
+       pure-rppd schematic. The composite core's figure is not built yet
+       and comes with issue 18, and the datasheet that states the
+       definition with the Verilog-A model and LEF issue.
+   * - T5
+     - The rppd-length fault's effect was overstated.
+     - With the composite, halving the rppd part raises iref about 1.5
+       times: 14.20 uA at tt, 12.04 uA at ss (inside row 1) and 17.18 uA
+       at ff.
+     - low
+     - The fault halves the rppd part of R in the layout and must fail
+       spec:iref at tt, ff, cold and hot, not at ss.
+     - Not built yet. Issue 21 (the block after extraction) adds the
+       ``[[fault]]`` entry on the layout. The open row is
+       ``rebar:block:faults:rppd_half_length``.
+   * - T6
+     - An unrouted first layout step would move every row onto an unrouted
+       extraction.
+     - signoff judges rows on the schematic only while the top cell names
+       no layout, so a placed but unrouted layout fails every row after
+       extraction.
+     - medium
+     - The block's layout is named in signoff/rebar_bias.toml only once it
+       is placed and routed whole.
+     - Not built yet. Issue 20 (the block layout) names the layout once
+       routed, and its sign-off run covers the finding.

@@ -11,14 +11,15 @@ rebar primitives, IHP SG13G2
 ----------------------------------------------------------------------------
 
 The rebar primitives are layout cells of the 3.3 V devices of IHP SG13G2
-(sg13_hv_nmos, sg13_hv_pmos and rppd), each drawn from a spec of kind,
+(sg13_hv_nmos, sg13_hv_pmos) and of its rppd and rsil poly resistors, each
+drawn from a spec of kind,
 device, W, L, fingers, ratio, placement pattern and end dummies. Every
 matched kind places its units in one common-centroid row with dummies at
 both ends, and every cell carries its own substrate or well tie, either as
 a strip under the row or as a closed tap ring. Each cell comes with a .mag,
 a GDS, a SPICE subcircuit and an xschem symbol, and the two views are
 written from the spec, apart from the layout. Every drawn device equals
-its spec in total W, L and fingers, or in series squares for an rppd
+its spec in total W, L and fingers, or in series squares for a resistor
 group, whatever its units are split into.
 
 ----------------------------------------------------------------------------
@@ -54,7 +55,7 @@ unit_array from 1, and N the outputs of a mirror.
      - ``dK``, ``gK``, ``sK``, ``b``
      - one row, every terminal of a group apart, dummies on ``b``
    * - unit_array
-     - rppd
+     - rppd, rsil
      - ``aK``, ``bK``, ``b``
      - one row, the units of a group in series from ``aK`` to ``bK``, the
        substrate tie on ``b``
@@ -65,8 +66,46 @@ unit_array from 1, and N the outputs of a mirror.
 
 Any kind but guard_ring takes ``ring = true``, which draws a closed tap ring
 around the cell in place of the tie strip, and the ring is then the bulk
-``b``. The third terminal of every rppd is ``b`` in the SPICE view, because
-Magic extracts the rppd with a substrate terminal, which LVS compares.
+``b``. The third terminal of every rppd and rsil is ``b`` in the SPICE
+view, because Magic extracts both resistors with a substrate terminal, which
+LVS compares.
+
+A resistor unit is one straight body with square contacts in each head
+(``b = 0``), drawn by the package's KLayout Python into a GDS cell of its
+own and read by Magic after ``gds readonly true``, because Magic does not
+write EXTBlock over a resistor body. The two resistors differ in the layers
+below, which are also how the own checks find their bodies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Item
+     - rppd
+     - rsil
+   * - Body
+     - GatPoly under SalBlock inside pSD
+     - GatPoly under PolyRes and RES, with no pSD, nSD or SalBlock
+   * - Markers over the body
+     - PolyRes, HeatRes
+     - PolyRes, RES, HeatRes
+   * - Outline beyond all GatPoly
+     - pSD and EXTBlock, 0.18 um (Rppd.b, Rppd.d)
+     - EXTBlock, 0.18 um (Rsil.e)
+   * - Head Cont to the body end
+     - 0.20 um from SalBlock (Rppd.c)
+     - 0.12 um from RES (Rsil.b)
+   * - Least w and l
+     - 0.5 um (Rppd.a, Rppd.e)
+     - 0.5 um (Rsil.a, Rsil.f)
+
+The resistance of one rsil body is compared with the kit's model in
+tests/test_rsil.py. The netlist of rsil_single (w 0.5 um, l 20 um) from
+``signoff extract`` reads 287.2 Ohm at tt and 27 C with 1 V across it. Its
+sheet of 7.0 Ohm per square on the subcircuit's effective width of
+w + 0.01 um and two heads of 4.5 Ohm um / w give 292.5 Ohm by hand, so the
+extracted body reads 1.8 % low, which the model's further width offset
+(``xw``) accounts for. The test holds the two within 5 %.
 
 ----------------------------------------------------------------------------
 3. Placement
@@ -103,8 +142,8 @@ the drawn device keeps the spec's total as shown below.
 
 A MOS unit is split into half its fingers where their count is even, and
 otherwise into fingers of half the width, which must stay 0.30 um or wider
-on the 5 nm grid. An rppd unit is split into two bodies of half its length
-in series, each at least 0.5 um long (Rppd.e). A spec whose units cannot be
+on the 5 nm grid. A resistor unit is split into two bodies of half its
+length in series, each at least 0.5 um long (Rppd.e, Rsil.f). A spec whose units cannot be
 split is refused with a ``SpecError`` that names the ways out (more
 fingers, a wider finger or longer body, a ratio with at most one odd count,
 or the interdigitated pattern). ``interdigitated`` alternates whole units
@@ -129,10 +168,12 @@ series are unchanged.
 The cases of tests/cases/grid.toml are built and signed off on every run of
 ``make test``. The areas are the ``area_um2`` figures of ``signoff run
 signoff/primitives.toml`` in the run made for the split units, where every
-case passed drc and every case with a device passed lvs. The last column is
-the area over one device of the same W, L and fingers drawn by the kit's
-own Magic generator, as printed by ``make kit-area`` in the same tree. The
-kit's MOS device has no substrate tie, and its rppd carries a guard ring.
+case passed drc and every case with a device passed lvs, and for the three
+rsil cases in the run that added them, where each passed drc, lvs and pex.
+The last column is the area over one device of the same W, L and fingers
+drawn by the kit's own Magic generator, as printed by ``make kit-area`` in
+the same tree. The kit's MOS device has no substrate tie, and its rppd and
+rsil carry a guard ring.
 
 .. list-table::
    :header-rows: 1
@@ -341,6 +382,27 @@ kit's MOS device has no substrate tie, and its rppd carries a guard ring.
      - 1:1
      - 103.32
      - 9.60
+   * - rsil_single
+     - unit_array
+     - rsil
+     - 0.5 / 20, no dummies
+     - 1
+     - 26.95
+     - 0.614
+   * - rsil_array_1x2
+     - unit_array
+     - rsil
+     - 0.5 / 10
+     - 1:2
+     - 99.58
+     - 4.13
+   * - rsil_array_1x1_ring
+     - unit_array
+     - rsil
+     - 1 / 4, half-length units, p+ ring
+     - 1:1
+     - 114.47
+     - 7.47
 
 The cells of the bias generator, written to tests/cases/bias.toml by the
 sizing of the block (doc/reports/sizing.rst), are built and signed off
@@ -462,9 +524,9 @@ in signoff/pending as ``rebar:check:CHECK:CELL`` is printed as open.
    * - device_size
      - cells with devices
      - a device's gate width summed over its stripes differs from units
-       times fingers times w of the spec, a stripe from the spec's l, an
-       rppd body from the spec's w, or an rppd group's series squares from
-       the spec's
+       times fingers times w of the spec, a stripe from the spec's l, a
+       resistor body from the spec's w, or a resistor group's series
+       squares from the spec's
    * - centroid
      - matched rows in common centroid
      - the area-weighted centroids of the devices of one row differ at
@@ -476,12 +538,13 @@ in signoff/pending as ``rebar:check:CHECK:CELL`` is printed as open.
      - ringed cells and guard rings
      - the tap Activ or its Metal1 is not one polygon with one hole, or a
        device lies outside the hole
-   * - rppd_size
-     - rppd cells
-     - in the netlist of ``signoff extract``, an rppd differs from the
-       drawn unit's w or l by more than 1 %, a group's chain from ``aK``
-       to ``bK`` forks or breaks, or its series squares differ from the
-       spec's by more than 1 %
+   * - resistor_size
+     - rppd and rsil cells
+     - in the netlist of ``signoff extract``, a resistor of the spec's
+       device differs from the drawn unit's w or l by more than 1 %, a
+       group's chain from ``aK`` to ``bK`` forks or breaks, its series
+       squares differ from the spec's by more than 1 %, or a resistor of
+       the other device is found
    * - lu_b
      - every cell
      - a point of N+ Activ outside NWell lies more than 20 um (Euclidean)
@@ -497,6 +560,14 @@ applies, and their verdict is reported beside signoff's, never in its
 place. On small probe layouts the kit's deck did not flag two 0.4 um Metal2
 lines 0.235 um apart, nor an N+ strip whose far end lies 20.05 um from a
 tie, and the own scripts flag both.
+
+Planted faults of signoff/primitives.toml guard three of the checks. The
+fault ``ring_segment_deleted`` opens every tap ring, which ring_closure
+must report on nmos_mirror_1x1_ring, and ``rsil_length_halved`` draws every
+rsil unit at half its length, which device_size must report on
+rsil_single. signoff's own extraction of that copy already stops on the
+rsil length, so resistor_size is held to the halved body on an edited
+extracted netlist in tests/test_rsil.py.
 
 Two views are checked by pytest as well. ``python -m rebar.checks.symbol_pins``
 netlists every committed symbol with xschem alone and compares each

@@ -17,8 +17,9 @@ from rebar.tech import CONTACTED_ACTIV_NM, GRID_NM, nm
 KIT = "ihp-sg13g2"
 
 KINDS         = ("simple_mirror", "cascode_mirror", "diff_pair", "unit_array", "guard_ring")
-DEVICES       = ("sg13_hv_nmos", "sg13_hv_pmos", "rppd")
+DEVICES       = ("sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rsil")
 MOS_DEVICES   = ("sg13_hv_nmos", "sg13_hv_pmos")
+RESISTORS     = ("rppd", "rsil")
 MATCHED_KINDS = ("simple_mirror", "cascode_mirror", "diff_pair")
 PATTERNS      = ("common_centroid", "interdigitated")
 
@@ -42,12 +43,14 @@ MIN_LENGTH_NM = {
     "sg13_hv_nmos": nm("Gat.a3"),
     "sg13_hv_pmos": nm("Gat.a4"),
     "rppd":         nm("Rppd.e"),
+    "rsil":         nm("Rsil.f"),
 }
 
 MIN_WIDTH_NM = {
     "sg13_hv_nmos": nm("Act.a"),
     "sg13_hv_pmos": nm("Act.a"),
     "rppd":         nm("Rppd.a"),
+    "rsil":         nm("Rsil.a"),
 }
 
 # Fingers narrower than the contacted Activ must sit on a 10 nm step,
@@ -328,8 +331,8 @@ class Spec:
 
         # units and their placement
         check_count("fingers", self.fingers, 1)
-        if self.device == "rppd" and self.fingers != 1:
-            raise SpecError("fingers", self.fingers, "an rppd unit is one straight body")
+        if self.device in RESISTORS and self.fingers != 1:
+            raise SpecError("fingers", self.fingers, f"an {self.device} unit is one straight body")
 
         ratio = as_ratio(self.ratio)
         object.__setattr__(self, "ratio", ratio)
@@ -390,7 +393,7 @@ class Spec:
 
         A split unit keeps the device's total: a MOS unit takes a share of
         the fingers where they divide evenly, else a share of the finger
-        width, and an rppd unit a share of the length in series.
+        width, and a resistor unit a share of the length in series.
         """
         split = self.split
         w_nm, l_nm = self.w_nm, self.l_nm
@@ -398,9 +401,9 @@ class Spec:
             return w_nm, l_nm, self.fingers
         ways_out = ("a ratio with at most one odd count, or the interdigitated pattern")
 
-        if self.device == "rppd":
+        if self.device in RESISTORS:
             part = l_nm // split
-            least = MIN_LENGTH_NM["rppd"]
+            least = MIN_LENGTH_NM[self.device]
             if l_nm % split == 0 and part % GRID_NM == 0 and part >= least:
                 return w_nm, part, 1
             raise SpecError("l", self.l,

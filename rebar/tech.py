@@ -22,7 +22,7 @@ class Rule:
 
 
 # Rule names, values and sections follow "IHP SG13G2 Open Source Layout
-# Rules", Rev. 0.4, sections 5.1 to 5.20, 6.3 and 7.2.2. That document
+# Rules", Rev. 0.4, sections 5.1 to 5.20, 6.2, 6.3 and 7.2.2. That document
 # writes the Metal2 to Metal5 rules as Mn.x (5.17) and the Via2 to Via4
 # rules as Vn.x (5.20). They are listed here once per layer under the
 # names the kit's DRC deck reports (M2.b, V3.a and so on).
@@ -175,6 +175,14 @@ _TABLE_TAIL = (
     ("V1.c",    0.01,  "um", "5.19", "Min. Metal1 enclosure of Via1"),
     ("V1.c1",   0.05,  "um", "5.19", "Min. Metal1 endcap enclosure of Via1"),
 
+    # rsil resistor
+    ("Rsil.a",  0.50,  "um", "6.2",  "Min. GatPoly width"),
+    ("Rsil.b",  0.12,  "um", "6.2",  "Min. RES space to Cont"),
+    ("Rsil.c",  0.0,   "um", "6.2",  "Min. RES extension over GatPoly"),
+    ("Rsil.d",  0.18,  "um", "6.2",  "Min. pSD space to GatPoly"),
+    ("Rsil.e",  0.18,  "um", "6.2",  "Min. EXTBlock enclosure of GatPoly"),
+    ("Rsil.f",  0.50,  "um", "6.2",  "Min. RES length"),
+
     # rppd resistor
     ("Rppd.a",  0.50,  "um", "6.3",  "Min. GatPoly width"),
     ("Rppd.b",  0.18,  "um", "6.3",  "Min. pSD enclosure of GatPoly"),
@@ -269,6 +277,11 @@ MAGIC = MappingProxyType({
         "tap_contact":  "psubdiffcont",
         "well":         "pwell",
     }),
+    "rsil": MappingProxyType({
+        "tap":          "psubdiff",
+        "tap_contact":  "psubdiffcont",
+        "well":         "pwell",
+    }),
 })
 
 
@@ -285,6 +298,7 @@ GDS = MappingProxyType({
     "Metal2":       (10, 0),
     "pSD":          (14, 0),
     "Via1":         (19, 0),
+    "RES":          (24, 0),
     "SalBlock":     (28, 0),
     "Via2":         (29, 0),
     "Metal3":       (30, 0),

@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from rebar.build import BuildError, find_case, load_cases, run_magic, write_tcl, write_views
-from rebar.spec import LETTERS
+from rebar.spec import LETTERS, RESISTORS
 from rebar.views.spice import read_subckt
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -154,7 +154,7 @@ def test_spice_view_has_the_spec_sizes(spec):
         params = dict(device.params)
         assert device.model == spec.device
         family = device.name.rstrip("0123456789")
-        if spec.device == "rppd":
+        if spec.device in RESISTORS:
             assert params["w"] == pytest.approx(spec.w, abs=1e-9)
             assert params["b"] == 0
             totals[family] = totals.get(family, 0) + Fraction(round(params["l"] * 1000),
@@ -166,7 +166,7 @@ def test_spice_view_has_the_spec_sizes(spec):
 
     for family, total in totals.items():
         units = spec.ratio[LETTERS.index(family[-1])]
-        if spec.device == "rppd":
+        if spec.device in RESISTORS:
             assert total == units * Fraction(spec.l_nm, spec.w_nm), family
         else:
             assert total == units * spec.fingers * spec.w_nm, family

@@ -62,11 +62,12 @@ def test_ring_on_a_ring_refused():
     assert caught.value.field == "ring"
 
 
+@pytest.mark.parametrize("device", ["rppd", "rsil"])
 @pytest.mark.parametrize("field", ["w", "l"])
-def test_rppd_unit_limit_writes_nothing(tmp_path, field):
+def test_resistor_unit_limit_writes_nothing(tmp_path, field, device):
     sizes = {"w": 1.0, "l": 2.0, field: 0.495}
     refuses_and_writes_nothing(
-        tmp_path, f'name = "short_rppd"\nkind = "unit_array"\ndevice = "rppd"\n'
+        tmp_path, f'name = "short_{device}"\nkind = "unit_array"\ndevice = "{device}"\n'
                   f'w = {sizes["w"]}\nl = {sizes["l"]}\nratio = [1, 1]\n', field)
 
 
@@ -158,7 +159,7 @@ def new_cases():
 @pytest.mark.parametrize("case", new_cases(), ids=lambda case: case.name)
 def test_committed_port_list(case):
     _, ports, _ = read_subckt(ROOT / "cells" / f"{case.name}.spice")
-    if case.device == "rppd":
+    if case.device in ("rppd", "rsil"):
         expected = [f"{p}{k}" for k in range(1, len(case.ratio) + 1) for p in ("a", "b")] + ["b"]
     elif case.kind in SECTION_PORTS:
         expected = SECTION_PORTS[case.kind](case)
@@ -174,7 +175,7 @@ def test_grid_holds_the_new_cases():
     assert any(c.kind == "unit_array" and c.ratio == (1, 4) and c.device == "sg13_hv_nmos"
                for c in cases)
     singles = {c.device for c in cases if c.kind == "unit_array" and c.ratio == (1,)}
-    assert singles == {"sg13_hv_nmos", "sg13_hv_pmos", "rppd"}
+    assert singles == {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rsil"}
     rppd = {c.ratio for c in cases if c.device == "rppd"}
     assert {(1, 1), (1, 4)} <= rppd
     rings = {c.device for c in cases if c.ring}

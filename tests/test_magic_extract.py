@@ -18,8 +18,8 @@ ROOT     = Path(__file__).resolve().parents[1]
 GRID     = ROOT / "tests" / "cases" / "grid.toml"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
-MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "rppd")
-CELLS  = ["nmos_mirror_1x4", "pmos_mirror_1x1", "pmos_cascode_1x1", "rppd_array_1x4"]
+MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rsil")
+CELLS  = ["nmos_mirror_1x4", "pmos_mirror_1x1", "pmos_cascode_1x1", "rppd_array_1x4", "rsil_array_1x2"]
 
 
 # ----------------------------------------------------------------------
@@ -103,7 +103,7 @@ def count_devices(subcircuits, top):
 
 def devices_per_unit(spec):
     """Magic splits a MOS unit at its shared strips into one device per gate
-    stripe (fingers), and an rppd unit is one device."""
+    stripe (fingers), and a resistor unit is one device."""
     return spec.drawn_unit()[2] if spec.device in MOS_DEVICES else 1
 
 

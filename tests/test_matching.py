@@ -20,9 +20,9 @@ from rebar.checks.matching import (
     not_applicable,
 )
 from rebar.checks.units import find, row_count
-from rebar.kinds import cascode_mirror, diff_pair, kind_of, rppd_array, simple_mirror
+from rebar.kinds import cascode_mirror, diff_pair, kind_of, resistor_array, simple_mirror
 from rebar.layout.mos import Terminals
-from rebar.layout.rppd import chains
+from rebar.layout.resistor import chains
 from rebar.pattern import placement
 from rebar.spec import DUMMY, Spec
 from rebar.tech import GDS
@@ -40,6 +40,7 @@ PAIR_2D = Spec(name="pair", kind="diff_pair", device="sg13_hv_nmos", w=1.0, l=0.
 CASCODE = Spec(name="cascode", kind="cascode_mirror", device="sg13_hv_nmos", w=1.0, l=0.5,
                fingers=2, ratio=(1, 1))
 RPPD    = Spec(name="array", kind="unit_array", device="rppd", w=1.0, l=2.0, ratio=(1, 1))
+RSIL    = Spec(name="array", kind="unit_array", device="rsil", w=1.0, l=2.0, ratio=(1, 1))
 MIRROR  = Spec(name="mirror", kind="simple_mirror", device="sg13_hv_nmos", w=1.0, l=0.5,
                fingers=2, ratio=(1, 4))
 
@@ -173,14 +174,21 @@ def draw_mos(path, spec, rows=None, fingers=None, moves=None, labelled=None, omi
     return sketch.save(path, shift)
 
 
-def rppd_unit(sketch, x, heads, dy=0):
-    """One rppd body, its heads strapped together for a dummy."""
+def rppd_unit(sketch, x, heads, dy=0, device="rppd"):
+    """One rppd or rsil body, its heads strapped together for a dummy."""
     w, l = BODY
     sketch.box("GatPoly", x, dy - HEAD, x + w, dy + l + HEAD)
-    sketch.box("SalBlock", x - 200, dy, x + w + 200, dy + l)
-    sketch.box("pSD", x - 180, dy - HEAD - 180, x + w + 180, dy + l + HEAD + 180)
+    if device == "rppd":
+        sketch.box("SalBlock", x - 200, dy, x + w + 200, dy + l)
+        sketch.box("pSD", x - 180, dy - HEAD - 180, x + w + 180, dy + l + HEAD + 180)
+        gap = 200
+    else:
+        sketch.box("PolyRes", x, dy, x + w, dy + l)
+        sketch.box("RES", x, dy, x + w, dy + l)
+        sketch.box("EXTBlock", x - 180, dy - HEAD - 180, x + w + 180, dy + l + HEAD + 180)
+        gap = 120
     contact = x + (w - 160) // 2
-    for low in (dy - 360, dy + l + 200):
+    for low in (dy - gap - 160, dy + l + gap):
         sketch.box("Cont", contact, low, contact + 160, low + 160)
         sketch.box("Metal1", contact - 50, low - 70, contact + 210, low + 230)
     if heads is None:
@@ -190,18 +198,19 @@ def rppd_unit(sketch, x, heads, dy=0):
     sketch.stub(0, "top", heads["top"], contact, dy + l + 300, l + HEAD)
 
 
-def draw_rppd(path, spec, tokens=None, moves=None, labelled=None, omit=(), shift=(0, 0)):
+def draw_rppd(path, spec, tokens=None, moves=None, labelled=None, omit=(), shift=(0, 0),
+              device=None):
     tokens = tokens.split() if isinstance(tokens, str) else list(tokens or placement(spec))
-    ends = rppd_array.ends(spec)
+    ends = resistor_array.ends(spec)
     heads = chains(tokens, ends)
     if labelled is None:
-        labelled = [name for name, _ in rppd_array.ports(spec)]
+        labelled = [name for name, _ in resistor_array.ports(spec)]
     moves = moves or {}
     sketch = Sketch(spec.name, labelled, omit)
     for position, token in enumerate(tokens):
         dx, dy = moves.get(position, (0, 0))
         rppd_unit(sketch, position * (BODY[0] + RPPD_GAP) + dx,
-                  None if token == DUMMY else heads[position], dy)
+                  None if token == DUMMY else heads[position], dy, device or spec.device)
     return sketch.save(path, shift)
 
 
@@ -270,6 +279,50 @@ def test_rppd_array_names_its_series_links(tmp_path):
     found = find(RPPD, path)
     assert {"a1_1", "a2_1"} <= set(found.names.values())
     assert [unit.token for unit in found.rows()[0]] == list(placement(RPPD))
+
+
+def test_rsil_array_names_its_series_links(tmp_path):
+    path = draw_rppd(tmp_path / "array.gds", RSIL)
+    assert failed(RSIL, path) == []
+    found = find(RSIL, path)
+    assert {unit.device for unit in found.units} == {"rsil"}
+    assert [unit.token for unit in found.rows()[0]] == list(placement(RSIL))
+
+
+def test_rsil_cell_drawn_as_rppd_fails(tmp_path):
+    path = draw_rppd(tmp_path / "array.gds", RSIL, device="rppd")
+    with pytest.raises(CheckError, match="layer PolyRes .* is missing"):
+        check_unit_count(RSIL, path)
+
+
+def test_rsil_cell_with_no_body_counts_zero_and_fails(tmp_path):
+    # The markers are there, away from any GatPoly, so the finder runs and
+    # finds no rsil body at all.
+    path = draw_rppd(tmp_path / "array.gds", RSIL, device="rppd")
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    for name in ("PolyRes", "RES"):
+        top.shapes(layout.layer(*GDS[name])).insert(db.Box(-5000, -5000, -4000, -4000))
+    layout.write(str(path))
+    assert find(RSIL, path).units == []
+    verdict = check_unit_count(RSIL, path)
+    assert not verdict.passed
+
+
+def test_rsil_body_under_salblock_is_no_unit(tmp_path):
+    sketch_path = draw_rppd(tmp_path / "array.gds", RSIL)
+    layout = db.Layout()
+    layout.read(str(sketch_path))
+    top = layout.top_cell()
+    box = top.bbox()
+    top.shapes(layout.layer(*GDS["SalBlock"])).insert(
+        db.Box(box.left, box.bottom, box.left + 2000, box.top))
+    layout.write(str(sketch_path))
+    found = find(RSIL, sketch_path)
+    assert len(found.units) == len(placement(RSIL)) - 1
+    assert any("is no rsil body" in problem for problem in found.problems)
+    assert not check_unit_count(RSIL, sketch_path).passed
 
 
 def test_unit_of_a_foreign_net_is_no_dummy(tmp_path):
@@ -451,6 +504,16 @@ def test_a_a_b_b_fails_for_mos(tmp_path):
 def test_a_a_b_b_fails_for_rppd(tmp_path):
     path = draw_rppd(tmp_path / "array.gds", RPPD, "D A A B B D")
     assert failed(RPPD, path) == ["centroid"]
+
+
+def test_a_a_b_b_fails_for_rsil(tmp_path):
+    path = draw_rppd(tmp_path / "array.gds", RSIL, "D A A B B D")
+    assert failed(RSIL, path) == ["centroid"]
+
+
+def test_rsil_unit_moved_by_10_nm_fails(tmp_path):
+    path = draw_rppd(tmp_path / "array.gds", RSIL, moves={2: (10, 0)})
+    assert failed(RSIL, path) == ["centroid"]
 
 
 @pytest.mark.parametrize("position", [1, 2, 3, 4])

@@ -107,7 +107,7 @@ def test_closed_ring_around_rppd_bodies_passes(tmp_path):
               "SalBlock": [(1800, 2000, 3200, 4000), (5800, 2000, 7200, 4000)]}
     verdict = check(tmp_path, RPPD, shapes)
     assert verdict.passed, verdict.line()
-    assert verdict.figures["rppd_bodies"] == 2
+    assert verdict.figures["resistor_bodies"] == 2
 
 
 def test_standalone_guard_ring_needs_no_gate_layer(tmp_path):
@@ -231,7 +231,7 @@ def test_rppd_body_outside_the_hole_fails(tmp_path, order):
     inside, outside = (2000, 1000, 3000, 5000), (HOLE_X + 1000, 1000, HOLE_X + 2000, 5000)
     bodies = [inside, outside] if order == "inside_first" else [outside, inside]
     verdict = check(tmp_path, RPPD, rppd_shapes(bodies))
-    assert verdict.problems == ["rppd bodies outside the ring's hole: 1 of 2"]
+    assert verdict.problems == ["resistor bodies outside the ring's hole: 1 of 2"]
 
 
 def test_ringed_cell_without_devices_fails(tmp_path):
@@ -322,7 +322,7 @@ RINGED = [spec for spec in load_cases(GRID) if has_ring(spec)]
 def test_grid_has_ringed_cases():
     assert [spec.name for spec in RINGED] == [
         "nmos_mirror_1x1_ring", "pmos_pair_w3_l1_ring", "nmos_guard_ring",
-        "pmos_guard_ring", "rppd_array_1x1_ring"]
+        "pmos_guard_ring", "rppd_array_1x1_ring", "rsil_array_1x1_ring"]
 
 
 @pytest.mark.parametrize("spec", RINGED, ids=lambda spec: spec.name)

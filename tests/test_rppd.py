@@ -12,8 +12,8 @@ import klayout.db as kdb
 import pytest
 
 from rebar.build import BuildError, magic_rc, run_magic, write_tcl, write_views
-from rebar.kinds import rppd_array
-from rebar.layout.rppd import UNIT_LAYERS, RppdUnit
+from rebar.kinds import resistor_array
+from rebar.layout.resistor import UNIT_LAYERS, ResistorUnit
 from rebar.pattern import placement
 from rebar.spec import DUMMY, LETTERS, Spec, SpecError
 from rebar.tech import nm
@@ -41,7 +41,7 @@ def read_unit(spec, root):
     assert cell is not None, f"no cell {spec.name}_unit in the unit GDS"
 
     def region(name):
-        index = layout.find_layer(*UNIT_LAYERS[name])
+        index = layout.find_layer(*UNIT_LAYERS["rppd"][name])
         if index is None:
             return kdb.Region()
         return kdb.Region(cell.begin_shapes_rec(index)).merged()
@@ -69,7 +69,7 @@ def run_tcl(text, folder):
 @pytest.mark.parametrize("spec", SPECS, ids=lambda spec: spec.name)
 def test_unit_holds_every_layer(spec, tmp_path):
     layout, region = read_unit(spec, tmp_path)
-    for name, (layer, datatype) in UNIT_LAYERS.items():
+    for name, (layer, datatype) in UNIT_LAYERS["rppd"].items():
         assert not region(name).is_empty(), f"{name} ({layer}/{datatype}) is missing"
     assert not region("EXTBlock").is_empty()
     assert layout.dbu == pytest.approx(0.001)
@@ -107,14 +107,14 @@ def test_unit_keeps_the_rppd_rules(spec, tmp_path):
 
 
 def test_unit_is_written_byte_for_byte_again(tmp_path):
-    first = RppdUnit(1000, 2000).write_gds("same", tmp_path / "one.gds").read_bytes()
-    again = RppdUnit(1000, 2000).write_gds("same", tmp_path / "two.gds").read_bytes()
+    first = ResistorUnit(1000, 2000).write_gds("same", tmp_path / "one.gds").read_bytes()
+    again = ResistorUnit(1000, 2000).write_gds("same", tmp_path / "two.gds").read_bytes()
     assert first == again
 
 
 def test_off_grid_unit_refused():
     with pytest.raises(ValueError, match="5 nm"):
-        RppdUnit(1002, 2000)
+        ResistorUnit(1002, 2000)
 
 
 # ----------------------------------------------------------------------
@@ -171,7 +171,7 @@ def test_subcircuit_ports_and_sizes(tmp_path):
 
 @pytest.mark.parametrize("spec", SPECS, ids=lambda spec: spec.name)
 def test_each_group_is_one_series_chain(spec):
-    devices = rppd_array.devices(spec)
+    devices = resistor_array.devices(spec)
     tokens = placement(spec)
     for k, letter in enumerate(LETTERS[:len(spec.ratio)], start=1):
         group = [device for device in devices if device.name[1] == letter]
@@ -232,8 +232,8 @@ def test_copy_of_the_tree_writes_its_own_units(tmp_path):
     layout = kdb.Layout()
     layout.read(str(folder / "out.gds"))
     cell = layout.cell("rppd_single")
-    extblock = kdb.Region(cell.begin_shapes_rec(layout.layer(*UNIT_LAYERS["EXTBlock"])))
-    body = kdb.Region(cell.begin_shapes_rec(layout.layer(*UNIT_LAYERS["PolyRes"])))
+    extblock = kdb.Region(cell.begin_shapes_rec(layout.layer(*UNIT_LAYERS["rppd"]["EXTBlock"])))
+    body = kdb.Region(cell.begin_shapes_rec(layout.layer(*UNIT_LAYERS["rppd"]["PolyRes"])))
     assert not extblock.is_empty()
     assert (body.bbox().width(), body.bbox().height()) == (SINGLE.w_nm, SINGLE.l_nm)
 

@@ -43,7 +43,7 @@ def test_constants():
     assert KIT == "ihp-sg13g2"
     assert KINDS == ("simple_mirror", "cascode_mirror", "diff_pair",
                      "unit_array", "guard_ring")
-    assert DEVICES == ("sg13_hv_nmos", "sg13_hv_pmos", "rppd")
+    assert DEVICES == ("sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rsil")
     assert set(MATCHED_KINDS) == {"simple_mirror", "cascode_mirror", "diff_pair"}
     assert "D" not in LETTERS
     assert len(LETTERS) == 25 and LETTERS[:3] == "ABC"

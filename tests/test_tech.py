@@ -130,6 +130,7 @@ def test_every_painted_layer_is_a_type_of_the_kit():
     ("Act.b", 0.21), ("Cnt.a", 0.16), ("Cnt.c", 0.07), ("M1.b", 0.18), ("M3.b", 0.21),
     ("V2.c", 0.005), ("Gat.a3", 0.45), ("Gat.a4", 0.40), ("TGO.f", 0.86),
     ("Rppd.a", 0.50), ("Rppd.d", 0.18), ("LU.b", 20.0), ("NW.b1", 1.80),
+    ("Rsil.a", 0.50), ("Rsil.b", 0.12), ("Rsil.e", 0.18), ("Rsil.f", 0.50),
 ])
 def test_rule_values(name, value):
     assert tech.RULES[name].value == value
@@ -228,6 +229,6 @@ def test_gds_layers_match_the_kit_layer_properties():
 def test_gds_covers_the_layers_in_use():
     expected = ["Activ", "GatPoly", "Cont", "NWell", "pSD", "nSD", "ThickGateOx",
                 "SalBlock", "EXTBlock", "PWell:block", "TopMetal1", "TopMetal2",
-                "PolyRes", "HeatRes"]
+                "PolyRes", "HeatRes", "RES"]
     expected += [f"Metal{n}" for n in range(1, 6)] + [f"Via{n}" for n in range(1, 5)]
     assert sorted(tech.GDS) == sorted(expected)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from rebar.build import BuildError, load_cases
 from rebar.checks.gds import CheckError, Verdict
-from rebar.spec import MOS_DEVICES, SpecError
+from rebar.spec import MOS_DEVICES, RESISTORS, SpecError
 
 PENDING = Path("signoff") / "pending"
 PREFIX  = "rebar:check:"
@@ -26,9 +26,9 @@ def _check(module, name):
     return run
 
 
-def _rppd_size(spec, gds, extracted):
-    from rebar.checks.rppd_size import check_rppd_size
-    return check_rppd_size(spec, extracted / f"{spec.name}.spice")
+def _resistor_size(spec, gds, extracted):
+    from rebar.checks.resistor_size import check_resistor_size
+    return check_resistor_size(spec, extracted / f"{spec.name}.spice")
 
 
 def has_devices(spec):
@@ -44,7 +44,7 @@ CHECKS = {
     "device_size":  (has_devices, _check("size", "device_size")),
     "ring_closure": (lambda spec: spec.ring or spec.kind == "guard_ring",
                      _check("ring", "ring_closure")),
-    "rppd_size":    (lambda spec: spec.device == "rppd", _rppd_size),
+    "resistor_size": (lambda spec: spec.device in RESISTORS, _resistor_size),
     "lu_b":         (lambda spec: True, _check("rules", "lu_b")),
     "wide_metal":   (lambda spec: True, _check("rules", "wide_metal")),
 }

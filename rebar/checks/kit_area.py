@@ -13,7 +13,7 @@ from pathlib import Path
 
 from rebar.build import MAGIC_COMPLAINTS, BuildError, load_cases, magic_rc
 from rebar.checks.gds import CheckError, load
-from rebar.spec import MOS_DEVICES
+from rebar.spec import MOS_DEVICES, RESISTORS
 
 KIT_FOLDER    = Path("build") / "kit_area"
 MAGIC_SECONDS = 120
@@ -92,7 +92,7 @@ def kit_parameters(spec):
     # by nf, because the draw procedure draws every finger w wide.
     if spec.device in MOS_DEVICES:
         return {"w": _um(spec.w_nm * spec.fingers), "l": _um(spec.l_nm), "nf": str(spec.fingers)}
-    if spec.device == "rppd":
+    if spec.device in RESISTORS:
         return {"w": _um(spec.w_nm), "l": _um(spec.l_nm), "b": "0"}
     raise KitAreaError(f"{spec.name}: no kit generator is known for {spec.device}")
 

@@ -19,7 +19,7 @@ def not_applicable(check, spec):
     if spec.kind == "guard_ring":
         return "a guard_ring holds no device"
     if check == "finger_count" and spec.device not in MOS_DEVICES:
-        return "an rppd unit has no gate stripes"
+        return f"an {spec.device} unit has no gate stripes"
     if check in ("centroid", "end_dummies") and not spec.matched:
         return f"a {spec.kind} of one group is not matched"
     if check == "centroid" and spec.pattern == "interdigitated":

@@ -8,6 +8,9 @@ from rebar.checks.gds import CheckError, Verdict, open_cell
 
 CHECK = "ring_closure"
 
+# layer that marks a resistor body on its GatPoly
+BODY_MARKERS = {"rppd": "SalBlock", "rsil": "RES"}
+
 
 def has_ring(spec):
     """Whether a spec draws a tap ring that the closure check must see."""
@@ -44,16 +47,16 @@ def check_ring_closure(spec, gds):
 
     # layers
     holds_devices = spec.kind != "guard_ring"
-    is_rppd = spec.device == "rppd"
+    marker = BODY_MARKERS.get(spec.device)
     activ = gds.region("Activ")
     metal = gds.region("Metal1")
     gate = gds.region("GatPoly", required=holds_devices)
-    salblock = gds.region("SalBlock", required=is_rppd)
+    body_marker = gds.region(marker or "SalBlock", required=marker is not None)
 
     # Activ that carries no gate is tap, whatever its implant or well.
     tap = activ.not_interacting(gate)
     device_activ = activ.interacting(gate)
-    bodies = gate & salblock
+    bodies = gate & body_marker
     ring_metal = metal.overlapping(tap)
 
     tap_polygons, tap_holes = _shape(tap)
@@ -64,7 +67,7 @@ def check_ring_closure(spec, gds):
         "metal_polygons": metal_polygons,
         "metal_holes":    metal_holes,
         "device_activ":   device_activ.count(),
-        "rppd_bodies":    bodies.count(),
+        "resistor_bodies": bodies.count(),
     })
 
     # closure
@@ -76,9 +79,9 @@ def check_ring_closure(spec, gds):
 
     # devices in the hole
     if holds_devices:
-        found = device_activ.count() if not is_rppd else bodies.count()
+        found = device_activ.count() if marker is None else bodies.count()
         if found == 0:
-            what = "rppd body (GatPoly and SalBlock)" if is_rppd else "device Activ"
+            what = f"{spec.device} body (GatPoly and {marker})" if marker else "device Activ"
             verdict.problems.append(f"no {what} found in the cell")
 
     # Devices are placed against the hole only when the ring is closed,
@@ -93,7 +96,7 @@ def check_ring_closure(spec, gds):
             verdict.problems.append(f"device Activ outside the ring's hole: "
                                     f"{outside_activ} of {device_activ.count()}")
         if outside_bodies:
-            verdict.problems.append(f"rppd bodies outside the ring's hole: "
+            verdict.problems.append(f"resistor bodies outside the ring's hole: "
                                     f"{outside_bodies} of {bodies.count()}")
 
     return verdict

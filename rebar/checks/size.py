@@ -41,13 +41,13 @@ def _mos(spec, found, verdict):
                                     f"fingers of {spec.w_nm} nm make {wanted}")
 
 
-def _rppd(spec, found, verdict):
+def _resistor(spec, found, verdict):
     """Body width of every unit, and the series squares of each group."""
     dbu = found.dbu_nm
     for unit in found.units:
         width = unit.gate_widths[0] * dbu
         if width != spec.w_nm:
-            verdict.problems.append(f"rppd body at {found.where(unit)} is {width} nm wide, "
+            verdict.problems.append(f"{spec.device} body at {found.where(unit)} is {width} nm wide, "
                                     f"the spec's w is {spec.w_nm} nm")
 
     families = _families(found)
@@ -76,5 +76,5 @@ def check_device_size(spec, gds):
     if spec.device in MOS_DEVICES:
         _mos(spec, found, verdict)
     else:
-        _rppd(spec, found, verdict)
+        _resistor(spec, found, verdict)
     return verdict

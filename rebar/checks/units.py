@@ -15,8 +15,11 @@ from rebar.spec import DUMMY, LETTERS, MOS_DEVICES
 # Layers
 # ----------------------------------------------------------------------
 
-MOS_LAYERS  = ("Activ", "GatPoly", "ThickGateOx", "Cont", "Metal1")
-RPPD_LAYERS = ("GatPoly", "SalBlock", "pSD", "Cont", "Metal1")
+MOS_LAYERS = ("Activ", "GatPoly", "ThickGateOx", "Cont", "Metal1")
+RESISTOR_LAYERS = {
+    "rppd": ("GatPoly", "SalBlock", "pSD", "Cont", "Metal1"),
+    "rsil": ("GatPoly", "PolyRes", "RES", "Cont", "Metal1"),
+}
 WIRING      = ("Via1", "Metal2", "Via2", "Metal3")
 LABELLED    = ("Metal1", "Metal2", "Metal3")
 
@@ -40,7 +43,7 @@ LINKS = (
 class Role:
     """Spec devices that share one family and one set of nets.
 
-    MOS nets are (gate, source, drain), rppd nets the two heads.
+    MOS nets are (gate, source, drain), resistor nets the two heads.
     """
     family: str
     names: tuple
@@ -56,7 +59,7 @@ class Role:
 
     @property
     def label(self):
-        """The family for MOS, the device names for rppd, whose units differ by nets."""
+        """The family for MOS, the device names for resistors, whose units differ by nets."""
         return self.family if len(self.nets) == 3 else "+".join(self.names)
 
     def orientations(self):
@@ -69,11 +72,11 @@ class Role:
 
 @dataclass
 class Unit:
-    """One unit device: a MOS Activ island with its gates, or one rppd body.
+    """One unit device: a MOS Activ island with its gates, or one resistor body.
 
     Moments are sums of area times doubled centre, so they stay integers.
     slots holds net ids, (gate, even strips, odd strips) for MOS and the
-    two heads for rppd, or None where the unit has no clean terminals.
+    two heads for a resistor, or None where the unit has no clean terminals.
     """
     device: str
     box: db.Box
@@ -295,7 +298,7 @@ def _mos_units(gds, activ, nets, problems):
     return found
 
 
-def _rppd_units(gds, activ, nets, problems):
+def _rppd_bodies(gds, activ, problems):
     blocked = gds.region("GatPoly") & gds.region("SalBlock")
     implant = gds.region("pSD")
 
@@ -303,15 +306,33 @@ def _rppd_units(gds, activ, nets, problems):
     for stray in (blocked - bodies).each():
         problems.append(f"GatPoly under SalBlock at {_where(gds, stray.bbox())} "
                         "is no rppd body (outside pSD or over Activ)")
+    return bodies
 
+
+def _rsil_bodies(gds, activ, problems):
+    marked = gds.region("GatPoly") & gds.region("PolyRes") & gds.region("RES")
+    implants = (gds.region("pSD", required=False) + gds.region("nSD", required=False)
+                + gds.region("SalBlock", required=False))
+
+    bodies = marked.not_overlapping(implants).not_overlapping(activ)
+    for stray in (marked - bodies).each():
+        problems.append(f"GatPoly under PolyRes and RES at {_where(gds, stray.bbox())} "
+                        "is no rsil body (under pSD, nSD or SalBlock, or over Activ)")
+    return bodies
+
+
+RESISTOR_BODIES = {"rppd": _rppd_bodies, "rsil": _rsil_bodies}
+
+
+def _resistor_units(gds, device, activ, nets, problems):
     found = []
-    for body in bodies.each():
-        area, moment_x, moment_y = moments([body], "rppd body")
+    for body in RESISTOR_BODIES[device](gds, activ, problems).each():
+        area, moment_x, moment_y = moments([body], f"{device} body")
         box = body.bbox()
-        unit = Unit("rppd", box, 0, area, moment_x, moment_y, (box.width(),), (box.height(),))
+        unit = Unit(device, box, 0, area, moment_x, moment_y, (box.width(),), (box.height(),))
         heads = list(nets.regions["poly"].interacting(db.Region(body)).each())
         if len(heads) != 2:
-            unit.problem = f"has {len(heads)} heads, an rppd has 2"
+            unit.problem = f"has {len(heads)} heads, an {device} has 2"
         else:
             unit.slots = tuple(nets.of("poly", head) for head in heads)
         found.append(unit)
@@ -401,14 +422,15 @@ def find(spec, gds):
     gds = open_cell(gds, spec.name)
 
     mos = spec.device in MOS_DEVICES
-    for name in MOS_LAYERS if mos else RPPD_LAYERS:
+    for name in MOS_LAYERS if mos else RESISTOR_LAYERS[spec.device]:
         gds.index(name)
 
-    # conductors, with rppd bodies cut out of the poly
+    # conductors, with resistor bodies cut out of the poly
     activ = gds.region("Activ", required=mos)
+    bodies = gds.region("SalBlock", required=False) + gds.region("RES", required=False)
     regions = {
         "diffusion": activ - gds.region("GatPoly"),
-        "poly":      gds.region("GatPoly") - gds.region("SalBlock", required=False),
+        "poly":      gds.region("GatPoly") - bodies,
         "Cont":      gds.region("Cont"),
         "Metal1":    gds.region("Metal1"),
     }
@@ -421,7 +443,7 @@ def find(spec, gds):
     if mos:
         units = _mos_units(gds, activ, nets, problems)
     else:
-        units = _rppd_units(gds, activ, nets, problems)
+        units = _resistor_units(gds, spec.device, activ, nets, problems)
 
     roles = roles_of(spec)
     _propagate(units, roles, names)

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 
 from rebar.kinds import cascode_mirror, diff_pair, guard_ring, simple_mirror, unit_array
-from rebar.spec import SpecError
+from rebar.spec import RESISTORS, SpecError
 
 KINDS = {
     "simple_mirror":  simple_mirror,
@@ -18,7 +18,7 @@ def kind_of(spec):
     """Module that draws a spec's kind."""
     if spec.kind not in KINDS:
         raise SpecError("kind", spec.kind, "this kind has no generator yet")
-    if spec.device == "rppd":
-        from rebar.kinds import rppd_array
-        return rppd_array
+    if spec.device in RESISTORS:
+        from rebar.kinds import resistor_array
+        return resistor_array
     return KINDS[spec.kind]

@@ -41,9 +41,9 @@ POLYCONT_ACT   = 180                        # poly contact to Activ, Cnt.e is 14
 STRAP          = 290                        # gate strap height over the poly contacts
 ROW_GAP        = 400                        # Metal2 and Metal1 space between stacked rows
 
-RPPD_UNIT_GAP  = 900                        # rppd body space, SalBlock and implants apart
-RPPD_M1_END    = 70                         # Metal1 beyond an rppd head Cont, as the kit's PCell
-ROW_CLEAR      = 400                        # first rppd track beyond the implants
+RES_UNIT_GAP   = 900                        # resistor body space, SalBlock and implants apart
+RES_M1_END     = 70                         # Metal1 beyond a resistor head Cont, as the kit's PCells
+ROW_CLEAR      = 400                        # first resistor track beyond the implants
 SEGMENT_GAP    = 500                        # Metal2 space between link segments on one track
 
 TIE_ACTIV      = 360                        # tap strip and ring width

@@ -10,11 +10,12 @@ from pathlib import Path
 RULER = "* " + "-" * 70
 
 # Terminals follow the kit's subcircuits: sg13_hv_nmos and sg13_hv_pmos
-# are (d g s b), rppd is (1 2 bn), two heads and then the bulk.
+# are (d g s b), rppd and rsil are (1 2 bn), two heads and then the bulk.
 TERMINALS = {
     "sg13_hv_nmos": ("d", "g", "s", "b"),
     "sg13_hv_pmos": ("d", "g", "s", "b"),
     "rppd":         ("1", "2", "bn"),
+    "rsil":         ("1", "2", "bn"),
 }
 
 LENGTH_KEYS = frozenset({"w", "l"})
@@ -22,6 +23,7 @@ COUNT_KEYS = {
     "sg13_hv_nmos": frozenset({"ng"}),
     "sg13_hv_pmos": frozenset({"ng"}),
     "rppd":         frozenset({"b"}),
+    "rsil":         frozenset({"b"}),
 }
 
 # SPICE scale suffixes, matched without regard to case

@@ -205,6 +205,34 @@ l       = 2.0
 ratio   = [1, 1]
 ring    = true
 
+# rsil units are drawn like rppd ones, with RES in place of SalBlock and
+# pSD over the body.
+[[case]]
+name    = "rsil_single"
+kind    = "unit_array"
+device  = "rsil"
+w       = 0.5
+l       = 20.0
+ratio   = [1]
+dummies = 0
+
+[[case]]
+name    = "rsil_array_1x2"
+kind    = "unit_array"
+device  = "rsil"
+w       = 0.5
+l       = 10.0
+ratio   = [1, 2]
+
+[[case]]
+name    = "rsil_array_1x1_ring"
+kind    = "unit_array"
+device  = "rsil"
+w       = 1.0
+l       = 4.0
+ratio   = [1, 1]
+ring    = true
+
 # ----------------------------------------------------------------------
 # Odd counts
 # ----------------------------------------------------------------------

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# rebar/checks/rppd_size.py  rppd w and l in the extracted netlist
+# rebar/checks/resistor_size.py  rppd and rsil w and l in the extracted netlist
 # ----------------------------------------------------------------------
 
 import re
@@ -9,18 +9,17 @@ from pathlib import Path
 
 from rebar.checks.gds import CheckError, Verdict
 from rebar.pattern import placement
-from rebar.spec import DUMMY
+from rebar.spec import DUMMY, RESISTORS
 from rebar.views.spice import UM, parse_number, statements
 
-CHECK = "rppd_size"
-MODEL = "rppd"
+CHECK = "resistor_size"
 TOLERANCE_PCT = Decimal(1)
 
 _COUNT = re.compile(r"\d+")
 
 
 @dataclass(frozen=True)
-class Rppd:
+class Resistor:
     name: str
     heads: tuple
     w: Decimal
@@ -44,15 +43,15 @@ def length_um(text):
         return None
 
 
-def _parse_rppd(path, number, line):
+def _parse_resistor(path, number, line, model):
     words = line.split()
     split = next((k for k, word in enumerate(words) if "=" in word), len(words))
     positional, settings = words[:split], words[split:]
-    where = f"{path}:{number}: unparsed rppd line '{line}'"
-    if not positional or words[0][0] not in "xX" or positional[-1].lower() != MODEL:
-        raise CheckError(f"{where}, rppd must be the model of an X instance")
+    where = f"{path}:{number}: unparsed {model} line '{line}'"
+    if not positional or words[0][0] not in "xX" or positional[-1].lower() != model:
+        raise CheckError(f"{where}, {model} must be the model of an X instance")
     if len(positional) != 5:
-        raise CheckError(f"{where}, an rppd takes three nets (1 2 bn)")
+        raise CheckError(f"{where}, an {model} takes three nets (1 2 bn)")
 
     params = {}
     for word in settings:
@@ -65,7 +64,7 @@ def _parse_rppd(path, number, line):
     values = {}
     for key in ("w", "l"):
         if key not in params:
-            raise CheckError(f"{path}:{number}: rppd {words[0]} has no {key}")
+            raise CheckError(f"{path}:{number}: {model} {words[0]} has no {key}")
         values[key] = length_um(params[key])
         if values[key] is None or values[key] <= 0:
             raise CheckError(f"{where}, {key}={params[key]} is no length")
@@ -74,11 +73,11 @@ def _parse_rppd(path, number, line):
     if not _COUNT.fullmatch(multiplier) or int(multiplier) < 1:
         raise CheckError(f"{where}, m={multiplier} is no whole count")
 
-    return Rppd(words[0], tuple(positional[1:3]), values["w"], values["l"], int(multiplier))
+    return Resistor(words[0], tuple(positional[1:3]), values["w"], values["l"], int(multiplier))
 
 
-def read_rppd(path, cell):
-    """Every rppd of the flat subcircuit cell in an extracted netlist."""
+def read_resistors(path, cell, model):
+    """Every resistor of one model in the flat subcircuit cell of an extracted netlist."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: no such extracted netlist (run signoff extract first)")
@@ -101,8 +100,8 @@ def read_rppd(path, cell):
             subckts.append(words[1])
         elif line.startswith("."):
             continue
-        elif any(word.partition("=")[0].lower() == MODEL for word in words):
-            found.append(_parse_rppd(path, number, line))
+        elif any(word.partition("=")[0].lower() == model for word in words):
+            found.append(_parse_resistor(path, number, line, model))
 
     if len(subckts) != 1:
         raise CheckError(f"{path}: {len(subckts)} subcircuits, one flat .subckt is expected")
@@ -124,76 +123,82 @@ def _um(value):
 
 
 def series_squares(found, first, last):
-    """Squares of the series chain of rppd from net first to net last.
+    """Squares of the series chain of resistors from net first to net last.
 
     Returns (squares, problem); a chain that forks, stops short or runs in
     parallel gives no squares and says why.
     """
-    links = [rppd for rppd in found if not rppd.is_dummy]
+    links = [body for body in found if not body.is_dummy]
     squares = Decimal(0)
     net = first
     used = set()
     while net != last:
-        onward = [rppd for rppd in links if net in rppd.heads and rppd.name not in used]
+        onward = [body for body in links if net in body.heads and body.name not in used]
         if not onward:
             return None, f"the chain from {first} stops at {net} short of {last}"
         if len(onward) > 1:
-            names = ", ".join(rppd.name for rppd in onward)
+            names = ", ".join(body.name for body in onward)
             return None, f"the chain from {first} forks at {net} into {names}"
-        rppd = onward[0]
-        if rppd.m != 1:
-            return None, f"{rppd.name} on the chain from {first} has m={rppd.m}"
-        used.add(rppd.name)
-        squares += rppd.l / rppd.w
-        net = rppd.heads[1] if rppd.heads[0] == net else rppd.heads[0]
+        body = onward[0]
+        if body.m != 1:
+            return None, f"{body.name} on the chain from {first} has m={body.m}"
+        used.add(body.name)
+        squares += body.l / body.w
+        net = body.heads[1] if body.heads[0] == net else body.heads[0]
     return squares, None
 
 
-def check_rppd_size(spec, extracted):
-    """Every rppd body, the series squares of every group, and their count.
+def check_resistor_size(spec, extracted):
+    """Every rppd or rsil body, the series squares of every group, and their count.
 
     extracted is the netlist that signoff extract writes for the cell. A
     split unit is a share of the spec's length, so each body is held to the
     drawn unit and each group's squares to the spec.
     """
-    if spec.device != "rppd":
-        raise CheckError(f"{spec.name} is a {spec.device} cell, not an rppd one")
-    found = read_rppd(extracted, spec.name)
+    if spec.device not in RESISTORS:
+        raise CheckError(f"{spec.name} is a {spec.device} cell, not a resistor one")
+    model = spec.device
+    found = read_resistors(extracted, spec.name, model)
+    others = {other: len(read_resistors(extracted, spec.name, other))
+              for other in RESISTORS if other != model}
 
-    # signoff extract keeps every dummy as an rppd whose heads share one
+    # signoff extract keeps every dummy as a resistor whose heads share one
     # net, so dummies are counted apart from the units of the groups.
     units_wanted = sum(spec.ratio) * spec.split
     dummies_placed = placement(spec).count(DUMMY)
-    units_found = sum(rppd.m for rppd in found if not rppd.is_dummy)
-    dummies_found = sum(rppd.m for rppd in found if rppd.is_dummy)
+    units_found = sum(body.m for body in found if not body.is_dummy)
+    dummies_found = sum(body.m for body in found if body.is_dummy)
 
     verdict = Verdict(CHECK, spec.name, figures={
         "units_found":   units_found,
         "dummies_found": dummies_found,
     })
+    for other, count in others.items():
+        if count:
+            verdict.problems.append(f"{count} {other} found in an {model} cell")
     if not found:
-        verdict.problems.append(f"no rppd in the extracted netlist {extracted}")
+        verdict.problems.append(f"no {model} in the extracted netlist {extracted}")
         return verdict
 
     if units_found != units_wanted:
-        verdict.problems.append(f"{units_found} rppd units with two head nets found, "
+        verdict.problems.append(f"{units_found} {model} units with two head nets found, "
                                 f"the spec asks for {units_wanted}")
     if dummies_found != dummies_placed:
-        verdict.problems.append(f"{dummies_found} rppd dummies with joined heads found, "
+        verdict.problems.append(f"{dummies_found} {model} dummies with joined heads found, "
                                 f"the placement holds {dummies_placed}")
 
-    # sizes of every body, the worst rppd named
+    # sizes of every body, the worst one named
     w_nm, l_nm, _ = spec.drawn_unit()
     for key, nominal_nm in (("w", w_nm), ("l", l_nm)):
         nominal = Decimal(nominal_nm) / 1000
-        deviations = [(_deviation_pct(getattr(rppd, key), nominal), rppd) for rppd in found]
+        deviations = [(_deviation_pct(getattr(body, key), nominal), body) for body in found]
         worst_pct, worst = max(deviations, key=lambda pair: abs(pair[0]))
         verdict.figures[f"worst_{key}_pct"] = float(worst_pct)
         off = sum(1 for pct, _ in deviations if abs(pct) > TOLERANCE_PCT)
         if off:
             verdict.problems.append(
                 f"{key} off the drawn unit's {_um(nominal)} um by more than {TOLERANCE_PCT} % "
-                f"on {off} of {len(found)} rppd, worst {worst.name} at "
+                f"on {off} of {len(found)} {model}, worst {worst.name} at "
                 f"{_um(getattr(worst, key))} um ({worst_pct:+.2f} %)")
 
     # series squares of each group

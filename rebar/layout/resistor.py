@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# rebar/layout/rppd.py  rppd units in KLayout and their rows
+# rebar/layout/resistor.py  rppd and rsil units in KLayout, and their rows
 # ----------------------------------------------------------------------
 
 from dataclasses import dataclass
@@ -8,10 +8,10 @@ from pathlib import Path
 from rebar.layout.geometry import (
     CONT,
     CONT_SPACE,
+    RES_M1_END,
+    RES_UNIT_GAP,
     RING_CLEAR,
     ROW_CLEAR,
-    RPPD_M1_END,
-    RPPD_UNIT_GAP,
     SEGMENT_GAP,
     TIE_ACTIV,
     TIE_CLEAR,
@@ -29,32 +29,37 @@ from rebar.tech import GDS, GRID_NM, MAGIC, nm
 # Layers of a unit
 # ----------------------------------------------------------------------
 
-# PolyRes and HeatRes are the markers the kit's rppd PCell draws over the
-# body. The kit's LVS deck and signoff find a resistor body by PolyRes.
-POLYRES = GDS["PolyRes"]
-HEATRES = GDS["HeatRes"]
-
+# PolyRes and HeatRes are the markers the kit's resistor PCells draw over
+# the body. The kit's LVS deck and signoff find a resistor body by PolyRes,
+# and an rsil body also by RES.
 UNIT_LAYERS = {
-    "GatPoly":  GDS["GatPoly"],
-    "PolyRes":  POLYRES,
-    "HeatRes":  HEATRES,
-    "SalBlock": GDS["SalBlock"],
-    "pSD":      GDS["pSD"],
-    "EXTBlock": GDS["EXTBlock"],
-    "Cont":     GDS["Cont"],
-    "Metal1":   GDS["Metal1"],
+    "rppd": {name: GDS[name] for name in
+             ("GatPoly", "PolyRes", "HeatRes", "SalBlock", "pSD", "EXTBlock", "Cont", "Metal1")},
+    "rsil": {name: GDS[name] for name in
+             ("GatPoly", "PolyRes", "RES", "HeatRes", "EXTBlock", "Cont", "Metal1")},
 }
 
 # ----------------------------------------------------------------------
 # Geometry in nm
 # ----------------------------------------------------------------------
 
-POLY_CONT      = nm("Cnt.d")     # GatPoly beyond every Cont of a head
-SAL_CONT       = nm("Rppd.c")    # SalBlock edge to Cont, a minimum and a maximum
-SAL_SIDE       = nm("Sal.c")     # SalBlock beyond the body sides
-IMPLANT_OVER   = nm("Rppd.b")    # pSD and EXTBlock beyond all GatPoly (Rppd.d is equal)
-M1_CONT_SIDE   = nm("M1.c1")
-HEAD           = SAL_CONT + CONT + POLY_CONT
+POLY_CONT    = nm("Cnt.d")     # GatPoly beyond every Cont of a head
+SAL_SIDE     = nm("Sal.c")     # SalBlock beyond the rppd body sides
+M1_CONT_SIDE = nm("M1.c1")
+
+# Cont of a head to the end of the body: SalBlock to Cont for rppd, a
+# minimum and a maximum, and RES to Cont for rsil.
+BODY_CONT = {
+    "rppd": nm("Rppd.c"),
+    "rsil": nm("Rsil.b"),
+}
+
+# outline beyond all GatPoly: pSD and EXTBlock of rppd (Rppd.d is equal),
+# EXTBlock alone of rsil
+OUTLINE = {
+    "rppd": nm("Rppd.b"),
+    "rsil": nm("Rsil.e"),
+}
 
 
 # ----------------------------------------------------------------------
@@ -62,16 +67,28 @@ HEAD           = SAL_CONT + CONT + POLY_CONT
 # ----------------------------------------------------------------------
 
 @dataclass(frozen=True)
-class RppdUnit:
-    """One straight rppd body of w by l nm, its lower end at y = 0."""
+class ResistorUnit:
+    """One straight rppd or rsil body of w by l nm, its lower end at y = 0."""
 
     w: int
     l: int
+    device: str = "rppd"
 
     def __post_init__(self):
+        if self.device not in UNIT_LAYERS:
+            raise ValueError(f"{self.device} is no resistor device, one of "
+                             f"{', '.join(UNIT_LAYERS)}")
         for value in (self.w, self.l):
             if value % GRID_NM:
                 raise ValueError(f"{value} nm is off the {GRID_NM} nm layout grid")
+
+    @property
+    def body_cont(self):
+        return BODY_CONT[self.device]
+
+    @property
+    def head(self):
+        return self.body_cont + CONT + POLY_CONT
 
     @property
     def body(self):
@@ -79,13 +96,13 @@ class RppdUnit:
 
     @property
     def poly(self):
-        return Rect(0, -HEAD, self.w, self.l + HEAD)
+        return Rect(0, -self.head, self.w, self.l + self.head)
 
     @property
-    def implant(self):
+    def outline(self):
         poly = self.poly
-        return Rect(poly.x0 - IMPLANT_OVER, poly.y0 - IMPLANT_OVER,
-                    poly.x1 + IMPLANT_OVER, poly.y1 + IMPLANT_OVER)
+        grow = OUTLINE[self.device]
+        return Rect(poly.x0 - grow, poly.y0 - grow, poly.x1 + grow, poly.y1 + grow)
 
     def contacts_x(self):
         """Left edges of the square contacts of one head, centred on the body."""
@@ -97,12 +114,13 @@ class RppdUnit:
 
     def head_metal(self, side):
         """Metal1 over the contacts of the bottom or the top head."""
+        gap = self.body_cont
         if side == "bottom":
-            y0 = -SAL_CONT - CONT - RPPD_M1_END
-            y1 = -SAL_CONT + RPPD_M1_END
+            y0 = -gap - CONT - RES_M1_END
+            y1 = -gap + RES_M1_END
         else:
-            y0 = self.l + SAL_CONT - RPPD_M1_END
-            y1 = self.l + SAL_CONT + CONT + RPPD_M1_END
+            y0 = self.l + gap - RES_M1_END
+            y1 = self.l + gap + CONT + RES_M1_END
         xs = self.contacts_x()
         return Rect(xs[0] - M1_CONT_SIDE, y0, xs[-1] + CONT + M1_CONT_SIDE, y1)
 
@@ -113,30 +131,37 @@ class RppdUnit:
             "GatPoly":  [self.poly],
             "PolyRes":  [body],
             "HeatRes":  [body],
-            "SalBlock": [Rect(-SAL_SIDE, 0, self.w + SAL_SIDE, self.l)],
-            "pSD":      [self.implant],
-            "EXTBlock": [self.implant],
+            "EXTBlock": [self.outline],
             "Cont":     [],
             "Metal1":   [self.head_metal("bottom"), self.head_metal("top")],
         }
+        if self.device == "rppd":
+            shapes["SalBlock"] = [Rect(-SAL_SIDE, 0, self.w + SAL_SIDE, self.l)]
+            shapes["pSD"] = [self.outline]
+        else:
+            shapes["RES"] = [body]
+
+        gap = self.body_cont
         for x in self.contacts_x():
-            shapes["Cont"].append(Rect(x, -SAL_CONT - CONT, x + CONT, -SAL_CONT))
-            shapes["Cont"].append(Rect(x, self.l + SAL_CONT, x + CONT, self.l + SAL_CONT + CONT))
+            shapes["Cont"].append(Rect(x, -gap - CONT, x + CONT, -gap))
+            shapes["Cont"].append(Rect(x, self.l + gap, x + CONT, self.l + gap + CONT))
         return shapes
 
     def write_gds(self, name, path):
         """Write the unit as the one cell of a GDS file in 1 nm units."""
+        what = f"the {self.device} unit {name}"
         try:
             import klayout.db as kdb
         except ImportError as error:
             raise UnitError(f"KLayout's Python module klayout.db cannot be imported ({error}), "
-                            f"so the rppd unit {name} cannot be drawn") from None
+                            f"so {what} cannot be drawn") from None
 
         layout = kdb.Layout()
         layout.dbu = 0.001
         cell = layout.create_cell(name)
+        layers = UNIT_LAYERS[self.device]
         for layer, rects in self.shapes().items():
-            index = layout.layer(*UNIT_LAYERS[layer])
+            index = layout.layer(*layers[layer])
             for rect in rects:
                 cell.shapes(index).insert(kdb.Box(rect.x0, rect.y0, rect.x1, rect.y1))
 
@@ -150,9 +175,9 @@ class RppdUnit:
             path.parent.mkdir(parents=True, exist_ok=True)
             layout.write(str(path), options)
         except (OSError, RuntimeError) as error:
-            raise UnitError(f"the rppd unit {name} cannot be written to {path}: {error}") from None
+            raise UnitError(f"{what} cannot be written to {path}: {error}") from None
         if not path.is_file() or path.stat().st_size == 0:
-            raise UnitError(f"KLayout wrote no rppd unit {name} to {path}")
+            raise UnitError(f"KLayout wrote no {self.device} unit {name} to {path}")
         return path
 
 
@@ -206,18 +231,18 @@ def wires(ends, heads):
 
 
 def draw_array(name, unit, tokens, ends, gds_path, bulk, ring=False):
-    """Row of rppd units with series links and port tracks on Metal2.
+    """Row of resistor units with series links and port tracks on Metal2.
 
     Dummies (D) have their heads joined by a Metal1 strap over the body.
     A substrate tie runs under the lowest track, or as a closed ring around
     the row, and carries the bulk label.
     """
     unit_name = f"{name}_unit"
-    cells = {unit_name: GdsCell(unit_name, gds_path, unit.implant,
+    cells = {unit_name: GdsCell(unit_name, gds_path, unit.outline,
                                 lambda path: unit.write_gds(unit_name, path))}
     top_cell = Cell(name)
-    pitch = unit.w + RPPD_UNIT_GAP
-    row_end = len(tokens) * pitch - RPPD_UNIT_GAP
+    pitch = unit.w + RES_UNIT_GAP
+    row_end = len(tokens) * pitch - RES_UNIT_GAP
     x_left = -TRACK_OVERHANG
     x_right = row_end + TRACK_OVERHANG
     heads = chains(tokens, ends)
@@ -242,13 +267,13 @@ def draw_array(name, unit, tokens, ends, gds_path, bulk, ring=False):
             reach[index] = x1
         placed.append((wire, index, x0, x1))
 
-    implant = unit.implant
+    outline = unit.outline
 
     def track(side, index):
         if side == "bottom":
-            y1 = implant.y0 - ROW_CLEAR - index * TRACK_PITCH
+            y1 = outline.y0 - ROW_CLEAR - index * TRACK_PITCH
             return y1 - TRACK, y1
-        y0 = implant.y1 + ROW_CLEAR + index * TRACK_PITCH
+        y0 = outline.y1 + ROW_CLEAR + index * TRACK_PITCH
         return y0, y0 + TRACK
 
     # units and dummy straps
@@ -282,16 +307,16 @@ def draw_array(name, unit, tokens, ends, gds_path, bulk, ring=False):
     if ring:
         cells[name] = top_cell
         content = top_cell.bbox(cells)
-        draw_ring(top_cell, "rppd", Rect(content.x0 - RING_CLEAR, content.y0 - RING_CLEAR,
+        draw_ring(top_cell, unit.device, Rect(content.x0 - RING_CLEAR, content.y0 - RING_CLEAR,
                                          content.x1 + RING_CLEAR, content.y1 + RING_CLEAR), bulk)
         return cells
 
     lowest = track("bottom", max(len(levels["bottom"]) - 1, 0))[0]
     tie_top = lowest - TIE_CLEAR
     tie = Rect(x_left, tie_top - TIE_ACTIV, x_right, tie_top)
-    top_cell.paint(MAGIC["rppd"]["tap"], tie)
+    top_cell.paint(MAGIC[unit.device]["tap"], tie)
     cut = Rect(tie.x0 + TIE_CONT_IN, tie.y0 + TIE_CONT_IN, tie.x1 - TIE_CONT_IN, tie.y1 - TIE_CONT_IN)
-    top_cell.paint(MAGIC["rppd"]["tap_contact"], cut)
+    top_cell.paint(MAGIC[unit.device]["tap_contact"], cut)
     metal = Rect(cut.x0 - M1_CONT_SIDE, cut.y0, cut.x1 + M1_CONT_SIDE, cut.y1)
     top_cell.paint("metal1", metal)
     top_cell.label(bulk, "metal1", Rect(metal.x0, metal.y0, metal.x0 + CONT, metal.y1))

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# tests/test_rppd_size.py  rppd w and l against the extracted netlist
+# tests/test_resistor_size.py  rppd and rsil w and l in the extracted netlist
 # ----------------------------------------------------------------------
 
 import os
@@ -12,8 +12,8 @@ import pytest
 
 from rebar.build import load_cases
 from rebar.checks.gds import CheckError
-from rebar.checks.rppd_size import check_rppd_size, length_um
-from rebar.spec import Spec
+from rebar.checks.resistor_size import check_resistor_size, length_um
+from rebar.spec import RESISTORS, Spec
 
 ROOT = Path(__file__).resolve().parents[1]
 GRID = ROOT / "tests" / "cases" / "grid.toml"
@@ -36,13 +36,13 @@ HEADS = [
 ]
 
 
-def netlist(sizes=None, heads=HEADS, extra=(), cell="rppd_array_1x1"):
+def netlist(sizes=None, heads=HEADS, extra=(), cell="rppd_array_1x1", model="rppd"):
     """Extracted netlist text, with X<k> sized by sizes[k] = (w, l) where given."""
     sizes = sizes or {}
     lines = [f"* {cell}, extracted by Magic", f".subckt {cell} a1 b1 a2 b2"]
     for number, (one, two) in enumerate(heads):
         w, l = sizes.get(number, ("1u", "2u"))
-        lines.append(f"X{number} {one} {two} untied_substrate rppd l={l} w={w}")
+        lines.append(f"X{number} {one} {two} untied_substrate {model} l={l} w={w}")
     lines += list(extra)
     lines += ["Cw0 a1 a2 4.458e-17",
               "Cw1 a1 b1 5.15466e-15",
@@ -55,7 +55,7 @@ def netlist(sizes=None, heads=HEADS, extra=(), cell="rppd_array_1x1"):
 def check(tmp_path, text, spec=ARRAY):
     path = tmp_path / f"{spec.name}.spice"
     path.write_text(text)
-    return check_rppd_size(spec, path)
+    return check_resistor_size(spec, path)
 
 
 # ----------------------------------------------------------------------
@@ -241,6 +241,38 @@ def test_series_squares_limit(tmp_path, w, l, passes):
         assert verdict.problems[0].startswith("group 1 has")
 
 
+# ----------------------------------------------------------------------
+# rsil
+# ----------------------------------------------------------------------
+
+RSIL = Spec(name="rppd_array_1x1", kind="unit_array", device="rsil", w=1.0, l=4.0, ratio=(1, 1))
+
+
+def test_rsil_drawn_sizes_pass(tmp_path):
+    verdict = check(tmp_path, netlist(model="rsil"), RSIL)
+    assert verdict.passed, verdict.line()
+    assert verdict.figures["units_found"] == 4
+
+
+def test_rsil_l_halved_fails(tmp_path):
+    verdict = check(tmp_path, netlist({2: ("1u", "1u")}, model="rsil"), RSIL)
+    assert verdict.problems == [
+        "l off the drawn unit's 2 um by more than 1 % on 1 of 6 rsil, worst X2 at 1 um (-50.00 %)",
+        "group 2 has 3 squares in series, 1 units of 4/1 um make 4 (-25.00 %)"]
+
+
+def test_rsil_cell_of_rppd_bodies_fails(tmp_path):
+    verdict = check(tmp_path, netlist(), RSIL)
+    assert verdict.problems[:2] == ["6 rppd found in an rsil cell",
+                                    f"no rsil in the extracted netlist {tmp_path / RSIL.name}.spice"]
+    assert verdict.figures["units_found"] == 0
+
+
+def test_rppd_cell_of_rsil_bodies_fails(tmp_path):
+    verdict = check(tmp_path, netlist(model="rsil"))
+    assert verdict.problems[0] == "6 rsil found in an rppd cell"
+
+
 def test_no_rppd_fails(tmp_path):
     verdict = check(tmp_path, netlist(heads=[]))
     assert not verdict.passed
@@ -262,7 +294,7 @@ def test_single_unit_without_dummies_passes(tmp_path):
 
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(CheckError, match="no such extracted netlist"):
-        check_rppd_size(ARRAY, tmp_path / "rppd_array_1x1.spice")
+        check_resistor_size(ARRAY, tmp_path / "rppd_array_1x1.spice")
 
 
 @pytest.mark.parametrize("line, message", [
@@ -301,7 +333,7 @@ def test_netlist_of_another_cell_fails(tmp_path):
 
 
 def test_mos_spec_cannot_be_checked(tmp_path):
-    with pytest.raises(CheckError, match="not an rppd one"):
+    with pytest.raises(CheckError, match="not a resistor one"):
         check(tmp_path, netlist(), MOS)
 
 
@@ -309,34 +341,35 @@ def test_mos_spec_cannot_be_checked(tmp_path):
 # Grid, on signoff's own extraction
 # ----------------------------------------------------------------------
 
-RPPD_CASES = [spec for spec in load_cases(GRID) if spec.device == "rppd"]
+RESISTOR_CASES = [spec for spec in load_cases(GRID) if spec.device in RESISTORS]
 
 
 @pytest.fixture(scope="session")
 def extracted(built):
-    """Extract every rppd grid cell once, into build/extracted."""
-    for spec in RPPD_CASES:
+    """Extract every resistor grid cell once, into build/extracted."""
+    for spec in RESISTOR_CASES:
         built("mag", f"{spec.name}.mag")
     tool = shutil.which("signoff")
     if tool is None:
-        pytest.fail("signoff is not on PATH, so the rppd cells cannot be extracted")
+        pytest.fail("signoff is not on PATH, so the resistor cells cannot be extracted")
     env = dict(os.environ, PDK="ihp-sg13g2")
     env.setdefault("PDK_ROOT", "/opt/pdk")
     done = subprocess.run([tool, "extract", "signoff/primitives.toml",
-                           *[spec.name for spec in RPPD_CASES]],
+                           *[spec.name for spec in RESISTOR_CASES]],
                           cwd=ROOT, env=env, capture_output=True, text=True, timeout=600)
     if done.returncode != 0:
         pytest.fail(f"signoff extract failed:\n{done.stdout}{done.stderr}")
     return ROOT / "build" / "extracted"
 
 
-def test_grid_has_rppd_cases():
-    assert [spec.name for spec in RPPD_CASES] == [
+def test_grid_has_resistor_cases():
+    assert [spec.name for spec in RESISTOR_CASES] == [
         "rppd_array_1x1", "rppd_array_1x4", "rppd_single", "rppd_array_1x1_ring",
+        "rsil_single", "rsil_array_1x2", "rsil_array_1x1_ring",
         "rppd_array_1x3", "rppd_array_1x8"]
 
 
-@pytest.mark.parametrize("spec", RPPD_CASES, ids=lambda spec: spec.name)
-def test_grid_rppd_sizes(spec, extracted):
-    verdict = check_rppd_size(spec, extracted / f"{spec.name}.spice")
+@pytest.mark.parametrize("spec", RESISTOR_CASES, ids=lambda spec: spec.name)
+def test_grid_resistor_sizes(spec, extracted):
+    verdict = check_resistor_size(spec, extracted / f"{spec.name}.spice")
     assert verdict.passed, verdict.line()

@@ -1,20 +1,21 @@
 # ----------------------------------------------------------------------
-# rebar/kinds/rppd_array.py  series rppd groups in one row
+# rebar/kinds/resistor_array.py  series rppd or rsil groups in one row
 # ----------------------------------------------------------------------
 
-from rebar.layout.rppd import RppdUnit, chains, draw_array
+from rebar.layout.resistor import ResistorUnit, chains, draw_array
 from rebar.pattern import placement
-from rebar.spec import DUMMY, LETTERS, SpecError
+from rebar.spec import DUMMY, LETTERS, RESISTORS, SpecError
 from rebar.views.spice import Device
 
-# Magic extracts every rppd with a substrate terminal, which LVS compares,
-# so that terminal is the bulk port on the cell's substrate tie.
+# Magic extracts every rppd and rsil with a substrate terminal, which LVS
+# compares, so that terminal is the bulk port on the cell's substrate tie.
 BULK = "b"
 
 
 def _check(spec):
-    if spec.device != "rppd":
-        raise SpecError("device", spec.device, "rppd_array draws only rppd")
+    if spec.device not in RESISTORS:
+        raise SpecError("device", spec.device,
+                        f"a resistor array draws only {' or '.join(RESISTORS)}")
 
 
 def groups(spec):
@@ -33,7 +34,7 @@ def ports(spec):
 
 
 def devices(spec):
-    """One rppd per placed unit, in series from aK to bK in row order."""
+    """One resistor per placed unit, in series from aK to bK in row order."""
     _check(spec)
     tokens = placement(spec)
     heads = chains(tokens, ends(spec))
@@ -46,7 +47,7 @@ def devices(spec):
         if token == DUMMY:
             continue
         counters[token] = counters.get(token, 0) + 1
-        found.append(Device(f"R{token}{counters[token]}", "rppd",
+        found.append(Device(f"R{token}{counters[token]}", spec.device,
                             (heads[position]["bottom"], heads[position]["top"], BULK), params))
     return sorted(found, key=lambda device: (LETTERS.index(device.name[1]), int(device.name[2:])))
 
@@ -54,6 +55,6 @@ def devices(spec):
 def layout(spec):
     _check(spec)
     w_nm, l_nm, _ = spec.drawn_unit()
-    unit = RppdUnit(w_nm, l_nm)
+    unit = ResistorUnit(w_nm, l_nm, spec.device)
     gds = f"build/gds/{spec.name}_unit.gds"
     return draw_array(spec.name, unit, placement(spec), ends(spec), gds, BULK, ring=spec.ring)

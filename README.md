@@ -1,14 +1,14 @@
 # rebar-bias
 
-rebar-bias is a library of analog layout primitives for the 3.3 V devices of the IHP SG13G2 process (sg13_hv_nmos, sg13_hv_pmos and rppd), and the constant-gm bias generator built from them. The Python package `rebar` turns a primitive spec (kind, device, W, L, fingers, ratio, placement pattern and end dummies) into a Magic Tcl script, and Magic draws the .mag and GDS from it. The SPICE subcircuit and the xschem symbol of each cell are written from the spec and never read back from the layout, so LVS compares two descriptions that were made apart. The datasheet of the primitives, doc/primitives.rst, gives the kinds and their ports, the grid of signed-off cases with their areas, the layout checks and the measured figures.
+rebar-bias is a library of analog layout primitives for the 3.3 V devices of the IHP SG13G2 process (sg13_hv_nmos and sg13_hv_pmos) and its rppd and rsil poly resistors, and the constant-gm bias generator built from them. The Python package `rebar` turns a primitive spec (kind, device, W, L, fingers, ratio, placement pattern and end dummies) into a Magic Tcl script, and Magic draws the .mag and GDS from it. The SPICE subcircuit and the xschem symbol of each cell are written from the spec and never read back from the layout, so LVS compares two descriptions that were made apart. The datasheet of the primitives, doc/primitives.rst, gives the kinds and their ports, the grid of signed-off cases with their areas, the layout checks and the measured figures.
 
 ## 1. Design
 
 Every matched kind places its units in one row with at least one dummy unit at each end. A unit is one device of its fingers on an Activ island of its own, and every unit of a cell is an instance of one unit cell. Sources and drains are strapped on Metal1 and routed on Metal2 tracks below the row, gates on Metal2 tracks above it, and the substrate or well tie runs the whole length of the row below the tracks, or as a closed tap ring with `ring = true`. A cascode mirror stacks a cascode row over the mirror row, and nets that run in both rows are joined on Metal3.
 
-`common_centroid` places the units of each device mirror-symmetric about the row centre. The one device with an odd count takes the centre slot (`D B A B D` for 1:2, `D B B A B B D` for 1:4). Where two or more counts are odd, every unit is split in two, so that the drawn device still equals the spec: a MOS unit takes half its fingers where their count is even and otherwise half the finger width, and an rppd unit half its length in series (`D A B B A D` for 1:1). A spec whose units cannot be split is refused with the ways out. `interdigitated` alternates whole units and makes no centroid claim.
+`common_centroid` places the units of each device mirror-symmetric about the row centre. The one device with an odd count takes the centre slot (`D B A B D` for 1:2, `D B B A B B D` for 1:4). Where two or more counts are odd, every unit is split in two, so that the drawn device still equals the spec: a MOS unit takes half its fingers where their count is even and otherwise half the finger width, and a resistor unit half its length in series (`D A B B A D` for 1:1). A spec whose units cannot be split is refused with the ways out. `interdigitated` alternates whole units and makes no centroid claim.
 
-An rppd unit is one straight body with square contacts in each head, drawn by the package's KLayout Python into a GDS cell of its own, because Magic does not write EXTBlock over an rppd body. Magic reads it after `gds readonly true`. The units of a group are joined in series from `aK` to `bK`, dummies have both heads joined, and the substrate tie or ring is the bulk port `b`, which is also the third terminal of every rppd in the SPICE view.
+An rppd or rsil unit is one straight body with square contacts in each head, drawn by the package's KLayout Python into a GDS cell of its own, because Magic does not write EXTBlock over a resistor body. Magic reads it after `gds readonly true`. An rppd body is GatPoly under SalBlock inside pSD, and an rsil body is GatPoly under PolyRes and RES with EXTBlock around it and no pSD, nSD or SalBlock. The units of a group are joined in series from `aK` to `bK`, dummies have both heads joined, and the substrate tie or ring is the bulk port `b`, which is also the third terminal of every resistor in the SPICE view.
 
 A spec is checked when it is made. A bad value raises `SpecError`, which names the field, the value and the rule, and no file is written. A pmos unit carries its own NWell, so every unit cell extracts on its own in Magic.
 
@@ -58,7 +58,7 @@ The folders of the project are listed below.
 
 | Path | Contents |
 |---|---|
-| rebar/ | spec, placement patterns, kit rules and own layout choices, Tcl writer, rppd units, kinds, views, and the own checks in rebar/checks |
+| rebar/ | spec, placement patterns, kit rules and own layout choices, Tcl writer, rppd and rsil units, kinds, views, and the own checks in rebar/checks |
 | rebar/bias/ | characterisation of the kit's devices, the hand model and sizing of the bias generator, and the sizing table sizes.json |
 | tests/cases/ | the grid of cases (grid.toml) and the cells of the bias generator (bias.toml, written by the sizing), all built and signed off |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |
