@@ -394,19 +394,20 @@ def characterise(runs=RUNS, workers=WORKERS, devices=tuple(DEVICES), lengths=LEN
     """Run every deck and return the table; the defaults give the whole table."""
     points = mos_points() if points is None else points
     sections = res_points() if sections is None else sections
+    workers = min(workers, WORKERS, ngspice.workers())
     mos_cases = [(device, point, length) for device in devices for point in points
                  for length in lengths]
     res_cases = [(kind, point, length) for kind in kinds for point in sections
                  for length in RES_LENGTHS]
     jobs = [(mos_deck(*case), mos_folder(runs, *case), []) for case in mos_cases]
     jobs += [(resistor_deck(*case), resistor_folder(runs, *case), ["r"]) for case in res_cases]
-    results = ngspice.run_all(jobs, min(workers, WORKERS))
+    results = ngspice.run_all(jobs, workers)
 
     # capacitances at the gate bias of each fit
     fits = {case: mos_figures(*case, mos_folder(runs, *case)) for case in mos_cases}
     cap_jobs = [(caps_deck(*case, fits[case].vgs_cgg), caps_folder(runs, *case), ["cgg", "cdb"])
                 for case in mos_cases]
-    printed = ngspice.run_all(cap_jobs, min(workers, WORKERS))
+    printed = ngspice.run_all(cap_jobs, workers)
 
     table = {"generated": GENERATED,
              "conditions": conditions(),
