@@ -19,6 +19,7 @@ from rebar.bias.ngspice import SimError, run
 MODELS       = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech"
                 / "ngspice" / "models")
 RESISTOR_LIB = MODELS / "resistors_mod.lib"
+CORNER_RES   = MODELS / "cornerRES.lib"
 MOS_CARDS    = MODELS / "sg13g2_moshv_parm.lib"
 EPSILON_0    = 8.8541878128e-12
 
@@ -46,6 +47,10 @@ def record(fresh, device, point, length):
 
 def entry(fresh, device, point, length):
     return fresh[1]["mos"][device][point.key]["l_um"][f"{length:g}"]
+
+
+def body(fresh, kind, key, width):
+    return fresh[1][kind][key]["w_um"][f"{width:g}"]
 
 
 def simulate(tmp_path, name, deck, figures):
@@ -133,6 +138,25 @@ def model_parameter(model, name):
     return float(value.group(1))
 
 
+def subcircuit_parameter(subcircuit, name):
+    """Text of one parameter line of a subcircuit in resistors_mod.lib."""
+    text = RESISTOR_LIB.read_text()
+    found = re.search(rf"^\.subckt {subcircuit} .*?^\.ends {subcircuit}\b", text, re.M | re.S)
+    assert found, f"{RESISTOR_LIB} has no .subckt {subcircuit}"
+    value = re.search(rf"^\+{name}=(\S+)", found.group(0), re.M)
+    assert value, f"{subcircuit} in {RESISTOR_LIB} has no {name}"
+    return value.group(1)
+
+
+def section_parameter(section, name):
+    text = CORNER_RES.read_text()
+    found = re.search(rf"^\.LIB {section}\s.*?^\.ENDL {section}\b", text, re.M | re.S)
+    assert found, f"{CORNER_RES} has no section {section}"
+    value = re.search(rf"^\s*\.param\s+{name}\s*=\s*(\S+)", found.group(0), re.M)
+    assert value, f"{section} in {CORNER_RES} has no {name}"
+    return float(value.group(1))
+
+
 # ----------------------------------------------------------------------
 # Comparisons with a second simulation or a hand calculation
 # ----------------------------------------------------------------------
@@ -184,14 +208,15 @@ def test_specific_current_by_hand(fresh):
     assert abs(figures["ispec_sq"] / by_hand - 1) < 1e-3
 
 
-@pytest.mark.parametrize("kind, voltage", [("rppd", 0.01), ("rsil", 0.001)])
-def test_resistor_fit_predicts_another_length(fresh, tmp_path, kind, voltage):
-    figures = fresh[1][kind]["typ_27"]
-    deck = f"""* {kind} body of 7 um
+@pytest.mark.parametrize("kind, width, voltage", [("rppd", 2, 0.01), ("rsil", 2, 0.001),
+                                                  ("rsil", 0.5, 0.001)])
+def test_resistor_fit_predicts_another_length(fresh, tmp_path, kind, width, voltage):
+    figures = body(fresh, kind, "typ_27", width)
+    deck = f"""* {kind} body of {width:g} by 7 um
 .lib cornerRES.lib res_typ
 .temp 27
 .options reltol=1e-6 abstol=1e-16
-xr1 a 0 0 {kind} w=2u l=7u b=0
+xr1 a 0 0 {kind} w={width:g}u l=7u b=0
 v1 a 0 {voltage}
 .control
 set num_threads=1
@@ -203,7 +228,7 @@ print r
 .end
 """
     measured = simulate(tmp_path, kind, deck, ["r"])["r"]
-    predicted = figures["rsh"] * 7 / 2 + 2 * figures["rhead"]
+    predicted = figures["rsh"] * 7 / width + 2 * figures["rhead"]
     assert abs(measured / predicted - 1) < 0.01, (measured, predicted)
 
 
@@ -215,10 +240,28 @@ def test_resistor_figures_by_hand(fresh, kind, rsh, rzspec, widening):
     # cornerRES.lib res_typ gives rsh, and resistors_mod.lib widens the body
     # twice (weff in the subcircuit and xw in the model) and gives rzspec / w
     # for each head.
-    figures = fresh[1][kind]["typ_27"]
+    figures = body(fresh, kind, "typ_27", 2)
     assert abs(figures["rsh"] / (rsh * 2 / (2 + widening)) - 1) < 1e-3, figures
     assert abs(figures["rhead"] / (rzspec / 2e-6) - 1) < 1e-3, figures
     assert figures["rhead_w"] == pytest.approx(2 * figures["rhead"])
+
+
+def test_rsil_at_the_core_width_by_hand(fresh):
+    # The body of subckt rsil is drawn w wide, and NR1 takes W = weff of the
+    # subckt, which rmod_rsil widens again by its xw. Its rsh is rsh_rsil of
+    # section res_typ, and rc = rz = rzspec / w is each head (postsim = 0).
+    # tc1 and tc1rc do not enter at 27 C, the model's tnom.
+    width = 0.5
+    weff = re.fullmatch(r"w\+([0-9.eE+-]+)", subcircuit_parameter("rsil", "weff"))
+    assert weff, subcircuit_parameter("rsil", "weff")
+    widening = float(weff.group(1)) * 1e6 + model_parameter("rmod_rsil", "xw")
+    rsh = section_parameter("res_typ", "rsh_rsil")
+    rhead = float(subcircuit_parameter("rsil", "rzspec")) / (width * 1e-6)
+
+    figures = body(fresh, "rsil", "typ_27", width)
+    assert abs(figures["rsh"] / (rsh * width / (width + widening)) - 1) < 1e-3, figures
+    assert abs(figures["rhead"] / rhead - 1) < 1e-3, (figures, rhead)
+    assert figures["rhead_w"] == pytest.approx(width * figures["rhead"])
 
 
 @pytest.mark.parametrize("device", [NMOS, PMOS])
@@ -231,8 +274,10 @@ def test_beta_falls_with_temperature(fresh, device):
 def test_sheet_resistance_follows_tc1(fresh, kind, model):
     # tc1 of res_rppd is +170e-6 and of rmod_rsil +3100e-6, so both rise when hot.
     tc1 = model_parameter(model, "tc1")
-    change = fresh[1][kind]["typ_125"]["rsh"] - fresh[1][kind]["typ_27"]["rsh"]
-    assert math.copysign(1, change) == math.copysign(1, tc1), (change, tc1)
+    for width in ch.RES_WIDTHS[kind]:
+        hot, room = (body(fresh, kind, key, width)["rsh"] for key in ("typ_125", "typ_27"))
+        change = hot - room
+        assert math.copysign(1, change) == math.copysign(1, tc1), (width, change, tc1)
 
 
 @pytest.mark.parametrize("device", [NMOS, PMOS])
@@ -292,7 +337,7 @@ def edited_decks(tmp_path, monkeypatch, name, old, new):
 
 def test_resistor_deck_that_prints_nothing_names_the_deck(tmp_path, monkeypatch):
     edited_decks(tmp_path, monkeypatch, "resistor.sp", "print r", "")
-    with pytest.raises(SimError, match="resistor rppd typ_27 L 5 um: printed no value for r"):
+    with pytest.raises(SimError, match="resistor rppd typ_27 W 2 um L 5 um: printed no value for r"):
         ch.characterise(tmp_path / "runs", devices=(), kinds=("rppd",),
                         sections=[ch.Point("typ", 27)])
 
@@ -466,6 +511,8 @@ def test_resistor_fit_by_hand():
         ch.resistor_figures(lengths, [400 - 10 * length for length in lengths], 2)
     with pytest.raises(ch.CharacteriseError, match="different lengths"):
         ch.resistor_figures((5, 5), resistances[:2], 2)
+    with pytest.raises(ch.CharacteriseError, match="heads come to -1 Ohm, not positive"):
+        ch.resistor_figures(lengths, [260 * length / 2 - 1 for length in lengths], 2)
 
 
 # ----------------------------------------------------------------------
@@ -505,7 +552,14 @@ def test_garbled_table_fails(committed):
     ("mos", "sg13_hv_nmos", "ss_125", "l_um", "4", "cgg_per_um2"),
     ("mos", "sg13_hv_pmos", "ff_-40", "l_um", "1", "cdb_per_um"),
     ("rppd", "bcs_-40"),
-    ("rsil", "wcs_125", "rhead"),
+    ("rppd", "typ_27", "w_um", "2"),
+    ("rsil",),
+    ("rsil", "typ_27"),
+    ("rsil", "typ_27", "w_um"),
+    ("rsil", "typ_27", "w_um", "0.5"),
+    ("rsil", "wcs_125", "w_um", "0.5", "rsh"),
+    ("rsil", "wcs_125", "w_um", "2", "rhead"),
+    ("rsil", "bcs_-40", "w_um", "0.5", "rhead_w"),
 ])
 def test_incomplete_table_fails(committed, path):
     table = json.loads(committed.read_text())
@@ -520,10 +574,57 @@ def test_incomplete_table_fails(committed, path):
 
 def test_figure_that_is_no_number_fails(committed):
     table = json.loads(committed.read_text())
-    table["rppd"]["typ_27"]["rsh"] = "258"
+    table["mos"]["sg13_hv_nmos"]["tt_27"]["l_um"]["2"]["vt"] = "0.62"
     committed.write_text(json.dumps(table))
-    with pytest.raises(ch.TableError, match="rppd/typ_27/rsh \\(not a finite number\\)"):
+    with pytest.raises(ch.TableError, match=re.escape("tt_27/l_um/2/vt (not a finite number)")):
         ch.load_table(committed)
+
+
+GARBLED = ["9.0", None, True, [9.0], {"rhead": 9.0}, 0, 0.0, -9.0, float("nan"), float("inf")]
+
+
+@pytest.mark.parametrize("value", GARBLED, ids=repr)
+@pytest.mark.parametrize("where", [("rsil", "typ_27", "0.5", "rhead"),
+                                   ("rsil", "wcs_125", "2", "rsh"),
+                                   ("rppd", "typ_27", "2", "rsh")], ids="/".join)
+def test_resistor_figure_that_is_no_positive_number_fails(committed, value, where):
+    kind, key, width, name = where
+    table = json.loads(committed.read_text())
+    table[kind][key]["w_um"][width][name] = value
+    committed.write_text(json.dumps(table))
+    wanted = f"{kind}/{key}/w_um/{width}/{name} (not a finite positive number)"
+    with pytest.raises(ch.TableError, match=re.escape(wanted)):
+        ch.load_table(committed)
+    with pytest.raises(ch.TableError, match=re.escape(wanted)):
+        ch.resistor_entry(table, kind, key, float(width))
+
+
+@pytest.mark.parametrize("kind, key, width, missing", [
+    ("rsil", "typ_27", 1, "rsil/typ_27/w_um/1"),
+    ("rsil", "typ_33", 0.5, "rsil/typ_33"),
+    ("rppd", "typ_27", 0.5, "rppd/typ_27/w_um/0.5"),
+    ("rhigh", "typ_27", 0.5, "rhigh"),
+])
+def test_resistor_entry_of_no_such_width_or_point_fails(kind, key, width, missing):
+    with pytest.raises(ch.TableError, match=f"lacks {re.escape(missing)};"):
+        ch.resistor_entry(ch.load_table(), kind, key, width)
+
+
+@pytest.mark.parametrize("widths", [("0.5", "2"), ("2", "0.5")])
+def test_resistor_entry_takes_its_own_width_of_unequal_ones(widths):
+    figures = {"0.5": {"rsh": 6.7, "rhead": 9.0, "rhead_w": 4.5},
+               "2":   {"rsh": 6.9, "rhead": 2.25, "rhead_w": 4.5}}
+    table = {"rsil": {"typ_27": {"w_um": {width: figures[width] for width in widths}}}}
+    assert ch.resistor_entry(table, "rsil", "typ_27", 0.5) == figures["0.5"]
+    assert ch.resistor_entry(table, "rsil", "typ_27", 2.0) == figures["2"]
+
+
+def test_committed_table_records_the_widths():
+    table = ch.load_table()
+    assert table["conditions"]["res_widths_um"] == {"rppd": [2], "rsil": [0.5, 2]}
+    for kind, widths in ch.RES_WIDTHS.items():
+        for key in table[kind]:
+            assert list(table[kind][key]["w_um"]) == [f"{width:g}" for width in widths]
 
 
 @pytest.mark.parametrize("factor, differs", [(1 + 1.5e-6, True), (1 + 0.5e-6, False),

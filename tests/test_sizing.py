@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from rebar.bias import block, core, ngspice, sizing
-from rebar.bias.characterise import load_table
+from rebar.bias.characterise import TableError, load_table
 from rebar.bias.corners import Corner, main_corners
 from rebar.bias.sizing import Design, Result, choose, crossing_misses, window_margin, worst
 from rebar.build import load_cases
@@ -126,7 +126,7 @@ def test_drift_at_hot_against_a_hand_product(run):
 
     def product(point, res_point, current):
         beta = table["mos"]["sg13_hv_nmos"][point]["l_um"]["2"]["beta_sq"]
-        rppd = table["rppd"][res_point]
+        rppd = table["rppd"][res_point]["w_um"][f"{resistor['w']:g}"]
         ohms = resistor["units"] * (rppd["rsh"] * resistor["l"] / resistor["w"]
                                     + 2 * rppd["rhead"])
         return beta * ohms ** 2 * current
@@ -155,6 +155,60 @@ def test_missing_table_stops_the_sizing(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(sizing, "load_table", lambda: load_table(missing))
     assert sizing.main([]) == 1
     assert "table.json" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------
+# Resistor figures of the drawn widths
+# ----------------------------------------------------------------------
+
+RSIL_PIECE = core.Resistor(2.0, 10.0, 2, rsil_w=sizing.RSIL_W, rsil_l=4.0)
+
+
+def test_rsil_piece_takes_the_figures_of_its_width():
+    table = load_table()
+    rppd = table["rppd"]["wcs_125"]["w_um"]["2"]
+    rsil = table["rsil"]["wcs_125"]["w_um"]["0.5"]
+    wide = table["rsil"]["wcs_125"]["w_um"]["2"]
+    assert rsil["rhead"] > 3 * wide["rhead"]
+    by_hand = 2 * (rppd["rsh"] * 10 / 2 + 2 * rppd["rhead"]) \
+        + rsil["rsh"] * 4 / 0.5 + 2 * rsil["rhead"]
+    found = sizing.resistance(table, RSIL_PIECE, "wcs", 125)
+    assert found == pytest.approx(by_hand, rel=1e-12)
+
+
+@pytest.mark.parametrize("path, missing", [
+    (("rsil", "typ_27", "w_um", "0.5"), "rsil/typ_27/w_um/0.5"),
+    (("rsil", "typ_27"), "rsil/typ_27"),
+    (("rsil",), "rsil"),
+    (("rsil", "typ_27", "w_um", "0.5", "rhead"), "rsil/typ_27/w_um/0.5/rhead"),
+])
+def test_missing_rsil_figure_stops_the_resistance(path, missing):
+    table = load_table()
+    node = table
+    for key in path[:-1]:
+        node = node[key]
+    del node[path[-1]]
+    assert sizing.resistance(table, core.Resistor(2.0, 10.0, 2), "typ", 27) > 0
+    with pytest.raises(TableError, match=f"lacks {missing};"):
+        sizing.resistance(table, RSIL_PIECE, "typ", 27)
+
+
+@pytest.mark.parametrize("value", ["9.0", 0.0, -9.0, float("nan"), None])
+def test_garbled_rsil_figure_stops_the_resistance(value):
+    table = load_table()
+    table["rsil"]["typ_27"]["w_um"]["0.5"]["rsh"] = value
+    with pytest.raises(TableError, match="rsil/typ_27/w_um/0.5/rsh \\(not a finite positive"):
+        sizing.resistance(table, RSIL_PIECE, "typ", 27)
+
+
+def test_rsil_width_missing_from_the_table_stops_the_sizing(tmp_path, monkeypatch, capsys):
+    table = json.loads(TABLE.read_text())
+    del table["rsil"]["bcs_125"]["w_um"]["0.5"]
+    path = tmp_path / "table.json"
+    path.write_text(json.dumps(table))
+    monkeypatch.setattr(sizing, "load_table", lambda: load_table(path))
+    assert sizing.main([]) == 1
+    assert "lacks rsil/bcs_125/w_um/0.5" in capsys.readouterr().err
 
 
 # ----------------------------------------------------------------------

@@ -58,7 +58,7 @@ CDB_METHOD    = ("Im(I) / omega of the bulk source of xd in caps.sp under a 1 MH
 
 # resistor bodies
 RESISTORS     = ("rppd", "rsil")
-RES_WIDTH     = 2
+RES_WIDTHS    = {"rppd": (2,), "rsil": (0.5, 2)}
 RES_LENGTHS   = (5, 10, 20)
 RES_CURRENT   = 10e-6
 RES_LINEARITY = 1e-4
@@ -156,10 +156,10 @@ def caps_deck(device, point, length, vgs):
         frequency=f"{CAP_FREQUENCY:g}")
 
 
-def resistor_deck(kind, point, length):
+def resistor_deck(kind, point, width, length):
     return _template("resistor.sp").format(
         kind=kind, point=point.key, section=point.section, temp=f"{point.temp:g}",
-        w=f"{RES_WIDTH:g}", l=f"{length:g}", current=f"{RES_CURRENT:g}")
+        w=f"{width:g}", l=f"{length:g}", current=f"{RES_CURRENT:g}")
 
 
 def _title(deck):
@@ -174,8 +174,8 @@ def caps_folder(runs, device, point, length):
     return Path(runs) / "caps" / device / point.key / f"l{length:g}"
 
 
-def resistor_folder(runs, kind, point, length):
-    return Path(runs) / kind / point.key / f"l{length:g}"
+def resistor_folder(runs, kind, point, width, length):
+    return Path(runs) / kind / point.key / f"w{width:g}" / f"l{length:g}"
 
 
 # ----------------------------------------------------------------------
@@ -381,6 +381,8 @@ def resistor_figures(lengths, resistances, width):
                                 f"more than {RES_LINEARITY:g}")
     if not slope > 0:
         raise CharacteriseError("R does not rise with L")
+    if not intercept > 0:
+        raise CharacteriseError(f"the heads come to {intercept:.4g} Ohm, not positive")
     rhead = float(intercept) / 2
     return {"rsh": float(slope) * width, "rhead": rhead, "rhead_w": rhead * width}
 
@@ -397,8 +399,8 @@ def characterise(runs=RUNS, workers=WORKERS, devices=tuple(DEVICES), lengths=LEN
     workers = min(workers, WORKERS, ngspice.workers())
     mos_cases = [(device, point, length) for device in devices for point in points
                  for length in lengths]
-    res_cases = [(kind, point, length) for kind in kinds for point in sections
-                 for length in RES_LENGTHS]
+    res_cases = [(kind, point, width, length) for kind in kinds for point in sections
+                 for width in RES_WIDTHS[kind] for length in RES_LENGTHS]
     jobs = [(mos_deck(*case), mos_folder(runs, *case), []) for case in mos_cases]
     jobs += [(resistor_deck(*case), resistor_folder(runs, *case), ["r"]) for case in res_cases]
     results = ngspice.run_all(jobs, workers)
@@ -420,15 +422,16 @@ def characterise(runs=RUNS, workers=WORKERS, devices=tuple(DEVICES), lengths=LEN
         lengths_of["l_um"][f"{length:g}"] = figures
 
     resistances = {}
-    for (kind, point, length), result in zip(res_cases, results[len(mos_cases):]):
-        resistances.setdefault((kind, point), []).append((length, result["r"]))
-    for (kind, point), bodies in resistances.items():
-        title = f"resistor {kind} {point.key}"
+    for (kind, point, width, length), result in zip(res_cases, results[len(mos_cases):]):
+        resistances.setdefault((kind, point, width), []).append((length, result["r"]))
+    for (kind, point, width), bodies in resistances.items():
+        title = f"resistor {kind} {point.key} W {width:g} um"
         try:
-            figures = resistor_figures(*zip(*bodies), RES_WIDTH)
+            figures = resistor_figures(*zip(*bodies), width)
         except CharacteriseError as error:
             raise CharacteriseError(f"{title}: {error}") from None
-        table.setdefault(kind, {})[point.key] = figures
+        widths = table.setdefault(kind, {}).setdefault(point.key, {"w_um": {}})
+        widths["w_um"][f"{width:g}"] = figures
     return table
 
 
@@ -447,22 +450,32 @@ def conditions():
         "cap_frequency_hz": CAP_FREQUENCY,
         "cgg_method":       CGG_METHOD,
         "cdb_method":       CDB_METHOD,
-        "res_width_um":     RES_WIDTH,
+        "res_widths_um":    {kind: list(widths) for kind, widths in RES_WIDTHS.items()},
         "res_lengths_um":   list(RES_LENGTHS),
         "res_current_a":    RES_CURRENT,
     }
 
 
+# figure rules of a skeleton
+FINITE   = "finite"
+POSITIVE = "positive"
+
+
+def _resistor_skeleton(keys, widths):
+    figure = dict.fromkeys(RES_FIGURES, POSITIVE)
+    return {key: {"w_um": {f"{width:g}": figure for width in widths}} for key in keys}
+
+
 def expected():
-    """Skeleton of a whole table, with None at every figure."""
-    figure = {name: None for name in MOS_FIGURES}
-    figure["gm_id"] = {f"{level:g}": None for level in IC_POINTS}
+    """Skeleton of a whole table, with the rule of every figure at its place."""
+    figure = dict.fromkeys(MOS_FIGURES, FINITE)
+    figure["gm_id"] = {f"{level:g}": FINITE for level in IC_POINTS}
     mos = {device: {point.key: {"l_um": {f"{length:g}": figure for length in LENGTHS}}
                     for point in mos_points()} for device in DEVICES}
     skeleton = {"generated": "", "mos": mos}
     for kind in RESISTORS:
-        skeleton[kind] = {point.key: {name: None for name in RES_FIGURES}
-                          for point in res_points()}
+        skeleton[kind] = _resistor_skeleton([point.key for point in res_points()],
+                                            RES_WIDTHS[kind])
     return skeleton
 
 
@@ -471,13 +484,16 @@ def _missing(actual, skeleton, where):
         name = f"{where}/{key}" if where else key
         if not isinstance(actual, dict) or key not in actual:
             yield name
-        elif inner is None:
-            value = actual[key]
-            if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                    or not math.isfinite(value):
-                yield f"{name} (not a finite number)"
         elif isinstance(inner, dict):
             yield from _missing(actual[key], inner, name)
+        elif inner in (FINITE, POSITIVE):
+            value = actual[key]
+            number = not isinstance(value, bool) and isinstance(value, (int, float)) \
+                and math.isfinite(value)
+            if inner == FINITE and not number:
+                yield f"{name} (not a finite number)"
+            elif inner == POSITIVE and not (number and value > 0):
+                yield f"{name} (not a finite positive number)"
 
 
 def load_table(path=DEFAULT):
@@ -494,6 +510,20 @@ def load_table(path=DEFAULT):
     if missing:
         raise TableError(f"{path}: lacks {', '.join(missing)}")
     return table
+
+
+def resistor_entry(table, kind, point, width):
+    """Sheet and head figures of one resistor kind at one point and drawn width.
+
+    Only that exact width is taken, because the kit widens every body by a
+    fixed amount and the sheet figure per drawn square changes with the width.
+    """
+    skeleton = {kind: _resistor_skeleton([point], [width])}
+    missing = list(_missing(table, skeleton, ""))
+    if missing:
+        raise TableError(f"the characterisation table lacks {', '.join(missing)}; "
+                         f"run python -m rebar.bias.characterise")
+    return table[kind][point]["w_um"][f"{width:g}"]
 
 
 def compare(fresh, committed, tolerance=TOLERANCE, where=""):

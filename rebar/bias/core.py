@@ -83,7 +83,7 @@ class Resistor:
         return lines
 
     def resistance(self, rppd, rsil=None):
-        """Resistance from the table's sheet and head figures at one point."""
+        """Resistance at one point from the figures of rppd at w and rsil at rsil_w."""
         body = self.units * (rppd["rsh"] * self.l / self.w + 2 * rppd["rhead"])
         if self.rsil_l:
             if rsil is None:

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 from rebar.bias.block import RAMP_US
+from rebar.bias.characterise import RES_WIDTHS, RESISTORS, resistor_entry
 from rebar.bias.core import NMOS, PMOS
 from rebar.bias.corners import crossings, main_corners
 
@@ -54,16 +55,26 @@ def characterisation(table):
         lines += _table(["Point", "VT (V)", "beta (uA/V^2)", "n", "I_spec (nA)",
                          "gm/ID at IC 1 (1/V)", "VA' (V/um)"], rows)
 
+    # resistors at each drawn width
+    columns = [(kind, width) for kind in RESISTORS for width in RES_WIDTHS[kind]]
+    digits = {"rppd": 2, "rsil": 3}
+    header = ["Point"]
+    for kind, width in columns:
+        header += [f"{kind} {width:g} um Rsh (Ohm/sq)", f"{kind} {width:g} um head (Ohm um)"]
     rows = []
-    for key, rppd in table["rppd"].items():
-        rsil = table["rsil"][key]
-        rows.append([key, f"{rppd['rsh']:.2f}", f"{rppd['rhead_w']:.2f}",
-                     f"{rsil['rsh']:.3f}", f"{rsil['rhead_w']:.3f}"])
-    lines += ["The resistors were measured as bodies of 2 um width and 5, 10 and",
-              "20 um length at 10 uA, so the sheet resistance is the slope and the",
-              "head resistance half the intercept, given here times the width.", ""]
-    lines += _table(["Point", "rppd Rsh (Ohm/sq)", "rppd head (Ohm um)", "rsil Rsh (Ohm/sq)",
-                     "rsil head (Ohm um)"], rows)
+    for key in table["rppd"]:
+        row = [key]
+        for kind, width in columns:
+            figures = resistor_entry(table, kind, key, width)
+            row += [f"{figures['rsh']:.{digits[kind]}f}", f"{figures['rhead_w']:.{digits[kind]}f}"]
+        rows.append(row)
+    lines += ["The resistors were measured as bodies of 5, 10 and 20 um length at",
+              "10 uA, rppd at 2 um width and rsil at 0.5 um, the width of an rsil",
+              "piece in the core, and at 2 um. The sheet resistance is the slope per",
+              "drawn square and the head resistance half the intercept, given here",
+              "times the drawn width. The kit widens every body by a fixed amount,",
+              "so the sheet resistance per drawn square of rsil is lower at 0.5 um.", ""]
+    lines += _table(header, rows)
     return lines
 
 

@@ -11,7 +11,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from rebar.bias import benches, ngspice
-from rebar.bias.characterise import TableError, load_table
+from rebar.bias.characterise import TableError, load_table, resistor_entry
 from rebar.bias.core import (
     NMOS,
     PMOS,
@@ -57,13 +57,14 @@ CENTRINGS  = 3                    # runs that move R to the centre of the window
 # Table points
 # ----------------------------------------------------------------------
 
-def resistor_point(table, kind, res, temp):
-    return table[kind][f"{res}_{temp:g}"]
+def resistor_point(table, kind, res, temp, width):
+    return resistor_entry(table, kind, f"{res}_{temp:g}", width)
 
 
 def resistance(table, resistor, res, temp):
-    rsil = resistor_point(table, "rsil", res, temp) if resistor.rsil_l else None
-    return resistor.resistance(resistor_point(table, "rppd", res, temp), rsil)
+    rppd = resistor_point(table, "rppd", res, temp, resistor.w)
+    rsil = resistor_point(table, "rsil", res, temp, resistor.rsil_w) if resistor.rsil_l else None
+    return resistor.resistance(rppd, rsil)
 
 
 # ----------------------------------------------------------------------
@@ -196,7 +197,7 @@ def typical_points(table, choices):
     point = typical_corner()
     nmos = mos(table, NMOS, point.process, point.temp, choices.l_core)
     pmos = mos(table, PMOS, point.process, point.temp, choices.l_pmos)
-    rppd = resistor_point(table, "rppd", point.res, point.temp)
+    rppd = resistor_point(table, "rppd", point.res, point.temp, choices.rppd_w)
     return point, nmos, pmos, rppd
 
 
@@ -254,8 +255,8 @@ def attempts(chosen, table, choices=Choices(), folder=RUNS):
     found.append(_judged("one rppd body", "R as one body, the least head resistance",
                          finished(core, table, choices, folder / "attempt_body"), chosen))
 
-    rsil = resistor_point(table, "rsil", "typ", 27)
-    rppd = resistor_point(table, "rppd", "typ", 27)
+    rsil = resistor_point(table, "rsil", "typ", 27, RSIL_W)
+    rppd = resistor_point(table, "rppd", "typ", 27, resistor.w)
     total = resistor.resistance(rppd)
     rsil_l = on_grid((total / 3 - 2 * rsil["rhead"]) * RSIL_W / rsil["rsh"])
     kept_rppd = replace(resistor, l=on_grid(resistor.l * 2 / 3))

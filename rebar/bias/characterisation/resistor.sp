@@ -1,4 +1,4 @@
-* resistor {kind} {point} L {l} um
+* resistor {kind} {point} W {w} um L {l} um
 * ----------------------------------------------------------------------
 * rebar/bias/characterisation/resistor.sp  one straight resistor body
 * ----------------------------------------------------------------------
