@@ -107,6 +107,13 @@ w + 0.01 um and two heads of 4.5 Ohm um / w give 292.5 Ohm by hand, so the
 extracted body reads 1.8 % low, which the model's further width offset
 (``xw``) accounts for. The test holds the two within 5 %.
 
+The characterisation of the bias (``python -m rebar.bias.characterise``,
+rebar/bias/characterisation/table.json) fits rsil bodies of 0.5 um and 2 um
+width at the nine process and temperature points. At tt and 27 C the 0.5 um
+bodies give 6.731 Ohm per drawn square and a head of 9.00 Ohm, against
+7.0 Ohm per square on w + 0.02 um and 4.5 Ohm um / w from the kit's model
+parameters, and the 2 um bodies a head of 2.25 Ohm.
+
 ----------------------------------------------------------------------------
 3. Placement
 ----------------------------------------------------------------------------
