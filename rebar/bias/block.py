@@ -2,7 +2,7 @@
 # rebar/bias/block.py  copy tree, branches and start-up of the bias
 # ----------------------------------------------------------------------
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from rebar.bias.core import Fet, SizingError, fet_for, solve
 from rebar.bias.model import interpolation
@@ -45,10 +45,10 @@ BRANCHES = (
 )
 
 # outputs of the pmos bank after M3, its diode: M4 and M5 of the core, the
-# feeds of the sink diode, of the sink cascode diode and of b1, then the
-# source branches
+# feeds of the sink diode, of the sink cascode diode and of b1, the source
+# branches, then the feed of b1's cascode diode
 PMOS_OUTPUTS = (("M4", 1), ("M5", 1), ("MPS", 1), ("MPBS", 1), ("MPB1", 10),
-                ("MPB5", 2), ("MPB6", 2), ("MPB8", 1))
+                ("MPB5", 2), ("MPB6", 2), ("MPB8", 1), ("MPBB", 1))
 SINK_OUTPUTS = (("MNB2", 2), ("MNB3", 2), ("MNB4", 2), ("MNB7", 1))
 
 
@@ -66,13 +66,15 @@ INSTANCES = (
     ("xr",     "bias_core_rppd",     dict(a1="rtop", b1="vss_ref", b="vss")),
     ("xpmos",  "bias_pmos_mirror",   dict(**{"in": "vgp"}, out1="vgn", out2="vcn",
                                           out3="sink_in", out4="vcs", out5="b1_in", out6="b5",
-                                          out7="b6", out8="b8", cas="vcp", s="vdd", b="vdd")),
+                                          out7="b6", out8="b8", out9="vcb", cas="vcp", s="vdd",
+                                          b="vdd")),
     ("xsink",  "bias_sink_mirror",   dict(**{"in": "sink_in"}, out1="b2", out2="b3", out3="b4",
                                           out4="b7", cas="vcs", s="vss", b="vss")),
-    ("xb1",    "bias_b1_mirror",     dict(**{"in": "b1_in"}, out1="b1", cas="vcs", s="vss",
+    ("xb1",    "bias_b1_mirror",     dict(**{"in": "b1_in"}, out1="b1", cas="vcb", s="vss",
                                           b="vss")),
     ("xvcn",   "bias_diode_vcn",     dict(d1="vcn", g1="vcn", s1="vss", b="vss")),
     ("xvcs",   "bias_diode_vcs",     dict(d1="vcs", g1="vcs", s1="vss", b="vss")),
+    ("xvcb",   "bias_diode_vcb",     dict(d1="vcb", g1="vcb", s1="vss", b="vss")),
     ("xvcp",   "bias_diode_vcp",     dict(d1="vcp", g1="vcp", s1="vdd", b="vdd")),
     ("xsense", "bias_startup_sense", dict(d1="sense", g1="vgn", s1="vss", b="vss")),
     ("xpull",  "bias_startup_pull",  dict(d1="vgp", g1="sense", s1="vss", d2="vcp", g2="sense",
@@ -106,9 +108,11 @@ class BlockChoices:
     """Own choices of the block beyond the core."""
     sink_ic: float = 10.0         # sink and b1 units, strong inversion for matching
     sink_l: float = 8.0
-    sink_margin: float = 0.07     # V above VDS,sat that vcs holds a sink unit
+    sink_margin: float = 0.07     # V above VDS,sat that vcs holds a sink unit at tt
+    b1_ic: float = 10.0
     b1_l: float = 2.0
-    bias_l: float = 4.0           # MBS, the diode that sets vcs
+    b1_margin: float = 0.07       # V above VDS,sat that vcb holds a b1 unit at tt
+    bias_l: float = 4.0           # MBS and MBB, the diodes that set vcs and vcb
     sense_share: float = 0.25     # squares of the sense device over those of M1
     pull_w: float = 0.6           # pull-down devices, one finger each
     pull_l: float = 4.0
@@ -122,28 +126,45 @@ class Block:
     sink: Fet          # one sink unit at iref, also the unit of its cascode
     bias_s: Fet        # MBS, the diode that sets vcs
     b1: Fet            # one side of the wide-band mirror at ten times iref
+    bias_b1: Fet       # MBB, the diode that sets vcb
     sense: Fet         # MSN, gate on vgn
     pull: Fet          # MST1 on vgp and MST2 on vcp
     load: Fet          # MSL, pmos, gate on vss
     vcs: float         # at the point the block was sized
+    vcb: float
+    sink_margin: float # V above VDS,sat of a sink unit at tt
+    b1_margin: float   # V above VDS,sat of a b1 unit at tt
+
+
+def cascode_diode(model, unit, current, margin, bias_model, iref, length):
+    """The diode at iref whose gate holds a cascoded unit margin above its VDS,sat.
+
+    Returns the diode and its gate voltage.
+    """
+    held = model.vdsat(current, unit.squares) + margin
+    gate = model.vgs(current, unit.squares, vs=held)
+    level = interpolation((gate - bias_model.vt) / (bias_model.n * bias_model.ut))
+    return fet_for(bias_model.squares_for(iref, level), length), gate
 
 
 def size_block(core, nmos, nmos_sink, nmos_bias, pmos, choices=BlockChoices()):
     """The rest of the block around a sized core, at the tt point of the table.
 
     nmos is the model at the core's L, nmos_sink at the sink unit's and
-    nmos_bias at MBS's. The sinks and b1 share vcs, set by MBS from a pmos
-    copy so that a sink unit sits sink_margin above its VDS,sat; b1 runs at
-    ten times iref at the sink unit's inversion coefficient.
+    nmos_bias at MBS's. The sinks sit on vcs, set by MBS from a pmos copy
+    so that a sink unit sits sink_margin above its VDS,sat. b1 runs at ten
+    times iref on a cascode bias of its own, vcb, set by MBB from another
+    pmos copy, because no single vcs keeps both mirrors saturated at every
+    corner.
     """
     iref = core.iref
     sink = fet_for(nmos_sink.squares_for(iref, choices.sink_ic), choices.sink_l)
-    held = nmos_sink.vdsat(iref, sink.squares) + choices.sink_margin
-    vcs = nmos_sink.vgs(iref, sink.squares, vs=held)
-    ic_bias = interpolation((vcs - nmos_bias.vt) / (nmos_bias.n * nmos_bias.ut))
-    bias_s = fet_for(nmos_bias.squares_for(iref, ic_bias), choices.bias_l)
+    bias_s, vcs = cascode_diode(nmos_sink, sink, iref, choices.sink_margin, nmos_bias, iref,
+                                choices.bias_l)
 
-    b1 = fet_for(nmos.squares_for(10 * iref, choices.sink_ic), choices.b1_l)
+    b1 = fet_for(nmos.squares_for(10 * iref, choices.b1_ic), choices.b1_l)
+    bias_b1, vcb = cascode_diode(nmos, b1, 10 * iref, choices.b1_margin, nmos_bias, iref,
+                                 choices.bias_l)
     sense = fet_for(core.m1.squares * choices.sense_share, core.m1.l)
     pull = Fet(choices.pull_w, choices.pull_l)
 
@@ -153,7 +174,8 @@ def size_block(core, nmos, nmos_sink, nmos_bias, pmos, choices=BlockChoices()):
     load = Fet(choices.load_w, round(length / 0.005) * 0.005)
     if load.l > 100:
         raise SizingError(f"the start-up load needs l {load.l:.1f} um")
-    return Block(core, sink, bias_s, b1, sense, pull, load, vcs)
+    return Block(core, sink, bias_s, b1, bias_b1, sense, pull, load, vcs, vcb,
+                 choices.sink_margin, choices.b1_margin)
 
 
 def fet_entry(fet, device):
@@ -177,6 +199,7 @@ def block_sizes(block):
         devices[name] = fet_entry(copy, "sg13_hv_nmos")
         devices[name + "C"] = fet_entry(copy, "sg13_hv_nmos")
     devices["MBS"] = fet_entry(block.bias_s, "sg13_hv_nmos")
+    devices["MBB"] = fet_entry(block.bias_b1, "sg13_hv_nmos")
     for name in ("MNB1I", "MNB1IC", "MNB1", "MNB1C"):
         devices[name] = fet_entry(block.b1, "sg13_hv_nmos")
     devices["MSN"] = fet_entry(block.sense, "sg13_hv_nmos")
@@ -199,13 +222,14 @@ def source_of(model, current, squares, gate):
     return solve(excess, 1e-6, 3.0)
 
 
-def headroom(block, models, iref, vdd, drop):
+def headroom(block, models, iref, vdd, drop, b1_current=None):
     """VDS minus VDS,sat of every held device, in V, at one corner.
 
     models holds the Mos of "core" (nmos at the core's L), "sink" (nmos at
     the sink unit's L), "bias" (nmos at MBS's L), "cascode" (nmos at the
     core cascode's L) and "pmos" (at the pmos unit's L) at that corner;
-    iref is the corner's current and drop the voltage on R.
+    iref is the corner's current and drop the voltage on R. b1 carries ten
+    times iref unless b1_current is given.
     """
     core = block.core
     nmos, sink_model, pmos = models["core"], models["sink"], models["pmos"]
@@ -213,6 +237,7 @@ def headroom(block, models, iref, vdd, drop):
 
     vcn = bias_model.vgs(iref, core.bias_n.squares)
     vcs = bias_model.vgs(iref, block.bias_s.squares)
+    vcb = bias_model.vgs(iref, block.bias_b1.squares)
     vsg_bias = pmos.vgs(iref, core.bias_p.squares)
     vcp = vdd - vsg_bias
     vgn = nmos.vgs(iref, core.m1.squares)
@@ -223,8 +248,8 @@ def headroom(block, models, iref, vdd, drop):
     sink_held = source_of(sink_model, iref, block.sink.squares, vcs)
     sink_sat = sink_model.vdsat(iref, block.sink.squares)
     vgs_sink = sink_model.vgs(iref, block.sink.squares)
-    b1_current = 10 * iref
-    b1_held = source_of(nmos, b1_current, block.b1.squares, vcs)
+    b1_current = 10 * iref if b1_current is None else b1_current
+    b1_held = source_of(nmos, b1_current, block.b1.squares, vcb)
     b1_sat = nmos.vdsat(b1_current, block.b1.squares)
     vgs_b1 = nmos.vgs(b1_current, block.b1.squares)
     vsd_copy = source_of(pmos, iref, core.pmos.squares, vsg_bias)
@@ -242,6 +267,7 @@ def headroom(block, models, iref, vdd, drop):
         ("M4C",                      top - vgn - p_sat),
         ("M5C",                      top - vcn - p_sat),
         ("MPBSC",                    top - vcs - p_sat),
+        ("MPBBC",                    top - vcb - p_sat),
         ("MNS and every sink unit",  sink_held - sink_sat),
         ("MNSC",                     vgs_sink - sink_held - sink_sat),
         ("MPSC",                     top - vgs_sink - p_sat),
@@ -252,6 +278,56 @@ def headroom(block, models, iref, vdd, drop):
         ("sink cascodes at 1.2 V",   SINK_VOLTS - sink_held - sink_sat),
         ("source cascodes at 2.1 V", top - SOURCE_VOLTS - p_sat),
     ]
+
+
+# held devices of each cascode bias, as headroom names them
+SINK_HELD = ("MNS and every sink unit", "MNSC", "sink cascodes at 1.2 V")
+B1_HELD   = ("MNB1I and MNB1", "MNB1IC", "MNB1C at 1.2 V")
+B1_TOPPED = 100e-6            # b1 as the ac bench sets it
+MARGIN_STEPS = (0.0, 0.4, 0.005)
+
+
+def least_margin(block, points, devices, b1_current=None):
+    """Least headroom of the named devices over points of (models, iref, vdd, drop)."""
+    least = None
+    for models, iref, vdd, drop in points:
+        margins = dict(headroom(block, models, iref, vdd, drop, b1_current))
+        for device in devices:
+            if device not in margins:
+                raise SizingError(f"headroom names no device {device}")
+            if least is None or margins[device] < least:
+                least = margins[device]
+    if least is None:
+        raise SizingError("no point to take the headroom at")
+    return least
+
+
+def best_margin(least_at, steps=MARGIN_STEPS):
+    """The margin whose least headroom is greatest, the smaller of equals."""
+    low, high, step = steps
+    count = round((high - low) / step)
+    candidates = [round(low + index * step, 6) for index in range(count + 1)]
+    return max(candidates, key=lambda margin: (least_at(margin), -margin))
+
+
+def balanced(choices, resize, points):
+    """Choices whose sink_margin and b1_margin open the widest window by hand.
+
+    resize(choices) sizes the block, and points holds (models, iref, vdd,
+    drop) of every corner and crossing. b1 is held at its own current and
+    at the ac bench's 100 uA.
+    """
+    def sink_least(margin):
+        block = resize(replace(choices, sink_margin=margin))
+        return least_margin(block, points, SINK_HELD)
+
+    def b1_least(margin):
+        block = resize(replace(choices, b1_margin=margin))
+        return min(least_margin(block, points, B1_HELD),
+                   least_margin(block, points, B1_HELD, B1_TOPPED))
+
+    return replace(choices, sink_margin=best_margin(sink_least),
+                   b1_margin=best_margin(b1_least))
 
 
 def drain_error(vds_in, vds_out, va_per_um, l):

@@ -30,6 +30,7 @@ from rebar.bias.block import (
     PMOS_OUTPUTS,
     SINK_OUTPUTS,
     BlockChoices,
+    balanced,
     block_sizes,
     fet_entry,
     size_block,
@@ -385,6 +386,7 @@ CELLS = (
     ("bias_b1_mirror",     "cascode_mirror", NMOS, "MNB1I", lambda k: [1, 1]),
     ("bias_diode_vcn",     "unit_array",     NMOS, "MBN",   lambda k: [1]),
     ("bias_diode_vcs",     "unit_array",     NMOS, "MBS",   lambda k: [1]),
+    ("bias_diode_vcb",     "unit_array",     NMOS, "MBB",   lambda k: [1]),
     ("bias_diode_vcp",     "unit_array",     PMOS, "MBP",   lambda k: [1]),
     ("bias_startup_sense", "unit_array",     NMOS, "MSN",   lambda k: [1]),
     ("bias_startup_pull",  "unit_array",     NMOS, "MST1",  lambda k: [1, 1]),
@@ -464,8 +466,19 @@ def block_prediction(final, table, folder, choices=Choices(), block_choices=Bloc
     mains = main_corners()
     typical = mains[0]
     models = models_at(table, final.core, typical, choices, block_choices)
-    block = size_block(final.core, models.core, models.sink, models.bias, models.pmos,
-                       block_choices)
+
+    # cascode biases that open the widest window over every corner and crossing
+    points = []
+    for corner, result in [*zip(mains, final.main), *zip(crossings(), final.crossing)]:
+        at = models_at(table, final.core, corner, choices, block_choices)
+        iref = result.simulated_ua * 1e-6
+        points.append((at.lookup(), iref, corner.vdd, iref * at.resistance))
+
+    def resize(trial):
+        return size_block(final.core, models.core, models.sink, models.bias, models.pmos, trial)
+
+    block_choices = balanced(block_choices, resize, points)
+    block = resize(block_choices)
 
     # iref from 3.0 to 3.6 V on the core alone at each corner
     low = [replace(corner, vdd=3.0) for corner in mains]
@@ -531,6 +544,7 @@ def outputs(table, folder=RUNS):
     prediction = block_prediction(best, table, folder)
     sizes = {"core": core_sizes(best),
              "block": {"vcs_v": round(prediction.block.vcs, 4),
+                       "vcb_v": round(prediction.block.vcb, 4),
                        "devices": block_sizes(prediction.block)},
              "predicted": {"sigma": {branch: round(value, 6)
                                      for branch, value in prediction.tt["sigma"].items()}}}
