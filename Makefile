@@ -24,7 +24,7 @@ ifneq ($(.SHELLSTATUS),0)
 $(error python3 -m rebar cells $(CASES) failed, so the cell list is unknown)
 endif
 
-.PHONY: all cells views update-views block-views signoff test checks crossings mc sizing symbol-pins kit-area figures clean
+.PHONY: all cells views update-views block-views signoff test checks crossings mc saturation sizing symbol-pins kit-area figures clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -204,6 +204,12 @@ mc: | $(VENV)/done
 	$(MC_RUN) || true
 	$(PYTHON) -m rebar.bias.mc $(MC_VALUES) build/mc/values_30.csv \
 	    --command '$(MC_RUN)' --ci-command '$(MC_CI_RUN)'
+
+# VDS - VDSAT of every held device of the block's schematic at the corners
+# and crossings, at the branches' own currents and with b1 at 100 uA, and its
+# report, which lists a device under 50 mV without failing the target
+saturation: | $(VENV)/done
+	$(PYTHON) -m rebar.bias.saturation
 
 # own layout checks on the GDS and on signoff's extracted netlists
 checks: cells

@@ -33,6 +33,8 @@ Two commands set up and run everything on a fresh machine, from the project's ro
 
 `make mc` runs the dc bench at 300 and at 30 mismatch samples through `signoff sim --schematic` and writes the sigma of each branch ratio beside the sizing's prediction to doc/reports/mc.rst (about 3.5 min on three cores).
 
+`make saturation` runs an op of the block's schematic inside the dc bench at every corner and crossing, at the branches' own currents and again with b1 brought to 100 uA by a dc top-up at b1_in, and writes the least VDS - VDSAT of every held device to doc/reports/saturation.rst (about 15 s on three cores). The devices are read from the netlist, and every kit MOS device is held except dummies (gate on the source net) and the devices of the start-up cells (bias_startup_*). A device under 50 mV is listed as a finding and does not fail the command. `python -m rebar.bias.saturation --check` fails when the committed report differs from a fresh run.
+
 The project needs these tools on the PATH: `signoff` (the sign-off command of this machine), `magic`, `xschem`, `ngspice` and `klayout`, with the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk). `.ci/run` installs the Debian packages it is missing and then calls `make test`. It passes with an empty HOME.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, and no release is cut while that list holds a row.
