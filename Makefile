@@ -127,8 +127,9 @@ build/xschem/rebar_bias.cell.spice: xschem/rebar_bias.sch $(wildcard cells/bias_
 	sed -i -e 's|^\*\* sch_path: .*/xschem/|** sch_path: xschem/|' \
 	       -e 's|^\.include cells/|.include |' $@
 
-build/xschem/bench_%.sch: xschem/bias_benches_sch.py rebar/bias/block.py cells/rebar_bias.sym \
-                         rebar/bias/sizes.json rebar/bias/interface.json | $(VENV)/done
+build/xschem/bench_%.sch: xschem/bias_benches_sch.py rebar/bias/block.py rebar/bias/benches.py \
+                         cells/rebar_bias.sym rebar/bias/sizes.json rebar/bias/interface.json \
+                         | $(VENV)/done
 	$(PYTHON) xschem/bias_benches_sch.py $* $@
 
 build/xschem/bench_%.spice: xschem/bench_%.sch cells/rebar_bias.sym

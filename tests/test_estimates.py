@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from rebar.bias import estimates, ngspice
+from rebar.bias import benches, estimates, ngspice
 from rebar.bias.estimates import EstimateError, Loop, Mos, OpPoint
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -95,6 +95,7 @@ def test_op_deck_replaces_the_control_block():
     devices = estimates.block_devices()[:2]
     deck, names = estimates.op_deck(AC, devices)
     assert "meas ac" not in deck and deck.count(".control") == 1
+    assert "\n".join(benches.b1_topup_commands()) in deck
     assert "let xcore_xma1_gm = @n.xdut.xcore.xma1.nsg13_hv_nmos[gm]" in deck
     assert len(names) == 2 * len(estimates.PARAMETERS)
     assert names["xcore_xma1_gm"] == ("xcore.xma1", "gm")
@@ -294,25 +295,31 @@ def test_rout_misses_refuse_a_missing_figure(side):
 
 @pytest.fixture(scope="module")
 def tt(tmp_path_factory):
-    """Op point, ac figure and rout figures of the block at tt, one run each."""
+    """Op point, ac figures and rout figures of the block at tt, one run each."""
     folder = tmp_path_factory.mktemp("estimates")
     op = estimates.run_op(folder / "op")
-    ac = estimates.run_bench("ac", folder / "ac", ["f3db_mhz"])
+    ac = estimates.run_bench("ac", folder / "ac", ["f3db_mhz", "b1_topup_ua"])
     rout = estimates.run_bench("rout", folder / "rout", estimates.ROUT_FIGURES)
     devices = estimates.block_devices()
     return {"op": op, "devices": devices, "loop": estimates.b1_loop(op, devices),
-            "f3db": ac["f3db_mhz"], "rout": rout}
+            "f3db": ac["f3db_mhz"], "topup": ac["b1_topup_ua"] * 1e-6, "rout": rout}
 
 
 def test_op_currents_meet_at_b1_in(tt):
     mirror = estimates.b1_mirror(tt["devices"])
     into = estimates.total(tt["op"], mirror.feeds, "ids")
     out = estimates.total(tt["op"], mirror.input_cascodes, "ids")
-    assert into > 50e-6 and out == pytest.approx(into, rel=1e-4)
+    assert into > 50e-6 and out == pytest.approx(into + tt["topup"], rel=1e-4)
 
 
-@pytest.mark.xfail(strict=True, reason="gm / (2 pi C_in) at b1_in gives 113.7 MHz against "
-                   "172.1 MHz from the ac bench at tt (ratio 0.66), because the input "
+def test_op_is_taken_with_b1_at_its_target(tt):
+    mirror = estimates.b1_mirror(tt["devices"])
+    out = estimates.total(tt["op"], mirror.output_cascodes, "ids")
+    assert out == pytest.approx(benches.B1_TARGET_UA * 1e-6, rel=1e-3)
+
+
+@pytest.mark.xfail(strict=True, reason="gm / (2 pi C_in) at b1_in gives 119.0 MHz against "
+                   "179.6 MHz from the ac bench at tt (ratio 0.66), because the input "
                    "cascode's source node makes the diode loop second order")
 def test_simple_f3db_within_25_percent(tt):
     assert estimates.f3db_agrees(estimates.f3db_simple(tt["loop"]), tt["f3db"])

@@ -62,6 +62,21 @@ C {code_shown.sym} -600 900 0 0 {name=commands only_toplevel=false value=".lib c
 .param vdd=3.3
 .control
 set num_threads=1
+let topup = 0
+repeat 4
+alter iin dc = topup
+op
+let topup = topup + 0.0001 - (-i(vb1))
+end
+alter iin dc = topup
+op
+let b1_ua = -i(vb1) * 1e6
+let b1_topup_ua = topup * 1e6
+if abs(b1_ua - 100) > 0.01
+echo Error: b1 carries $&b1_ua uA after the top-up and misses 100 uA by over 0.01 uA
+end
+print b1_ua
+print b1_topup_ua
 ac dec 40 1e3 1e10
 let gain = mag(i(vb1))
 let norm = gain / gain[0]

@@ -65,16 +65,26 @@ set num_threads=1
 dc vb2 1.1 1.3 0.1
 let b2_mohm = 0.2 / abs(i(vb2)[2] - i(vb2)[0]) / 1e6
 print b2_mohm
+let b2_ua = -i(vb2)[1] * 1e6
+print b2_ua
 dc vb3 1.1 1.3 0.1
 let b3_mohm = 0.2 / abs(i(vb3)[2] - i(vb3)[0]) / 1e6
 print b3_mohm
+let b3_ua = -i(vb3)[1] * 1e6
+print b3_ua
 dc vb4 1.1 1.3 0.1
 let b4_mohm = 0.2 / abs(i(vb4)[2] - i(vb4)[0]) / 1e6
 print b4_mohm
+let b4_ua = -i(vb4)[1] * 1e6
+print b4_ua
 dc vb5 2 2.2 0.1
 let b5_mohm = 0.2 / abs(i(vb5)[2] - i(vb5)[0]) / 1e6
 print b5_mohm
+let b5_ua = i(vb5)[1] * 1e6
+print b5_ua
 dc vb6 2 2.2 0.1
 let b6_mohm = 0.2 / abs(i(vb6)[2] - i(vb6)[0]) / 1e6
 print b6_mohm
+let b6_ua = i(vb6)[1] * 1e6
+print b6_ua
 .endc"}

@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from rebar.bias import interface
+from rebar.bias.benches import b1_topup_commands
 from rebar.bias.block import BRANCHES, RAMP_US, STARTUP_PULLS, ZERO_STATE
 from rebar.bias.characterise import FIT_IC, VDS_SAT
 from rebar.views.sheet import XSCHEM_VERSION, Sheet, code, pin_places
@@ -122,7 +123,8 @@ def interface_commands():
 
 
 def ac_commands():
-    return ["ac dec 40 1e3 1e10",
+    return [*b1_topup_commands(),
+            "ac dec 40 1e3 1e10",
             "let gain = mag(i(vb1))",
             "let norm = gain / gain[0]",
             "meas ac f3db_hz when norm = 0.7071 fall = 1",
@@ -139,7 +141,10 @@ def rout_commands():
         lines += [f"dc v{branch.name} {volts - 0.1:g} {volts + 0.1:g} 0.1",
                   f"let {branch.name}_mohm = 0.2 / abs(i(v{branch.name})[2] - "
                   f"i(v{branch.name})[0]) / 1e6",
-                  f"print {branch.name}_mohm"]
+                  f"print {branch.name}_mohm",
+                  # the middle point of the sweep is the held voltage
+                  f"let {branch.name}_ua = {branch.current}[1] * 1e6",
+                  f"print {branch.name}_ua"]
     return lines
 
 

@@ -1,16 +1,29 @@
 # ----------------------------------------------------------------------
-# rebar/bias/benches.py  the block's committed testbenches at a corner
+# rebar/bias/benches.py  the block's testbenches, b1 top-up, branch currents
 # ----------------------------------------------------------------------
 
+import math
 import re
 from pathlib import Path
 
 from rebar.bias import ngspice
+from rebar.bias.block import BRANCHES
 
 ROOT   = Path(__file__).resolve().parents[2]
 XSCHEM = ROOT / "xschem"
 CELLS  = ROOT / "cells"
 
+
+# b1 top-up of the ac bench
+B1            = next(branch for branch in BRANCHES if branch.name == "b1")
+B1_TARGET_UA  = 100.0
+B1_BOUND_UA   = 0.01
+TOPUP_SOURCE  = "iin"
+TOPUP_STEPS   = 4
+
+# branch currents of the rout bench against ratio times iref
+ROUT_BRANCHES = tuple(branch for branch in BRANCHES if branch.row4)
+BRANCH_SPREAD = 0.03
 
 CONTROL = re.compile(r"^\.control\s*$.*?^\.endc\s*$", re.MULTILINE | re.DOTALL | re.IGNORECASE)
 
@@ -59,3 +72,78 @@ def with_control(deck, commands):
         raise BenchError(f"the bench has {found} .control blocks, where one is expected")
     body = "\n".join([".control", "set num_threads=1", *commands, ".endc"])
     return CONTROL.sub(lambda _: body, deck)
+
+
+# ----------------------------------------------------------------------
+# b1 top-up
+# ----------------------------------------------------------------------
+
+def b1_topup_commands():
+    """Control lines that bring b1 to its target with DC from the source on b1_in.
+
+    The source adds current into b1_in, or draws it out where b1 carries
+    more than the target on its own. Every step takes the mirror as one to
+    one, so the miss shrinks by the mirror's gain error at each step. The
+    last op stays the current plot, for the analyses that follow.
+    """
+    target = B1_TARGET_UA * 1e-6
+    return ["let topup = 0",
+            f"repeat {TOPUP_STEPS}",
+            f"alter {TOPUP_SOURCE} dc = topup",
+            "op",
+            f"let topup = topup + {target:g} - ({B1.current})",
+            "end",
+            f"alter {TOPUP_SOURCE} dc = topup",
+            "op",
+            f"let b1_ua = {B1.current} * 1e6",
+            "let b1_topup_ua = topup * 1e6",
+            f"if abs(b1_ua - {B1_TARGET_UA:g}) > {B1_BOUND_UA:g}",
+            # An echoed error line voids the run in signoff and in the own
+            # runner, so a miss never gives an f3dB at another current.
+            f"echo Error: b1 carries $&b1_ua uA after the top-up and misses "
+            f"{B1_TARGET_UA:g} uA by over {B1_BOUND_UA:g} uA",
+            "end",
+            "print b1_ua",
+            "print b1_topup_ua"]
+
+
+def _figure(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BenchError(f"{what} = {value!r} is no finite number")
+    return float(value)
+
+
+def b1_on_target(b1_ua, bound=B1_BOUND_UA):
+    """Whether b1's printed current lies within the bound of its target."""
+    return abs(_figure(b1_ua, "b1_ua") - B1_TARGET_UA) <= bound
+
+
+def topup_extremes(topups):
+    """(corner, top-up) of the least and of the greatest top-up, the first of equals."""
+    if not topups:
+        raise BenchError("no top-ups to choose from")
+    for corner, value in topups.items():
+        _figure(value, f"b1_topup_ua at {corner}")
+    least = min(topups, key=lambda corner: topups[corner])
+    greatest = max(topups, key=lambda corner: topups[corner])
+    return (least, topups[least]), (greatest, topups[greatest])
+
+
+# ----------------------------------------------------------------------
+# Branch currents of the rout bench
+# ----------------------------------------------------------------------
+
+def branch_current_misses(rout, iref_ua, spread=BRANCH_SPREAD):
+    """Branches of the rout bench whose printed current is off ratio times iref by over spread."""
+    reference = _figure(iref_ua, "iref_ua")
+    if reference <= 0:
+        raise BenchError(f"iref_ua = {reference!r} is not positive")
+    misses = []
+    for branch in ROUT_BRANCHES:
+        name = f"{branch.name}_ua"
+        if name not in rout:
+            raise BenchError(f"the rout bench printed no {name}")
+        share = _figure(rout[name], name) / (branch.ratio * reference)
+        if abs(share - 1) > spread:
+            misses.append(name)
+    return misses

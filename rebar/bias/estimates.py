@@ -191,12 +191,14 @@ def figure_name(path, parameter):
 
 
 def op_deck(deck, devices):
-    """A bench deck with its .control block replaced by op and prints of each device.
+    """The ac bench with its .control block replaced by b1's top-up and prints of each device.
 
-    Returns the deck and {figure name: (device path, parameter)}.
+    The top-up ends on the op at which the ac bench runs its analysis, with
+    b1 at its target. Returns the deck and {figure name: (device path,
+    parameter)}.
     """
     names = {}
-    body = ["op"]
+    body = benches.b1_topup_commands()
     for device in devices:
         for parameter in PARAMETERS:
             names[figure_name(device.path, parameter)] = (device.path, parameter)
@@ -226,7 +228,7 @@ def op_point(found, names):
 
 
 def run_op(folder, bench=None, block=BLOCK, cells=CELLS):
-    """Op values of every device the estimates read, from the ac bench at tt."""
+    """Op values of every device the estimates read, from the ac bench at tt with b1 topped up."""
     devices = op_devices(block_devices(block, cells))
     try:
         deck, names = op_deck(benches.deck("ac", typical(), bench), devices)
