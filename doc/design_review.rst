@@ -219,10 +219,13 @@ The findings R1 to R10 of the design review are listed below.
        tests/test_block.py holds the drain-voltage term dVDS / (VA' L) to
        one uncascoded mirror simulated at L 1.5 um within 30 %. On the
        block's schematic, ``signoff run signoff/rebar_bias.toml`` gives
-       ``b1_ratio`` 1.0005 and f3dB 172 MHz at tt. tests/test_estimates.py
-       holds that f3dB to the same two-node loop built from the op values
-       of the ac bench (146 MHz, within 25 %). The plain gm / (2 pi C_in)
-       of the op, 114 MHz, misses the 25 % and is listed
+       ``b1_ratio`` 1.0005 at tt, and ``signoff sim
+       signoff/rebar_bias.toml ac --schematic --corner tt`` gives f3dB
+       180 MHz with b1 at 100 uA. tests/test_estimates.py holds that f3dB
+       to the same two-node loop built from the op values of the ac bench
+       at 100 uA, which ``python -m rebar.bias.estimates`` gives as
+       153 MHz, within 25 %. The plain gm / (2 pi C_in) of the op,
+       119 MHz there, misses the 25 % and is listed
        (``rebar:test:estimates:simple_f3db``).
 
 ----------------------------------------------------------------------------
@@ -424,9 +427,14 @@ an rsil share of 0.525 (R of 7327 Ohm).
        b1 at 100 uA. b1 gets a cascode bias of its own, or units resized
        so that one window opens, and the ac bench sets b1 to 100 uA in
        either direction.
-     - Not built yet. Issue 18 (the composite core resistor) builds the
-       sizing's margin table over the 21 points at both currents and the
-       ac bench's setting of b1.
+     - The ac bench sets b1 to 100 uA with DC on b1_in, added or drawn
+       out, and a run whose b1 misses 100 uA by over 0.01 uA is void.
+       tests/test_bench_currents.py holds b1 at the five corners and every
+       crossing, where the top-up runs from -44.8 uA at ss, bcs, 125 C,
+       3.6 V to +35.0 uA at ff, wcs, -40 C, 3.0 V (``signoff sim
+       signoff/rebar_bias_crossings.toml ac --schematic``). The sizing's
+       margin table over the 21 points at both currents is not built yet
+       and comes with issue 18 (the composite core resistor).
    * - T2
      - The startup bench stops on an ngspice error after extraction, so the
        start-up fault would count as caught without being tested.

@@ -14,7 +14,9 @@ A spec is checked when it is made. A bad value raises `SpecError`, which names t
 
 The bias generator is sized from the kit's own devices. `python -m rebar.bias.characterise` measures VT, beta, the slope factor, gm/ID and the Early voltage of single hv devices and the sheet and head resistance of rppd at 2 um width and of rsil at 0.5 and 2 um at the corners of the specification into rebar/bias/characterisation/table.json, and `python -m rebar.bias.sizing` sizes the constant-gm core from that table alone, runs the core in ngspice at every corner and crossing and chooses its inversion level, then sizes the copy tree, the eight branches, the wide-band mirror of b1 and the start-up by hand, with the kit's mismatch coefficients. It writes every device to rebar/bias/sizes.json, the block's cells to tests/cases/bias.toml and the predicted figure of every row to doc/reports/sizing.rst, beside the figures of the block's committed testbenches at tt. The dc bench divides beta R^2 iref by its own figure at tt, which `python -m rebar.bias.interface` records in rebar/bias/interface.json. `make sizing` runs the characterisation and the sizing, renews the views and that record, and runs the sizing again on the renewed benches.
 
-`python -m rebar.bias.estimates FOLDER` sets f3dB of b1 and R_out of b2 to b6 from the block's operating point at tt (gm / (2 pi C_in), the two-node loop of b1 and (gm + gmb) ro2 ro1) beside the ac and rout benches, which tests/test_estimates.py holds within 25 % and a factor of 1.5.
+The ac bench sets b1 to 100 uA at every corner before its AC analysis. Its control block runs four op analyses, each of which adds the remaining miss of b1 to the DC of the current source iin on b1_in, so that the source draws current out of b1_in where b1 carries more than 100 uA on its own. A last op must leave b1 within 0.01 uA of 100 uA, and a miss prints an error line, which voids the run in signoff and in the project's own runner. The bench prints b1's current (b1_ua) and the top-up (b1_topup_ua) beside f3db_mhz. The rout bench prints the current of each branch at its held voltage (b2_ua to b6_ua) beside its R_out. tests/test_bench_currents.py holds b1 to that bound at the five corners and at every crossing, and the branch currents at tt to their ratio times the dc bench's iref within 3 %.
+
+`python -m rebar.bias.estimates FOLDER` sets f3dB of b1 and R_out of b2 to b6 from the block's operating point at tt, with b1 topped up as in the ac bench (gm / (2 pi C_in), the two-node loop of b1 and (gm + gmb) ro2 ro1), beside the ac and rout benches, which tests/test_estimates.py holds within 25 % and a factor of 1.5.
 
 The startup bench times iref to 90 % of the started operating point on a 10 us supply ramp, then holds the core's zero-current state on twelve nodes by `.ic` and releases it at 3.0, 3.3 and 3.6 V. tests/test_startup.py opens the start-up in a copy of the block's netlist, where the released current stays under 1 uA and the ramp's measure fails. The psrr bench drives the supply with 1 V AC at 1 MHz, and the settle bench steps each consumer by 1 V toward the other rail, each in its own window.
 
