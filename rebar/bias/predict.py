@@ -5,7 +5,14 @@
 import math
 from dataclasses import dataclass
 
-from rebar.bias.block import BRANCHES, PMOS_OUTPUTS, SINK_VOLTS, SOURCE_VOLTS, headroom
+from rebar.bias.block import (
+    B1_TOPPED,
+    BRANCHES,
+    PMOS_OUTPUTS,
+    SINK_VOLTS,
+    SOURCE_VOLTS,
+    headroom,
+)
 from rebar.bias.core import NMOS, PMOS
 from rebar.bias.mismatch import chain_sigma, pair_sigma
 from rebar.bias.model import interpolation
@@ -173,8 +180,8 @@ def f3db_two_node(loop, low=1e3, high=1e11, steps_per_decade=200):
     raise ValueError(f"the two-node gain stays above 0.707 up to {high:.3g} Hz")
 
 
-def bandwidth(block, models, iref):
-    """f3dB of b1 in MHz.
+def bandwidth(block, models, current=B1_TOPPED):
+    """f3dB of b1 in MHz at a current in b1, the ac bench's 100 uA unless given.
 
     C_in holds both gates, the input cascode's drain junction and the output
     of the ten pmos units that feed it. The input cascode's source node (its
@@ -183,7 +190,6 @@ def bandwidth(block, models, iref):
     their cascode, whose bulk stays on vss.
     """
     b1 = block.b1
-    current = 10 * iref
     gm = models.core.gm_id(current, b1.squares) * current
     gate = models.cgg(NMOS, b1.l) * b1.width * b1.l
     junction = drain_cap(b1, 1, models, NMOS)
@@ -340,7 +346,7 @@ def predict(final, block, models_at, supply_pct, corners, headroom_corners):
         models = models_at(corner)
         iref = result.simulated_ua * 1e-6
         rows["iref_ua"][corner.name] = result.simulated_ua
-        rows["f3db_mhz"][corner.name] = bandwidth(block, models, iref)
+        rows["f3db_mhz"][corner.name] = bandwidth(block, models)
         rows["rout_mohm"][corner.name] = output_resistances(block, models, iref)
         rows["supply_pct"][corner.name] = {"iref": supply_pct[corner.name],
                                            **supply(block, models, iref,
