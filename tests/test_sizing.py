@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import json
+import math
 from pathlib import Path
 
 import pytest
@@ -10,7 +11,15 @@ import pytest
 from rebar.bias import block, core, ngspice, sizing
 from rebar.bias.characterise import TableError, load_table
 from rebar.bias.corners import Corner, main_corners
-from rebar.bias.sizing import Design, Result, choose, crossing_misses, window_margin, worst
+from rebar.bias.sizing import (
+    Design,
+    Result,
+    choose,
+    choose_share,
+    crossing_misses,
+    window_margin,
+    worst,
+)
 from rebar.build import load_cases
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -28,8 +37,17 @@ def results(values, drifts=None):
             for index, (value, drift) in enumerate(zip(values, drifts))]
 
 
-def design(main, drifts=None, crossing=(10.0,)):
-    return Design(None, results(main, drifts), results(list(crossing)))
+def design(main, drifts=None, crossing=(10.0,), share=None):
+    return Design(None, results(main, drifts), results(list(crossing)), share)
+
+
+def hand_ohms(table, entry, point):
+    """R of a sizing table's R by hand: sheet times squares plus two heads a body, each part."""
+    total = 0.0
+    for part in entry.values():
+        figures = table[part["device"]][point]["w_um"][f"{part['w']:g}"]
+        total += part["units"] * (figures["rsh"] * part["l"] / part["w"] + 2 * figures["rhead"])
+    return total
 
 
 # ----------------------------------------------------------------------
@@ -84,6 +102,36 @@ def test_crossing_miss_takes_the_worst_side(crossing, miss):
     assert design([9.0], crossing=crossing).crossing_miss == pytest.approx(miss)
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_share_choice_takes_the_widest_least_margin_in_either_order(order):
+    # least margins over all points: 8 % (a crossing at 7.56 uA) against 6 %
+    # (a crossing at 12.22 uA); the narrower one drifts less and still loses
+    wide = design([9.0, 10.0], [0.0, 0.07], crossing=[7.56, 11.0], share=0.5)
+    narrow = design([9.0, 10.0], [0.0, 0.03], crossing=[8.0, 12.22], share=0.6)
+    assert wide.least_margin == pytest.approx(0.08)
+    assert narrow.least_margin == pytest.approx(0.06)
+    pair = [wide, narrow] if order == 0 else [narrow, wide]
+    assert choose_share(pair) is wide
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_share_choice_leaves_equal_margins_to_the_drift_in_either_order(order):
+    steady = design([9.0, 10.0], [0.0, 0.048], crossing=[7.56, 11.0], share=0.5)
+    drifting = design([9.0, 10.0], [0.0, -0.061], crossing=[7.5603, 11.0], share=0.525)
+    pair = [steady, drifting] if order == 0 else [drifting, steady]
+    assert choose_share(pair) is steady
+
+
+def test_share_under_five_percent_margin_is_refused():
+    # a main corner inside by 20 % does not hide a crossing 4.9 % from 13 uA
+    under = design([9.0, 10.0], crossing=[8.0, 12.363], share=0.45)
+    inside = design([9.0, 10.0], [0.0, 0.09], crossing=[8.0, 12.337], share=0.6)
+    assert under.margin > 0.05 and under.least_margin < 0.05
+    assert choose_share([under, inside]) is inside
+    with pytest.raises(core.SizingError, match="5% margin"):
+        choose_share([under])
+
+
 def test_crossing_misses_list_only_those_outside():
     found = crossing_misses(design([9.0], crossing=[6.99, 7.0, 13.0, 13.01]))
     assert [name for name, _, _ in found] == ["c0", "c3"]
@@ -126,15 +174,53 @@ def test_drift_at_hot_against_a_hand_product(run):
 
     def product(point, res_point, current):
         beta = table["mos"]["sg13_hv_nmos"][point]["l_um"]["2"]["beta_sq"]
-        rppd = table["rppd"][res_point]["w_um"][f"{resistor['w']:g}"]
-        ohms = resistor["units"] * (rppd["rsh"] * resistor["l"] / resistor["w"]
-                                    + 2 * rppd["rhead"])
-        return beta * ohms ** 2 * current
+        return beta * hand_ohms(table, resistor, res_point) ** 2 * current
 
     hand = product("tt_125", "typ_125", found["hot"].simulated_ua) \
         / product("tt_27", "typ_27", found["tt"].simulated_ua) - 1
     assert found["hot"].drift == pytest.approx(hand, rel=1e-9, abs=1e-12)
     assert found["hot"].drift < 0
+
+
+def ekv_iref(ohms, ispec, k, ut):
+    """iref of the core by the EKV law: I R = UT (v(IC1) - v(IC1 / K)), v = 2 ln(e^sqrt(IC) - 1).
+
+    It runs from the weak-inversion I R = UT ln K to the strong-inversion
+    I R = 2 UT sqrt(IC1) (1 - 1 / sqrt(K)).
+    """
+    def v(ic):
+        return 2 * math.log(math.expm1(math.sqrt(ic)))
+
+    low, high = 1e-9, 1e-3
+    for _ in range(200):
+        current = math.sqrt(low * high)
+        if current * ohms < ut * (v(current / ispec) - v(current / ispec / k)):
+            low = current
+        else:
+            high = current
+    return current
+
+
+def test_composite_core_at_hot_against_the_inversion_law(run):
+    # the committed core's R of both parts by hand at typ 125 C, M1's specific
+    # current from the table, and iref by the EKV law; the law of M1 at an
+    # inversion coefficient near 10 reads the core about 17 % low at hot
+    _, found = run
+    table = json.loads(TABLE.read_text())
+    sizes = json.loads(SIZES.read_text())["core"]
+    assert set(sizes["R"]) == {"rppd", "rsil"}
+    m1 = sizes["devices"]["M1"]
+    squares = m1["w"] * m1["fingers"] * m1["units"] / m1["l"]
+    ispec = table["mos"]["sg13_hv_nmos"]["tt_125"]["l_um"]["2"]["ispec_sq"] * squares
+    ut = 1.380649e-23 * (125 + 273.15) / 1.602176634e-19
+    simulated = found["hot"].simulated_ua * 1e-6
+
+    ohms = hand_ohms(table, sizes["R"], "typ_125")
+    assert abs(ekv_iref(ohms, ispec, sizes["k"], ut) / simulated - 1) < 0.25
+    # R without its rsil part, or twice R, falls outside the same bound
+    rppd_only = hand_ohms(table, {"rppd": sizes["R"]["rppd"]}, "typ_125")
+    for wrong in (rppd_only, 2 * ohms):
+        assert abs(ekv_iref(wrong, ispec, sizes["k"], ut) / simulated - 1) > 0.25
 
 
 def test_failing_core_deck_names_the_deck(tmp_path):
@@ -161,7 +247,8 @@ def test_missing_table_stops_the_sizing(tmp_path, monkeypatch, capsys):
 # Resistor figures of the drawn widths
 # ----------------------------------------------------------------------
 
-RSIL_PIECE = core.Resistor(2.0, 10.0, 2, rsil_w=sizing.RSIL_W, rsil_l=4.0)
+RSIL_PIECE = core.Resistor(2.0, 10.0, 2, rsil_w=sizing.RSIL_W, rsil_l=4.0, rsil_units=1)
+COMPOSITE = core.Resistor(2.0, 13.685, 2, rsil_w=0.5, rsil_l=36.945, rsil_units=7)
 
 
 def test_rsil_piece_takes_the_figures_of_its_width():
@@ -201,6 +288,81 @@ def test_garbled_rsil_figure_stops_the_resistance(value):
         sizing.resistance(table, RSIL_PIECE, "typ", 27)
 
 
+def test_composite_resistance_against_a_hand_sum():
+    # wcs at -40 C: 2 rppd bodies of 2 x 13.685 um and 7 rsil bodies of
+    # 0.5 x 36.945 um, each body its sheet times its squares plus two heads
+    table = load_table()
+    rppd = table["rppd"]["wcs_-40"]["w_um"]["2"]
+    rsil = table["rsil"]["wcs_-40"]["w_um"]["0.5"]
+    rppd_part = 2 * (rppd["rsh"] * 13.685 / 2 + 2 * rppd["rhead"])
+    rsil_part = 7 * (rsil["rsh"] * 36.945 / 0.5 + 2 * rsil["rhead"])
+    assert sizing.resistance_parts(table, COMPOSITE, "wcs", -40) == \
+        pytest.approx((rppd_part, rsil_part), rel=1e-12)
+    assert sizing.resistance(table, COMPOSITE, "wcs", -40) == \
+        pytest.approx(rppd_part + rsil_part, rel=1e-12)
+    # the fourteen rsil heads, a few per cent of the rsil part, are counted
+    assert 14 * rsil["rhead"] > 0.02 * rsil_part
+    without_heads = rppd_part + 7 * rsil["rsh"] * 36.945 / 0.5
+    assert sizing.resistance(table, COMPOSITE, "wcs", -40) - without_heads == \
+        pytest.approx(14 * rsil["rhead"], rel=1e-9)
+
+
+@pytest.mark.parametrize("key", ["rsh", "rhead"])
+def test_missing_rsil_figure_stops_the_composite(key):
+    table = load_table()
+    del table["rsil"]["wcs_125"]["w_um"]["0.5"][key]
+    assert sizing.resistance(table, COMPOSITE, "typ", 27) > 0
+    with pytest.raises(TableError, match=f"lacks rsil/wcs_125/w_um/0.5/{key};"):
+        sizing.resistance(table, COMPOSITE, "wcs", 125)
+
+
+def test_composite_without_rsil_figures_is_refused():
+    rppd = {"rsh": 258.0, "rhead": 17.5}
+    assert COMPOSITE.resistance(rppd, {"rsh": 6.7, "rhead": 9.0}) > 0
+    with pytest.raises(core.SizingError, match="rsil figures"):
+        COMPOSITE.resistance(rppd)
+
+
+def test_composite_netlist_has_an_instance_per_body():
+    lines = COMPOSITE.netlist("rtop", "vss_ref", "0")
+    assert len(lines) == 2 + 7
+    assert not any(" m=" in line for line in lines)
+    assert lines[0].startswith("xr1 rtop r1 0 rppd w=2.0000u l=13.6850u")
+    assert lines[1].startswith("xr2 r1 rmid 0 rppd")
+    assert lines[2].startswith("xrsil1 rmid s1 0 rsil w=0.5000u l=36.9450u")
+    assert lines[-1].startswith("xrsil7 s6 vss_ref 0 rsil")
+    # a pure-rppd R keeps its chain from top to bottom
+    assert core.Resistor(2.0, 18.485, 3).netlist("rtop", "vss_ref", "0") == [
+        "xr1 rtop r1 0 rppd w=2.0000u l=18.4850u b=0",
+        "xr2 r1 r2 0 rppd w=2.0000u l=18.4850u b=0",
+        "xr3 r2 vss_ref 0 rppd w=2.0000u l=18.4850u b=0"]
+
+
+def test_sizing_table_round_trips_the_composite():
+    entry = sizing.resistor_sizes(COMPOSITE)
+    assert entry == {"rppd": {"device": "rppd", "w": 2.0, "l": 13.685, "units": 2},
+                     "rsil": {"device": "rsil", "w": 0.5, "l": 36.945, "units": 7}}
+    assert core.resistor_from(entry) == COMPOSITE
+    pure = core.Resistor(2.0, 18.485, 3)
+    assert set(sizing.resistor_sizes(pure)) == {"rppd"}
+    assert core.resistor_from(sizing.resistor_sizes(pure)) == pure
+
+
+@pytest.mark.parametrize("share", [0.0, 0.33, 0.5, 0.7])
+def test_share_holds_at_typ_27_in_bodies_of_the_limits(share):
+    table = load_table()
+    base = committed()
+    found = sizing.with_share(base, table, share, 7200.0).resistor
+    choices = core.Choices()
+    assert sizing.resistance(table, found, "typ", 27) == pytest.approx(7200.0, rel=2e-3)
+    assert sizing.share_of(table, found) == pytest.approx(share, abs=2e-3)
+    assert found.l <= choices.rppd_unit_most and found.w == choices.rppd_w
+    if share:
+        assert found.rsil_l <= choices.rsil_unit_most and found.rsil_w == 0.5
+    else:
+        assert not found.has_rsil
+
+
 def test_rsil_width_missing_from_the_table_stops_the_sizing(tmp_path, monkeypatch, capsys):
     table = json.loads(TABLE.read_text())
     del table["rsil"]["bcs_125"]["w_um"]["0.5"]
@@ -225,11 +387,17 @@ def test_cells_follow_the_sizing_table():
         assert (spec.kind, spec.device) == (kind, device)
         assert (spec.w, spec.l, spec.fingers) == (fet["w"], fet["l"], fet["fingers"])
         assert list(spec.ratio) == ratio(sizes["core"]["k"])
-    resistor = cells["bias_core_rppd"]
-    wanted = sizes["core"]["R"]
-    assert (resistor.w, resistor.l, resistor.ratio) == (wanted["w"], wanted["l"],
-                                                       (wanted["units"],))
-    assert len(cells) == len(sizing.CELLS) + 1
+    parts = sizes["core"]["R"]
+    assert set(parts) == {"rppd", "rsil"}
+    for part, wanted in parts.items():
+        resistor = cells[f"bias_core_{part}"]
+        assert (resistor.kind, resistor.device) == ("unit_array", wanted["device"])
+        assert (resistor.w, resistor.l, resistor.ratio) == (wanted["w"], wanted["l"],
+                                                           (wanted["units"],))
+        # a dummy at each end, as the rppd case has
+        assert resistor.dummies == cells["bias_core_rppd"].dummies
+    assert (parts["rsil"]["w"], parts["rsil"]["device"]) == (0.5, "rsil")
+    assert len(cells) == len(sizing.CELLS) + len(parts)
 
 
 def test_every_copy_is_a_unit_of_its_mirror():
@@ -263,14 +431,20 @@ def test_pair_of_the_core_is_m1_with_k_units_of_m2():
 def test_every_predicted_crossing_miss_is_pending():
     import re
     report = (ROOT / "doc" / "reports" / "sizing.rst").read_text()
-    section = report[report.index("6. Crossings that miss row 1"):report.index("7. Rest of the block")]
-    missed = {corner: (hand, simulated) for corner, hand, simulated in
-              re.findall(r"   \* - (\S+)\n     - ([\d.]+)\n     - ([\d.]+)", section)}
+    section = report[report.index("6. Share of rsil in R"):report.index("7. Rest of the block")]
     pending = {}
     for line in (ROOT / "signoff" / "pending").read_text().splitlines():
-        found = re.match(r"rebar:sizing:iref:(\S+)\s+hand ([\d.]+) uA, core alone ([\d.]+) uA", line)
-        if found:
+        if line.startswith("rebar:sizing:iref"):
+            found = re.match(r"rebar:sizing:iref:(\S+)\s+hand ([\d.]+) uA, core alone "
+                             r"([\d.]+) uA", line)
+            assert found, line
             pending[found.group(1)] = found.group(2, 3)
+    if "Every crossing meets row 1 with the chosen core." in section:
+        assert pending == {}
+        return
+    table = section[section.index("still miss row 1"):]
+    missed = {corner: (hand, simulated) for corner, hand, simulated in
+              re.findall(r"   \* - (\S+)\n     - ([\d.]+)\n     - ([\d.]+)", table)}
     assert missed and pending == missed
 
 

@@ -60,36 +60,79 @@ def fet_for(squares, l, finger_most=10.0, finger_least=0.3):
 
 @dataclass(frozen=True)
 class Resistor:
-    """rppd bodies in series, units of w by l, with an rsil piece if any."""
+    """R of the core: rppd bodies of w by l in units, then rsil bodies in series.
+
+    The rsil group is rsil_units bodies of rsil_w by rsil_l; without units
+    R is rppd alone. Every body of either group carries two heads.
+    """
     w: float
     l: float
     units: int
     rsil_w: float = 0.0
     rsil_l: float = 0.0
+    rsil_units: int = 0
 
     @property
     def squares(self):
         return self.units * self.l / self.w
 
+    @property
+    def has_rsil(self):
+        return self.rsil_units > 0
+
     def netlist(self, top, bottom, bulk):
-        nets = [top] + [f"r{k}" for k in range(1, self.units)] + [bottom]
-        if self.rsil_l:
-            nets[-1] = "rsil_top"
-        lines = [f"xr{k} {nets[k - 1]} {nets[k]} {bulk} rppd w={self.w:.4f}u l={self.l:.4f}u b=0"
-                 for k in range(1, self.units + 1)]
-        if self.rsil_l:
-            lines.append(f"xrsil rsil_top {bottom} {bulk} rsil w={self.rsil_w:.4f}u "
-                         f"l={self.rsil_l:.4f}u b=0")
+        """Instance lines, one per body, since no m= is put on an instance.
+
+        The rppd bodies run from top, the rsil bodies to bottom, joined at
+        rmid where R has both.
+        """
+        joint = "rmid" if self.has_rsil and self.units else bottom
+        lines = _chain("xr", "r", top, joint, bulk, "rppd", self.w, self.l, self.units)
+        if self.has_rsil:
+            start = joint if self.units else top
+            lines += _chain("xrsil", "s", start, bottom, bulk, "rsil", self.rsil_w, self.rsil_l,
+                            self.rsil_units)
         return lines
 
     def resistance(self, rppd, rsil=None):
         """Resistance at one point from the figures of rppd at w and rsil at rsil_w."""
-        body = self.units * (rppd["rsh"] * self.l / self.w + 2 * rppd["rhead"])
-        if self.rsil_l:
+        return sum(self.parts(rppd, rsil))
+
+    def parts(self, rppd, rsil=None):
+        """(rppd, rsil) resistance at one point, two heads on every body."""
+        rppd_part = self.units * (rppd["rsh"] * self.l / self.w + 2 * rppd["rhead"])
+        rsil_part = 0.0
+        if self.has_rsil:
             if rsil is None:
-                raise SizingError("an rsil piece needs the rsil figures of the table")
-            body += rsil["rsh"] * self.rsil_l / self.rsil_w + 2 * rsil["rhead"]
-        return body
+                raise SizingError("an rsil group needs the rsil figures of the table")
+            rsil_part = self.rsil_units * (rsil["rsh"] * self.rsil_l / self.rsil_w
+                                           + 2 * rsil["rhead"])
+        return rppd_part, rsil_part
+
+
+def _chain(prefix, inner, top, bottom, bulk, model, w, l, units):
+    """units bodies in series from top to bottom, inner nets named inner1, inner2, ..."""
+    nets = [top] + [f"{inner}{k}" for k in range(1, units)] + [bottom]
+    return [f"{prefix}{k} {nets[k - 1]} {nets[k]} {bulk} {model} w={w:.4f}u l={l:.4f}u b=0"
+            for k in range(1, units + 1)]
+
+
+def series_bodies(target, figures, w, longest, shortest=GRID_UM):
+    """(units, body length) of equal bodies of width w in series that make target Ohm.
+
+    figures are the sheet and head figures of the kind at w; the fewest
+    units whose bodies are no longer than longest are taken.
+    """
+    per_square = figures["rsh"] / w
+    units = 1
+    while True:
+        body = (target / units - 2 * figures["rhead"]) / per_square
+        if body < shortest:
+            raise SizingError(f"R of {target:.4g} Ohm is under the heads of {units} bodies "
+                              f"{w:g} um wide, or leaves a body under {shortest:g} um")
+        if body <= longest:
+            return units, on_grid(body)
+        units += 1
 
 
 # ----------------------------------------------------------------------
@@ -241,6 +284,8 @@ class Choices:
     margin: float = 0.10          # V above VDS,sat of every held device
     rppd_w: float = 2.0
     rppd_unit_most: float = 20.0  # longest rppd body
+    rsil_w: float = 0.5           # the least rsil width (Rsil.a)
+    rsil_unit_most: float = 40.0  # longest rsil body, so that the rsil cell stays one short row
 
 
 def size_core(iref, ic1, k, nmos, pmos, rppd, choices=Choices(), vdd=3.3, level=""):
@@ -254,16 +299,8 @@ def size_core(iref, ic1, k, nmos, pmos, rppd, choices=Choices(), vdd=3.3, level=
 
     # resistor, in bodies of equal length
     target = resistance_for(iref, ic1, k, ut)
-    per_square = rppd["rsh"] / choices.rppd_w
-    units = 1
-    while True:
-        body = (target / units - 2 * rppd["rhead"]) / per_square
-        if body <= 0:
-            raise SizingError(f"R of {target:.4g} Ohm is under the heads of {units} rppd")
-        if body <= choices.rppd_unit_most:
-            break
-        units += 1
-    resistor = Resistor(choices.rppd_w, on_grid(body), units)
+    units, body = series_bodies(target, rppd, choices.rppd_w, choices.rppd_unit_most)
+    resistor = Resistor(choices.rppd_w, body, units)
 
     pmos_fet = fet_for(pmos.squares_for(iref, choices.ic_pmos), choices.l_pmos)
     cascode = fet_for(nmos.squares_for(iref, choices.ic_cascode), choices.l_cascode)
@@ -311,8 +348,24 @@ def from_sizes(sizes):
         entry = devices[name]
         return Fet(entry["w"], entry["l"], entry["fingers"], entry["units"])
 
-    resistor = sizes["R"]
     return Core(sizes["iref_ua"] * 1e-6, sizes["k"], fet("M1"), fet("M3"), fet("M1C"),
-                fet("MBN"), fet("MBP"),
-                Resistor(resistor["w"], resistor["l"], resistor["units"]), sizes["level"],
+                fet("MBN"), fet("MBP"), resistor_from(sizes["R"]), sizes["level"],
                 {"ic1": sizes["ic1"]})
+
+
+def resistor_from(entry):
+    """The Resistor of a sizing table's R: an rppd part and, if any, an rsil part."""
+    try:
+        rppd = entry["rppd"]
+        rsil = entry.get("rsil")
+        if rppd["device"] != "rppd" or (rsil is not None and rsil["device"] != "rsil"):
+            raise SizingError(f"R's parts name the devices {rppd['device']} and "
+                              f"{rsil and rsil['device']}, where rppd and rsil are expected")
+        resistor = Resistor(rppd["w"], rppd["l"], rppd["units"])
+        if rsil is not None:
+            resistor = replace(resistor, rsil_w=rsil["w"], rsil_l=rsil["l"],
+                               rsil_units=rsil["units"])
+        return resistor
+    except (KeyError, TypeError) as error:
+        raise SizingError(f"the sizing table's R has no usable rppd and rsil parts "
+                          f"({error!r})") from None

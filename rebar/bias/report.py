@@ -2,9 +2,11 @@
 # rebar/bias/report.py  sizing report of the bias generator
 # ----------------------------------------------------------------------
 
+import math
+
 from rebar.bias.block import RAMP_US
 from rebar.bias.characterise import RES_WIDTHS, RESISTORS, resistor_entry
-from rebar.bias.core import NMOS, PMOS
+from rebar.bias.core import NMOS, PMOS, Choices
 from rebar.bias.corners import crossings, main_corners
 
 RULER = "-" * 76
@@ -139,12 +141,17 @@ def spread_of(results):
     return max(values) / min(values)
 
 
-def attempts(chosen, tried):
+def attempts(chosen, tried, rppd_core):
     lines = _section(5, "Attempts at the crossings")
-    lines += [f"Each attempt below starts from the design chosen in Section 4 and is",
-              "judged by the same rules: row 1 at the five corners with 5 % margin,",
-              "then the least drift, then the least crossing miss.", ""]
-    rows = [["chosen design", "as Section 4", f"{chosen.margin * 100:.1f} %",
+    lines += [f"Each attempt below starts from the design that Section 3 chose,",
+              f"'{chosen.core.level}' with K = {chosen.core.k}, and is judged by the same rules:",
+              "row 1 at the five corners with 5 % margin, then the least drift, then",
+              "the least crossing miss. The attempts are the record of the pure-rppd",
+              "core. The best of them with R in rppd alone,",
+              f"'{rppd_core.core.level}' with K = {rppd_core.core.k}, gives the devices, the level and K",
+              "of the share sweep of Section 6. The last two attempts, a third of R",
+              f"in one rsil piece at K = {chosen.core.k}, are taken up by that sweep.", ""]
+    rows = [["chosen design", "as Section 3", f"{chosen.margin * 100:.1f} %",
              f"{chosen.drift * 100:.1f} %", f"{spread_of(chosen.crossing):.3f}",
              f"{chosen.crossing_miss * 100:.1f} %", "", ""]]
     for attempt in tried:
@@ -175,17 +182,88 @@ def chosen_design(final, reason, sizes):
     for name, fet in sizes["devices"].items():
         rows.append([name, fet["device"], f"{fet['w']:g}", f"{fet['l']:g}", str(fet["fingers"]),
                      str(fet["units"])])
-    resistor = sizes["R"]
-    rows.append(["R", "rppd", f"{resistor['w']:g}", f"{resistor['l']:g}", "",
-                 str(resistor["units"])])
+    for part, entry in sizes["R"].items():
+        rows.append([f"R, {part} part", entry["device"], f"{entry['w']:g}", f"{entry['l']:g}",
+                     "", str(entry["units"])])
     lines += _table(["Device", "Kind", "W (um)", "L (um)", "Fingers", "Units"], rows)
     return lines
 
 
-def misses(final, found):
-    lines = _section(6, "Crossings that miss row 1")
+def _sheet_change(table, kind, width):
+    """Mean temperature coefficient of the sheet from -40 to 125 C at typ, and wcs over typ."""
+    def sheet(point):
+        return resistor_entry(table, kind, point, width)["rsh"]
+    slope = (sheet("typ_125") - sheet("typ_-40")) / (sheet("typ_27") * 165)
+    return slope, sheet("wcs_27") / sheet("typ_27") - 1
+
+
+def shares(table, sweep, found, choices=Choices()):
+    """The share sweep of rsil in R, the chosen R and the crossings that still miss."""
+    lines = _section(6, "Share of rsil in R")
+    core = sweep.base.core
+    best, parts, margin = sweep.chosen, sweep.parts, sweep.margin
+    low, high = sweep.window
+    centre = math.sqrt(low * high)
+    rppd_tc, rppd_wcs = _sheet_change(table, "rppd", choices.rppd_w)
+    rsil_tc, rsil_wcs = _sheet_change(table, "rsil", choices.rsil_w)
+    lines += [
+        "The sheet of rsil rises by "
+        f"{rsil_tc * 1e6:.0f} ppm/K from -40 to 125 C and that of rppd by",
+        f"{rppd_tc * 1e6:.0f} ppm/K (Section 2), so a part of R in rsil lets R rise at hot,",
+        "where beta of M1 falls, and fall at cold. The kit's resistor corners",
+        f"move both kinds one way, wcs by {rppd_wcs * 100:+.0f} % for rppd and {rsil_wcs * 100:+.0f} % for rsil",
+        "at 27 C, so rsil does not narrow the spread of the resistor corners.",
+        "Each design below keeps the devices of the pure-rppd core of Section 5,",
+        f"'{core.level}', with M1 at an inversion coefficient of {core.notes['ic1']:.2f} and",
+        f"K = {core.k}, and puts the given share of R at typ 27 C in rsil,",
+        f"{choices.rsil_w:g} um wide in equal bodies of at most {choices.rsil_unit_most:g} um, and the rest in rppd,",
+        f"{choices.rppd_w:g} um wide in equal bodies of at most {choices.rppd_unit_most:g} um, with the two heads",
+        "of every body counted. R is then scaled, both parts",
+        "together so that the share holds, until the geometric middle of the",
+        "least and greatest simulated iref over the five corners and the sixteen",
+        f"crossings sits within 0.1 % of sqrt({low:g} x {high:g}) = {centre:.2f} uA. The first step takes",
+        "iref as 1 / R, and each later one the slope of ln iref against ln R of",
+        "the last two runs. The share with the widest least margin to row 1",
+        f"over the 21 points is chosen, at least {margin * 100:g} %, then the one with the least",
+        "drift, both compared at the report's 0.1 %. The drift is that of",
+        "Sections 3 to 5, beta R^2 iref over the five corners with beta of M1",
+        "and R from the table.",
+        "",
+        "Every figure of this section was made by ``python -m rebar.bias.sizing``,",
+        "the core alone in ngspice at every point, under build/bias/shares.",
+        "The shares are listed below with R at typ 27 C, the max over min of",
+        "iref over the sixteen crossings, the least margin to row 1 over all 21",
+        "points and the worst drift over the five corners.",
+        "",
+    ]
+    rows = []
+    for design in sweep.designs:
+        verdict = ("chosen" if design is best else
+                   f"under {margin * 100:g} % margin" if design.least_margin < margin else "")
+        rows.append([f"{design.share:g}", f"{parts[design.share][2]:.0f}",
+                     f"{spread_of(design.crossing):.3f}",
+                     f"{design.least_margin * 100:+.1f} %", f"{design.drift * 100:.1f} %",
+                     verdict])
+    lines += _table(["rsil share of R", "R at typ 27 C (Ohm)", "Crossings max/min",
+                     "Least margin, 21 points", "Worst drift, five corners", "Verdict"], rows)
+
+    rppd_ohm, rsil_ohm, total = parts[best.share]
+    resistor = best.core.resistor
+    lines += [f"A share of {best.share:g} gives the widest least margin,",
+              f"{best.least_margin * 100:.1f} %, so R is {total:.0f} Ohm at typ 27 C in the two parts",
+              "listed below, each a row of equal bodies in series with the two heads",
+              "of every body in its resistance.", ""]
+    rows = [["rppd", f"{resistor.w:g}", f"{resistor.l:g}", str(resistor.units),
+             f"{rppd_ohm:.1f}", f"{rppd_ohm / total:.3f}"]]
+    if resistor.has_rsil:
+        rows.append(["rsil", f"{resistor.rsil_w:g}", f"{resistor.rsil_l:g}",
+                     str(resistor.rsil_units), f"{rsil_ohm:.1f}", f"{rsil_ohm / total:.3f}"])
+    rows.append(["R", "", "", "", f"{total:.1f}", "1.000"])
+    lines += _table(["Part", "W (um)", "L (um)", "Units", "At typ 27 C (Ohm)",
+                     "Share of R"], rows)
+
     if not found:
-        return lines + ["Every crossing meets row 1.", ""]
+        return lines + ["Every crossing meets row 1 with the chosen core.", ""]
     lines += ["The crossings below still miss row 1 with the chosen core. Each is",
               "listed in signoff/pending under rebar:sizing:iref with its figures.", ""]
     rows = [[corner, f"{predicted:.2f}", f"{simulated:.2f}"] for corner, predicted, simulated in found]
@@ -193,7 +271,7 @@ def misses(final, found):
 
 
 def report(table, designs, chosen, tried, final, reason, sizes, found, tracked, prediction,
-           block_sizes, limits, simulated):
+           block_sizes, limits, simulated, sweep):
     lines = [
         ".. " + "-" * 70,
         ".. doc/reports/sizing.rst  sizing report of the bias generator",
@@ -208,10 +286,12 @@ def report(table, designs, chosen, tried, final, reason, sizes, found, tracked, 
     core = final.core
     lines += [
         f"The core is a cascoded constant-gm reference. M1 is an nmos diode and",
-        f"M2 its copy of K = {core.k} units with the rppd R under its source, and a",
-        "cascoded pmos mirror closes the loop, with its diode on the M2 side. Both",
-        "sides are cascoded, and the cascode gates vcn and vcp are set by diodes",
-        "fed from a third pmos output and an nmos copy of M1. The chosen core",
+        f"M2 its copy of K = {core.k} units with R, rppd and rsil in series, under its",
+        "source, and a cascoded pmos mirror closes the loop, with its diode on",
+        "the M2 side. Both sides are cascoded, and the cascode gates vcn and vcp",
+        "are set by diodes fed from a third pmos output and an nmos copy of M1.",
+        (f"A share of {final.share:g} of R at typ 27 C is rsil. The chosen core"
+         if final.core.resistor.has_rsil else "R is rppd alone. The chosen core"),
         f"runs M1 at an inversion coefficient of {core.notes['ic1']:.2f} at tt and",
         f"gives {final.main[0].simulated_ua:.2f} uA at tt, and beta R^2 iref drifts by",
         f"{final.drift * 100:.1f} % at worst over the five corners.",
@@ -225,8 +305,8 @@ def report(table, designs, chosen, tried, final, reason, sizes, found, tracked, 
     lines += characterisation(table)
     lines += trade(designs, tracked)
     lines += chosen_design(final, reason, sizes)
-    lines += attempts(chosen, tried)
-    lines += misses(final, found)
+    lines += attempts(chosen, tried, sweep.base)
+    lines += shares(table, sweep, found)
     lines += block_sections(prediction, block_sizes, limits)
     lines += simulated_section(prediction, final, simulated)
     return "\n".join(lines) + "\n"

@@ -16,12 +16,14 @@ from rebar.bias.core import (
     NMOS,
     PMOS,
     Choices,
+    Resistor,
     SizingError,
     deck,
     figures,
     hand_iref,
     nodesets,
     on_grid,
+    series_bodies,
     size_core,
 )
 from rebar.bias.corners import crossings, main_corners, typical as typical_corner
@@ -51,6 +53,7 @@ MARGIN     = 0.05                 # wanted at both ends of row 1 at the five cor
 LEVELS     = (0.3, 1.0, 4.0, 16.0, 50.0)
 K          = 4
 CENTRINGS  = 3                    # runs that move R to the centre of the window
+SHARES     = (0.0, 0.33, 0.45, 0.5, 0.525, 0.6, 0.7)   # of R in rsil, at typ 27 C
 
 
 # ----------------------------------------------------------------------
@@ -62,9 +65,14 @@ def resistor_point(table, kind, res, temp, width):
 
 
 def resistance(table, resistor, res, temp):
+    return sum(resistance_parts(table, resistor, res, temp))
+
+
+def resistance_parts(table, resistor, res, temp):
+    """(rppd, rsil) resistance of R at one point, from the figures of their drawn widths."""
     rppd = resistor_point(table, "rppd", res, temp, resistor.w)
-    rsil = resistor_point(table, "rsil", res, temp, resistor.rsil_w) if resistor.rsil_l else None
-    return resistor.resistance(rppd, rsil)
+    rsil = resistor_point(table, "rsil", res, temp, resistor.rsil_w) if resistor.has_rsil else None
+    return resistor.parts(rppd, rsil)
 
 
 # ----------------------------------------------------------------------
@@ -157,10 +165,16 @@ class Design:
     core: object
     main: list
     crossing: list
+    share: object = None     # of R in rsil at typ 27 C, where the share sweep made it
 
     @property
     def margin(self):
         return window_margin([result.simulated_ua for result in self.main])
+
+    @property
+    def least_margin(self):
+        """Least margin to row 1 over the five corners and the sixteen crossings."""
+        return window_margin([result.simulated_ua for result in self.main + self.crossing])
 
     @property
     def drift(self):
@@ -173,6 +187,7 @@ class Design:
 
 
 DRIFT_STEP = 0.001                # drifts are compared at the report's 0.1 %
+MARGIN_STEP = 0.001               # and so are margins
 
 
 def choose(designs, margin=MARGIN):
@@ -260,7 +275,8 @@ def attempts(chosen, table, choices=Choices(), folder=RUNS):
     total = resistor.resistance(rppd)
     rsil_l = on_grid((total / 3 - 2 * rsil["rhead"]) * RSIL_W / rsil["rsh"])
     kept_rppd = replace(resistor, l=on_grid(resistor.l * 2 / 3))
-    core = replace(chosen.core, resistor=replace(kept_rppd, rsil_w=RSIL_W, rsil_l=rsil_l))
+    core = replace(chosen.core, resistor=replace(kept_rppd, rsil_w=RSIL_W, rsil_l=rsil_l,
+                                                 rsil_units=1))
     for centre_on in (None, "crossings"):
         design = finished(core, table, choices, folder / f"attempt_rsil_{centre_on or 'main'}",
                           centre_on)
@@ -271,18 +287,11 @@ def attempts(chosen, table, choices=Choices(), folder=RUNS):
     return found
 
 
-RSIL_W = 0.5
+RSIL_W = Choices().rsil_w
 
 
 def _judged(name, change, design, chosen):
-    """Kept only where the rules of the choice rank it above the chosen design.
-
-    A design with an rsil piece is never kept, because the library draws no
-    rsil cell; its figures are still recorded.
-    """
-    if design.core.resistor.rsil_l and choose([chosen, design]) is design:
-        return Attempt(name, change, design, False,
-                       "ranks above the chosen design, but the library draws no rsil cell")
+    """Kept only where the rules of the choice rank it above the chosen design."""
     if design.margin < MARGIN:
         return Attempt(name, change, design, False,
                        f"row 1 margin {design.margin:.1%} at the five corners, under 5 %")
@@ -293,13 +302,141 @@ def _judged(name, change, design, chosen):
             reason = (f"crossing miss {design.crossing_miss:.1%} over the chosen "
                       f"{chosen.crossing_miss:.1%}")
         return Attempt(name, change, design, False, reason)
+    if design.core.resistor.has_rsil:
+        return Attempt(name, change, design, True,
+                       "ranks above the chosen design; the share sweep of Section 6 "
+                       "sets the rsil part of R")
     return Attempt(name, change, design, True, "ranks above the chosen design")
 
 
 def final(chosen, tried):
-    """The chosen design, or a kept attempt that the rules rank above it."""
-    kept = [attempt.design for attempt in tried if attempt.kept]
+    """The pure-rppd core: the chosen design, or a kept rppd attempt ranked above it.
+
+    The attempts are the record of the pure-rppd core, whose level and K
+    the share sweep takes; an attempt with an rsil piece is one point of
+    that sweep, which sizes the rsil part of R itself.
+    """
+    kept = [attempt.design for attempt in tried
+            if attempt.kept and not attempt.design.core.resistor.has_rsil]
     return choose([chosen, *kept])
+
+
+# ----------------------------------------------------------------------
+# Share of rsil in R
+# ----------------------------------------------------------------------
+
+CENTRE_TOLERANCE = 1e-3           # of ln(middle / centre), about 0.1 % of the centre
+CENTRINGS_MOST = 8
+
+
+def with_share(core, table, share, total, choices=Choices()):
+    """The core with an R of total Ohm at typ 27 C, the share of it in rsil.
+
+    Each part is drawn in equal bodies of its kind's width, rppd no longer
+    than rppd_unit_most and rsil no longer than rsil_unit_most, every body
+    with its two heads.
+    """
+    if not 0 <= share < 1:
+        raise SizingError(f"an rsil share of {share:g} leaves no rppd part")
+    point = typical_corner()
+    rppd = resistor_point(table, "rppd", point.res, point.temp, choices.rppd_w)
+    units, body = series_bodies(total * (1 - share), rppd, choices.rppd_w,
+                                choices.rppd_unit_most)
+    resistor = Resistor(choices.rppd_w, body, units)
+    if share > 0:
+        rsil = resistor_point(table, "rsil", point.res, point.temp, choices.rsil_w)
+        rsil_units, rsil_body = series_bodies(total * share, rsil, choices.rsil_w,
+                                              choices.rsil_unit_most)
+        resistor = replace(resistor, rsil_w=choices.rsil_w, rsil_l=rsil_body,
+                           rsil_units=rsil_units)
+    return replace(core, resistor=resistor)
+
+
+def share_of(table, resistor, point=None):
+    """The rsil share of R at a point of the table, typ 27 C unless given."""
+    point = point or typical_corner()
+    rppd, rsil = resistance_parts(table, resistor, point.res, point.temp)
+    return rsil / (rppd + rsil)
+
+
+def share_design(base, table, share, choices=Choices(), folder=RUNS):
+    """A core with the share of R in rsil, R centred on the 21 points.
+
+    R is scaled, both parts together, until the geometric middle of the
+    least and greatest simulated iref over the five corners and the
+    sixteen crossings sits on sqrt(7 * 13) uA. The first step takes iref
+    as 1 / R, the weak-inversion law, and each later one the slope of
+    ln iref against ln R between the last two runs.
+    """
+    point = typical_corner()
+    mains, crosses = main_corners(), crossings()
+    centre = math.sqrt(ROW1[0] * ROW1[1])
+    total = resistance(table, base.resistor, point.res, point.temp)
+    runs = []
+    for attempt in range(CENTRINGS_MOST):
+        core = with_share(base, table, share, total, choices)
+        drawn = resistance(table, core.resistor, point.res, point.temp)
+        results = evaluate(core, mains + crosses, table, choices, folder / f"centre{attempt}")
+        values = [result.simulated_ua for result in results]
+        offset = math.log(math.sqrt(min(values) * max(values)) / centre)
+        runs.append((abs(offset), attempt, core, results))
+        if abs(offset) < CENTRE_TOLERANCE:
+            break
+        slope = -1.0
+        if len(runs) > 1 and math.log(drawn / previous[0]) != 0:
+            found = (offset - previous[1]) / math.log(drawn / previous[0])
+            slope = found if found < -0.2 else slope
+        previous = (drawn, offset)
+        total = drawn * math.exp(-offset / slope)
+    miss, _, core, results = min(runs, key=lambda run: run[:2])
+    if miss >= CENTRE_TOLERANCE:
+        raise SizingError(f"R with {share:g} of it in rsil did not centre iref within "
+                          f"{CENTRINGS_MOST} runs, {miss:.2%} off at best")
+    level = f"{base.level}, rsil {share:g}" if share else base.level
+    return Design(replace(core, level=level), results[:len(mains)], results[len(mains):],
+                  share)
+
+
+@dataclass(frozen=True)
+class Sweep:
+    """Designs of each share of R in rsil, the chosen one and what they started from."""
+    designs: list
+    chosen: object
+    base: object              # the pure-rppd design whose devices, level and K they keep
+    parts: dict               # share: (rppd, rsil, total) Ohm at typ 27 C
+    window: tuple = ROW1
+    margin: float = MARGIN
+
+
+def share_sweep(base, table, shares=SHARES, choices=Choices(), folder=RUNS):
+    """One centred design for each share of R in rsil, at the level and K of base."""
+    return [share_design(base, table, share, choices, folder / f"share_{share:g}")
+            for share in shares]
+
+
+def sweep_of(base, table, folder=RUNS, shares=SHARES):
+    """The share sweep from a pure-rppd design and the share it chooses."""
+    designs = share_sweep(base.core, table, shares, folder=folder)
+    point = typical_corner()
+    parts = {}
+    for design in designs:
+        rppd, rsil = resistance_parts(table, design.core.resistor, point.res, point.temp)
+        parts[design.share] = (rppd, rsil, rppd + rsil)
+    return Sweep(designs, choose_share(designs), base, parts)
+
+
+def choose_share(designs, margin=MARGIN):
+    """The widest least margin over the 21 points, then the least drift.
+
+    Both are compared at the report's resolution of 0.1 %; of equals the
+    first is taken.
+    """
+    eligible = [design for design in designs if design.least_margin >= margin]
+    if not eligible:
+        raise SizingError(f"no share of rsil meets row 1 at the five corners and the "
+                          f"crossings with {margin:.0%} margin")
+    return min(eligible, key=lambda design: (-round(design.least_margin / MARGIN_STEP),
+                                             round(design.drift / DRIFT_STEP)))
 
 
 def tracking(table, core, choices=Choices()):
@@ -357,16 +494,24 @@ def core_sizes(design):
         "MBN": fet_entry(core.bias_n, NMOS),
         "MBP": fet_entry(core.bias_p, PMOS),
     }
-    resistor = core.resistor
     return {
         "level":   core.level,
         "ic1":     round(core.notes["ic1"], 4),
         "iref_ua": round(core.iref * 1e6, 4),
         "k":       core.k,
         "devices": devices,
-        "R":       {"device": "rppd", "w": round(resistor.w, 4), "l": round(resistor.l, 4),
-                    "units": resistor.units},
+        "R":       resistor_sizes(core.resistor),
     }
+
+
+def resistor_sizes(resistor):
+    """R of sizes.json: an entry per part, rppd first, then rsil where R has it."""
+    parts = {"rppd": {"device": "rppd", "w": round(resistor.w, 4), "l": round(resistor.l, 4),
+                      "units": resistor.units}}
+    if resistor.has_rsil:
+        parts["rsil"] = {"device": "rsil", "w": round(resistor.rsil_w, 4),
+                         "l": round(resistor.rsil_l, 4), "units": resistor.rsil_units}
+    return parts
 
 
 def sizes_text(sizes):
@@ -410,10 +555,11 @@ def cases_text(sizes):
             # two rows of tall units reach past 20 um of a tie strip (LU.b)
             lines.append("ring    = true")
         lines.append("")
-    resistor = sizes["core"]["R"]
-    lines += ["[[case]]", 'name    = "bias_core_rppd"', 'kind    = "unit_array"',
-              'device  = "rppd"', f"w       = {resistor['w']:g}", f"l       = {resistor['l']:g}",
-              f"ratio   = [{resistor['units']}]", ""]
+    # R in its parts, each a row of equal bodies in series with a dummy at each end
+    for part, entry in sizes["core"]["R"].items():
+        lines += ["[[case]]", f'name    = "bias_core_{part}"', 'kind    = "unit_array"',
+                  f'device  = "{entry["device"]}"', f"w       = {entry['w']:g}",
+                  f"l       = {entry['l']:g}", f"ratio   = [{entry['units']}]", ""]
     return "\n".join(lines)
 
 
@@ -421,7 +567,7 @@ def cases_text(sizes):
 # Command line
 # ----------------------------------------------------------------------
 
-def reason_for(designs, chosen, final, tried):
+def reason_for(designs, chosen, final, tried, sweep):
     eligible = [design.core.level for design in designs if design.margin >= MARGIN]
     text = (f"Of the levels studied, {', '.join(eligible)} meet row 1 at the five corners "
             f"with 5 % margin at both ends. Among them {chosen.core.level} has the least "
@@ -431,7 +577,16 @@ def reason_for(designs, chosen, final, tried):
         attempt = next(attempt for attempt in tried if attempt.design is final)
         text += (f" The attempt '{attempt.name}' of Section 5 ({attempt.change}) ranks "
                  f"above it by the same rules, with a drift of {final.drift:.1%} and a "
-                 f"crossing miss of {final.crossing_miss:.1%}, so it is the chosen core.")
+                 f"crossing miss of {final.crossing_miss:.1%}, so it is the pure-rppd core.")
+    best = sweep.chosen
+    passing = [design for design in sweep.designs if design.least_margin >= MARGIN]
+    text += (f" With its devices, M1 at an inversion coefficient of "
+             f"{final.core.notes['ic1']:.2f} and K = {final.core.k}, Section 6 sweeps the share "
+             f"of R in rsil with R centred on the five corners and the sixteen crossings "
+             f"together. {len(passing)} of the {len(sweep.designs)} shares meet row 1 at all "
+             f"21 points with 5 % margin, and a share of {best.share:g} has the widest least "
+             f"margin, {best.least_margin:.1%}, with a drift of {best.drift:.1%}, so it is "
+             f"the chosen core.")
     return text
 
 
@@ -518,16 +673,18 @@ def outputs(table, folder=RUNS):
     designs = study(table, folder=folder)
     chosen = choose(designs)
     tried = attempts(chosen, table, folder=folder)
-    best = final(chosen, tried)
-    if best is not chosen and not best.core.level.endswith("centred"):
+    rppd_core = final(chosen, tried)
+    if rppd_core is not chosen and not rppd_core.core.level.endswith("centred"):
         # a kept attempt of another K or resistor is centred on the crossings too
-        moved = finished(best.core, table, Choices(), folder / "final_centre", "crossings")
-        moved = replace(moved, core=replace(moved.core, level=best.core.level + ", centred"))
-        if choose([best, moved]) is moved:
+        moved = finished(rppd_core.core, table, Choices(), folder / "final_centre", "crossings")
+        moved = replace(moved, core=replace(moved.core, level=rppd_core.core.level + ", centred"))
+        if choose([rppd_core, moved]) is moved:
             tried = tried + [Attempt("centring the kept attempt",
                                      "the kept attempt, its R centred on the crossings",
                                      moved, True, "ranks above the kept attempt")]
-            best = moved
+            rppd_core = moved
+    sweep = sweep_of(rppd_core, table, folder / "shares")
+    best = sweep.chosen
     prediction = block_prediction(best, table, folder)
     sizes = {"core": core_sizes(best),
              "block": {"vcs_v": round(prediction.block.vcs, 4),
@@ -535,9 +692,10 @@ def outputs(table, folder=RUNS):
              "predicted": {"sigma": {branch: round(value, 6)
                                      for branch, value in prediction.tt["sigma"].items()}}}
     found = crossing_misses(best)
-    text = report(table, designs, chosen, tried, best, reason_for(designs, chosen, best, tried),
+    text = report(table, designs, chosen, tried, best,
+                  reason_for(designs, chosen, rppd_core, tried, sweep),
                   sizes["core"], found, tracking(table, best.core), prediction,
-                  sizes["block"], limits(), simulated(folder / "block"))
+                  sizes["block"], limits(), simulated(folder / "block"), sweep)
     return {SIZES: sizes_text(sizes), CASES: cases_text(sizes), REPORT: text}, found
 
 
