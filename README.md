@@ -12,7 +12,7 @@ An rppd or rsil unit is one straight body with square contacts in each head, dra
 
 A spec is checked when it is made. A bad value raises `SpecError`, which names the field, the value and the rule, and no file is written. A pmos unit carries its own NWell, so every unit cell extracts on its own in Magic.
 
-The bias generator is sized from the kit's own devices. `python -m rebar.bias.characterise` measures VT, beta, the slope factor, gm/ID and the Early voltage of single hv devices and the sheet and head resistance of rppd at 2 um width and of rsil at 0.5 and 2 um at the corners of the specification into rebar/bias/characterisation/table.json, and `python -m rebar.bias.sizing` sizes the constant-gm core from that table alone, runs the core in ngspice at every corner and crossing and chooses its inversion level, then sizes the copy tree, the eight branches, the wide-band mirror of b1 and the start-up by hand, with the kit's mismatch coefficients. It writes every device to rebar/bias/sizes.json, the block's cells to tests/cases/bias.toml and the predicted figure of every row to doc/reports/sizing.rst, beside the figures of the block's committed testbenches at tt. The dc bench divides beta R^2 iref by its own figure at tt, which `python -m rebar.bias.interface` records in rebar/bias/interface.json. `make sizing` runs the characterisation and the sizing, renews the views and that record, and runs the sizing again on the renewed benches.
+The bias generator is sized from the kit's own devices. `python -m rebar.bias.characterise` measures VT, beta, the slope factor, gm/ID and the Early voltage of single hv devices and the sheet and head resistance of rppd at 2 um width and of rsil at 0.5 and 2 um at the corners of the specification into rebar/bias/characterisation/table.json, and `python -m rebar.bias.sizing` sizes the constant-gm core from that table alone, runs the core in ngspice at every corner and crossing and chooses its inversion level, then the share of R in rsil (rppd and rsil bodies in series, R centred on the 21 points), then sizes the copy tree, the eight branches, the wide-band mirror of b1 and the start-up by hand, with the kit's mismatch coefficients. It writes every device to rebar/bias/sizes.json, the block's cells to tests/cases/bias.toml and the predicted figure of every row to doc/reports/sizing.rst, beside the figures of the block's committed testbenches at tt. The dc bench divides beta R^2 iref by its own figure at tt, which `python -m rebar.bias.interface` records in rebar/bias/interface.json. `make sizing` runs the characterisation and the sizing, renews the views and that record, and runs the sizing again on the renewed benches.
 
 The ac bench sets b1 to 100 uA at every corner before its AC analysis. Its control block runs four op analyses, each of which adds the remaining miss of b1 to the DC of the current source iin on b1_in, so that the source draws current out of b1_in where b1 carries more than 100 uA on its own. A last op must leave b1 within 0.01 uA of 100 uA, and a miss prints an error line, which voids the run in signoff and in the project's own runner. The bench prints b1's current (b1_ua) and the top-up (b1_topup_ua) beside f3db_mhz. The rout bench prints the current of each branch at its held voltage (b2_ua to b6_ua) beside its R_out. tests/test_bench_currents.py holds b1 to that bound at the five corners and at every crossing, and the branch currents at tt to their ratio times the dc bench's iref within 3 %.
 
