@@ -104,6 +104,6 @@ meas dc mon_vgs_hi when mon_id=$&mon_hi
 let beta = ((sqrt(2 * mon_hi) - sqrt(2 * mon_lo)) / (mon_vgs_hi - mon_vgs_lo)) ^ 2
 let beta_r2_iref_raw = beta * \{$opplot\}.r_core ^ 2 * \{$opplot\}.iref
 print beta_r2_iref_raw
-let beta_r2_iref = beta_r2_iref_raw / 0.118187
+let beta_r2_iref = beta_r2_iref_raw / 0.118146
 print beta_r2_iref
 .endc"}

@@ -44,66 +44,76 @@ C {lab_pin.sym} 740 -80 0 0 {name=p19 lab=nb}
 C {lab_pin.sym} 760 80 0 0 {name=p20 lab=vss}
 C {bias_core_rppd.sym} 1400 0 0 0 {name=xr}
 C {lab_pin.sym} 1380 60 0 0 {name=p21 lab=rtop}
-C {lab_pin.sym} 1400 -60 0 0 {name=p22 lab=vss_ref}
+C {lab_pin.sym} 1400 -60 0 0 {name=p22 lab=rmid}
 C {lab_pin.sym} 1420 60 0 0 {name=p23 lab=vss}
-C {bias_pmos_mirror.sym} 2100 0 0 0 {name=xpmos}
-C {lab_pin.sym} 1940 -10 0 0 {name=p24 lab=vgp}
-C {lab_pin.sym} 2260 -70 0 0 {name=p25 lab=vgn}
-C {lab_pin.sym} 2260 -50 0 0 {name=p26 lab=vcn}
-C {lab_pin.sym} 2260 -30 0 0 {name=p27 lab=sink_in}
-C {lab_pin.sym} 2260 -10 0 0 {name=p28 lab=vcs}
-C {lab_pin.sym} 2260 10 0 0 {name=p29 lab=b1_in}
-C {lab_pin.sym} 2260 30 0 0 {name=p30 lab=b5}
-C {lab_pin.sym} 2260 50 0 0 {name=p31 lab=b6}
-C {lab_pin.sym} 2260 70 0 0 {name=p32 lab=b8}
-C {lab_pin.sym} 1940 10 0 0 {name=p33 lab=vcp}
-C {lab_pin.sym} 2100 130 0 0 {name=p34 lab=vdd}
-C {lab_pin.sym} 2100 -130 0 0 {name=p35 lab=vdd}
-C {bias_sink_mirror.sym} 0 700 0 0 {name=xsink}
-C {lab_pin.sym} -160 690 0 0 {name=p36 lab=sink_in}
-C {lab_pin.sym} 160 670 0 0 {name=p37 lab=b2}
-C {lab_pin.sym} 160 690 0 0 {name=p38 lab=b3}
-C {lab_pin.sym} 160 710 0 0 {name=p39 lab=b4}
-C {lab_pin.sym} 160 730 0 0 {name=p40 lab=b7}
-C {lab_pin.sym} -160 710 0 0 {name=p41 lab=vcs}
-C {lab_pin.sym} 0 790 0 0 {name=p42 lab=vss}
-C {lab_pin.sym} 0 610 0 0 {name=p43 lab=vss}
-C {bias_b1_mirror.sym} 700 700 0 0 {name=xb1}
-C {lab_pin.sym} 550 690 0 0 {name=p44 lab=b1_in}
-C {lab_pin.sym} 850 700 0 0 {name=p45 lab=b1}
-C {lab_pin.sym} 550 710 0 0 {name=p46 lab=vcs}
-C {lab_pin.sym} 700 770 0 0 {name=p47 lab=vss}
-C {lab_pin.sym} 700 630 0 0 {name=p48 lab=vss}
-C {bias_diode_vcn.sym} 1400 700 0 0 {name=xvcn}
-C {lab_pin.sym} 1380 760 0 0 {name=p49 lab=vcn}
-C {lab_pin.sym} 1270 700 0 0 {name=p50 lab=vcn}
-C {lab_pin.sym} 1400 640 0 0 {name=p51 lab=vss}
-C {lab_pin.sym} 1420 760 0 0 {name=p52 lab=vss}
-C {bias_diode_vcs.sym} 2100 700 0 0 {name=xvcs}
-C {lab_pin.sym} 2080 760 0 0 {name=p53 lab=vcs}
-C {lab_pin.sym} 1970 700 0 0 {name=p54 lab=vcs}
+C {bias_core_rsil.sym} 2100 0 0 0 {name=xrsil}
+C {lab_pin.sym} 2080 60 0 0 {name=p24 lab=rmid}
+C {lab_pin.sym} 2100 -60 0 0 {name=p25 lab=vss_ref}
+C {lab_pin.sym} 2120 60 0 0 {name=p26 lab=vss}
+C {bias_pmos_mirror.sym} 0 700 0 0 {name=xpmos}
+C {lab_pin.sym} -160 690 0 0 {name=p27 lab=vgp}
+C {lab_pin.sym} 160 620 0 0 {name=p28 lab=vgn}
+C {lab_pin.sym} 160 640 0 0 {name=p29 lab=vcn}
+C {lab_pin.sym} 160 660 0 0 {name=p30 lab=sink_in}
+C {lab_pin.sym} 160 680 0 0 {name=p31 lab=vcs}
+C {lab_pin.sym} 160 700 0 0 {name=p32 lab=b1_in}
+C {lab_pin.sym} 160 720 0 0 {name=p33 lab=b5}
+C {lab_pin.sym} 160 740 0 0 {name=p34 lab=b6}
+C {lab_pin.sym} 160 760 0 0 {name=p35 lab=b8}
+C {lab_pin.sym} 160 780 0 0 {name=p36 lab=vcb}
+C {lab_pin.sym} -160 710 0 0 {name=p37 lab=vcp}
+C {lab_pin.sym} 0 840 0 0 {name=p38 lab=vdd}
+C {lab_pin.sym} 0 560 0 0 {name=p39 lab=vdd}
+C {bias_sink_mirror.sym} 700 700 0 0 {name=xsink}
+C {lab_pin.sym} 540 690 0 0 {name=p40 lab=sink_in}
+C {lab_pin.sym} 860 670 0 0 {name=p41 lab=b2}
+C {lab_pin.sym} 860 690 0 0 {name=p42 lab=b3}
+C {lab_pin.sym} 860 710 0 0 {name=p43 lab=b4}
+C {lab_pin.sym} 860 730 0 0 {name=p44 lab=b7}
+C {lab_pin.sym} 540 710 0 0 {name=p45 lab=vcs}
+C {lab_pin.sym} 700 790 0 0 {name=p46 lab=vss}
+C {lab_pin.sym} 700 610 0 0 {name=p47 lab=vss}
+C {bias_b1_mirror.sym} 1400 700 0 0 {name=xb1}
+C {lab_pin.sym} 1250 690 0 0 {name=p48 lab=b1_in}
+C {lab_pin.sym} 1550 700 0 0 {name=p49 lab=b1}
+C {lab_pin.sym} 1250 710 0 0 {name=p50 lab=vcb}
+C {lab_pin.sym} 1400 770 0 0 {name=p51 lab=vss}
+C {lab_pin.sym} 1400 630 0 0 {name=p52 lab=vss}
+C {bias_diode_vcn.sym} 2100 700 0 0 {name=xvcn}
+C {lab_pin.sym} 2080 760 0 0 {name=p53 lab=vcn}
+C {lab_pin.sym} 1970 700 0 0 {name=p54 lab=vcn}
 C {lab_pin.sym} 2100 640 0 0 {name=p55 lab=vss}
 C {lab_pin.sym} 2120 760 0 0 {name=p56 lab=vss}
-C {bias_diode_vcp.sym} 0 1400 0 0 {name=xvcp}
-C {lab_pin.sym} -20 1460 0 0 {name=p57 lab=vcp}
-C {lab_pin.sym} -130 1400 0 0 {name=p58 lab=vcp}
-C {lab_pin.sym} 0 1340 0 0 {name=p59 lab=vdd}
-C {lab_pin.sym} 20 1460 0 0 {name=p60 lab=vdd}
-C {bias_startup_sense.sym} 700 1400 0 0 {name=xsense}
-C {lab_pin.sym} 680 1460 0 0 {name=p61 lab=sense}
-C {lab_pin.sym} 550 1400 0 0 {name=p62 lab=vgn}
+C {bias_diode_vcs.sym} 0 1400 0 0 {name=xvcs}
+C {lab_pin.sym} -20 1460 0 0 {name=p57 lab=vcs}
+C {lab_pin.sym} -130 1400 0 0 {name=p58 lab=vcs}
+C {lab_pin.sym} 0 1340 0 0 {name=p59 lab=vss}
+C {lab_pin.sym} 20 1460 0 0 {name=p60 lab=vss}
+C {bias_diode_vcb.sym} 700 1400 0 0 {name=xvcb}
+C {lab_pin.sym} 680 1460 0 0 {name=p61 lab=vcb}
+C {lab_pin.sym} 570 1400 0 0 {name=p62 lab=vcb}
 C {lab_pin.sym} 700 1340 0 0 {name=p63 lab=vss}
 C {lab_pin.sym} 720 1460 0 0 {name=p64 lab=vss}
-C {bias_startup_pull.sym} 1400 1400 0 0 {name=xpull}
-C {lab_pin.sym} 1360 1470 0 0 {name=p65 lab=vgp}
-C {lab_pin.sym} 1250 1390 0 0 {name=p66 lab=sense}
-C {lab_pin.sym} 1380 1330 0 0 {name=p67 lab=vss}
-C {lab_pin.sym} 1400 1470 0 0 {name=p68 lab=vcp}
-C {lab_pin.sym} 1250 1410 0 0 {name=p69 lab=sense}
-C {lab_pin.sym} 1420 1330 0 0 {name=p70 lab=vss}
-C {lab_pin.sym} 1440 1470 0 0 {name=p71 lab=vss}
-C {bias_startup_load.sym} 2100 1400 0 0 {name=xload}
-C {lab_pin.sym} 2080 1460 0 0 {name=p72 lab=sense}
-C {lab_pin.sym} 1950 1400 0 0 {name=p73 lab=vss}
-C {lab_pin.sym} 2100 1340 0 0 {name=p74 lab=vdd}
-C {lab_pin.sym} 2120 1460 0 0 {name=p75 lab=vdd}
+C {bias_diode_vcp.sym} 1400 1400 0 0 {name=xvcp}
+C {lab_pin.sym} 1380 1460 0 0 {name=p65 lab=vcp}
+C {lab_pin.sym} 1270 1400 0 0 {name=p66 lab=vcp}
+C {lab_pin.sym} 1400 1340 0 0 {name=p67 lab=vdd}
+C {lab_pin.sym} 1420 1460 0 0 {name=p68 lab=vdd}
+C {bias_startup_sense.sym} 2100 1400 0 0 {name=xsense}
+C {lab_pin.sym} 2080 1460 0 0 {name=p69 lab=sense}
+C {lab_pin.sym} 1950 1400 0 0 {name=p70 lab=vgn}
+C {lab_pin.sym} 2100 1340 0 0 {name=p71 lab=vss}
+C {lab_pin.sym} 2120 1460 0 0 {name=p72 lab=vss}
+C {bias_startup_pull.sym} 0 2100 0 0 {name=xpull}
+C {lab_pin.sym} -40 2170 0 0 {name=p73 lab=vgp}
+C {lab_pin.sym} -150 2090 0 0 {name=p74 lab=sense}
+C {lab_pin.sym} -20 2030 0 0 {name=p75 lab=vss}
+C {lab_pin.sym} 0 2170 0 0 {name=p76 lab=vcp}
+C {lab_pin.sym} -150 2110 0 0 {name=p77 lab=sense}
+C {lab_pin.sym} 20 2030 0 0 {name=p78 lab=vss}
+C {lab_pin.sym} 40 2170 0 0 {name=p79 lab=vss}
+C {bias_startup_load.sym} 700 2100 0 0 {name=xload}
+C {lab_pin.sym} 680 2160 0 0 {name=p80 lab=sense}
+C {lab_pin.sym} 550 2100 0 0 {name=p81 lab=vss}
+C {lab_pin.sym} 700 2040 0 0 {name=p82 lab=vdd}
+C {lab_pin.sym} 720 2160 0 0 {name=p83 lab=vdd}

@@ -2,7 +2,7 @@
 # rebar/bias/block.py  copy tree, branches and start-up of the bias
 # ----------------------------------------------------------------------
 
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 from rebar.bias.core import Fet, SizingError, fet_for, solve
 from rebar.bias.model import interpolation
@@ -63,7 +63,8 @@ INSTANCES = (
                                           s2="rtop", d3="nb", g3="vgn", s3="vss", b="vss")),
     ("xcas",   "bias_core_cascodes", dict(d1="vgn", g1="vcn", s1="n1", d2="vgp", g2="vcn",
                                           s2="n2", d3="vcp", g3="vcn", s3="nb", b="vss")),
-    ("xr",     "bias_core_rppd",     dict(a1="rtop", b1="vss_ref", b="vss")),
+    ("xr",     "bias_core_rppd",     dict(a1="rtop", b1="rmid", b="vss")),
+    ("xrsil",  "bias_core_rsil",     dict(a1="rmid", b1="vss_ref", b="vss")),
     ("xpmos",  "bias_pmos_mirror",   dict(**{"in": "vgp"}, out1="vgn", out2="vcn",
                                           out3="sink_in", out4="vcs", out5="b1_in", out6="b5",
                                           out7="b6", out8="b8", out9="vcb", cas="vcp", s="vdd",
@@ -108,10 +109,10 @@ class BlockChoices:
     """Own choices of the block beyond the core."""
     sink_ic: float = 10.0         # sink and b1 units, strong inversion for matching
     sink_l: float = 8.0
-    sink_margin: float = 0.07     # V above VDS,sat that vcs holds a sink unit at tt
-    b1_ic: float = 10.0
+    sink_margin: float = 0.035    # V above VDS,sat that vcs holds a sink unit at tt
+    b1_ic: float = 3.0
     b1_l: float = 2.0
-    b1_margin: float = 0.07       # V above VDS,sat that vcb holds a b1 unit at tt
+    b1_margin: float = 0.065      # V above VDS,sat that vcb holds a b1 unit at tt
     bias_l: float = 4.0           # MBS and MBB, the diodes that set vcs and vcb
     sense_share: float = 0.25     # squares of the sense device over those of M1
     pull_w: float = 0.6           # pull-down devices, one finger each
@@ -280,54 +281,7 @@ def headroom(block, models, iref, vdd, drop, b1_current=None):
     ]
 
 
-# held devices of each cascode bias, as headroom names them
-SINK_HELD = ("MNS and every sink unit", "MNSC", "sink cascodes at 1.2 V")
-B1_HELD   = ("MNB1I and MNB1", "MNB1IC", "MNB1C at 1.2 V")
 B1_TOPPED = 100e-6            # b1 as the ac bench sets it
-MARGIN_STEPS = (0.0, 0.4, 0.005)
-
-
-def least_margin(block, points, devices, b1_current=None):
-    """Least headroom of the named devices over points of (models, iref, vdd, drop)."""
-    least = None
-    for models, iref, vdd, drop in points:
-        margins = dict(headroom(block, models, iref, vdd, drop, b1_current))
-        for device in devices:
-            if device not in margins:
-                raise SizingError(f"headroom names no device {device}")
-            if least is None or margins[device] < least:
-                least = margins[device]
-    if least is None:
-        raise SizingError("no point to take the headroom at")
-    return least
-
-
-def best_margin(least_at, steps=MARGIN_STEPS):
-    """The margin whose least headroom is greatest, the smaller of equals."""
-    low, high, step = steps
-    count = round((high - low) / step)
-    candidates = [round(low + index * step, 6) for index in range(count + 1)]
-    return max(candidates, key=lambda margin: (least_at(margin), -margin))
-
-
-def balanced(choices, resize, points):
-    """Choices whose sink_margin and b1_margin open the widest window by hand.
-
-    resize(choices) sizes the block, and points holds (models, iref, vdd,
-    drop) of every corner and crossing. b1 is held at its own current and
-    at the ac bench's 100 uA.
-    """
-    def sink_least(margin):
-        block = resize(replace(choices, sink_margin=margin))
-        return least_margin(block, points, SINK_HELD)
-
-    def b1_least(margin):
-        block = resize(replace(choices, b1_margin=margin))
-        return min(least_margin(block, points, B1_HELD),
-                   least_margin(block, points, B1_HELD, B1_TOPPED))
-
-    return replace(choices, sink_margin=best_margin(sink_least),
-                   b1_margin=best_margin(b1_least))
 
 
 def drain_error(vds_in, vds_out, va_per_um, l):

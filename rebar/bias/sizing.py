@@ -32,7 +32,6 @@ from rebar.bias.block import (
     PMOS_OUTPUTS,
     SINK_OUTPUTS,
     BlockChoices,
-    balanced,
     block_sizes,
     fet_entry,
     size_block,
@@ -622,18 +621,8 @@ def block_prediction(final, table, folder, choices=Choices(), block_choices=Bloc
     typical = mains[0]
     models = models_at(table, final.core, typical, choices, block_choices)
 
-    # cascode biases that open the widest window over every corner and crossing
-    points = []
-    for corner, result in [*zip(mains, final.main), *zip(crossings(), final.crossing)]:
-        at = models_at(table, final.core, corner, choices, block_choices)
-        iref = result.simulated_ua * 1e-6
-        points.append((at.lookup(), iref, corner.vdd, iref * at.resistance))
-
-    def resize(trial):
-        return size_block(final.core, models.core, models.sink, models.bias, models.pmos, trial)
-
-    block_choices = balanced(block_choices, resize, points)
-    block = resize(block_choices)
+    block = size_block(final.core, models.core, models.sink, models.bias, models.pmos,
+                       block_choices)
 
     # iref from 3.0 to 3.6 V on the core alone at each corner
     low = [replace(corner, vdd=3.0) for corner in mains]
