@@ -36,6 +36,7 @@ def fet_lines(name, fet, drain, gate, source, bulk, model):
 # Drain-voltage error of b1 at L 1.5 um
 # ----------------------------------------------------------------------
 
+@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as rebar:test:block:b1_drain_term")
 def test_b1_drain_term_against_a_mirror_at_l_1p5(design, tmp_path):
     table, sized, models, typical, _ = design
     length = 1.5

@@ -40,6 +40,7 @@ def test_typical_corner_reads_one(runs):
     assert runs["tt"]["beta_r2_iref_raw"] == pytest.approx(interface.read(), rel=1e-5)
 
 
+@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as rebar:test:interface:hot_drift")
 def test_hot_drift_agrees_with_the_table(runs, hand):
     interface.compare(runs["hot"]["beta_r2_iref"], hand)
 

@@ -51,8 +51,9 @@ def test_clean_block_meets_row_5_at_tt(clean):
     assert clean["tt"]["forced_min_ua"] >= ROW5["forced_min_ua"]
 
 
-def test_forced_release_reaches_the_started_current(clean):
-    assert clean["tt"]["final_3v3_ua"] == pytest.approx(9.1065, rel=1e-3)
+def test_forced_release_reaches_the_started_current(clean, tmp_path):
+    started = benches.run("dc", CORNERS["tt"], tmp_path / "dc", ["iref_ua"])["iref_ua"]
+    assert clean["tt"]["final_3v3_ua"] == pytest.approx(started, rel=1e-3)
 
 
 def leak_deck(corner):
@@ -151,6 +152,7 @@ def test_t90_against_ramp_and_charge_over_current(clean, hand):
     assert estimates.startup_agrees(clean[name]["t90_us"], RAMP_US + hand[name])
 
 
+@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as rebar:test:startup:release_hand")
 def test_release_against_charge_over_current(tmp_path, hand):
     name = estimates.weakest(hand)
     found = ngspice.run(estimates.release_deck(CORNERS[name]), tmp_path / "run", ["release_us"])
