@@ -4,7 +4,7 @@
 
 import math
 
-from rebar.bias.block import RAMP_US
+from rebar.bias.block import BRANCHES, RAMP_US
 from rebar.bias.characterise import RES_WIDTHS, RESISTORS, resistor_entry
 from rebar.bias.core import NMOS, PMOS, Choices
 from rebar.bias.corners import crossings, main_corners
@@ -467,8 +467,12 @@ def simulated_section(prediction, final, simulated):
     for branch, value in prediction.tt["ratio"].items():
         pairs.append((f"{branch} ratio", value, simulated[f"{branch}_ratio"], _bench("dc")))
     pairs.append(("b1 f3dB (MHz)", rows["f3db_mhz"]["tt"], simulated["f3db_mhz"], _bench("ac")))
+    ratios = {branch.name: branch.ratio for branch in BRANCHES}
     for branch, value in rows["rout_mohm"]["tt"].items():
         pairs.append((f"{branch} R_out (MOhm)", value, simulated[f"{branch}_mohm"],
+                      _bench("rout")))
+        pairs.append((f"{branch} current in the rout bench (uA)",
+                      ratios[branch] * rows["iref_ua"]["tt"], simulated[f"{branch}_ua"],
                       _bench("rout")))
     for branch, value in rows["supply_pct"]["tt"].items():
         pairs.append((f"{branch} change, 3.0 to 3.6 V (%)", value, simulated[f"{branch}_pct"],
@@ -486,6 +490,9 @@ def simulated_section(prediction, final, simulated):
         "beta and R. ``signoff sim signoff/rebar_bias.toml BENCH --schematic",
         "--corner tt`` prints the same figures. Both drifts are the greatest",
         "change of beta R^2 iref from tt over the five corners, in magnitude.",
+        "Each R_out is taken at its branch's own current at its held voltage,",
+        "which the rout bench prints beside it, against ratio times the core's",
+        "iref.",
         "",
     ]
     table = [[name, f"{predicted:.5g}", f"{value:.5g}", bench]

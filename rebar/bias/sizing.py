@@ -644,7 +644,8 @@ def block_prediction(final, table, folder, choices=Choices(), block_choices=Bloc
 BENCH_FIGURES = {
     "dc":     ["iref_ua", *[f"{branch.name}_ratio" for branch in BRANCHES], "beta_r2_iref"],
     "ac":     ["f3db_mhz"],
-    "rout":   [f"{branch.name}_mohm" for branch in BRANCHES if branch.row4],
+    "rout":   [f"{branch.name}_{unit}" for branch in BRANCHES if branch.row4
+               for unit in ("mohm", "ua")],
     "supply": ["iref_pct", *[f"{branch.name}_pct" for branch in BRANCHES]],
 }
 
