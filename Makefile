@@ -160,6 +160,7 @@ test: cells views
 	$(PYTHON) -m rebar.bias.characterise --check
 	$(PYTHON) -m rebar.bias.sizing --check
 	$(PYTHON) -m rebar.bias.interface --check
+	$(PYTHON) -m rebar.bias.saturation --check
 	signoff run signoff/primitives.toml
 	signoff run signoff/rebar_bias.toml
 	@echo "signoff/pending:"

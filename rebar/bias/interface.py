@@ -12,7 +12,7 @@ from rebar.bias import benches, ngspice
 from rebar.bias.characterise import FIT_IC
 from rebar.bias.core import NMOS, Fet
 from rebar.bias.corners import CornerError, typical
-from rebar.bias.model import mos
+from rebar.bias.model import mos, secant_beta
 from rebar.bias.sizing import resistance
 
 ROOT   = Path(__file__).resolve().parents[2]
@@ -43,17 +43,6 @@ def measure(folder=RUNS, bench=None):
     return float(f"{value:.{DIGITS}g}")
 
 
-def secant_beta(model, squares, current, ic1):
-    """beta as the dc bench takes it, from a model of one M1 unit.
-
-    The squared slope of sqrt(2 ID) between the currents at which M1 sits
-    at the ends of the fit range at tt, scaled with the corner's current.
-    """
-    low, high = (level / ic1 * current for level in FIT_IC)
-    rise = math.sqrt(2 * high) - math.sqrt(2 * low)
-    return (rise / (model.vgs(high, squares) - model.vgs(low, squares))) ** 2
-
-
 def hand_ratio(table, core, corner, typical, iref, iref_typical):
     """beta R^2 iref at a corner over tt, with the bench's beta from the table's
     model of M1 and R from the table, iref given in uA."""
@@ -61,7 +50,7 @@ def hand_ratio(table, core, corner, typical, iref, iref_typical):
 
     def product(point, current):
         model = mos(table, NMOS, point.process, point.temp, core.m1.l)
-        beta = secant_beta(model, unit, current * 1e-6, core.notes["ic1"])
+        beta = secant_beta(model, unit, current * 1e-6, core.notes["ic1"], FIT_IC)
         return beta * resistance(table, core.resistor, point.res, point.temp) ** 2 * current
     return product(corner, iref) / product(typical, iref_typical)
 

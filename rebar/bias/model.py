@@ -93,3 +93,15 @@ def mos(table, device, process, temp, l):
     point = table["mos"][device][f"{process}_{temp:g}"]["l_um"][f"{l:g}"]
     points = tuple(sorted((float(ic), value) for ic, value in point["gm_id"].items()))
     return Mos(point["vt"], point["beta_sq"], point["n"], temp, points)
+
+
+def secant_beta(model, squares, current, ic1, levels):
+    """beta as the dc bench takes it, from a model of one M1 unit.
+
+    The squared slope of sqrt(2 ID) between the currents at which M1 sits
+    at the given inversion levels at tt (ic1 there), scaled with the
+    corner's current.
+    """
+    low, high = (level / ic1 * current for level in levels)
+    rise = math.sqrt(2 * high) - math.sqrt(2 * low)
+    return (rise / (model.vgs(high, squares) - model.vgs(low, squares))) ** 2

@@ -11,7 +11,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from rebar.bias import benches, ngspice
-from rebar.bias.characterise import TableError, load_table, resistor_entry
+from rebar.bias.characterise import FIT_IC, TableError, load_table, resistor_entry
 from rebar.bias.core import (
     NMOS,
     PMOS,
@@ -36,7 +36,7 @@ from rebar.bias.block import (
     fet_entry,
     size_block,
 )
-from rebar.bias.model import mos
+from rebar.bias.model import mos, secant_beta
 from rebar.bias.predict import Models, predict
 from rebar.bias.report import report
 
@@ -85,7 +85,13 @@ class Result:
     predicted_ua: float
     simulated_ua: float
     drift: object            # beta R^2 iref over its typical value, minus 1, or None
-    product: float           # beta_sq R^2 iref, in A/V^2 Ohm^2 uA
+    product: float           # beta R^2 iref, beta of one M1 unit in A/V^2, in A/V^2 Ohm^2 uA
+
+
+def unit_squares(core):
+    """Squares of one unit of M1, the device whose beta the dc bench measures."""
+    m1 = core.m1
+    return m1.w * m1.fingers / m1.l
 
 
 def window_margin(values, window=ROW1):
@@ -123,7 +129,9 @@ def evaluate(core, corners, table, choices, folder, typical=None):
         nmos = mos(table, NMOS, corner.process, corner.temp, choices.l_core)
         ohms = resistance(table, core.resistor, corner.res, corner.temp)
         predicted = hand_iref(core, nmos, ohms) * 1e6
-        product = nmos.beta_sq * ohms ** 2 * run["iref_ua"]
+        beta = secant_beta(nmos, unit_squares(core), run["iref_ua"] * 1e-6, core.notes["ic1"],
+                           FIT_IC)
+        product = beta * ohms ** 2 * run["iref_ua"]
         rows.append((corner.name, predicted, run["iref_ua"], product))
 
     if typical is None:
