@@ -47,12 +47,14 @@ The findings R1 to R10 of the design review are listed below.
      - The core sizing (``python -m rebar.bias.sizing``, doc/reports/sizing.rst)
        runs the core alone at the five corners and the sixteen crossings
        for five inversion levels, centres R, and records the three
-       attempts. The eight crossings that still miss, by under 4.5 %, are
-       listed in signoff/pending (``rebar:sizing:iref``), and
-       tests/test_sizing.py holds the list to the report. ``make
-       crossings`` runs the dc, ac, rout and supply benches on the block's
-       schematic at every crossing (doc/reports/crossings.rst), where iref
-       misses at the same eight crossings, 6.49 to 14.48 uA.
+       attempts, with which the pure-rppd core still missed row 1 at eight
+       crossings. It then sweeps the share of R in rsil and chooses half of
+       R in rsil, the widest least margin over the 21 points, +7.8 % with
+       the core alone (Section 6 of the report), and tests/test_sizing.py
+       holds the list of crossing misses, now empty, to the report. ``make
+       crossings`` runs the dc, ac, rout, supply and startup benches on
+       the block's schematic at every crossing (doc/reports/crossings.rst),
+       where iref stays within 7.59 to 12.17 uA.
    * - R2
      - The mismatch equation took the kit's per-device coefficients as pair
        values and budgeted one pair per branch.
@@ -88,8 +90,8 @@ The findings R1 to R10 of the design review are listed below.
        sense node is high, and gives its current, the charge it moves and
        its working leak at every corner (doc/reports/sizing.rst, Section
        10). On the block's schematic the startup bench starts the core on
-       a 10 us ramp (t90 5.7 to 7.7 us) and from the held zero state at
-       3.0, 3.3 and 3.6 V (forced_min_ua 7.77 uA at worst, cold) at the
+       a 10 us ramp (t90 5.86 to 7.80 us) and from the held zero state at
+       3.0, 3.3 and 3.6 V (forced_min_ua 7.92 uA at worst, ss) at the
        five corners in ``signoff run signoff/rebar_bias.toml``, and the
        start-up's current in the working state stays under 1e-4 % of iref
        (tests/test_startup.py).
@@ -214,19 +216,20 @@ The findings R1 to R10 of the design review are listed below.
      - b1 is a cascode mirror whose cascodes hold both drains at one
        voltage, and the sizing gives its remaining error and f3dB with the
        input cascode's junction and the bias source in C_in and both
-       cascodes' source nodes in the loop (113 to 134 MHz by hand over the
-       five corners, doc/reports/sizing.rst, Section 8).
+       cascodes' source nodes in the loop (54 to 76 MHz by hand at
+       100 uA over the five corners, doc/reports/sizing.rst, Section 8).
        tests/test_block.py holds the drain-voltage term dVDS / (VA' L) to
-       one uncascoded mirror simulated at L 1.5 um within 30 %. On the
-       block's schematic, ``signoff run signoff/rebar_bias.toml`` gives
-       ``b1_ratio`` 1.0005 at tt, and ``signoff sim
-       signoff/rebar_bias.toml ac --schematic --corner tt`` gives f3dB
-       180 MHz with b1 at 100 uA. tests/test_estimates.py holds that f3dB
-       to the same two-node loop built from the op values of the ac bench
-       at 100 uA, which ``python -m rebar.bias.estimates`` gives as
-       153 MHz, within 25 %. The plain gm / (2 pi C_in) of the op,
-       119 MHz there, misses the 25 % and is listed
-       (``rebar:test:estimates:simple_f3db``).
+       one uncascoded mirror simulated at L 1.5 um within 30 %, which
+       misses since b1's units moved to an inversion coefficient of 3 and
+       is listed (``rebar:test:block:b1_drain_term``). On the block's
+       schematic, ``signoff run signoff/rebar_bias.toml`` gives
+       ``b1_ratio`` 1.0005 at tt and f3dB of 76.7 to 99.8 MHz with b1 at
+       100 uA over the five corners, 91.2 MHz at tt.
+       tests/test_estimates.py holds the tt figure to the same two-node
+       loop built from the op values of the ac bench at 100 uA, which
+       ``python -m rebar.bias.estimates`` gives as 84.0 MHz, within 25 %.
+       The plain gm / (2 pi C_in) of the op, 65.1 MHz there, misses the
+       25 % and is listed (``rebar:test:estimates:simple_f3db``).
 
 ----------------------------------------------------------------------------
 2. Findings on the changed plan
@@ -260,7 +263,7 @@ built, partly on a stand-in cascoded core in ngspice (L 2 um, K = 4,
        start-up estimate covers the charge of both gate nodes at every
        corner and at the two 3.0 V crossings (5.6 times at worst in 5 us,
        doc/reports/sizing.rst, Section 10). The startup bench starts the
-       block's schematic on the ramp at every corner and crossing, t90 8.45
+       block's schematic on the ramp at every corner and crossing, t90 8.62
        us at worst (ss, bcs, 125 C, 3.0 V), and from the held zero state
        (``signoff run signoff/rebar_bias.toml``, ``make crossings``).
        At hot, the weakest corner by hand, the release from the zero state
@@ -279,7 +282,7 @@ built, partly on a stand-in cascoded core in ngspice (L 2 um, K = 4,
      - The startup bench releases the ``.ic`` state in a transient at
        3.0, 3.3 and 3.6 V. With the start-up opened in a copy of the
        block's netlist, forced_min_ua reads under 1 uA at tt, ss and cold,
-       and with it in place 7.77 uA at worst (tests/test_startup.py,
+       and with it in place 7.92 uA at worst (tests/test_startup.py,
        ``signoff run signoff/rebar_bias.toml``). The start-up fault after
        layout is not built yet and comes with the block layout.
    * - S3
@@ -385,14 +388,17 @@ with it.
        interface figure before layout.
      - the core sizing, then the dc bench
      - The core sizing prints beta R^2 iref over tt at every corner and
-       crossing, and chose the level of least drift (5.8 % at worst on
-       the core alone); tests/test_sizing.py holds the figure at hot to a
-       hand product of the table's beta and R and the simulated iref. The
-       dc bench prints ``beta_r2_iref`` on the block at every corner, with
-       beta measured on a unit of M1 beside the block and R read from the
-       core, 0.942 at hot and 5.8 % at worst in ``signoff run
-       signoff/rebar_bias.toml``. tests/test_interface.py holds the hot
-       figure to the table's hand product within 0.015.
+       crossing, with beta by the dc bench's definition from the table's
+       law of M1, and chose the level of least drift and then the rsil
+       share (4.4 % at worst on the core alone); tests/test_sizing.py
+       holds the figure at hot to a hand product written apart from the
+       sizing's model. The dc bench prints ``beta_r2_iref`` on the block
+       at every corner, with beta measured on a unit of M1 beside the
+       block and R read from the core, 0.952 at hot and 4.8 % at worst in
+       ``signoff run signoff/rebar_bias.toml``. tests/test_interface.py
+       holds the hot figure to the table's hand product within 0.015,
+       which misses by 0.024 and is listed
+       (``rebar:test:interface:hot_drift``).
 
 ----------------------------------------------------------------------------
 4. Findings on the plan for the composite resistor
@@ -432,9 +438,20 @@ an rsil share of 0.525 (R of 7327 Ohm).
        tests/test_bench_currents.py holds b1 at the five corners and every
        crossing, where the top-up runs from -44.8 uA at ss, bcs, 125 C,
        3.6 V to +35.0 uA at ff, wcs, -40 C, 3.0 V (``signoff sim
-       signoff/rebar_bias_crossings.toml ac --schematic``). The sizing's
-       margin table over the 21 points at both currents is not built yet
-       and comes with issue 18 (the composite core resistor).
+       signoff/rebar_bias_crossings.toml ac --schematic``). b1 has a
+       cascode bias of its own, vcb from the diode MBB, and its units sit
+       at an inversion coefficient of 3. ``python -m rebar.bias.saturation``
+       reads VDS and VDSAT of every held device of the block's schematic
+       at the 21 points at both currents (doc/reports/saturation.rst), and
+       the least margin is 56.1 mV (b1's input cascode, ff, bcs, 125 C,
+       3.6 V, b1 at 100 uA). ``make test`` holds that report to a fresh
+       run, and tests/test_saturation.py holds the tool to margins just
+       inside and past 50 mV and the kit's VDSAT of a sink unit to the
+       table's EKV law. The cascode margins of the sizing (sinks 35 mV, b1
+       65 mV above the hand VDS,sat at tt) were set from that run, because
+       the sizing's hand headroom (Section 9 of its report) departs from
+       the simulated table by tens of mV, low on the mirror units and high
+       on the input cascodes.
    * - T2
      - The startup bench stops on an ngspice error after extraction, so the
        start-up fault would count as caught without being tested.
@@ -484,9 +501,11 @@ an rsil share of 0.525 (R of 7327 Ohm).
        sqrt(2 ID) of a unit of M1 between 0.62 and 3.1 times the corner's
        own iref.
      - The dc bench prints ``beta_r2_iref`` by this definition on the
-       pure-rppd schematic. The composite core's figure is not built yet
-       and comes with issue 18, and the datasheet that states the
-       definition with the Verilog-A model and LEF issue.
+       composite block, 4.8 % at worst (hot), and the sizing takes its
+       drift by the same definition from the table's law of M1 (4.4 % on
+       the core alone). The datasheet that states the definition is not
+       built yet and comes with the Verilog-A model, LEF and datasheet
+       step of the plan.
    * - T5
      - The rppd-length fault's effect was overstated.
      - With the composite, halving the rppd part raises iref about 1.5

@@ -172,8 +172,22 @@ def test_drift_at_hot_against_a_hand_product(run):
     sizes = json.loads(SIZES.read_text())["core"]
     resistor = sizes["R"]
 
+    m1 = sizes["devices"]["M1"]
+    squares = m1["w"] * m1["fingers"] / m1["l"]
+
+    def gate(entry, kelvin, current):
+        # EKV law of the table's entry, written out apart from rebar.bias.model
+        thermal = 1.380649e-23 * kelvin / 1.602176634e-19
+        spec = 2 * entry["n"] ** 2 * entry["beta_sq"] * thermal ** 2 * squares
+        return entry["vt"] + 2 * entry["n"] * thermal * math.log(
+            math.exp(math.sqrt(current / spec)) - 1)
+
     def product(point, res_point, current):
-        beta = table["mos"]["sg13_hv_nmos"][point]["l_um"]["2"]["beta_sq"]
+        entry = table["mos"]["sg13_hv_nmos"][point]["l_um"]["2"]
+        kelvin = float(point.split("_")[1]) + 273.15
+        low, high = (level / sizes["ic1"] * current * 1e-6 for level in (10, 50))
+        beta = ((math.sqrt(2 * high) - math.sqrt(2 * low))
+                / (gate(entry, kelvin, high) - gate(entry, kelvin, low))) ** 2
         return beta * hand_ohms(table, resistor, res_point) ** 2 * current
 
     hand = product("tt_125", "typ_125", found["hot"].simulated_ua) \

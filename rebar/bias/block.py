@@ -107,10 +107,12 @@ STARTUP_PULLS = ("xpull.xma1", "xpull.xma2", "xpull.xmb1", "xpull.xmb2")
 @dataclass(frozen=True)
 class BlockChoices:
     """Own choices of the block beyond the core."""
-    sink_ic: float = 10.0         # sink and b1 units, strong inversion for matching
+    sink_ic: float = 10.0         # sink units, strong inversion for matching
     sink_l: float = 8.0
+    # The two margins were set from make saturation, because the hand
+    # headroom reads the mirror units low and the input cascodes high.
     sink_margin: float = 0.035    # V above VDS,sat that vcs holds a sink unit at tt
-    b1_ic: float = 3.0
+    b1_ic: float = 3.0            # b1 units, a wider window for 100 uA at every corner
     b1_l: float = 2.0
     b1_margin: float = 0.065      # V above VDS,sat that vcb holds a b1 unit at tt
     bias_l: float = 4.0           # MBS and MBB, the diodes that set vcs and vcb

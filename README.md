@@ -14,6 +14,8 @@ A spec is checked when it is made. A bad value raises `SpecError`, which names t
 
 The bias generator is sized from the kit's own devices. `python -m rebar.bias.characterise` measures VT, beta, the slope factor, gm/ID and the Early voltage of single hv devices and the sheet and head resistance of rppd at 2 um width and of rsil at 0.5 and 2 um at the corners of the specification into rebar/bias/characterisation/table.json, and `python -m rebar.bias.sizing` sizes the constant-gm core from that table alone, runs the core in ngspice at every corner and crossing and chooses its inversion level, then the share of R in rsil (rppd and rsil bodies in series, R centred on the 21 points), then sizes the copy tree, the eight branches, the wide-band mirror of b1 and the start-up by hand, with the kit's mismatch coefficients. It writes every device to rebar/bias/sizes.json, the block's cells to tests/cases/bias.toml and the predicted figure of every row to doc/reports/sizing.rst, beside the figures of the block's committed testbenches at tt. The dc bench divides beta R^2 iref by its own figure at tt, which `python -m rebar.bias.interface` records in rebar/bias/interface.json. `make sizing` runs the characterisation and the sizing, renews the views and that record, and runs the sizing again on the renewed benches.
 
+The block's resistor is rppd in series with rsil, half of R in rsil at typ 27 C (two rppd bodies of 2 x 13.685 um, then seven rsil bodies of 0.5 x 36.945 um, 7214 Ohm), because the steeper temperature coefficient of rsil narrows the spread of iref over the crossings of the specification from 2.18 to 1.58 (core alone, doc/reports/sizing.rst, Section 6). The sink mirror's cascodes sit on vcs and b1's on a bias of its own, vcb, set by the diode MBB from a ninth pmos output, because no single vcs keeps both mirrors saturated with b1 at 100 uA. b1's units sit at an inversion coefficient of 3 for a wider window between its devices and its cascodes. On the schematic, `signoff run signoff/rebar_bias.toml` gives iref of 9.22 uA at tt and 7.93 to 10.96 uA over the five corners, `make crossings` gives 7.59 to 12.17 uA over the sixteen crossings, and `make saturation` leaves every held device at least 56 mV above VDS,sat at every corner and crossing, at both currents of b1.
+
 The ac bench sets b1 to 100 uA at every corner before its AC analysis. Its control block runs four op analyses, each of which adds the remaining miss of b1 to the DC of the current source iin on b1_in, so that the source draws current out of b1_in where b1 carries more than 100 uA on its own. A last op must leave b1 within 0.01 uA of 100 uA, and a miss prints an error line, which voids the run in signoff and in the project's own runner. The bench prints b1's current (b1_ua) and the top-up (b1_topup_ua) beside f3db_mhz. The rout bench prints the current of each branch at its held voltage (b2_ua to b6_ua) beside its R_out. tests/test_bench_currents.py holds b1 to that bound at the five corners and at every crossing, and the branch currents at tt to their ratio times the dc bench's iref within 3 %.
 
 `python -m rebar.bias.estimates FOLDER` sets f3dB of b1 and R_out of b2 to b6 from the block's operating point at tt, with b1 topped up as in the ac bench (gm / (2 pi C_in), the two-node loop of b1 and (gm + gmb) ro2 ro1), beside the ac and rout benches, which tests/test_estimates.py holds within 25 % and a factor of 1.5.
@@ -29,7 +31,7 @@ Two commands set up and run everything on a fresh machine, from the project's ro
 | Command | What it does |
 |---|---|
 | `make` | builds every cell and its views, runs the own layout checks, then `signoff run` on each configuration |
-| `make test` | installs the virtual environment, builds every cell, runs the own layout checks and pytest, holds the characterisation table, the sizing and the dc bench's typical product to fresh runs, runs `signoff run` on signoff/primitives.toml and signoff/rebar_bias.toml whole and prints signoff/pending |
+| `make test` | installs the virtual environment, builds every cell, runs the own layout checks and pytest, holds the characterisation table, the sizing, the dc bench's typical product and the saturation report to fresh runs, runs `signoff run` on signoff/primitives.toml and signoff/rebar_bias.toml whole and prints signoff/pending |
 
 `make crossings` runs the dc, ac, rout, supply and startup benches of the block, every bench that feeds a binding row, on its schematic at every crossing of the specification and writes doc/reports/crossings.rst.
 
