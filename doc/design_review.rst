@@ -69,13 +69,13 @@ The findings R1 to R10 of the design review are listed below.
        sigma from 30 samples spreads by 13 %.
      - rebar/bias/mismatch.py reads the kit's per-instance coefficients and
        adds the pairs of each branch's chain; the sizing report gives every
-       branch's sigma (0.73 % at worst, b1). tests/test_mismatch.py holds
+       branch's sigma (0.64 % at worst, b1). tests/test_mismatch.py holds
        the equation to a 300-sample ngspice run of a 1:1 pmos and nmos
        mirror of the sizing's units within 15 %, and an area four times
        larger to about half the sigma. On the block's schematic the 30
-       samples of ``signoff run signoff/rebar_bias.toml`` give 0.32 to
-       0.73 %, and ``make mc`` gives 0.33 to 0.72 % at 300 samples, within
-       2.2 % of the sizing's prediction for every branch
+       samples of ``signoff run signoff/rebar_bias.toml`` give 0.26 to
+       0.58 %, and ``make mc`` gives 0.28 to 0.62 % at 300 samples, within
+       12.3 % of the sizing's prediction for every branch
        (doc/reports/mc.rst, tests/test_mc.py). No run after extraction
        exists yet.
    * - R3

@@ -429,9 +429,13 @@ def block_sections(prediction, block_sizes, limits):
     lines += _table(["Row", "Corner", "Figure", "Limit", "Margin"], table_rows)
 
     lines += _section(9, "Headroom")
-    lines += ["VDS minus VDS,sat of every held device at 3.0 V is listed below,",
-              "in V, at the slow cold and the fast hot crossing, with the iref that",
-              "the core alone gives there.", ""]
+    lines += ["VDS minus VDS,sat of every held device at 3.0 V is listed below by",
+              "hand, in V, at the slow cold and the fast hot crossing, with the iref",
+              "that the core alone gives there. The least simulated margin of every",
+              "device of the block's schematic, at every corner and crossing and at",
+              "both currents of b1, is listed with where it occurs in",
+              "doc/reports/saturation.rst (``python -m rebar.bias.saturation``), and",
+              "the margins of the cascode diodes in Section 7 were set from it.", ""]
     names = list(prediction.headroom)
     devices = [device for device, _ in prediction.headroom[names[0]]]
     rows = []
