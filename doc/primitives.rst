@@ -413,9 +413,12 @@ rsil carry a guard ring.
 
 The cells of the bias generator, written to tests/cases/bias.toml by the
 sizing of the block (doc/reports/sizing.rst), are built and signed off
-with the grid in the same run. Their areas are listed below. They add up
-to 35878 um2, a first estimate of the block's area before
-placement and routing, over the 20 000 um2 of the area stretch row.
+with the grid in the same run. Their areas, the ``area_um2`` figures of
+``signoff run signoff/primitives.toml`` in the run made for the composite
+resistor, are listed below. They add up to 41973 um2, a first estimate
+of the block's area before placement and routing, over the 20 000 um2 of
+the area stretch row. The pmos mirror, whose nine outputs and cascodes
+are units of M3 at L 4 um, and the sink mirror take most of it.
 
 .. list-table::
    :header-rows: 1
@@ -442,45 +445,51 @@ placement and routing, over the 20 000 um2 of the area stretch row.
    * - bias_pmos_mirror
      - cascode_mirror
      - pmos
-     - 8.36 x 6 / 4, ring
-     - 1:1:1:1:1:10:2:2:1
-     - 21799.0
+     - 8.36 x 6 / 4
+     - 1:1:1:1:1:10:2:2:1:1
+     - 23767
    * - bias_sink_mirror
      - cascode_mirror
      - nmos
-     - 8.92 x 4 / 8, ring
+     - 8.92 x 4 / 8
      - 1:2:2:2:1
-     - 9795.4
+     - 9795
    * - bias_b1_mirror
      - cascode_mirror
      - nmos
-     - 9.7 x 9 / 2, ring
+     - 9.7 x 30 / 2
      - 1:1
-     - 2465.5
+     - 6166
    * - bias_diode_vcn
      - unit_array
      - nmos
      - 2.69 x 1 / 4
      - 1
-     - 30.7
+     - 30.73
    * - bias_diode_vcs
      - unit_array
      - nmos
-     - 2.14 x 1 / 4
+     - 2.49 x 1 / 4
      - 1
-     - 27.5
+     - 29.57
+   * - bias_diode_vcb
+     - unit_array
+     - nmos
+     - 4.56 x 1 / 4
+     - 1
+     - 41.61
    * - bias_diode_vcp
      - unit_array
      - pmos
      - 5.27 x 1 / 4
      - 1
-     - 69.8
+     - 69.82
    * - bias_startup_sense
      - unit_array
      - nmos
      - 1.36 x 1 / 2
      - 1
-     - 15.1
+     - 15.09
    * - bias_startup_pull
      - unit_array
      - nmos
@@ -496,9 +505,15 @@ placement and routing, over the 20 000 um2 of the area stretch row.
    * - bias_core_rppd
      - unit_array
      - rppd
-     - 2 / 18.485, in series
-     - 3
-     - 326.2
+     - 2 / 13.685, in series
+     - 2
+     - 199.7
+   * - bias_core_rsil
+     - unit_array
+     - rsil
+     - 0.5 / 36.945, in series
+     - 7
+     - 508.9
 
 A guard_ring alone holds no device, and ``signoff run`` fails the lvs of a
 cell without devices. The lvs items of the two standalone rings therefore
