@@ -2,6 +2,9 @@
 # tests/test_matching.py  fingers, unit counts, centroids, end dummies
 # ----------------------------------------------------------------------
 
+import os
+import subprocess
+import sys
 from fractions import Fraction
 from pathlib import Path
 
@@ -19,7 +22,7 @@ from rebar.checks.matching import (
     check_unit_count,
     not_applicable,
 )
-from rebar.checks.units import find, row_count
+from rebar.checks.units import expected_units, find, roles_of, row_count, row_prefixes
 from rebar.kinds import cascode_mirror, diff_pair, kind_of, resistor_array, simple_mirror
 from rebar.layout.mos import Terminals
 from rebar.layout.resistor import chains
@@ -29,6 +32,8 @@ from rebar.tech import GDS
 
 ROOT = Path(__file__).resolve().parents[1]
 GRID = ROOT / "tests" / "cases" / "grid.toml"
+BIAS = ROOT / "tests" / "cases" / "bias.toml"
+FAULT = ROOT / "tests" / "faults" / "end_dummies_dropped.patch"
 
 PAIR    = Spec(name="pair", kind="diff_pair", device="sg13_hv_nmos", w=1.0, l=0.5,
                fingers=2, ratio=(1, 1))
@@ -453,6 +458,56 @@ def test_cell_with_no_units_fails_every_check(tmp_path):
     assert results["unit_count"].figures["units"] == 0
 
 
+def test_row_without_its_end_dummies_fails(tmp_path):
+    path = draw_mos(tmp_path / "pair.gds", PAIR, rows=[("A B B A", diff_pair.terminals(PAIR))])
+    verdict = check_unit_count(PAIR, path)
+    assert verdict.problems == ["dummy units: 0 found, the spec places 2"]
+
+
+def test_device_missing_from_the_row_fails(tmp_path):
+    path = draw_mos(tmp_path / "pair.gds", PAIR, rows=[("D A A D", diff_pair.terminals(PAIR))])
+    verdict = check_unit_count(PAIR, path)
+    assert "MB units: 0 found, the spec places 2" in verdict.problems
+
+
+# ----------------------------------------------------------------------
+# Expected counts from the spec
+# ----------------------------------------------------------------------
+
+EXPLICIT = Spec(name="pair", kind="diff_pair", device="sg13_hv_nmos", w=1.0, l=0.5,
+                fingers=2, ratio=(1, 1), pattern="D D A B B A D D")
+INTERDIGITATED = Spec(name="pair", kind="diff_pair", device="sg13_hv_nmos", w=1.0, l=0.5,
+                      fingers=2, ratio=(1, 1), pattern="interdigitated", dummies=3)
+RPPD_1X3 = Spec(name="array", kind="unit_array", device="rppd", w=1.0, l=2.0, ratio=(1, 3))
+SINGLE = Spec(name="single", kind="unit_array", device="sg13_hv_nmos", w=2.0, l=0.5,
+              ratio=(1,), dummies=0)
+RING = Spec(name="ring", kind="guard_ring", device="sg13_hv_nmos", w=5.0, l=3.0)
+
+
+@pytest.mark.parametrize("spec, wanted", [
+    (PAIR,           {"MA": 2, "MB": 2, DUMMY: 2}),
+    (PAIR_2D,        {"MA": 2, "MB": 2, DUMMY: 4}),
+    (MIRROR,         {"MA": 1, "MB": 4, DUMMY: 2}),
+    (CASCODE,        {"MA": 2, "MB": 2, "MCA": 2, "MCB": 2, DUMMY: 4}),
+    (EXPLICIT,       {"MA": 2, "MB": 2, DUMMY: 4}),
+    (INTERDIGITATED, {"MA": 1, "MB": 1, DUMMY: 6}),
+    (RPPD_1X3,       {"RA": 2, "RB": 6, DUMMY: 2}),
+    (SINGLE,         {"MA": 1, DUMMY: 0}),
+    (RING,           {DUMMY: 0}),
+], ids=["pair", "two_dummies", "mirror", "cascode", "explicit", "interdigitated",
+        "rppd", "single", "ring"])
+def test_expected_units_follow_the_spec(spec, wanted):
+    assert expected_units(spec) == wanted
+
+
+CASES = [spec for spec in load_cases(GRID) + load_cases(BIAS) if spec.kind != "guard_ring"]
+
+
+@pytest.mark.parametrize("spec", CASES, ids=lambda spec: spec.name)
+def test_row_prefixes_name_the_devices(spec):
+    assert sorted(row_prefixes(spec)) == sorted({role.prefix for role in roles_of(spec)})
+
+
 # ----------------------------------------------------------------------
 # Centroid
 # ----------------------------------------------------------------------
@@ -669,3 +724,30 @@ def test_grid_case(spec, built):
         found = find(spec, path)
         rows = [tuple(unit.token for unit in row) for row in found.rows()]
         assert rows == [placement(spec)] * row_count(spec)
+
+
+# ----------------------------------------------------------------------
+# Planted fault
+# ----------------------------------------------------------------------
+
+def run_copy(folder, *command):
+    env = dict(os.environ, PYTHONPATH=str(folder), PDK="ihp-sg13g2")
+    env.setdefault("PDK_ROOT", "/opt/pdk")
+    return subprocess.run([sys.executable, *command], cwd=folder, env=env,
+                          capture_output=True, text=True, timeout=600)
+
+
+def test_dropped_end_dummies_fail_the_unit_count(tmp_path, planted):
+    folder = planted(tmp_path, FAULT, "rebar", "tests/cases", "signoff/pending")
+    cells = ["nmos_mirror_1x1", "rppd_array_1x1"]
+    for cell in cells:
+        for step in (["-m", "rebar", "tcl", "tests/cases/grid.toml", cell],
+                     ["-m", "rebar", "magic", cell]):
+            done = run_copy(folder, *step)
+            assert done.returncode == 0, done.stdout + done.stderr
+
+    done = run_copy(folder, "-m", "rebar.checks", "unit_count", "tests/cases/grid.toml", *cells)
+    assert done.returncode == 1, done.stdout + done.stderr
+    for cell in cells:
+        assert f"FAIL  unit_count     {cell}: dummy units: 0 found, the spec places 2" \
+            in done.stdout, done.stdout

@@ -5,6 +5,7 @@
 import os
 import shutil
 import subprocess
+import sys
 from decimal import Decimal
 from pathlib import Path
 
@@ -17,6 +18,7 @@ from rebar.spec import RESISTORS, Spec
 
 ROOT = Path(__file__).resolve().parents[1]
 GRID = ROOT / "tests" / "cases" / "grid.toml"
+FAULT = ROOT / "tests" / "faults" / "end_dummies_dropped.patch"
 
 # Two odd counts split each unit of l 4 um into two of 2 um in series.
 ARRAY = Spec(name="rppd_array_1x1", kind="unit_array", device="rppd",
@@ -189,14 +191,31 @@ def test_missing_unit_fails(tmp_path):
 
 def test_missing_dummy_fails(tmp_path):
     verdict = check(tmp_path, netlist(heads=HEADS[:5]))
-    assert verdict.problems == ["1 rppd dummies with joined heads found, the placement holds 2"]
+    assert verdict.problems == ["1 rppd dummies with joined heads found, the spec asks for 2"]
+
+
+def test_row_without_its_dummies_fails(tmp_path):
+    verdict = check(tmp_path, netlist(heads=HEADS[:4]))
+    assert verdict.problems == ["0 rppd dummies with joined heads found, the spec asks for 2"]
+
+
+# An explicit row may place more dummies than spec.dummies asks for at each end.
+EXPLICIT = Spec(name="rppd_array_1x1", kind="unit_array", device="rppd",
+                w=1.0, l=4.0, ratio=(1, 1), pattern="D D A B B A D D")
+DUMMIES = [("net_7_n0_43", "net_7_n0_43"), ("net_8_n0_43", "net_8_n0_43")]
+
+
+def test_explicit_row_counts_its_own_dummies(tmp_path):
+    assert check(tmp_path, netlist(heads=HEADS + DUMMIES), EXPLICIT).passed
+    verdict = check(tmp_path, netlist(), EXPLICIT)
+    assert verdict.problems == ["2 rppd dummies with joined heads found, the spec asks for 4"]
 
 
 def test_dummy_with_heads_apart_fails(tmp_path):
     heads = HEADS[:4] + [("net_9_5_n0_43", "net_9_5_0")] + HEADS[5:]
     verdict = check(tmp_path, netlist(heads=heads))
     assert verdict.problems == ["5 rppd units with two head nets found, the spec asks for 4",
-                                "1 rppd dummies with joined heads found, the placement holds 2"]
+                                "1 rppd dummies with joined heads found, the spec asks for 2"]
 
 
 def test_multiplier_counts_its_devices(tmp_path):
@@ -373,3 +392,33 @@ def test_grid_has_resistor_cases():
 def test_grid_resistor_sizes(spec, extracted):
     verdict = check_resistor_size(spec, extracted / f"{spec.name}.spice")
     assert verdict.passed, verdict.line()
+
+
+# ----------------------------------------------------------------------
+# Planted fault
+# ----------------------------------------------------------------------
+
+def test_dropped_end_dummies_fail_the_resistor_size(tmp_path, planted):
+    tool = shutil.which("signoff")
+    if tool is None:
+        pytest.fail("signoff is not on PATH, so the planted cell cannot be extracted")
+    folder = planted(tmp_path, FAULT, "rebar", "tests/cases", "cells", "signoff")
+    env = dict(os.environ, PYTHONPATH=str(folder), PDK="ihp-sg13g2")
+    env.setdefault("PDK_ROOT", "/opt/pdk")
+
+    def run(*command):
+        return subprocess.run(command, cwd=folder, env=env, capture_output=True, text=True,
+                              timeout=600)
+
+    # build and extract the short row
+    cell = "rppd_array_1x1"
+    for step in ((sys.executable, "-m", "rebar", "tcl", "tests/cases/grid.toml", cell),
+                 (sys.executable, "-m", "rebar", "magic", cell),
+                 (tool, "extract", "signoff/primitives.toml", cell)):
+        done = run(*step)
+        assert done.returncode == 0, done.stdout + done.stderr
+
+    done = run(sys.executable, "-m", "rebar.checks", "resistor_size", "tests/cases/grid.toml", cell)
+    assert done.returncode == 1, done.stdout + done.stderr
+    assert (f"FAIL  resistor_size  {cell}: 0 rppd dummies with joined heads found, "
+            "the spec asks for 2") in done.stdout, done.stdout

@@ -8,8 +8,8 @@ from decimal import Decimal
 from pathlib import Path
 
 from rebar.checks.gds import CheckError, Verdict
-from rebar.pattern import placement
-from rebar.spec import DUMMY, RESISTORS
+from rebar.checks.units import row_dummies
+from rebar.spec import RESISTORS
 from rebar.views.spice import UM, parse_number, statements
 
 CHECK = "resistor_size"
@@ -165,7 +165,7 @@ def check_resistor_size(spec, extracted):
     # signoff extract keeps every dummy as a resistor whose heads share one
     # net, so dummies are counted apart from the units of the groups.
     units_wanted = sum(spec.ratio) * spec.split
-    dummies_placed = placement(spec).count(DUMMY)
+    dummies_wanted = row_dummies(spec)
     units_found = sum(body.m for body in found if not body.is_dummy)
     dummies_found = sum(body.m for body in found if body.is_dummy)
 
@@ -183,9 +183,9 @@ def check_resistor_size(spec, extracted):
     if units_found != units_wanted:
         verdict.problems.append(f"{units_found} {model} units with two head nets found, "
                                 f"the spec asks for {units_wanted}")
-    if dummies_found != dummies_placed:
+    if dummies_found != dummies_wanted:
         verdict.problems.append(f"{dummies_found} {model} dummies with joined heads found, "
-                                f"the placement holds {dummies_placed}")
+                                f"the spec asks for {dummies_wanted}")
 
     # sizes of every body, the worst one named
     w_nm, l_nm, _ = spec.drawn_unit()

@@ -5,7 +5,7 @@
 from fractions import Fraction
 
 from rebar.checks.gds import CheckError, Verdict, open_cell
-from rebar.checks.units import find, spec_units
+from rebar.checks.units import find, spec_families, spec_units
 from rebar.spec import MOS_DEVICES
 
 CHECK = "device_size"
@@ -30,7 +30,7 @@ def _mos(spec, found, verdict):
                 break
 
     families = _families(found)
-    for family in sorted({role.family for role in found.roles}):
+    for family in spec_families(spec):
         drawn = sum(sum(unit.gate_widths) for unit in families.get(family, [])) * dbu
         wanted = spec_units(spec, family) * spec.fingers * spec.w_nm
         verdict.figures[f"{family}.w_nm"] = drawn
@@ -51,7 +51,7 @@ def _resistor(spec, found, verdict):
                                     f"the spec's w is {spec.w_nm} nm")
 
     families = _families(found)
-    for family in sorted({role.family for role in found.roles}):
+    for family in spec_families(spec):
         drawn = sum((Fraction(unit.gate_lengths[0], unit.gate_widths[0])
                      for unit in families.get(family, [])), Fraction(0))
         wanted = spec_units(spec, family) * Fraction(spec.l_nm, spec.w_nm)

@@ -8,8 +8,7 @@ import klayout.db as db
 
 from rebar.checks.gds import CheckError, open_cell
 from rebar.kinds import kind_of
-from rebar.pattern import placement
-from rebar.spec import DUMMY, LETTERS, MOS_DEVICES
+from rebar.spec import DUMMY, LETTERS, MOS_DEVICES, PATTERNS, RESISTORS, parse_row
 
 # ----------------------------------------------------------------------
 # Layers
@@ -164,9 +163,35 @@ def roles_of(spec):
     return [Role(family, tuple(names), nets) for (family, nets), names in grouped.items()]
 
 
+# Expected counts come from the spec's fields alone, never from placement()
+# or the kinds, because a fault in the drawing code would move both sides.
+ROW_PREFIXES = {
+    "cascode_mirror": ("M", "MC"),
+    "guard_ring":     (),
+}
+
+
+def row_prefixes(spec):
+    """Device name prefix of each row that the spec places."""
+    if spec.device in RESISTORS:
+        return ("R",)
+    return ROW_PREFIXES.get(spec.kind, ("M",))
+
+
 def row_count(spec):
-    """Rows the spec places, one for each device prefix."""
-    return len({role.prefix for role in roles_of(spec)})
+    return len(row_prefixes(spec))
+
+
+def row_dummies(spec):
+    """Dummies in one row: spec.dummies at either end, or those of an explicit row."""
+    if spec.pattern in PATTERNS:
+        return 2 * spec.dummies
+    return parse_row(spec.pattern).count(DUMMY)
+
+
+def spec_families(spec):
+    return [prefix + letter for prefix in row_prefixes(spec)
+            for letter in LETTERS[:len(spec.ratio)]]
 
 
 def spec_units(spec, family):
@@ -175,11 +200,9 @@ def spec_units(spec, family):
 
 
 def expected_units(spec):
-    """Drawn units of each family, from the ratio and the split, and the dummies placed."""
-    counts = {}
-    for role in roles_of(spec):
-        counts[role.family] = spec_units(spec, role.family) * spec.split
-    counts[DUMMY] = placement(spec).count(DUMMY) * row_count(spec)
+    """Drawn units of each family and the dummies of every row."""
+    counts = {family: spec_units(spec, family) * spec.split for family in spec_families(spec)}
+    counts[DUMMY] = row_dummies(spec) * row_count(spec)
     return counts
 
 
