@@ -16,6 +16,7 @@ from rebar.views.spice import read_subckt
 
 ROOT = Path(__file__).resolve().parents[1]
 GRID = ROOT / "tests" / "cases" / "grid.toml"
+BIAS = ROOT / "tests" / "cases" / "bias.toml"
 LIMIT = 50 * 1024
 
 
@@ -172,7 +173,7 @@ def test_spice_view_has_the_spec_sizes(spec):
             assert total == units * spec.fingers * spec.w_nm, family
 
 
-@pytest.mark.parametrize("spec", grid(), ids=lambda spec: spec.name)
+@pytest.mark.parametrize("spec", grid() + load_cases(BIAS), ids=lambda spec: spec.name)
 def test_committed_views_equal_fresh_ones(spec, tmp_path):
     for fresh in write_views(spec, tmp_path):
         committed = ROOT / "cells" / fresh.name

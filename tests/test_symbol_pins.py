@@ -12,9 +12,9 @@ from rebar.checks import symbol_pins
 from rebar.checks.symbol_pins import PinError
 
 ROOT = Path(__file__).resolve().parents[1]
-GRID = ROOT / "tests" / "cases" / "grid.toml"
+CASES = ROOT / "tests" / "cases"
 CELLS_DIR = ROOT / "cells"
-CELLS = [spec.name for spec in load_cases(GRID)]
+CELLS = [spec.name for spec in load_cases(CASES)]
 
 CASCODE = "nmos_cascode_1x2"
 PORTS = ("in", "out1", "cas", "s", "b")
@@ -40,8 +40,8 @@ def results_of(netlisted):
     return netlisted
 
 
-def test_every_grid_cell_is_netlisted(netlisted):
-    assert CASCODE in CELLS
+def test_every_case_is_netlisted(netlisted):
+    assert CASCODE in CELLS and "bias_pmos_mirror" in CELLS
     assert list(results_of(netlisted)) == CELLS
 
 
@@ -242,7 +242,7 @@ def test_command_fails_a_symbol_in_side_order(tmp_path, capsys):
     symbol = folder / f"{CASCODE}.sym"
     symbol.write_text(side_order(symbol.read_text()))
 
-    assert symbol_pins.main([str(folder), "--cases", str(GRID)]) == 1
+    assert symbol_pins.main([str(folder), "--cases", str(CASES)]) == 1
     out = capsys.readouterr().out
     assert (f"FAIL  {CASCODE}: pin order differs: instance pins in cas out1 s b "
             f"against .subckt {CASCODE} in out1 cas s b") in out
@@ -250,7 +250,7 @@ def test_command_fails_a_symbol_in_side_order(tmp_path, capsys):
 
 
 def test_command_passes_the_committed_symbols(capsys):
-    assert symbol_pins.main([str(CELLS_DIR), "--cases", str(GRID)]) == 0
+    assert symbol_pins.main([str(CELLS_DIR), "--cases", str(CASES)]) == 0
     out = capsys.readouterr().out
     assert out.count("pass  ") == len(CELLS)
     assert "pin order differs" not in out
@@ -258,5 +258,5 @@ def test_command_passes_the_committed_symbols(capsys):
 
 def test_command_fails_when_xschem_is_missing(monkeypatch, capsys):
     monkeypatch.setenv("PATH", "")
-    assert symbol_pins.main([str(CELLS_DIR), "--cases", str(GRID)]) == 1
+    assert symbol_pins.main([str(CELLS_DIR), "--cases", str(CASES)]) == 1
     assert "xschem is not on PATH" in capsys.readouterr().err

@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tempfile
 from decimal import Decimal
 from pathlib import Path
@@ -22,6 +23,18 @@ XSCHEMRC = PDK_ROOT / "ihp-sg13g2/libs.tech/xschem/xschemrc"
 
 PORTS = ("in", "out1", "s", "b")
 PINS = (("in", "in"), ("out1", "out"), ("s", "inout"), ("b", "inout"))
+
+# Port lists whose order is not the side order (in, out, then inout pins
+# bottom and top), so a writer that sorts pins by side cannot pass.
+CASCODE_PINS = (("in", "in"), ("out1", "out"), ("cas", "in"), ("s", "inout"), ("b", "inout"))
+ARRAY_PINS = (("d1", "inout"), ("g1", "in"), ("s1", "inout"),
+              ("d2", "inout"), ("g2", "in"), ("s2", "inout"), ("b", "inout"))
+SIDE_ORDERS = {
+    "cascode": ("in", "cas", "out1", "s", "b"),
+    "array":   ("g1", "g2", "d1", "d2", "b", "s1", "s2"),
+}
+MIXED = {"cascode": CASCODE_PINS, "array": ARRAY_PINS}
+FAULT = ROOT / "tests" / "faults" / "symbol_side_order.patch"
 
 DEVICES = (
     Device("MA1", "sg13_hv_nmos", ("in", "in", "s", "b"),
@@ -262,6 +275,36 @@ def test_symbol_pin_order_and_sides():
     assert place["s"][1] > 0 > place["b"][1]
 
 
+@pytest.mark.parametrize("name", MIXED)
+def test_symbol_pins_follow_a_port_order_that_is_not_the_side_order(name):
+    pins = MIXED[name]
+    assert tuple(pin for pin, _ in pins) != SIDE_ORDERS[name]
+
+    boxes = pin_boxes(symbol.symbol_text(name, pins, name))
+    assert [(pin, direction) for pin, direction, _, _ in boxes] == list(pins)
+    numbers = re.findall(r"pinnumber=(\d+)", symbol.symbol_text(name, pins, name))
+    assert numbers == [str(number) for number in range(1, len(pins) + 1)]
+
+
+def test_cascode_pins_sit_on_their_sides():
+    place = {pin: (x, y) for pin, _, x, y in pin_boxes(symbol.symbol_text("cascode",
+                                                                           CASCODE_PINS, "cascode"))}
+    assert place["in"][0] == place["cas"][0] < 0 < place["out1"][0]
+    assert place["s"][1] > 0 > place["b"][1]
+
+
+@pytest.mark.parametrize("name", MIXED)
+def test_side_order_writer_fails_the_port_order(name, tmp_path, planted):
+    folder = planted(tmp_path, FAULT, "rebar")
+    script = ("import sys\nfrom rebar.views.symbol import symbol_text\n"
+              f"sys.stdout.write(symbol_text({name!r}, {MIXED[name]!r}, {name!r}))\n")
+    done = subprocess.run([sys.executable, "-c", script], cwd=folder,
+                          env=dict(os.environ, PYTHONPATH=str(folder)),
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stderr
+    assert [pin for pin, _, _, _ in pin_boxes(done.stdout)] == list(SIDE_ORDERS[name])
+
+
 def test_symbol_inout_pins_spread():
     pins = (("g1", "in"), ("g2", "in"), ("d1", "out"), ("d2", "out"),
             ("s", "inout"), ("b", "inout"), ("t1", "inout"), ("t2", "inout"))
@@ -290,14 +333,15 @@ def test_symbol_checks():
 # Netlisting the symbol with xschem
 # ----------------------------------------------------------------------
 
-def netlist_testbench(cell, library, with_spice):
+def netlist_testbench(cell, library, with_spice, pins=PINS, devices=DEVICES):
     executable = xschem_path()
     if not XSCHEMRC.is_file():
         pytest.fail(f"the PDK's xschemrc is missing at {XSCHEMRC}")
 
-    symbol_path = symbol.write_symbol(library / f"{cell}.sym", cell, PINS, "nmos mirror")
+    symbol_path = symbol.write_symbol(library / f"{cell}.sym", cell, pins, "nmos mirror")
     if with_spice:
-        spice.write_subckt(library / f"{cell}.spice", cell, PORTS, DEVICES, "nmos mirror")
+        ports = tuple(name for name, _ in pins)
+        spice.write_subckt(library / f"{cell}.spice", cell, ports, devices, "nmos mirror")
 
     # one iopin on every pin, named after it
     records = ["v {xschem version=%s file_version=1.2}" % symbol.XSCHEM_VERSION,
@@ -350,6 +394,24 @@ def test_xschem_pin_order_comes_from_the_symbol():
 
     instances = [line.split() for line in text.splitlines() if line.lower().startswith("x7 ")]
     assert instances == [["x7", "n_in", "n_out1", "n_s", "n_b", "mirror_n"]], text
+    shutil.rmtree(library)
+
+
+CASCODE_DEVICES = tuple(
+    Device(name, "sg13_hv_nmos", nets, (("w", 4.0), ("l", 1.0), ("ng", 2)))
+    for name, nets in (("MA1",  ("x0", "in", "s", "b")),
+                       ("MB1",  ("x1", "in", "s", "b")),
+                       ("MCA1", ("in", "cas", "x0", "b")),
+                       ("MCB1", ("out1", "cas", "x1", "b"))))
+
+
+@pytest.mark.parametrize("with_spice", [True, False], ids=["with_spice", "symbol_alone"])
+def test_xschem_keeps_a_port_order_that_is_not_the_side_order(with_spice):
+    library = new_library()
+    text, _ = netlist_testbench("cascode_n", library, with_spice, CASCODE_PINS, CASCODE_DEVICES)
+
+    instances = [line.split() for line in text.splitlines() if line.lower().startswith("x7 ")]
+    assert instances == [["x7", "n_in", "n_out1", "n_cas", "n_s", "n_b", "cascode_n"]], text
     shutil.rmtree(library)
 
 
