@@ -162,6 +162,7 @@ test: cells views
 	$(PYTHON) -m rebar.bias.interface --check
 	$(PYTHON) -m rebar.bias.saturation --check
 	signoff run signoff/primitives.toml
+	$(PYTHON) -m rebar.checks.area_table --check
 	signoff run signoff/rebar_bias.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending

@@ -173,31 +173,41 @@ series are unchanged.
 ----------------------------------------------------------------------------
 
 The cases of tests/cases/grid.toml are built and signed off on every run of
-``make test``. The areas are the ``area_um2`` figures of ``signoff run
-signoff/primitives.toml`` in the run made for the split units, where every
-case passed drc and every case with a device passed lvs, and for the three
-rsil cases in the run that added them, where each passed drc, lvs and pex.
-The last column is the area over one device of the same W, L and fingers
-drawn by the kit's own Magic generator, as printed by ``make kit-area`` in
-the same tree. The kit's MOS device has no substrate tie, and its rppd and
-rsil carry a guard ring.
+``make test``. The areas below are the ``area_um2`` figures of ``signoff run
+signoff/primitives.toml``, and the tables are written from that run by
+``python -m rebar.checks.area_table``. ``make test`` runs the same command
+with ``--check`` after the sign-off and fails where a table differs from
+the run. The other columns are taken from the cases, and the layout column
+names split units (Section 3), the pattern where it is not common centroid,
+dummies other than one at each end, and the ring.
+
+The last column of the grid table is the area over one device of the same
+W, L and fingers drawn by the kit's own Magic generator, which the command
+draws as ``make kit-area`` does. The kit's MOS device has no substrate tie,
+and its rppd and rsil carry a guard ring.
+
+The grid cases are listed below.
+
+.. area table grid, written by python -m rebar.checks.area_table from signoff run signoff/primitives.toml
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 8 22 8 9 9
+   :widths: 28 14 7 16 7 16 7 5
 
    * - Cell
      - Kind
      - Device
      - W x fingers / L (um)
      - Ratio
+     - Layout
      - Area (um2)
      - Over kit
    * - nmos_mirror_1x1
      - simple_mirror
      - nmos
-     - 2 x 2 / 1, half units
+     - 2 x 2 / 1
      - 1:1
+     - half units
      - 71.41
      - 7.24
    * - nmos_mirror_1x4
@@ -205,27 +215,23 @@ rsil carry a guard ring.
      - nmos
      - 2 x 2 / 1
      - 1:4
+     -
      - 131.17
      - 13.3
    * - nmos_mirror_1x2x2
      - simple_mirror
      - nmos
-     - 1 x 1 / 2, two dummies an end
+     - 1 x 1 / 2
      - 1:2:2
+     - 2 dummies an end
      - 134.35
      - 24.0
-   * - nmos_mirror_1x3
-     - simple_mirror
-     - nmos
-     - 3 x 3 / 1, half-width units
-     - 1:3
-     - 229.27
-     - 12.3
    * - pmos_mirror_1x1
      - simple_mirror
      - pmos
-     - 3 x 2 / 1, half units
+     - 3 x 2 / 1
      - 1:1
+     - half units
      - 121.13
      - 6.64
    * - pmos_mirror_1x2
@@ -233,167 +239,151 @@ rsil carry a guard ring.
      - pmos
      - 2 x 2 / 0.8
      - 1:2
+     -
      - 124.87
      - 9.88
    * - nmos_pair_w4_l1
      - diff_pair
      - nmos
-     - 4 x 2 / 1, half units
+     - 4 x 2 / 1
      - 1:1
+     - half units
      - 100.34
      - 5.88
    * - nmos_pair_w1p5_l0p45
      - diff_pair
      - nmos
-     - 1.5 x 1 / 0.45, half-width units
+     - 1.5 x 1 / 0.45
      - 1:1
+     - half-width units
      - 43.05
      - 11.5
    * - nmos_pair_w2_l2_interdigitated
      - diff_pair
      - nmos
-     - 2 x 4 / 2, interdigitated
+     - 2 x 4 / 2
      - 1:1
+     - interdigitated
      - 232.66
      - 8.20
    * - pmos_pair_w3_l1
      - diff_pair
      - pmos
-     - 3 x 2 / 1, half units
+     - 3 x 2 / 1
      - 1:1
+     - half units
      - 122.14
      - 6.70
-   * - pmos_pair_w2_f3
-     - diff_pair
-     - pmos
-     - 2 x 3 / 1, half-width units
-     - 1:1
-     - 197.44
-     - 10.7
    * - nmos_cascode_1x2
      - cascode_mirror
      - nmos
      - 2 x 2 / 1
      - 1:2
+     -
      - 214.69
      - 21.8
    * - pmos_cascode_1x1
      - cascode_mirror
      - pmos
-     - 3 x 2 / 1, half units
+     - 3 x 2 / 1
      - 1:1
+     - half units
      - 242.62
      - 13.3
-   * - pmos_cascode_1x3
-     - cascode_mirror
-     - pmos
-     - 2 x 2 / 1, half units
-     - 1:3
-     - 310.81
-     - 22.3
    * - nmos_core_pair_1x4
      - unit_array
      - nmos
-     - 5 x 4 / 2, sources apart
+     - 5 x 4 / 2
      - 1:4
+     -
      - 697.96
      - 11.7
-   * - nmos_array_3x5
-     - unit_array
-     - nmos
-     - 1 x 1 / 1, half-width units
-     - 3:5
-     - 196.88
-     - 51.0
    * - nmos_single
      - unit_array
      - nmos
-     - 2 x 2 / 0.5, no dummies
+     - 2 x 2 / 0.5
      - 1
+     - no dummies
      - 14.69
      - 2.06
    * - pmos_single
      - unit_array
      - pmos
-     - 2 x 2 / 0.5, no dummies
+     - 2 x 2 / 0.5
      - 1
+     - no dummies
      - 29.45
      - 2.75
    * - nmos_mirror_1x1_ring
      - simple_mirror
      - nmos
-     - 2 x 2 / 1, p+ ring
+     - 2 x 2 / 1
      - 1:1
+     - half units, p+ ring
      - 108.53
      - 11.0
    * - pmos_pair_w3_l1_ring
      - diff_pair
      - pmos
-     - 3 x 2 / 1, n+ ring in NWell
+     - 3 x 2 / 1
      - 1:1
+     - half units, n+ ring in NWell
      - 162.62
      - 8.92
    * - nmos_guard_ring
      - guard_ring
      - p+ tap
      - opening 5 x 3
-     - 
+     -
+     -
      - 26.67
      - no device
    * - pmos_guard_ring
      - guard_ring
      - n+ tap
      - opening 5 x 3
-     - 
+     -
+     -
      - 44.16
      - no device
    * - rppd_array_1x1
      - unit_array
      - rppd
-     - 1 / 2, half-length units
+     - 1 / 2
      - 1:1
+     - half-length units
      - 71.31
      - 6.63
-   * - rppd_array_1x3
-     - unit_array
-     - rppd
-     - 1 / 3, half-length units
-     - 1:3
-     - 138.64
-     - 10.5
    * - rppd_array_1x4
      - unit_array
      - rppd
      - 1 / 4
      - 1:4
+     -
      - 122.63
      - 7.80
-   * - rppd_array_1x8
-     - unit_array
-     - rppd
-     - 2 / 10
-     - 1:8
-     - 487.25
-     - 11.3
    * - rppd_single
      - unit_array
      - rppd
-     - 0.5 / 1, no dummies
+     - 0.5 / 1
      - 1
+     - no dummies
      - 5.09
      - 0.770
    * - rppd_array_1x1_ring
      - unit_array
      - rppd
-     - 1 / 2, half-length units, p+ ring
+     - 1 / 2
      - 1:1
+     - half-length units, p+ ring
      - 103.32
      - 9.60
    * - rsil_single
      - unit_array
      - rsil
-     - 0.5 / 20, no dummies
+     - 0.5 / 20
      - 1
+     - no dummies
      - 26.95
      - 0.614
    * - rsil_array_1x2
@@ -401,119 +391,196 @@ rsil carry a guard ring.
      - rsil
      - 0.5 / 10
      - 1:2
-     - 99.58
+     -
+     - 99.57
      - 4.13
    * - rsil_array_1x1_ring
      - unit_array
      - rsil
-     - 1 / 4, half-length units, p+ ring
+     - 1 / 4
      - 1:1
+     - half-length units, p+ ring
      - 114.47
      - 7.47
+   * - nmos_mirror_1x3
+     - simple_mirror
+     - nmos
+     - 3 x 3 / 1
+     - 1:3
+     - half-width units
+     - 229.27
+     - 12.3
+   * - pmos_pair_w2_f3
+     - diff_pair
+     - pmos
+     - 2 x 3 / 1
+     - 1:1
+     - half-width units
+     - 197.44
+     - 10.7
+   * - pmos_cascode_1x3
+     - cascode_mirror
+     - pmos
+     - 2 x 2 / 1
+     - 1:3
+     - half units
+     - 310.81
+     - 22.3
+   * - nmos_array_3x5
+     - unit_array
+     - nmos
+     - 1 x 1 / 1
+     - 3:5
+     - half-width units
+     - 196.88
+     - 51.0
+   * - rppd_array_1x3
+     - unit_array
+     - rppd
+     - 1 / 3
+     - 1:3
+     - half-length units
+     - 138.64
+     - 10.5
+   * - rppd_array_1x8
+     - unit_array
+     - rppd
+     - 2 / 10
+     - 1:8
+     -
+     - 487.25
+     - 11.3
 
-The cells of the bias generator, written to tests/cases/bias.toml by the
-sizing of the block (doc/reports/sizing.rst), are built and signed off
-with the grid in the same run. Their areas, the ``area_um2`` figures of
-``signoff run signoff/primitives.toml`` in the run made for the composite
-resistor, are listed below. They add up to 41973 um2, a first estimate
-of the block's area before placement and routing, over the 20 000 um2 of
-the area stretch row. The pmos mirror, whose nine outputs and cascodes
-are units of M3 at L 4 um, and the sink mirror take most of it.
+.. end of area table grid
+
+The cells of the bias generator are written to tests/cases/bias.toml by the
+sizing of the block (Sizing of the bias generator core, Section 7), and are
+built and signed off with the grid in the same run. Their total is a first
+estimate of the block's area before placement and routing, against the
+20 000 um2 of the area stretch row. The pmos mirror, whose nine outputs and
+cascodes are units of M3 at L 4 um, and the sink mirror take most of it.
+The bias cells are listed below.
+
+.. area table bias, written by python -m rebar.checks.area_table from signoff run signoff/primitives.toml
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 8 22 14 9
+   :widths: 26 14 7 16 14 14 9
 
    * - Cell
      - Kind
      - Device
      - W x fingers / L (um)
      - Ratio
+     - Layout
      - Area (um2)
    * - bias_core_pair
      - unit_array
      - nmos
      - 5.45 x 1 / 2
      - 1:2:1
-     - 282.4
+     - half-width units
+     - 282.43
    * - bias_core_cascodes
      - unit_array
      - nmos
      - 8.73 x 5 / 1
      - 1:1:1
-     - 648.6
+     - half-width units
+     - 648.63
    * - bias_pmos_mirror
      - cascode_mirror
      - pmos
      - 8.36 x 6 / 4
      - 1:1:1:1:1:10:2:2:1:1
-     - 23767
+     - half units, n+ ring in NWell
+     - 23767.47
    * - bias_sink_mirror
      - cascode_mirror
      - nmos
      - 8.92 x 4 / 8
      - 1:2:2:2:1
-     - 9795
+     - half units, p+ ring
+     - 9795.39
    * - bias_b1_mirror
      - cascode_mirror
      - nmos
      - 9.7 x 30 / 2
      - 1:1
-     - 6166
+     - half units, p+ ring
+     - 6166.06
    * - bias_diode_vcn
      - unit_array
      - nmos
      - 2.69 x 1 / 4
      - 1
+     - no dummies
      - 30.73
    * - bias_diode_vcs
      - unit_array
      - nmos
      - 2.49 x 1 / 4
      - 1
+     - no dummies
      - 29.57
    * - bias_diode_vcb
      - unit_array
      - nmos
      - 4.56 x 1 / 4
      - 1
+     - no dummies
      - 41.61
    * - bias_diode_vcp
      - unit_array
      - pmos
      - 5.27 x 1 / 4
      - 1
+     - no dummies
      - 69.82
    * - bias_startup_sense
      - unit_array
      - nmos
      - 1.36 x 1 / 2
      - 1
+     - no dummies
      - 15.09
    * - bias_startup_pull
      - unit_array
      - nmos
      - 0.6 x 1 / 4
      - 1:1
-     - 155.1
+     - half-width units
+     - 155.11
    * - bias_startup_load
      - unit_array
      - pmos
      - 0.3 x 1 / 53.545
      - 1
-     - 262.5
+     - no dummies
+     - 262.53
    * - bias_core_rppd
      - unit_array
      - rppd
-     - 2 / 13.685, in series
+     - 2 / 13.685
      - 2
-     - 199.7
+     -
+     - 199.65
    * - bias_core_rsil
      - unit_array
      - rsil
-     - 0.5 / 36.945, in series
+     - 0.5 / 36.945
      - 7
-     - 508.9
+     -
+     - 508.92
+   * - all cells
+     -
+     -
+     -
+     -
+     -
+     - 41973.02
+
+.. end of area table bias
 
 A guard_ring alone holds no device, and ``signoff run`` fails the lvs of a
 cell without devices. The lvs items of the two standalone rings therefore
@@ -542,7 +609,9 @@ in signoff/pending as ``rebar:check:CHECK:CELL`` is printed as open.
    * - unit_count
      - cells with devices
      - the units found for a device differ from its count in the ratio
-       times the split, or the dummies from the row, none found included
+       times the split, the dummies differ from ``dummies`` at each end of
+       every row (or from the dummies of an explicit row), or no unit is
+       found
    * - device_size
      - cells with devices
      - a device's gate width summed over its stripes differs from units
@@ -565,8 +634,9 @@ in signoff/pending as ``rebar:check:CHECK:CELL`` is printed as open.
      - in the netlist of ``signoff extract``, a resistor of the spec's
        device differs from the drawn unit's w or l by more than 1 %, a
        group's chain from ``aK`` to ``bK`` forks or breaks, its series
-       squares differ from the spec's by more than 1 %, or a resistor of
-       the other device is found
+       squares differ from the spec's by more than 1 %, the units or
+       dummies differ in number from the spec's, or a resistor of the
+       other device is found
    * - lu_b
      - every cell
      - a point of N+ Activ outside NWell lies more than 20 um (Euclidean)
@@ -589,7 +659,11 @@ must report on nmos_mirror_1x1_ring, and ``rsil_length_halved`` draws every
 rsil unit at half its length, which device_size must report on
 rsil_single. signoff's own extraction of that copy already stops on the
 rsil length, so resistor_size is held to the halved body on an edited
-extracted netlist in tests/test_rsil.py.
+extracted netlist in tests/test_rsil.py. Every expected count is taken
+from the spec and never from the placement code that draws the row. The
+fault end_dummies_dropped, which tests/test_matching.py and
+tests/test_resistor_size.py plant in a copy, draws every row without its
+end dummies, and unit_count and resistor_size must report it.
 
 Two views are checked by pytest as well. ``python -m rebar.checks.symbol_pins``
 netlists every committed symbol with xschem alone and compares each
