@@ -56,11 +56,15 @@ def load_cases(path):
 
 def _load_file(path):
     try:
-        tables = tomllib.loads(path.read_text()).get("case")
+        tables = tomllib.loads(path.read_text(encoding="utf-8")).get("case")
+    except UnicodeDecodeError as error:
+        raise BuildError(f"{path}: not UTF-8 text ({error.reason} at byte {error.start})") from error
     except tomllib.TOMLDecodeError as error:
         raise BuildError(f"{path}: {error}") from error
     if not tables:
         raise BuildError(f"{path}: holds no [[case]]")
+    if not isinstance(tables, list):
+        raise BuildError(f"{path}: case must be an array of tables, each headed [[case]]")
 
     specs = []
     for number, table in enumerate(tables, start=1):

@@ -34,8 +34,9 @@ def main(argv=None):
             print("\n".join(spec.name for spec in load_cases(args.cases)
                              if args.device in (None, spec.device)))
         elif args.command == "tcl":
-            for name in args.cells:
-                print(write_tcl(find_case(args.cases, name)))
+            specs = [find_case(args.cases, name) for name in args.cells]
+            for spec in specs:
+                print(write_tcl(spec))
         elif args.command == "magic":
             for name in args.cells:
                 for path in run_magic(name):

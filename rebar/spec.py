@@ -73,12 +73,38 @@ MIN_RING_OPENING_NM = {
 NAME_RULE      = re.compile(r"[a-z][a-z0-9_]*")
 NAME_MAX_CHARS = 60
 
+# A refused value is cut short in the message, because a pasted row can
+# run to thousands of characters.
+SHOWN_MAX_CHARS = 80
+
+# -- upper bounds ------------------------------------------------------
+
+# No block this library serves spans more than 1 mm. The largest cell
+# today, bias_pmos_mirror, is 620 um long.
+MAX_EXTENT_NM = 1_000_000
+
+# A device line of the SPICE view is under 100 bytes, so 400 devices and
+# the header keep the view under the view limit.
+VIEW_LIMIT_BYTES = 50 * 1024
+MAX_VIEW_DEVICES = 400
+
+# A row is measured from kit minima alone. That length is a lower bound of
+# the drawn row, so no refused spec could have been drawn within the bound.
+_END_ACTIV   = nm("Cnt.c")
+_STRIP_WIDTH = nm("Cnt.a")
+_STRIP_GATE  = nm("Cnt.f")
+_UNIT_SPACE  = nm("Act.b")
+_BODY_SPACE  = nm("Gat.b")
+
 
 class SpecError(ValueError):
     """A spec field that breaks a rule."""
 
     def __init__(self, field, value, rule):
-        super().__init__(f"{field} = {value!r}: {rule}")
+        shown = repr(value)
+        if len(shown) > SHOWN_MAX_CHARS:
+            shown = f"{shown[:SHOWN_MAX_CHARS]}... ({len(shown)} characters)"
+        super().__init__(f"{field} = {shown}: {rule}")
         self.field = field
         self.value = value
         self.rule = rule
@@ -114,6 +140,8 @@ def dimension_nm(field, value):
         raise SpecError(field, value, "must be a finite number in um")
     if value <= 0:
         raise SpecError(field, value, "must be positive")
+    if value > MAX_EXTENT_NM / 1000:
+        raise SpecError(field, value, f"past the {_um(MAX_EXTENT_NM)} a cell may span")
 
     whole = nanometres(value)
     if whole is None or whole % GRID_NM:
@@ -361,6 +389,10 @@ class Spec:
         if not isinstance(self.ring, bool):
             raise SpecError("ring", self.ring, "must be a bool")
 
+        if self.kind != "guard_ring":
+            self._check_row_length()
+            self._check_view_devices()
+
     def _check_ring_opening(self, w_nm, l_nm):
         if self.ring:
             raise SpecError("ring", self.ring, "a guard_ring is itself the ring")
@@ -371,6 +403,80 @@ class Spec:
         if l_nm < least_l:
             raise SpecError("l", self.l, f"a ring opening under {_um(least_l)} high "
                             f"wraps no {self.device} unit")
+
+    def _check_row_length(self):
+        w_nm, _, fingers = self.drawn_unit()
+        units, dummies = self.row_units()
+        bound = f"past the {_um(MAX_EXTENT_NM)} a cell may span"
+
+        if self.device in MOS_DEVICES:
+            if self.rows * w_nm > MAX_EXTENT_NM:
+                raise SpecError("w", self.w, f"{self.rows} stacked rows of {_um(w_nm)} "
+                                f"fingers span {_um(self.rows * w_nm)}, {bound}")
+            if self.unit_length_nm(1) > MAX_EXTENT_NM:
+                raise SpecError("l", self.l, f"one finger spans at least "
+                                f"{_um(self.unit_length_nm(1))} along the row, {bound}")
+            if self.unit_length_nm() > MAX_EXTENT_NM:
+                raise SpecError("fingers", self.fingers, f"one unit of {fingers} fingers "
+                                f"spans at least {_um(self.unit_length_nm())} along the "
+                                f"row, {bound}")
+
+        if self.row_length_nm(dummies) > MAX_EXTENT_NM:
+            raise SpecError("dummies", self.dummies, f"{dummies} dummies span at least "
+                            f"{_um(self.row_length_nm(dummies))} along the row, {bound}")
+
+        length = self.row_length_nm()
+        if length > MAX_EXTENT_NM:
+            field = "ratio" if self.pattern in PATTERNS else "pattern"
+            raise SpecError(field, getattr(self, field),
+                            f"a row of {units + dummies} units, dummies included, spans at "
+                            f"least {_um(length)} ({_um(self.unit_length_nm())} a unit), "
+                            f"{bound}")
+
+    def _check_view_devices(self):
+        devices = self.view_devices()
+        if devices > MAX_VIEW_DEVICES:
+            field = "ratio" if self.pattern in PATTERNS else "pattern"
+            raise SpecError(field, getattr(self, field),
+                            f"{devices} devices in the SPICE view, past the "
+                            f"{MAX_VIEW_DEVICES} that keep a view under "
+                            f"{VIEW_LIMIT_BYTES // 1024} KB")
+
+    def row_units(self):
+        """(device units, dummies) drawn in one row."""
+        if self.pattern not in PATTERNS:
+            tokens = parse_row(self.pattern)
+            dummies = tokens.count(DUMMY)
+            return len(tokens) - dummies, dummies
+        return sum(self.ratio) * self.split, 2 * self.dummies
+
+    def unit_length_nm(self, fingers=None):
+        """Least length of one drawn unit along the row, from kit minima."""
+        w_nm, l_nm, drawn_fingers = self.drawn_unit()
+        if self.device in RESISTORS:
+            return w_nm
+        if fingers is None:
+            fingers = drawn_fingers
+        return (fingers * (l_nm + 2 * _STRIP_GATE) + (fingers + 1) * _STRIP_WIDTH
+                + 2 * _END_ACTIV)
+
+    def row_length_nm(self, count=None):
+        """Least length of the row, or of count units of it, from kit minima."""
+        if count is None:
+            count = sum(self.row_units())
+        space = _BODY_SPACE if self.device in RESISTORS else _UNIT_SPACE
+        return count * self.unit_length_nm() + max(count - 1, 0) * space
+
+    @property
+    def rows(self):
+        """Rows of units the kind stacks."""
+        if self.kind == "guard_ring":
+            return 0
+        return 2 if self.kind == "cascode_mirror" else 1
+
+    def view_devices(self):
+        """Device lines of the SPICE view, dummies left out."""
+        return self.rows * self.row_units()[0]
 
     @property
     def matched(self):

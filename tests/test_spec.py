@@ -4,18 +4,26 @@
 
 import dataclasses
 import math
+from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
+from rebar.build import load_cases, write_views
 from rebar.spec import (
     DEVICES,
     KINDS,
     KIT,
     LETTERS,
     MATCHED_KINDS,
+    MAX_EXTENT_NM,
+    MAX_VIEW_DEVICES,
+    VIEW_LIMIT_BYTES,
     Spec,
     SpecError,
 )
+
+ROOT = Path(__file__).resolve().parents[1]
 
 BASE = {
     "name":   "mirror_n",
@@ -78,6 +86,14 @@ def test_message_names_field_value_and_rule():
     assert error.value == 0.445
     assert error.rule in text
     assert isinstance(error, ValueError)
+
+
+def test_long_value_cut_short():
+    row = "D " + "A B B A " * 1000 + "D"
+    text = str(refused("pattern", pattern=row, ratio=(1, 2)))
+    assert text.startswith("pattern = 'D A B B A")
+    assert f"... ({len(repr(row))} characters): " in text
+    assert len(text) < 250
 
 
 def test_error_attributes():
@@ -417,3 +433,122 @@ def test_one_odd_count_is_never_split():
 def test_unknown_pattern_lists_the_pattern_names():
     error = refused("pattern", pattern="spiral")
     assert "common_centroid" in error.rule and "interdigitated" in error.rule
+
+
+# -- upper bounds --------------------------------------------------------
+
+def single(**changes):
+    return make(**{"kind": "unit_array", "ratio": (1,), "dummies": 0, **changes})
+
+
+def test_bound_values():
+    assert MAX_EXTENT_NM == 1_000_000
+    assert MAX_VIEW_DEVICES == 400
+    assert VIEW_LIMIT_BYTES == 51_200
+
+
+@pytest.mark.parametrize("field", ["w", "l"])
+@pytest.mark.parametrize("device", ["rppd", "rsil"])
+def test_resistor_dimension_bound(field, device):
+    assert single(device=device, **{field: 1000}).l > 0
+    error = refused(field, device=device, kind="unit_array", ratio=(1,), dummies=0,
+                    **{field: 1000.005})
+    assert "1000.005" in str(error) and "1000 um" in error.rule
+
+
+@pytest.mark.parametrize("value", [1e6, 1e308])
+def test_far_past_the_bound(value):
+    assert "1000 um" in refused("w", w=value).rule
+    assert "1000 um" in refused("l", l=value).rule
+
+
+def test_finger_width_bound():
+    assert single(w=1000).w == 1000
+    refused("w", kind="unit_array", ratio=(1,), dummies=0, w=1000.005)
+
+
+def test_two_rows_of_a_cascode_mirror():
+    assert make(kind="cascode_mirror", fingers=2, w=500).w == 500
+    error = refused("w", kind="cascode_mirror", fingers=2, w=500.005)
+    assert "2 stacked rows" in error.rule and "1000.01 um" in error.rule
+
+
+# One finger at l spans l + 2 Cnt.f + 2 Cnt.a + 2 Cnt.c, that is l + 0.68 um.
+def test_one_finger_bound():
+    assert single(l=999.32).l == 999.32
+    error = refused("l", kind="unit_array", ratio=(1,), dummies=0, l=999.325)
+    assert "one finger" in error.rule
+
+
+# A unit of n fingers at l 1 um spans 1.38 n + 0.30 um: 999.42 um at 724.
+def test_fingers_bound():
+    assert single(fingers=724).fingers == 724
+    error = refused("fingers", kind="unit_array", ratio=(1,), dummies=0, fingers=725)
+    assert "1000.8 um" in error.rule
+
+
+# Units of 2 fingers at l 1 um are 3.06 um long and 0.21 um apart, so n of
+# them span 3.27 n - 0.21 um: 997.14 um at 305 and 1000.41 um at 306.
+def test_row_length_bound():
+    assert single(fingers=2, ratio=(305,)).ratio == (305,)
+    error = refused("ratio", kind="unit_array", dummies=0, fingers=2, ratio=(306,))
+    assert "306 units" in error.rule and "1000.41 um" in error.rule
+
+
+def test_dummies_count_toward_the_row():
+    assert single(fingers=2, ratio=(1,), dummies=152).dummies == 152
+    error = refused("dummies", kind="unit_array", fingers=2, ratio=(1,), dummies=153)
+    assert "306 dummies" in error.rule
+
+
+# Each unit of an explicit row is one share of the device, so fingers
+# are given as twice the row's units to keep 2 drawn fingers a unit.
+def test_explicit_row_counts_toward_the_row():
+    row = " ".join(["D"] + ["A", "B", "B", "A"] * 75 + ["D"])
+    assert make(fingers=300, pattern=row).unit_length_nm() == 3060
+    longer = " ".join(["D"] + ["A", "B", "B", "A"] * 76 + ["D"])
+    assert "306 units" in refused("pattern", fingers=304, pattern=longer).rule
+
+
+def test_long_ratio_of_the_grid_mirror():
+    error = refused("ratio", w=2.0, l=1.0, fingers=2, ratio=(1, 500))
+    assert str(error).startswith("ratio = (1, 500): a row of 503 units")
+    assert "1000 um" in error.rule
+
+
+def test_view_device_bound():
+    assert single(l=0.45, ratio=(400,)).view_devices() == 400
+    error = refused("ratio", kind="unit_array", dummies=0, l=0.45, ratio=(401,))
+    assert "401 devices" in error.rule and "400" in error.rule
+
+
+def test_cascode_mirror_writes_two_devices_a_unit():
+    assert make(kind="cascode_mirror", fingers=2, l=0.45, ratio=(100, 100)).view_devices() == 400
+    error = refused("ratio", kind="cascode_mirror", fingers=2, l=0.45, ratio=(100, 101))
+    assert "402 devices" in error.rule
+
+
+# Long names, 25 groups and wide fingers make the longest device lines.
+@pytest.mark.parametrize("changes", [
+    dict(kind="cascode_mirror", device="sg13_hv_pmos", ratio=(8,) * 25, w=499.995, l=3.905),
+    dict(kind="unit_array", ratio=(16,) * 25, w=999.995, l=0.455),
+    dict(kind="unit_array", device="rsil", ratio=(16,) * 25, w=0.505, l=999.995),
+], ids=["cascode", "array", "rsil"])
+def test_view_at_the_device_bound_is_under_the_view_limit(tmp_path, changes):
+    spec = make(**{"name": "v" * 60, "fingers": 1, "dummies": 1, **changes})
+    assert spec.view_devices() == MAX_VIEW_DEVICES
+    for path in write_views(spec, tmp_path):
+        assert path.stat().st_size < VIEW_LIMIT_BYTES, f"{path.name} is {path.stat().st_size} bytes"
+    lines = (tmp_path / f"{spec.name}.spice").read_text().splitlines()
+    assert max(len(line) for line in lines if line.startswith("X")) < 100
+
+
+# The row length is a lower bound of the drawn cell. If it were not, a spec
+# inside the bound could still draw a cell past it.
+@pytest.mark.parametrize("case", [case for case in load_cases(ROOT / "tests" / "cases")
+                                  if case.kind != "guard_ring"], ids=lambda case: case.name)
+def test_row_length_under_the_drawn_width(case, built):
+    layout = kdb.Layout()
+    layout.read(str(built("gds", f"{case.name}.gds")))
+    drawn_nm = round(layout.cell(case.name).dbbox().width() * 1000)
+    assert case.row_length_nm() <= drawn_nm
