@@ -26,37 +26,95 @@ The startup bench times iref to 90 % of the started operating point on a 10 us s
 
 ## 2. Use
 
-Two commands set up and run everything on a fresh machine, from the project's root.
+### 2.1 Setup
 
-| Command | What it does |
+The project needs these tools on the PATH: `signoff` (the sign-off command of this machine), `magic`, `xschem`, `ngspice` and `klayout`, with the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk). `.ci/run` installs the Debian packages it is missing and then calls `make test`. It passes with an empty HOME.
+
+### 2.2 Commands
+
+Two commands set up and run everything on a fresh machine, from the project's root. Each is listed below with its time from a fresh clone.
+
+| Command | What it does | Time |
+|---|---|---|
+| `make` | builds every cell and its views, runs the own layout checks, then `signoff run` on each configuration | 5 min on 3 cores |
+| `make test` | installs the virtual environment, builds every cell, runs the own layout checks and pytest, holds the characterisation table, the sizing, the dc bench's typical product and the saturation report to fresh runs, runs `signoff run` on signoff/primitives.toml and signoff/rebar_bias.toml whole and prints signoff/pending | 12.5 min on 3 cores, 7 min on 8 cores |
+
+The 3-core times were taken with `taskset -c 0,1,2 make` and `taskset -c 0,1,2 bash .ci/run` (which calls `make test`) on a fresh clone with an empty HOME, on a machine shared with other work. The 8-core time is that of the last CI run.
+
+On a fresh machine both commands end with `SIGNOFF OPEN`. This is expected while signoff/pending holds rows. Today it holds, among others, every row of the block that must be met after extraction, because the block has no layout yet. The last line of a whole `signoff run` is one of the verdicts below.
+
+| Last line | Exit | Meaning |
+|---|---|---|
+| `SIGNOFF PASS` | 0 | Every check passed or had nothing to judge. Only this verdict is signed off. |
+| `SIGNOFF OPEN` | 0 | Every check that failed is listed in signoff/pending. No release is cut while that list holds a row. |
+| `SIGNOFF FAIL` | 1 | A check failed that signoff/pending does not list, and the command stops. |
+| `SIGNOFF ERROR` | 2 | The configuration cannot be read. |
+
+### 2.3 Spec
+
+A cell is one `[[case]]` table of a TOML file under tests/cases/. Its fields are listed below.
+
+| Field | Type | Default | Meaning |
+|---|---|---|---|
+| `name` | text | | cell name, a lower-case letter followed by lower-case letters, digits or `_`, at most 60 characters |
+| `kind` | text | | `simple_mirror`, `cascode_mirror`, `diff_pair`, `unit_array` or `guard_ring` |
+| `device` | text | | `sg13_hv_nmos` or `sg13_hv_pmos`, and `rppd` or `rsil` in a `unit_array` |
+| `w` (um) | number | | width of one finger, of a resistor body, or of a guard_ring opening |
+| `l` (um) | number | | gate length, length of a resistor unit, or height of a guard_ring opening |
+| `fingers` | int | 1 | fingers of one MOS unit (1 for a resistor) |
+| `ratio` | list of ints | `[1, 1]` | units of each device (A, B, ...), a mirror's input first |
+| `pattern` | text | `common_centroid` | `common_centroid`, `interdigitated` or an explicit row such as `D A B B A D` |
+| `dummies` | int | 1 | dummy units at each end of the row, at least 1 for a matched kind |
+| `ring` | bool | false | closed tap ring in place of the tie strip |
+| `kit` | text | `ihp-sg13g2` | process kit, which takes no other value |
+
+Note that `w` is the width of one finger, while the SPICE view writes the total width of a unit beside its finger count, so `w = 2` with `fingers = 2` is written as `w=4u ng=2`. A unit split in two appears as two devices. Lengths lie on the 5 nm grid.
+
+A spec is refused, and no file is written, where its cell would span more than 1000 um or its SPICE view would hold more than 400 devices. The length of a row is counted from the kit's minimum contact and gate spacing, so it never exceeds the drawn row. The largest cell today, bias_pmos_mirror, is drawn 620 um long by `make cells` and writes 84 devices.
+
+### 2.4 One cell by hand
+
+One cell is built, extracted and checked by hand from a fresh clone as shown below. The virtual environment holds the package, and Magic finds the kit's magicrc through `PDK_ROOT`.
+
+```
+make .venv/done
+. .venv/bin/activate
+export PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk
+python -m rebar tcl tests/cases/grid.toml nmos_mirror_1x4
+python -m rebar magic nmos_mirror_1x4
+python -m rebar views tests/cases/grid.toml --out build/views
+signoff extract signoff/primitives.toml nmos_mirror_1x4
+python -m rebar.checks all tests/cases/grid.toml nmos_mirror_1x4
+```
+
+Each step takes a few seconds, and its output is listed below.
+
+| Step | Output |
 |---|---|
-| `make` | builds every cell and its views, runs the own layout checks, then `signoff run` on each configuration |
-| `make test` | installs the virtual environment, builds every cell, runs the own layout checks and pytest, holds the characterisation table, the sizing, the dc bench's typical product and the saturation report to fresh runs, runs `signoff run` on signoff/primitives.toml and signoff/rebar_bias.toml whole and prints signoff/pending |
+| `rebar tcl` | build/tcl/CELL.tcl, and for rppd or rsil the unit's build/gds/CELL_unit.gds |
+| `rebar magic` | build/mag/CELL.mag with its unit cell, and build/gds/CELL.gds |
+| `rebar views` | the SPICE view and the symbol of every case of the file, not only of CELL (62 files for the 31 cases of grid.toml) |
+| `signoff extract` | build/extracted/CELL.spice, extracted from the GDS |
+| `rebar.checks all` | one line (PASS, FAIL or OPEN) for each own check that applies to the cell, and no file |
+
+The own checks read the cell from build/gds and its extraction from build/extracted, so `signoff extract` must run first. A cell of the bias generator is built in the same way from tests/cases/bias.toml. `signoff run signoff/primitives.toml` signs off every cell with drc, lvs and the rest of its checks.
+
+### 2.5 Decks by hand
+
+A deck is run by hand from its own folder, with `PDK=ihp-sg13g2` and `PDK_ROOT` in the environment and a copy of the kit's `.spiceinit` beside the deck. The `.spiceinit` sets the model search path and loads the compact models from `$PDK_ROOT/$PDK`. Without it ngspice stops on `Could not find library file cornerMOShv.lib`, and under the machine's default kit it stops on `Error opening osdi lib` for a path of that kit. The Makefile exports both and copies the `.spiceinit` beside xschem/pair.spice when `make` or `make test` runs.
+
+```
+export PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk
+cd xschem && ngspice -b pair.spice
+```
+
+### 2.6 Reports of the block
 
 `make crossings` runs the dc, ac, rout, supply and startup benches of the block, every bench that feeds a binding row, on its schematic at every crossing of the specification and writes doc/reports/crossings.rst.
 
 `make mc` runs the dc bench at 300 and at 30 mismatch samples through `signoff sim --schematic` and writes the sigma of each branch ratio beside the sizing's prediction to doc/reports/mc.rst (about 3.5 min on three cores).
 
 `make saturation` runs an op of the block's schematic inside the dc bench at every corner and crossing, at the branches' own currents and again with b1 brought to 100 uA by a dc top-up at b1_in, and writes the least VDS - VDSAT of every held device to doc/reports/saturation.rst (about 15 s on three cores). The devices are read from the netlist, and every kit MOS device is held except dummies (gate on the source net) and the devices of the start-up cells (bias_startup_*). A device under 50 mV is listed as a finding and does not fail the command. `python -m rebar.bias.saturation --check` fails when the committed report differs from a fresh run.
-
-The project needs these tools on the PATH: `signoff` (the sign-off command of this machine), `magic`, `xschem`, `ngspice` and `klayout`, with the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk). `.ci/run` installs the Debian packages it is missing and then calls `make test`. It passes with an empty HOME.
-
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, and no release is cut while that list holds a row.
-
-One cell is built by hand as shown below.
-
-```
-python -m rebar tcl tests/cases/grid.toml nmos_mirror_1x4
-python -m rebar magic nmos_mirror_1x4
-python -m rebar views tests/cases/grid.toml --out build/views
-```
-
-A deck is run by hand from its own folder, with `PDK=ihp-sg13g2` in the environment and a copy of the kit's `.spiceinit` beside the deck. The `.spiceinit` sets the model search path and loads the compact models from `$PDK_ROOT/$PDK`. Without it ngspice stops on `Could not find library file cornerMOShv.lib`, and under the machine's default kit it stops on `Error opening osdi lib` for a path of that kit. The Makefile exports `PDK` and copies the `.spiceinit` beside xschem/pair.spice.
-
-```
-export PDK=ihp-sg13g2
-cd xschem && ngspice -b pair.spice
-```
 
 ## 3. Files
 
