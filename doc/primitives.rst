@@ -22,6 +22,11 @@ written from the spec, apart from the layout. Every drawn device equals
 its spec in total W, L and fingers, or in series squares for a resistor
 group, whatever its units are split into.
 
+A spec is refused before any file is written where its cell would span
+more than 1 mm in either direction, estimated from the kit's least spacings,
+or where its SPICE view would hold more than 400 devices, which keeps that
+view under 50 KB.
+
 ----------------------------------------------------------------------------
 2. Kinds and ports
 ----------------------------------------------------------------------------

@@ -11,13 +11,12 @@ from pathlib import Path
 import pytest
 
 from rebar.build import BuildError, find_case, load_cases, run_magic, write_tcl, write_views
-from rebar.spec import LETTERS, RESISTORS
+from rebar.spec import LETTERS, RESISTORS, VIEW_LIMIT_BYTES as LIMIT
 from rebar.views.spice import read_subckt
 
 ROOT = Path(__file__).resolve().parents[1]
 GRID = ROOT / "tests" / "cases" / "grid.toml"
 BIAS = ROOT / "tests" / "cases" / "bias.toml"
-LIMIT = 50 * 1024
 
 
 def grid():
@@ -195,6 +194,23 @@ def test_every_view_of_the_largest_case_is_under_50_kb(kind, built):
         ROOT / "cells" / f"{largest}.spice",
         ROOT / "cells" / f"{largest}.sym",
     ]
+    for path in files:
+        assert path.stat().st_size < LIMIT, f"{path} is {path.stat().st_size} bytes"
+
+
+# The pmos mirror of the bias, 21 units of six fingers in each of two rows,
+# writes its layout views flat above the unit cells.
+OVER_LIMIT = {"bias_pmos_mirror"}
+
+
+@pytest.mark.parametrize("name", [
+    pytest.param(spec.name, marks=pytest.mark.xfail(
+        strict=True, reason="listed in signoff/pending as rebar:views:size:bias_pmos_mirror"))
+    if spec.name in OVER_LIMIT else spec.name
+    for spec in load_cases(BIAS)])
+def test_every_layout_view_of_the_bias_cells_is_under_50_kb(name, built):
+    files = [built("tcl", f"{name}.tcl"), built("gds", f"{name}.gds"), built("mag", f"{name}.mag"),
+             *sorted((ROOT / "build" / "mag").glob(f"{name}_*.mag"))]
     for path in files:
         assert path.stat().st_size < LIMIT, f"{path} is {path.stat().st_size} bytes"
 
