@@ -5,7 +5,15 @@
 import pytest
 
 from rebar.bias import ngspice
-from rebar.bias.corners import CornerError, crossings, main_corners, read_corners, typical
+from rebar.bias.corners import (
+    CORNERS,
+    CornerError,
+    crossings,
+    main_corners,
+    read_corners,
+    spec_rows,
+    typical,
+)
 
 RESISTOR = """* divider {title}
 v1 a 0 1
@@ -156,3 +164,18 @@ def test_gm_id_follows_the_sweep_between_its_points():
     assert at(10 ** 0.5) == pytest.approx(15.0)
     # outside the sweep the EKV law stands in
     assert at(100.0) == pytest.approx(1 / (1.4 * model.ut * (0.5 + (100.25) ** 0.5)))
+
+
+def test_rows_of_the_locked_table_by_name():
+    rows = spec_rows(CORNERS)
+    assert (rows["iref"]["min"], rows["iref"]["max"], rows["iref"]["unit"]) == (7, 13, "uA")
+
+
+@pytest.mark.parametrize("text", ["", "[[spec]\n", '[[spec]]\nfigure = "dc.iref_ua"\n'])
+def test_garbled_rows_fail_with_the_given_error(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(KeyError, match="cannot be read"):
+        spec_rows(path, KeyError)
+    with pytest.raises(CornerError, match="cannot be read"):
+        spec_rows(tmp_path / "none.toml")

@@ -24,7 +24,8 @@ def design():
     the_core = core.from_sizes(sizes["core"])
     typical = main_corners()[0]
     models = sizing.models_at(table, the_core, typical)
-    sized = block.size_block(the_core, models.core, models.sink, models.bias, models.pmos)
+    sized = block.size_block(the_core, models.core, models.sink, models.bias, models.pmos,
+                             typical.vdd)
     return table, sized, models, typical, sizes
 
 
@@ -41,7 +42,7 @@ def test_b1_drain_term_against_a_mirror_at_l_1p5(design, tmp_path):
     table, sized, models, typical, _ = design
     length = 1.5
     mirror = core.fet_for(sized.b1.squares, length)
-    current = 10 * sized.core.iref
+    current = block.B1.ratio * sized.core.iref
     lines = [f"* b1 mirror at L {length} um", *typical.libraries(), ".temp 27",
              ".options reltol=1e-6 abstol=1e-15",
              f"iin 0 din {current}",
@@ -77,7 +78,7 @@ def test_sink_rout_against_one_cascode_at_20_ua(design, tmp_path):
              *fet_lines("mout", two, "x", "gate", "0", "0", NMOS),
              *fet_lines("mcas", two, "out", "cas", "x", "0", NMOS),
              f"vcas cas 0 {sizes['block']['vcs_v']}",
-             "vout out 0 1.2",
+             f"vout out 0 {block.SINK_VOLTS}",
              ".control", "dc vout 1.1 1.3 0.1",
              "let rout_mohm = 0.2 / (i(vout)[0] - i(vout)[2]) / 1e6", "print rout_mohm",
              ".endc", ".end", ""]
@@ -98,6 +99,45 @@ def test_sink_rout_against_one_cascode_at_20_ua(design, tmp_path):
 ])
 def test_margin_takes_the_nearer_limit_either_side(entry, value, margin):
     assert _margin(value, entry) == pytest.approx(margin)
+
+
+# ----------------------------------------------------------------------
+# Branch table
+# ----------------------------------------------------------------------
+
+def test_copies_follow_the_branch_table():
+    ratios = {branch.name: branch.ratio for branch in block.BRANCHES}
+    assert block.B1.name == "b1" and block.B1.ratio == ratios["b1"] == 10
+    outputs = dict(block.PMOS_OUTPUTS)
+    assert (outputs["MPB1"], outputs["MPB5"], outputs["MPB6"], outputs["MPB8"]) == \
+        (ratios["b1"], ratios["b5"], ratios["b6"], ratios["b8"])
+    assert dict(block.SINK_OUTPUTS) == {f"MN{name.upper()}": ratios[name]
+                                        for name in ("b2", "b3", "b4", "b7")}
+
+
+@pytest.mark.parametrize("name, units", [("b1", 10), ("b2", 1), ("b7", 1), ("b5", 2),
+                                         ("b8", 1)])
+def test_feed_of_each_branch(name, units):
+    branch = next(branch for branch in block.BRANCHES if branch.name == name)
+    assert predict.feed_units(branch) == units
+
+
+def test_headroom_names_the_held_voltages(design):
+    _, sized, models, typical, _ = design
+    iref = sized.core.iref
+    rows = dict(block.headroom(sized, models.lookup(), iref, typical.vdd,
+                               iref * models.resistance))
+    assert f"MNB1C at {block.SINK_VOLTS:g} V" in rows
+    assert f"source cascodes at {block.SOURCE_VOLTS:g} V" in rows
+    assert len(rows) == 20
+
+
+def test_block_is_sized_at_the_supply_it_is_given(design):
+    _, sized, models, typical, _ = design
+    lower = block.size_block(sized.core, models.core, models.sink, models.bias, models.pmos,
+                             typical.vdd - 0.3)
+    assert sized.vdd == typical.vdd and lower.vdd == typical.vdd - 0.3
+    assert lower.load.l < sized.load.l
 
 
 def test_start_up_covers_its_charge_in_5_us_at_every_corner():

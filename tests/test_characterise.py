@@ -166,7 +166,7 @@ def test_square_law_predicts_another_aspect(fresh, tmp_path):
     figures = record(fresh, NMOS, ROOM, 2)
     vgs = sum(figures.vgs_fit) / 2
     predicted = figures.beta_sq / 2 * 10 * (vgs - figures.vt) ** 2
-    measured = simulate(tmp_path, "law", op_deck(NMOS, 20, 2, vgs, ch.VDS_SAT), ["id"])["id"]
+    measured = simulate(tmp_path, "law", op_deck(NMOS, 20, 2, vgs, ch.VDS_FIT), ["id"])["id"]
     assert abs(measured / predicted - 1) < 0.03, (vgs, predicted, measured)
 
 
@@ -175,7 +175,7 @@ def test_slope_factor_against_one_decade(fresh, tmp_path, device):
     figures = record(fresh, device, ROOM, 2)
     span = figures.n * ROOM.ut * math.log(10)
     currents = [simulate(tmp_path, f"decade{side}",
-                         op_deck(device, 10, 2, figures.vgs_peak + side * span / 2, ch.VDS_SAT),
+                         op_deck(device, 10, 2, figures.vgs_peak + side * span / 2, ch.VDS_FIT),
                          ["id"])["id"] for side in (-1, 1)]
     assert 8 < currents[1] / currents[0] < 12, currents
     swing = span / (ROOM.ut * math.log(currents[1] / currents[0]))
@@ -188,7 +188,7 @@ def test_gm_over_id_against_small_signal(fresh, tmp_path):
     vgs, current = ch.read_sweep(ch.mos_folder(runs, NMOS, ROOM, 2) / "saturation.dat", "sweep")
     ispec = figures.ispec_sq * ch.ASPECT
     gate = ch.at_inversion(current, vgs, ispec, [10])["10"]
-    result = simulate(tmp_path, "gm", op_deck(NMOS, 10, 2, gate, ch.VDS_SAT), ["id", "gm"])
+    result = simulate(tmp_path, "gm", op_deck(NMOS, 10, 2, gate, ch.VDS_FIT), ["id", "gm"])
     assert abs(result["id"] / (10 * ispec) - 1) < 1e-3, result
     assert abs(result["gm"] / result["id"] / figures.gm_id["10"] - 1) < 0.01, result
 

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from rebar.bias import block, core, ngspice, sizing
+from rebar import tech
+from rebar.bias import block, core, ngspice, report, sizing
 from rebar.bias.characterise import TableError, load_table
 from rebar.bias.corners import Corner, main_corners
 from rebar.bias.sizing import (
@@ -75,7 +76,7 @@ def test_margin_just_inside_and_just_past_five_percent():
     inside = design([7.3535, 10.0])
     past = design([7.3465, 10.0])
     assert choose([past, inside]) is inside
-    with pytest.raises(core.SizingError, match="5% margin"):
+    with pytest.raises(core.SizingError, match="5 % margin"):
         choose([past])
 
 
@@ -128,7 +129,7 @@ def test_share_under_five_percent_margin_is_refused():
     inside = design([9.0, 10.0], [0.0, 0.09], crossing=[8.0, 12.337], share=0.6)
     assert under.margin > 0.05 and under.least_margin < 0.05
     assert choose_share([under, inside]) is inside
-    with pytest.raises(core.SizingError, match="5% margin"):
+    with pytest.raises(core.SizingError, match="5 % margin"):
         choose_share([under])
 
 
@@ -467,3 +468,29 @@ def test_every_predicted_crossing_miss_is_pending():
 def test_drift_floor_of_a_tracking_spread(tracked, floor):
     # (2.03 / 1.857 - 1) / (2.03 / 1.857 + 1) = 4.45 %, the floor of a spread of 2.03
     assert sizing.drift_floor(tracked) == pytest.approx(floor, abs=5e-5)
+
+
+# ----------------------------------------------------------------------
+# Report numbers and the grid
+# ----------------------------------------------------------------------
+
+def test_sections_of_the_report_follow_their_numbers():
+    text = (ROOT / "doc" / "reports" / "sizing.rst").read_text()
+    for number, title in report.TITLES.items():
+        assert f"\n{int(number)}. {title}\n" in text, title
+    assert report.percent(sizing.MARGIN) == "5 %"
+
+
+@pytest.mark.parametrize("drift, steps", [(0.0641, 64), (0.0649, 65), (-0.0649, 65)])
+def test_drift_is_compared_in_steps_of_the_report(drift, steps):
+    assert design([9.0, 10.0], [0.0, drift]).drift_steps == steps
+
+
+def test_a_core_is_centred_on_the_corners_or_on_the_crossings(tmp_path):
+    with pytest.raises(core.SizingError, match="five corners or on the crossings"):
+        sizing.finished(None, None, None, tmp_path, sizing.Centring.ALL)
+
+
+def test_grid_is_the_layout_grid():
+    assert core.GRID_UM * 1000 == tech.GRID_NM
+    assert core.on_grid(1.0024) == pytest.approx(1.0) and core.on_grid(0.001) == core.GRID_UM

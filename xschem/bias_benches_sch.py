@@ -10,7 +10,7 @@ from pathlib import Path
 from rebar.bias import interface
 from rebar.bias.benches import b1_topup_commands
 from rebar.bias.block import BRANCHES, RAMP_US, STARTUP_PULLS, ZERO_STATE
-from rebar.bias.characterise import FIT_IC, VDS_SAT
+from rebar.bias.characterise import FIT_IC, VDS_FIT
 from rebar.views.sheet import XSCHEM_VERSION, Sheet, code, pin_places
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -78,7 +78,7 @@ def monitor(sheet, unit):
                 f"name=mon model=sg13_hv_nmos spiceprefix=X w={unit['w']:g}u l={unit['l']:g}u "
                 f"ng={unit['fingers']} m=1", KIT_MOS,
                 {"d": "mon_d", "g": "mon_g", "s": "GND", "b": "GND"})
-    sheet.place("vsource.sym", -750, 2 * ROW, f"name=vmon_d value={VDS_SAT:g} savecurrent=false",
+    sheet.place("vsource.sym", -750, 2 * ROW, f"name=vmon_d value={VDS_FIT:g} savecurrent=false",
                 Sheet.TWO_PINS, {"p": "mon_d", "m": "GND"})
     sheet.place("vsource.sym", -900, 2 * ROW, "name=vmon_g value=0 savecurrent=false",
                 Sheet.TWO_PINS, {"p": "mon_g", "m": "GND"})
@@ -135,7 +135,7 @@ def ac_commands():
 def rout_commands():
     lines = []
     for branch in BRANCHES:
-        if not branch.row4:
+        if not branch.in_rout_row:
             continue
         volts = branch.held_at
         lines += [f"dc v{branch.name} {volts - 0.1:g} {volts + 0.1:g} 0.1",

@@ -22,7 +22,7 @@ TOPUP_SOURCE  = "iin"
 TOPUP_STEPS   = 4
 
 # branch currents of the rout bench against ratio times iref
-ROUT_BRANCHES = tuple(branch for branch in BRANCHES if branch.row4)
+ROUT_BRANCHES = tuple(branch for branch in BRANCHES if branch.in_rout_row)
 BRANCH_SPREAD = 0.03
 
 CONTROL = re.compile(r"^\.control\s*$.*?^\.endc\s*$", re.MULTILINE | re.DOTALL | re.IGNORECASE)

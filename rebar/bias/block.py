@@ -4,7 +4,7 @@
 
 from dataclasses import dataclass
 
-from rebar.bias.core import Fet, SizingError, fet_for, solve
+from rebar.bias.core import Fet, SizingError, fet_for, on_grid, solve
 from rebar.bias.model import interpolation
 
 # ----------------------------------------------------------------------
@@ -20,7 +20,7 @@ class Branch:
     name: str
     ratio: int
     sense: str          # "sink" or "source"
-    row4: bool          # held to the output-resistance row
+    in_rout_row: bool   # held to the output-resistance row
 
     @property
     def held_at(self):
@@ -43,21 +43,23 @@ BRANCHES = (
     Branch("b7", 1,  "sink",   False),
     Branch("b8", 1,  "source", False),
 )
+RATIOS = {branch.name: branch.ratio for branch in BRANCHES}
+B1     = next(branch for branch in BRANCHES if branch.name == "b1")
 
-# outputs of the pmos bank after M3, its diode: M4 and M5 of the core, the
-# feeds of the sink diode, of the sink cascode diode and of b1, the source
-# branches, then the feed of b1's cascode diode
-PMOS_OUTPUTS = (("M4", 1), ("M5", 1), ("MPS", 1), ("MPBS", 1), ("MPB1", 10),
-                ("MPB5", 2), ("MPB6", 2), ("MPB8", 1), ("MPBB", 1))
-SINK_OUTPUTS = (("MNB2", 2), ("MNB3", 2), ("MNB4", 2), ("MNB7", 1))
+# pmos bank after its diode M3
+# The order must stay that of the mirror cell's outputs out1 to out9 in INSTANCES.
+PMOS_OUTPUTS = (("M4", 1), ("M5", 1), ("MPS", 1), ("MPBS", 1), ("MPB1", RATIOS["b1"]),
+                ("MPB5", RATIOS["b5"]), ("MPB6", RATIOS["b6"]), ("MPB8", RATIOS["b8"]),
+                ("MPBB", 1))
+SINK_OUTPUTS = (("MNB2", RATIOS["b2"]), ("MNB3", RATIOS["b3"]), ("MNB4", RATIOS["b4"]),
+                ("MNB7", RATIOS["b7"]))
 
-
-# pins of the block cell, in the order of its subcircuit
+# pins in subcircuit order
 PINS = (("vdd", "inout"), ("vss", "inout"), ("vss_ref", "inout"), ("b1_in", "in"),
         ("b1", "out"), ("b2", "out"), ("b3", "out"), ("b4", "out"), ("b5", "out"),
         ("b6", "out"), ("b7", "out"), ("b8", "out"))
 
-# cells of the block and the net on each of their ports
+# cells and their port nets
 INSTANCES = (
     ("xcore",  "bias_core_pair",     dict(d1="n1", g1="vgn", s1="vss", d2="n2", g2="vgn",
                                           s2="rtop", d3="nb", g3="vgn", s3="vss", b="vss")),
@@ -84,19 +86,16 @@ INSTANCES = (
 )
 
 
-# Nodes of the core's zero-current state and the rail each sits on: the core
-# and cascode gates, the cascode mid nodes (the pmos ones are the mirror
-# cell's x0 to x2), the top of R and the start-up's sense node.
+# Nodes of the zero-current state and the rail each is forced to. The pmos
+# cascode mid nodes are x0 to x2 inside the mirror cell.
 ZERO_STATE = (
     ("vgn", "vss"), ("vcn", "vss"), ("n1", "vss"), ("n2", "vss"), ("nb", "vss"),
     ("rtop", "vss"), ("vgp", "vdd"), ("vcp", "vdd"), ("xpmos.x0", "vdd"),
     ("xpmos.x1", "vdd"), ("xpmos.x2", "vdd"), ("sense", "vdd"),
 )
 
-# supply ramp of the startup bench
+# startup bench
 RAMP_US = 10.0
-
-# the start-up's pull-down devices, whose current in the working state is printed
 STARTUP_PULLS = ("xpull.xma1", "xpull.xma2", "xpull.xmb1", "xpull.xmb2")
 
 
@@ -107,19 +106,19 @@ STARTUP_PULLS = ("xpull.xma1", "xpull.xma2", "xpull.xmb1", "xpull.xmb2")
 @dataclass(frozen=True)
 class BlockChoices:
     """Own choices of the block beyond the core."""
-    sink_ic: float = 10.0         # sink units, strong inversion for matching
+    sink_ic: float = 10.0         # strong inversion for matching
     sink_l: float = 8.0
-    # The two margins were set from make saturation, because the hand
-    # headroom reads the mirror units low and the input cascodes high.
-    sink_margin: float = 0.035    # V above VDS,sat that vcs holds a sink unit at tt
-    b1_ic: float = 3.0            # b1 units, a wider window for 100 uA at every corner
+    # Both margins were set from make saturation, because the hand headroom
+    # reads the mirror units low and the input cascodes high.
+    sink_margin: float = 0.035    # V above VDS,sat of a sink unit at tt
+    b1_ic: float = 3.0            # wider window for 100 uA at every corner
     b1_l: float = 2.0
-    b1_margin: float = 0.065      # V above VDS,sat that vcb holds a b1 unit at tt
-    bias_l: float = 4.0           # MBS and MBB, the diodes that set vcs and vcb
-    sense_share: float = 0.25     # squares of the sense device over those of M1
-    pull_w: float = 0.6           # pull-down devices, one finger each
+    b1_margin: float = 0.065      # V above VDS,sat of a b1 unit at tt
+    bias_l: float = 4.0           # MBS and MBB
+    sense_share: float = 0.25     # of the squares of M1
+    pull_w: float = 0.6           # one finger each
     pull_l: float = 4.0
-    load_w: float = 0.3           # pmos load of the sense node, gate on vss
+    load_w: float = 0.3           # MSL, gate on vss
     load_current: float = 0.5e-6  # at tt, well under the sense device's pull
 
 
@@ -128,7 +127,7 @@ class Block:
     core: object
     sink: Fet          # one sink unit at iref, also the unit of its cascode
     bias_s: Fet        # MBS, the diode that sets vcs
-    b1: Fet            # one side of the wide-band mirror at ten times iref
+    b1: Fet            # one side of the wide-band mirror at b1's ratio times iref
     bias_b1: Fet       # MBB, the diode that sets vcb
     sense: Fet         # MSN, gate on vgn
     pull: Fet          # MST1 on vgp and MST2 on vcp
@@ -137,6 +136,7 @@ class Block:
     vcb: float
     sink_margin: float # V above VDS,sat of a sink unit at tt
     b1_margin: float   # V above VDS,sat of a b1 unit at tt
+    vdd: float         # supply the block was sized at
 
 
 def cascode_diode(model, unit, current, margin, bias_model, iref, length):
@@ -150,35 +150,36 @@ def cascode_diode(model, unit, current, margin, bias_model, iref, length):
     return fet_for(bias_model.squares_for(iref, level), length), gate
 
 
-def size_block(core, nmos, nmos_sink, nmos_bias, pmos, choices=BlockChoices()):
+def size_block(core, nmos, nmos_sink, nmos_bias, pmos, vdd, choices=BlockChoices()):
     """The rest of the block around a sized core, at the tt point of the table.
 
     nmos is the model at the core's L, nmos_sink at the sink unit's and
-    nmos_bias at MBS's. The sinks sit on vcs, set by MBS from a pmos copy
-    so that a sink unit sits sink_margin above its VDS,sat. b1 runs at ten
-    times iref on a cascode bias of its own, vcb, set by MBB from another
-    pmos copy, because no single vcs keeps both mirrors saturated at every
-    corner.
+    nmos_bias at MBS's, and vdd the supply of that point. The sinks sit on
+    vcs, set by MBS from a pmos copy so that a sink unit sits sink_margin
+    above its VDS,sat. b1 runs at its ratio times iref on a cascode bias of
+    its own, vcb, set by MBB from another pmos copy, because no single vcs
+    keeps both mirrors saturated at every corner.
     """
     iref = core.iref
     sink = fet_for(nmos_sink.squares_for(iref, choices.sink_ic), choices.sink_l)
     bias_s, vcs = cascode_diode(nmos_sink, sink, iref, choices.sink_margin, nmos_bias, iref,
                                 choices.bias_l)
 
-    b1 = fet_for(nmos.squares_for(10 * iref, choices.b1_ic), choices.b1_l)
-    bias_b1, vcb = cascode_diode(nmos, b1, 10 * iref, choices.b1_margin, nmos_bias, iref,
+    b1_current = B1.ratio * iref
+    b1 = fet_for(nmos.squares_for(b1_current, choices.b1_ic), choices.b1_l)
+    bias_b1, vcb = cascode_diode(nmos, b1, b1_current, choices.b1_margin, nmos_bias, iref,
                                  choices.bias_l)
     sense = fet_for(core.m1.squares * choices.sense_share, core.m1.l)
     pull = Fet(choices.pull_w, choices.pull_l)
 
-    # load length for its current at tt with its gate on vss
-    drive = 3.3 - pmos.vt
+    # start-up load, gate on vss
+    drive = vdd - pmos.vt
     length = choices.load_w * pmos.beta_sq / 2 * drive ** 2 / choices.load_current
-    load = Fet(choices.load_w, round(length / 0.005) * 0.005)
+    load = Fet(choices.load_w, on_grid(length))
     if load.l > 100:
         raise SizingError(f"the start-up load needs l {load.l:.1f} um")
     return Block(core, sink, bias_s, b1, bias_b1, sense, pull, load, vcs, vcb,
-                 choices.sink_margin, choices.b1_margin)
+                 choices.sink_margin, choices.b1_margin, vdd)
 
 
 def fet_entry(fet, device):
@@ -230,9 +231,9 @@ def headroom(block, models, iref, vdd, drop, b1_current=None):
 
     models holds the Mos of "core" (nmos at the core's L), "sink" (nmos at
     the sink unit's L), "bias" (nmos at MBS's L), "cascode" (nmos at the
-    core cascode's L) and "pmos" (at the pmos unit's L) at that corner;
-    iref is the corner's current and drop the voltage on R. b1 carries ten
-    times iref unless b1_current is given.
+    core cascode's L) and "pmos" (at the pmos unit's L) at that corner.
+    iref is the corner's current and drop the voltage on R. b1 carries its
+    ratio times iref unless b1_current is given.
     """
     core = block.core
     nmos, sink_model, pmos = models["core"], models["sink"], models["pmos"]
@@ -246,12 +247,14 @@ def headroom(block, models, iref, vdd, drop, b1_current=None):
     vgn = nmos.vgs(iref, core.m1.squares)
     vgp = vdd - pmos.vgs(iref, core.pmos.squares)
 
+    m1_sat = nmos.vdsat(iref, core.m1.squares)
+    m2_sat = nmos.vdsat(iref, core.m2.squares)
     core_held = source_of(cascode_model, iref, core.cascode_n.squares, vcn)
     core_sat = cascode_model.vdsat(iref, core.cascode_n.squares)
     sink_held = source_of(sink_model, iref, block.sink.squares, vcs)
     sink_sat = sink_model.vdsat(iref, block.sink.squares)
     vgs_sink = sink_model.vgs(iref, block.sink.squares)
-    b1_current = 10 * iref if b1_current is None else b1_current
+    b1_current = B1.ratio * iref if b1_current is None else b1_current
     b1_held = source_of(nmos, b1_current, block.b1.squares, vcb)
     b1_sat = nmos.vdsat(b1_current, block.b1.squares)
     vgs_b1 = nmos.vgs(b1_current, block.b1.squares)
@@ -259,31 +262,34 @@ def headroom(block, models, iref, vdd, drop, b1_current=None):
     p_sat = pmos.vdsat(iref, core.pmos.squares)
     top = vdd - vsd_copy        # drain of every pmos copy, source of its cascode
 
+    def pmos_cascode(gate):
+        return top - gate - p_sat
+
     return [
-        ("M1",                       core_held - nmos.vdsat(iref, core.m1.squares)),
-        ("M2",                       core_held - drop - nmos.vdsat(iref, core.m2.squares)),
-        ("M1C",                      vgn - core_held - core_sat),
-        ("M2C",                      vgp - core_held - core_sat),
-        ("M6C",                      vcp - core_held - core_sat),
-        ("M3 and every pmos copy",   vsd_copy - p_sat),
-        ("M3C",                      top - vgp - p_sat),
-        ("M4C",                      top - vgn - p_sat),
-        ("M5C",                      top - vcn - p_sat),
-        ("MPBSC",                    top - vcs - p_sat),
-        ("MPBBC",                    top - vcb - p_sat),
-        ("MNS and every sink unit",  sink_held - sink_sat),
-        ("MNSC",                     vgs_sink - sink_held - sink_sat),
-        ("MPSC",                     top - vgs_sink - p_sat),
-        ("MNB1I and MNB1",           b1_held - b1_sat),
-        ("MNB1IC",                   vgs_b1 - b1_held - b1_sat),
-        ("MPB1C",                    top - vgs_b1 - p_sat),
-        ("MNB1C at 1.2 V",           SINK_VOLTS - b1_held - b1_sat),
-        ("sink cascodes at 1.2 V",   SINK_VOLTS - sink_held - sink_sat),
-        ("source cascodes at 2.1 V", top - SOURCE_VOLTS - p_sat),
+        ("M1",                                      core_held - m1_sat),
+        ("M2",                                      core_held - drop - m2_sat),
+        ("M1C",                                     vgn - core_held - core_sat),
+        ("M2C",                                     vgp - core_held - core_sat),
+        ("M6C",                                     vcp - core_held - core_sat),
+        ("M3 and every pmos copy",                  vsd_copy - p_sat),
+        ("M3C",                                     pmos_cascode(vgp)),
+        ("M4C",                                     pmos_cascode(vgn)),
+        ("M5C",                                     pmos_cascode(vcn)),
+        ("MPBSC",                                   pmos_cascode(vcs)),
+        ("MPBBC",                                   pmos_cascode(vcb)),
+        ("MNS and every sink unit",                 sink_held - sink_sat),
+        ("MNSC",                                    vgs_sink - sink_held - sink_sat),
+        ("MPSC",                                    pmos_cascode(vgs_sink)),
+        ("MNB1I and MNB1",                          b1_held - b1_sat),
+        ("MNB1IC",                                  vgs_b1 - b1_held - b1_sat),
+        ("MPB1C",                                   pmos_cascode(vgs_b1)),
+        (f"MNB1C at {SINK_VOLTS:g} V",              SINK_VOLTS - b1_held - b1_sat),
+        (f"sink cascodes at {SINK_VOLTS:g} V",      SINK_VOLTS - sink_held - sink_sat),
+        (f"source cascodes at {SOURCE_VOLTS:g} V",  pmos_cascode(SOURCE_VOLTS)),
     ]
 
 
-B1_TOPPED = 100e-6            # b1 as the ac bench sets it
+B1_TOPPED = 100e-6            # A, b1 as the ac bench sets it
 
 
 def drain_error(vds_in, vds_out, va_per_um, l):

@@ -33,7 +33,7 @@ ASPECT      = 5
 # sweeps and fits
 VGS_STOP    = 3.3
 VGS_STEP    = 0.002
-VDS_SAT     = 1.65
+VDS_FIT     = 1.65
 VDS_EARLY   = 1.2
 VDS_DELTA   = 0.01
 FIT_IC      = (10.0, 50.0)
@@ -67,7 +67,7 @@ WORKERS   = 4
 TOLERANCE = 1e-6
 
 SWEEPS = {
-    "saturation": VDS_SAT,
+    "saturation": VDS_FIT,
     "early_low":  VDS_EARLY - VDS_DELTA,
     "early":      VDS_EARLY,
     "early_high": VDS_EARLY + VDS_DELTA,
@@ -182,22 +182,40 @@ def resistor_folder(runs, kind, point, width, length):
 # Sweep data
 # ----------------------------------------------------------------------
 
-def read_sweep(path, title, polarity=1):
-    """VGS and ID magnitudes of one wrdata file; a missing, short or garbled file fails."""
+def two_numbers(index, row):
+    return None if len(row) == 2 and all(map(math.isfinite, row)) else "two finite numbers"
+
+
+def read_rows(path, title, error, header=None, fault=two_numbers):
+    """Rows of numbers of a data file below its header line; a missing or garbled file fails.
+
+    fault(index, row), with index from 0, names what a row should be, or
+    gives None where it fits. error is the exception to raise.
+    """
     path = Path(path)
     if not path.is_file():
-        raise CharacteriseError(f"{title}: wrote no {path.name}; see {path.parent}/deck.log")
+        raise error(f"{title}: wrote no {path.name}; see {path.parent}/deck.log")
     lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if header is not None and (not lines or lines[0] != header):
+        raise error(f"{title}: {path.name} lacks its {' '.join(header)} header")
+
     rows = []
     for number, words in enumerate(lines[1:], start=2):
         try:
             row = [float(word) for word in words]
         except ValueError:
-            raise CharacteriseError(f"{title}: {path.name}:{number} is garbled") from None
-        if len(row) != 2 or not all(map(math.isfinite, row)):
-            raise CharacteriseError(f"{title}: {path.name}:{number} is not two finite numbers")
+            raise error(f"{title}: {path.name}:{number} is garbled") from None
+        wanted = fault(number - 2, row)
+        if wanted:
+            raise error(f"{title}: {path.name}:{number} is not {wanted}")
         rows.append(row)
+    return rows
 
+
+def read_sweep(path, title, polarity=1):
+    """VGS and ID magnitudes of one wrdata file; a missing, short or garbled file fails."""
+    path = Path(path)
+    rows = read_rows(path, title, CharacteriseError)
     points = round(VGS_STOP / VGS_STEP) + 1
     if len(rows) < points:
         raise CharacteriseError(f"{title}: {path.name} holds {len(rows)} points of {points}")
@@ -439,7 +457,7 @@ def conditions():
     return {
         "aspect_w_over_l":  ASPECT,
         "vgs_step_v":       VGS_STEP,
-        "vds_sat_v":        VDS_SAT,
+        "vds_fit_v":        VDS_FIT,
         "fit_ic":           list(FIT_IC),
         "vds_early_v":      VDS_EARLY,
         "vds_early_step_v": VDS_DELTA,

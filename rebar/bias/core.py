@@ -5,9 +5,10 @@
 import math
 from dataclasses import dataclass, field, replace
 
-from rebar.bias.model import inverse
+from rebar.bias.model import interpolation, inverse
+from rebar.tech import GRID_NM
 
-GRID_UM = 0.005
+GRID_UM = GRID_NM / 1000
 
 
 class SizingError(ValueError):
@@ -50,7 +51,7 @@ def fet_for(squares, l, finger_most=10.0, finger_least=0.3):
     """A device of about the given squares at length l, in fingers of at most finger_most."""
     width = squares * l
     fingers = max(1, math.ceil(width / finger_most - 1e-9))
-    # on a 10 nm step, so that a unit split in two stays on the layout grid
+    # Fingers are put on twice the grid, so that a unit split in two stays on it.
     w = on_grid(width / fingers, 2 * GRID_UM)
     if w < finger_least:
         raise SizingError(f"{squares:.3g} squares at l {l} um need a finger of {w} um, "
@@ -221,38 +222,53 @@ def resistance_for(current, ic1, k, ut):
 # ----------------------------------------------------------------------
 
 PROBES = ("vgn", "vgp", "vcn", "vcp", "n1", "n2", "p3", "p4", "rtop", "nb", "pb")
+BULKS  = {NMOS: "0", PMOS: "vdd"}
+
+
+def instances(rows):
+    """Instance lines of (fet, name, model, drain, gate, source) rows, bulk on the model's rail."""
+    lines = []
+    for fet, name, model, drain, gate, source in rows:
+        lines += fet.netlist(name, drain, gate, source, BULKS[model], model)
+    return lines
 
 
 def deck(core, corner, guesses, title=None):
     """ngspice deck of the core alone at one corner, printing iref and its nodes."""
-    m1, m2, pmos, cas, bn, bp = core.m1, core.m2, core.pmos, core.cascode_n, core.bias_n, core.bias_p
+    m1, m2, pmos, cas = core.m1, core.m2, core.pmos, core.cascode_n
     lines = [f"* {title or 'core alone'} at {corner.name}"]
     lines += corner.libraries()
     lines += [f".temp {corner.temp:g}", f".param vsupply={corner.vdd:g}"]
-    # tight enough that the operating point does not depend on the first guess
+    # Tolerances are tight so that the op does not depend on the first guess.
     lines += [".options reltol=1e-6 abstol=1e-15 vntol=1e-9", ""]
     lines += ["vdd vdd 0 {vsupply}", "vref vss_ref 0 0", ""]
 
-    # pmos mirror with its cascodes, diode on the M2 side
-    lines += pmos.netlist("m3", "p3", "vgp", "vdd", "vdd", PMOS)
-    lines += pmos.netlist("m3c", "vgp", "vcp", "p3", "vdd", PMOS)
-    lines += pmos.netlist("m4", "p4", "vgp", "vdd", "vdd", PMOS)
-    lines += pmos.netlist("m4c", "vgn", "vcp", "p4", "vdd", PMOS)
+    # pmos mirror, diode on the M2 side
+    lines += instances([
+        (pmos, "m3",  PMOS, "p3",  "vgp", "vdd"),
+        (pmos, "m3c", PMOS, "vgp", "vcp", "p3"),
+        (pmos, "m4",  PMOS, "p4",  "vgp", "vdd"),
+        (pmos, "m4c", PMOS, "vgn", "vcp", "p4"),
+    ])
 
-    # nmos pair with its cascodes, diode on the M1 side
-    lines += cas.netlist("m1c", "vgn", "vcn", "n1", "0", NMOS)
-    lines += m1.netlist("m1", "n1", "vgn", "0", "0", NMOS)
-    lines += cas.netlist("m2c", "vgp", "vcn", "n2", "0", NMOS)
-    lines += m2.netlist("m2", "n2", "vgn", "rtop", "0", NMOS)
+    # nmos pair, diode on the M1 side
+    lines += instances([
+        (cas,  "m1c", NMOS, "vgn", "vcn", "n1"),
+        (m1,   "m1",  NMOS, "n1",  "vgn", "0"),
+        (cas,  "m2c", NMOS, "vgp", "vcn", "n2"),
+        (m2,   "m2",  NMOS, "n2",  "vgn", "rtop"),
+    ])
     lines += core.resistor.netlist("rtop", "vss_ref", "0")
 
     # cascode bias branches
-    lines += pmos.netlist("m5", "pb", "vgp", "vdd", "vdd", PMOS)
-    lines += pmos.netlist("m5c", "vcn", "vcp", "pb", "vdd", PMOS)
-    lines += bn.netlist("mbn", "vcn", "vcn", "0", "0", NMOS)
-    lines += m1.netlist("m6", "nb", "vgn", "0", "0", NMOS)
-    lines += cas.netlist("m6c", "vcp", "vcn", "nb", "0", NMOS)
-    lines += bp.netlist("mbp", "vcp", "vcp", "vdd", "vdd", PMOS)
+    lines += instances([
+        (pmos,        "m5",  PMOS, "pb",  "vgp", "vdd"),
+        (pmos,        "m5c", PMOS, "vcn", "vcp", "pb"),
+        (core.bias_n, "mbn", NMOS, "vcn", "vcn", "0"),
+        (m1,          "m6",  NMOS, "nb",  "vgn", "0"),
+        (cas,         "m6c", NMOS, "vcp", "vcn", "nb"),
+        (core.bias_p, "mbp", PMOS, "vcp", "vcp", "vdd"),
+    ])
 
     lines += ["", ".nodeset " + " ".join(f"v({node})={value:.4f}"
                                           for node, value in sorted(guesses.items()))]
@@ -285,19 +301,20 @@ class Choices:
     rppd_w: float = 2.0
     rppd_unit_most: float = 20.0  # longest rppd body
     rsil_w: float = 0.5           # the least rsil width (Rsil.a)
-    rsil_unit_most: float = 40.0  # longest rsil body, so that the rsil cell stays one short row
+    rsil_unit_most: float = 40.0  # longest rsil body, one short row
 
 
-def size_core(iref, ic1, k, nmos, pmos, rppd, choices=Choices(), vdd=3.3, level=""):
+def size_core(iref, ic1, k, nmos, pmos, rppd, choices, vdd, level=""):
     """Core sized by hand at one point (process, res, temperature) of the table.
 
-    nmos and pmos are Mos models, rppd the sheet and head figures there.
+    nmos and pmos are Mos models, rppd the sheet and head figures there and
+    vdd the supply of that point.
     """
     ut = nmos.ut
     m1 = fet_for(nmos.squares_for(iref, ic1), choices.l_core)
     ic1 = nmos.ic(iref, m1.squares)
 
-    # resistor, in bodies of equal length
+    # R in equal bodies
     target = resistance_for(iref, ic1, k, ut)
     units, body = series_bodies(target, rppd, choices.rppd_w, choices.rppd_unit_most)
     resistor = Resistor(choices.rppd_w, body, units)
@@ -305,13 +322,13 @@ def size_core(iref, ic1, k, nmos, pmos, rppd, choices=Choices(), vdd=3.3, level=
     pmos_fet = fet_for(pmos.squares_for(iref, choices.ic_pmos), choices.l_pmos)
     cascode = fet_for(nmos.squares_for(iref, choices.ic_cascode), choices.l_cascode)
 
-    # vcn holds M2's drain a margin above its VDS,sat over the top of R
+    # vcn and MBN
     drop = iref * resistor.resistance(rppd)
     held_n = drop + nmos.vdsat(iref, m1.squares * k) + choices.margin
     vcn = nmos.vgs(iref, cascode.squares, vs=held_n)
     bias_n = fet_for(nmos.squares_for(iref, _ic_at(nmos, vcn)), choices.l_bias)
 
-    # vcp holds M3's drain a margin above its VSD,sat below vdd
+    # vcp and MBP
     held_p = pmos.vdsat(iref, pmos_fet.squares) + choices.margin
     vsg_bias = pmos.vgs(iref, pmos_fet.squares, vs=held_p)
     bias_p = fet_for(pmos.squares_for(iref, _ic_at(pmos, vsg_bias)), choices.l_bias)
@@ -325,7 +342,6 @@ def size_core(iref, ic1, k, nmos, pmos, rppd, choices=Choices(), vdd=3.3, level=
 
 def _ic_at(model, vgs):
     """Inversion coefficient of a grounded-source diode at a gate voltage."""
-    from rebar.bias.model import interpolation
     return interpolation((vgs - model.vt) / (model.n * model.ut))
 
 

@@ -58,6 +58,15 @@ def read_corners(path):
     return corners
 
 
+def spec_rows(path, error=CornerError):
+    """Every [[spec]] of a limits file by name; a missing or garbled file raises error."""
+    try:
+        specs = tomllib.loads(Path(path).read_text())["spec"]
+        return {spec["name"]: spec for spec in specs}
+    except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as failure:
+        raise error(f"{path}: the rows cannot be read ({failure!r})") from None
+
+
 def main_corners():
     """The five corners of the block's table."""
     return read_corners(CORNERS)

@@ -31,7 +31,7 @@ F3DB_SPREAD    = 0.25   # either way, of the bench's figure
 ROUT_FACTOR    = 1.5    # either way, of the bench's figure
 STARTUP_FACTOR = 2.0    # either way, of the bench's figure
 
-ROUT_BRANCHES = tuple(branch.name for branch in BRANCHES if branch.row4)
+ROUT_BRANCHES = tuple(branch.name for branch in BRANCHES if branch.in_rout_row)
 ROUT_FIGURES  = tuple(f"{name}_mohm" for name in ROUT_BRANCHES)
 
 
@@ -361,8 +361,9 @@ def hand_startup(corners, iref_ua):
     table = load_table()
     sizes = json.loads(SIZES.read_text())
     core = from_sizes(sizes["core"])
-    models = models_at(table, core, typical())
-    block = size_block(core, models.core, models.sink, models.bias, models.pmos,
+    point = typical()
+    models = models_at(table, core, point)
+    block = size_block(core, models.core, models.sink, models.bias, models.pmos, point.vdd,
                        BlockChoices())
     if block_sizes(block) != sizes["block"]["devices"]:
         raise EstimateError("the block resized from sizes.json differs from its devices there")

@@ -2,7 +2,6 @@
 # rebar/bias/interface.py  typical beta R^2 iref of the dc bench
 # ----------------------------------------------------------------------
 
-import argparse
 import json
 import math
 import sys
@@ -13,6 +12,7 @@ from rebar.bias.characterise import FIT_IC
 from rebar.bias.core import NMOS, Fet
 from rebar.bias.corners import CornerError, typical
 from rebar.bias.model import mos, secant_beta
+from rebar.bias.publish import check_arguments
 from rebar.bias.sizing import resistance
 
 ROOT   = Path(__file__).resolve().parents[2]
@@ -87,10 +87,8 @@ def read(path=RECORD):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m rebar.bias.interface")
-    parser.add_argument("--check", action="store_true",
-                        help="compare the record with a fresh run, and write nothing")
-    args = parser.parse_args(argv)
+    args = check_arguments("python -m rebar.bias.interface",
+                           "compare the record with a fresh run, and write nothing", argv)
     try:
         fresh = record_text(measure())
         if args.check:

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from rebar.bias import ngspice
-from rebar.bias.characterise import TableError, load_table
+from rebar.bias.characterise import TableError, load_table, read_rows
 from rebar.bias.core import NMOS, PMOS, Fet
 from rebar.bias.model import mos
 from rebar.views.spice import parse_number
@@ -250,27 +250,17 @@ def title(deck):
     return deck.splitlines()[0].lstrip("* ").strip()
 
 
+def sample_fault(index, row):
+    if len(row) == 2 and all(map(math.isfinite, row)) and row[0] == index and row[1] > 0:
+        return None
+    return f"sample {index} and a positive ratio"
+
+
 def read_ratios(path, deck_title, samples):
     """Iout/Iin over its design ratio for every sample; a short or garbled file fails."""
     path = Path(path)
-    if not path.is_file():
-        raise MismatchError(f"{deck_title}: wrote no {path.name}; see {path.parent}/deck.log")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines()
-             if line.strip()]
-    if not lines or lines[0] != ["sample_index", "ratio"]:
-        raise MismatchError(f"{deck_title}: {path.name} lacks its sample_index ratio header")
-
-    ratios = []
-    for number, words in enumerate(lines[1:], start=2):
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise MismatchError(f"{deck_title}: {path.name}:{number} is garbled") from None
-        if len(row) != 2 or not all(map(math.isfinite, row)) or row[0] != number - 2 \
-                or row[1] <= 0:
-            raise MismatchError(f"{deck_title}: {path.name}:{number} is not sample "
-                                f"{number - 2} and a positive ratio")
-        ratios.append(row[1])
+    rows = read_rows(path, deck_title, MismatchError, ["sample_index", "ratio"], sample_fault)
+    ratios = [row[1] for row in rows]
     if len(ratios) != samples:
         raise MismatchError(f"{deck_title}: {path.name} holds {len(ratios)} samples "
                             f"of {samples}")

@@ -6,6 +6,7 @@ import math
 from dataclasses import dataclass
 
 from rebar.bias.block import (
+    B1,
     B1_TOPPED,
     BRANCHES,
     PMOS_OUTPUTS,
@@ -17,10 +18,10 @@ from rebar.bias.core import NMOS, PMOS
 from rebar.bias.mismatch import chain_sigma, pair_sigma
 from rebar.bias.model import interpolation
 
-STEP_SETTLE = math.log(100)      # time constants to settle within 1 %
+STEP_SETTLE = math.log(100)      # time constants to 1 %
 HALF_POWER  = math.sqrt(0.5)
 PSRR_HZ     = 1e6
-SUPPLY_STEP = 0.6                # V, from 3.0 to 3.6 V
+SUPPLY_STEP = 0.6                # V, 3.0 to 3.6 V
 
 
 @dataclass(frozen=True)
@@ -32,7 +33,7 @@ class Models:
     bias: object        # nmos at the bias diodes' L
     pmos: object        # pmos at the pmos unit's L
     figures: dict       # table figures by (device, L)
-    resistance: float   # of the core's R, Ohm
+    resistance: float   # Ohm, the core's R
 
     def lookup(self):
         return {"core": self.core, "cascode": self.cascode, "sink": self.sink,
@@ -75,6 +76,15 @@ def drain_cap(fet, units, models, device):
     return models.cdb(device, fet.l) * fet.width * units
 
 
+def feed_units(branch):
+    """pmos units that carry a branch's current out of the bank.
+
+    A source branch and b1 have feeds of their own, and the other sinks
+    share one unit into the sink diode.
+    """
+    return branch.ratio if branch.sense == "source" or branch is B1 else 1
+
+
 # ----------------------------------------------------------------------
 # Rows
 # ----------------------------------------------------------------------
@@ -85,12 +95,11 @@ def sigmas(block, models, iref):
     pmos, sink, b1 = core.pmos, block.sink, block.b1
     found = {}
     for branch in BRANCHES:
-        copy = pair_sigma(PMOS, pmos, 1, branch.ratio if branch.sense == "source" else
-                          (10 if branch.name == "b1" else 1), iref, models.pmos)
+        copy = pair_sigma(PMOS, pmos, 1, feed_units(branch), iref, models.pmos)
         if branch.sense == "source":
             found[branch.name] = chain_sigma([copy])
-        elif branch.name == "b1":
-            found[branch.name] = chain_sigma([copy, pair_sigma(NMOS, b1, 1, 1, 10 * iref,
+        elif branch is B1:
+            found[branch.name] = chain_sigma([copy, pair_sigma(NMOS, b1, 1, 1, B1.ratio * iref,
                                                                models.core)])
         else:
             found[branch.name] = chain_sigma([copy, pair_sigma(NMOS, sink, 1, branch.ratio,
@@ -107,7 +116,8 @@ def ratios(block, models, iref, vdd):
     core = block.core
     vgp = vdd - models.pmos.vgs(iref, core.pmos.squares)
     vgs_sink = models.sink.vgs(iref, block.sink.squares)
-    vgs_b1 = models.core.vgs(10 * iref, block.b1.squares)
+    b1_current = B1.ratio * iref
+    vgs_b1 = models.core.vgs(b1_current, block.b1.squares)
 
     def source_step(units, v_out):
         return (vgp - v_out) / (units * iref * source_rout(block, models, units * iref, units))
@@ -120,9 +130,9 @@ def ratios(block, models, iref, vdd):
     for branch in BRANCHES:
         if branch.sense == "source":
             error = source_step(branch.ratio, SOURCE_VOLTS)
-        elif branch.name == "b1":
-            b1_rout = rout(10 * iref, block.b1, 1, models.core, models.va(NMOS, block.b1.l))
-            error = source_step(10, vgs_b1) + (SINK_VOLTS - vgs_b1) / (10 * iref * b1_rout)
+        elif branch is B1:
+            b1_rout = rout(b1_current, block.b1, 1, models.core, models.va(NMOS, block.b1.l))
+            error = source_step(B1.ratio, vgs_b1) + (SINK_VOLTS - vgs_b1) / (b1_current * b1_rout)
         else:
             error = source_step(1, vgs_sink) + sink_step(branch.ratio, vgs_sink)
         found[branch.name] = 1 + error
@@ -184,7 +194,7 @@ def bandwidth(block, models, current=B1_TOPPED):
     """f3dB of b1 in MHz at a current in b1, the ac bench's 100 uA unless given.
 
     C_in holds both gates, the input cascode's drain junction and the output
-    of the ten pmos units that feed it. The input cascode's source node (its
+    of the pmos units that feed it. The input cascode's source node (its
     gate to source and the diode's drain junction) sits inside the diode's
     loop and the output cascode's in the path to b1, both driven by n gm of
     their cascode, whose bulk stays on vss.
@@ -193,7 +203,7 @@ def bandwidth(block, models, current=B1_TOPPED):
     gm = models.core.gm_id(current, b1.squares) * current
     gate = models.cgg(NMOS, b1.l) * b1.width * b1.l
     junction = drain_cap(b1, 1, models, NMOS)
-    source = drain_cap(block.core.pmos, 10, models, PMOS)
+    source = drain_cap(block.core.pmos, feed_units(B1), models, PMOS)
     node = 2 / 3 * gate + junction
     cascode = models.core.n * gm
     loop = Loop(gm_in=gm, gm_out=gm, c_in=2 * gate + junction + source,
@@ -206,7 +216,7 @@ def output_resistances(block, models, iref):
     """R_out in MOhm of the branches that row 4 holds."""
     found = {}
     for branch in BRANCHES:
-        if not branch.row4:
+        if not branch.in_rout_row:
             continue
         current = branch.ratio * iref
         if branch.sense == "sink":
@@ -226,7 +236,7 @@ def supply(block, models, iref, iref_pct):
     """
     found = {}
     for branch in BRANCHES:
-        units = branch.ratio if branch.sense == "source" else (10 if branch.name == "b1" else 1)
+        units = feed_units(branch)
         current = units * iref
         step = SUPPLY_STEP / (current * source_rout(block, models, current, units))
         found[branch.name] = iref_pct + 100 * step
@@ -243,7 +253,7 @@ def psrr(block, models, iref):
     omega = 2 * math.pi * PSRR_HZ
     found = {}
     for branch in BRANCHES:
-        units = branch.ratio if branch.sense == "source" else (10 if branch.name == "b1" else 1)
+        units = feed_units(branch)
         current = units * iref
         resistance = source_rout(block, models, current, units)
         capacitance = drain_cap(block.core.pmos, units, models, PMOS)
@@ -262,11 +272,11 @@ def settle(block, models, iref):
         current = branch.ratio * iref
         if branch.sense == "source":
             unit, model, device = block.core.pmos, models.pmos, PMOS
-        elif branch.name == "b1":
+        elif branch is B1:
             unit, model, device = block.b1, models.core, NMOS
         else:
             unit, model, device = block.sink, models.sink, NMOS
-        units = 1 if branch.name == "b1" else branch.ratio
+        units = 1 if branch is B1 else branch.ratio
         squares = unit.squares * units
         gm = model.gm_id(current, squares) * current
         node = 2 * models.cdb(device, unit.l) * unit.width * units \
@@ -302,11 +312,12 @@ def startup_leak(block, models, iref):
     """Current of the pull-down devices in the working state.
 
     The load current pulls the sense node up against MSN in its linear
-    region at vgn, which sets the pull-down devices' gate.
+    region at vgn, which sets the pull-down devices' gate. The load is
+    taken at the supply the block was sized at, also at a 3.0 V crossing.
     """
     load = block.load
     pmos = models.pmos
-    load_current = pmos.beta_sq / 2 * (3.3 - pmos.vt) ** 2 * load.squares
+    load_current = pmos.beta_sq / 2 * (block.vdd - pmos.vt) ** 2 * load.squares
     vgn = models.core.vgs(iref, block.core.m1.squares)
     drive = vgn - models.core.vt
     if drive <= 0:

@@ -3,29 +3,60 @@
 # ----------------------------------------------------------------------
 
 import math
+from enum import IntEnum
 
-from rebar.bias.block import BRANCHES, RAMP_US
-from rebar.bias.characterise import RES_WIDTHS, RESISTORS, resistor_entry
+from rebar.bias.block import B1, B1_TOPPED, BRANCHES, RAMP_US
+from rebar.bias.characterise import (
+    ASPECT,
+    EARLY_IC,
+    FIT_IC,
+    RES_WIDTHS,
+    RESISTORS,
+    VDS_EARLY,
+    VDS_FIT,
+    resistor_entry,
+)
 from rebar.bias.core import NMOS, PMOS, Choices
 from rebar.bias.corners import crossings, main_corners
-
-RULER = "-" * 76
-
-
-def _section(number, title):
-    return ["", RULER, f"{number}. {title}", RULER, ""]
+from rebar.bias.publish import head, section, table as _table
 
 
-def _table(header, rows, widths=None):
-    """An RST list-table; cells are text."""
-    lines = [".. list-table::", "   :header-rows: 1"]
-    if widths:
-        lines.append(f"   :widths: {' '.join(str(width) for width in widths)}")
-    lines.append("")
-    for row in [header, *rows]:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines + [""]
+class Section(IntEnum):
+    DESIGN           = 1
+    CHARACTERISATION = 2
+    TRADE            = 3
+    CHOSEN           = 4
+    ATTEMPTS         = 5
+    SHARES           = 6
+    BLOCK            = 7
+    PREDICTED        = 8
+    HEADROOM         = 9
+    STARTUP          = 10
+    SIMULATED        = 11
+
+
+TITLES = {
+    Section.DESIGN:           "Design",
+    Section.CHARACTERISATION: "Characterisation",
+    Section.TRADE:            "Inversion level against row 1 and the drift",
+    Section.CHOSEN:           "Chosen core",
+    Section.ATTEMPTS:         "Attempts at the crossings",
+    Section.SHARES:           "Share of rsil in R",
+    Section.BLOCK:            "Rest of the block",
+    Section.PREDICTED:        "Predicted rows",
+    Section.HEADROOM:         "Headroom",
+    Section.STARTUP:          "Start-up",
+    Section.SIMULATED:        "Simulated at tt",
+}
+
+
+def _section(number):
+    return section(int(number), TITLES[number])
+
+
+def percent(fraction):
+    """A fraction as the report writes a limit, 0.05 as 5 %."""
+    return f"{fraction * 100:g} %"
 
 
 def _pct(value):
@@ -33,15 +64,16 @@ def _pct(value):
 
 
 def characterisation(table):
-    lines = _section(2, "Characterisation")
+    lines = _section(Section.CHARACTERISATION)
+    low_ic, high_ic = FIT_IC
     lines += [
-        "Single devices of W/L 5 were swept at VDS 1.65 V with the bulk on the",
+        f"Single devices of W/L {ASPECT:g} were swept at VDS {VDS_FIT:g} V with the bulk on the",
         "source, at the nine process and temperature points below. VT and beta",
         "per square come from a straight line through sqrt(2 ID) against VGS over",
-        "the points where the inversion coefficient lies between 10 and 50, n",
+        f"the points where the inversion coefficient lies between {low_ic:g} and {high_ic:g}, n",
         "from the peak of gm/ID in weak inversion, and the specific current of",
-        "one square from 2 n^2 beta UT^2. VA' is ID / (gds L) at VDS 1.2 V and an",
-        "inversion coefficient of 10. The figures below are those of L 2 um, the",
+        f"one square from 2 n^2 beta UT^2. VA' is ID / (gds L) at VDS {VDS_EARLY:g} V and an",
+        f"inversion coefficient of {EARLY_IC:g}. The figures below are those of L 2 um, the",
         "length of the core, and the table holds L 1 and 4 um as well.",
         "",
     ]
@@ -57,7 +89,7 @@ def characterisation(table):
         lines += _table(["Point", "VT (V)", "beta (uA/V^2)", "n", "I_spec (nA)",
                          "gm/ID at IC 1 (1/V)", "VA' (V/um)"], rows)
 
-    # resistors at each drawn width
+    # resistors
     columns = [(kind, width) for kind in RESISTORS for width in RES_WIDTHS[kind]]
     digits = {"rppd": 2, "rsil": 3}
     header = ["Point"]
@@ -80,10 +112,13 @@ def characterisation(table):
     return lines
 
 
-def trade(designs, tracked):
-    lines = _section(3, "Inversion level against row 1 and the drift")
+def trade(designs, tracked, window):
+    lines = _section(Section.TRADE)
     ratios, floor = tracked
     spread = max(ratios.values()) / min(ratios.values())
+    low, high = window
+    allowed = f"{high:g}/{low:g} = {high / low:.3f}"
+    first = designs[0].core
     lines += [
         "A current that held beta R^2 iref exactly would follow 1 / (beta R^2),",
         "whose values at the five corners over tt are listed below, with beta of",
@@ -92,15 +127,15 @@ def trade(designs, tracked):
     ]
     lines += _table(["Corner", "1 / (beta R^2) over tt"],
                     [[name, f"{value:.3f}"] for name, value in ratios.items()])
-    verdict = ("fits inside row 1's 13/7 = 1.857, so row 1 alone sets no floor on the drift"
+    verdict = (f"fits inside row 1's {allowed}, so row 1 alone sets no floor on the drift"
                if floor == 0 else
-               f"exceeds row 1's 13/7 = 1.857, so row 1 leaves at least {floor:.1%} of drift")
+               f"exceeds row 1's {allowed}, so row 1 leaves at least {floor:.1%} of drift")
     lines += [f"Its spread of {spread:.3f} {verdict}.", ""]
     lines += [
-        "Each design below sizes M1 for its inversion coefficient at 10 uA and",
-        "tt, K = 4, sets R from the hand equation and then scales the rppd",
+        f"Each design below sizes M1 for its inversion coefficient at {first.iref * 1e6:g} uA and",
+        f"tt, K = {first.k}, sets R from the hand equation and then scales the rppd",
         "bodies until the least and greatest iref of the five corners straddle",
-        "9.54 uA, the geometric middle of row 1. The hand iref is the EKV law",
+        f"{math.sqrt(low * high):.2f} uA, the geometric middle of row 1. The hand iref is the EKV law",
         "of M1 and M2 with the table's figures at each corner, the simulated",
         "iref that of the core alone (both cascodes, their bias branches and no",
         "start-up, started by .nodeset) in ngspice, and the drift the change of",
@@ -120,7 +155,7 @@ def trade(designs, tracked):
     rows.append(["max over min"] + [f"{spread_of(design.crossing):.3f}" for design in designs])
     rows.append(["miss"] + [f"{design.crossing_miss * 100:.1f} %" for design in designs])
     lines += ["The sixteen crossings are listed below, iref in uA. The window of",
-              "row 1 allows a max over min of 13/7 = 1.857.", ""]
+              f"row 1 allows a max over min of {allowed}.", ""]
     lines += _table(rows[0], rows[1:])
     return lines
 
@@ -143,17 +178,17 @@ def spread_of(results):
     return max(values) / min(values)
 
 
-def attempts(chosen, tried, rppd_core):
-    lines = _section(5, "Attempts at the crossings")
-    lines += [f"Each attempt below starts from the design that Section 3 chose,",
+def attempts(chosen, tried, rppd_core, margin):
+    lines = _section(Section.ATTEMPTS)
+    lines += [f"Each attempt below starts from the design that Section {Section.TRADE} chose,",
               f"'{chosen.core.level}' with K = {chosen.core.k}, and is judged by the same rules:",
-              "row 1 at the five corners with 5 % margin, then the least drift, then",
+              f"row 1 at the five corners with {percent(margin)} margin, then the least drift, then",
               "the least crossing miss. The attempts are the record of the pure-rppd",
               "core. The best of them with R in rppd alone,",
               f"'{rppd_core.core.level}' with K = {rppd_core.core.k}, gives the devices, the level and K",
-              "of the share sweep of Section 6. The last two attempts, a third of R",
+              f"of the share sweep of Section {Section.SHARES}. The last two attempts, a third of R",
               f"in one rsil piece at K = {chosen.core.k}, are taken up by that sweep.", ""]
-    rows = [["chosen design", "as Section 3", f"{chosen.margin * 100:.1f} %",
+    rows = [["chosen design", f"as Section {Section.TRADE}", f"{chosen.margin * 100:.1f} %",
              f"{chosen.drift * 100:.1f} %", f"{spread_of(chosen.crossing):.3f}",
              f"{chosen.crossing_miss * 100:.1f} %", "", ""]]
     for attempt in tried:
@@ -168,7 +203,7 @@ def attempts(chosen, tried, rppd_core):
 
 
 def chosen_design(final, reason, sizes):
-    lines = _section(4, "Chosen core")
+    lines = _section(Section.CHOSEN)
     lines += [reason, ""]
     lines += ["The drift of beta R^2 iref from tt at every corner is the interface",
               "figure that the multiplier's predistortion (the analog systems",
@@ -201,7 +236,7 @@ def _sheet_change(table, kind, width):
 
 def shares(table, sweep, found, choices=Choices()):
     """The share sweep of rsil in R, the chosen R and the crossings that still miss."""
-    lines = _section(6, "Share of rsil in R")
+    lines = _section(Section.SHARES)
     core = sweep.base.core
     best, parts, margin = sweep.chosen, sweep.parts, sweep.margin
     low, high = sweep.window
@@ -211,11 +246,11 @@ def shares(table, sweep, found, choices=Choices()):
     lines += [
         "The sheet of rsil rises by "
         f"{rsil_tc * 1e6:.0f} ppm/K from -40 to 125 C and that of rppd by",
-        f"{rppd_tc * 1e6:.0f} ppm/K (Section 2), so a part of R in rsil lets R rise at hot,",
+        f"{rppd_tc * 1e6:.0f} ppm/K (Section {Section.CHARACTERISATION}), so a part of R in rsil lets R rise at hot,",
         "where beta of M1 falls, and fall at cold. The kit's resistor corners",
         f"move both kinds one way, wcs by {rppd_wcs * 100:+.0f} % for rppd and {rsil_wcs * 100:+.0f} % for rsil",
         "at 27 C, so rsil does not narrow the spread of the resistor corners.",
-        "Each design below keeps the devices of the pure-rppd core of Section 5,",
+        f"Each design below keeps the devices of the pure-rppd core of Section {Section.ATTEMPTS},",
         f"'{core.level}', with M1 at an inversion coefficient of {core.notes['ic1']:.2f} and",
         f"K = {core.k}, and puts the given share of R at typ 27 C in rsil,",
         f"{choices.rsil_w:g} um wide in equal bodies of at most {choices.rsil_unit_most:g} um, and the rest in rppd,",
@@ -226,9 +261,9 @@ def shares(table, sweep, found, choices=Choices()):
         f"crossings sits within 0.1 % of sqrt({low:g} x {high:g}) = {centre:.2f} uA. The first step takes",
         "iref as 1 / R, and each later one the slope of ln iref against ln R of",
         "the last two runs. The share with the widest least margin to row 1",
-        f"over the 21 points is chosen, at least {margin * 100:g} %, then the one with the least",
+        f"over the 21 points is chosen, at least {percent(margin)}, then the one with the least",
         "drift, both compared at the report's 0.1 %. The drift is that of",
-        "Sections 3 to 5, beta R^2 iref over the five corners with the dc",
+        f"Sections {Section.TRADE} to {Section.ATTEMPTS}, beta R^2 iref over the five corners with the dc",
         "bench's beta from the table's law of M1 and R from the table.",
         "",
         "Every figure of this section was made by ``python -m rebar.bias.sizing``,",
@@ -241,7 +276,7 @@ def shares(table, sweep, found, choices=Choices()):
     rows = []
     for design in sweep.designs:
         verdict = ("chosen" if design is best else
-                   f"under {margin * 100:g} % margin" if design.least_margin < margin else "")
+                   f"under {percent(margin)} margin" if design.least_margin < margin else "")
         rows.append([f"{design.share:g}", f"{parts[design.share][2]:.0f}",
                      f"{spread_of(design.crossing):.3f}",
                      f"{design.least_margin * 100:+.1f} %", f"{design.drift * 100:.1f} %",
@@ -274,17 +309,10 @@ def shares(table, sweep, found, choices=Choices()):
 
 def report(table, designs, chosen, tried, final, reason, sizes, found, tracked, prediction,
            block_sizes, limits, simulated, sweep):
-    lines = [
-        ".. " + "-" * 70,
-        ".. doc/reports/sizing.rst  sizing report of the bias generator",
-        ".. " + "-" * 70,
-        ".. generated by rebar.bias.sizing; do not edit by hand, run python -m rebar.bias.sizing",
-        "",
-        "=================================",
-        "Sizing of the bias generator core",
-        "=================================",
-    ]
-    lines += _section(1, "Design")
+    lines = head("doc/reports/sizing.rst", "sizing report of the bias generator",
+                 "generated by rebar.bias.sizing; do not edit by hand, run python -m rebar.bias.sizing",
+                 "Sizing of the bias generator core")
+    lines += _section(Section.DESIGN)
     core = final.core
     lines += [
         f"The core is a cascoded constant-gm reference. M1 is an nmos diode and",
@@ -305,9 +333,9 @@ def report(table, designs, chosen, tried, final, reason, sizes, found, tracked, 
         "one thread each, under build/bias.",
     ]
     lines += characterisation(table)
-    lines += trade(designs, tracked)
+    lines += trade(designs, tracked, sweep.window)
     lines += chosen_design(final, reason, sizes)
-    lines += attempts(chosen, tried, sweep.base)
+    lines += attempts(chosen, tried, sweep.base, sweep.margin)
     lines += shares(table, sweep, found)
     lines += block_sections(prediction, block_sizes, limits)
     lines += simulated_section(prediction, final, simulated)
@@ -317,8 +345,6 @@ def report(table, designs, chosen, tried, final, reason, sizes, found, tracked, 
 # ----------------------------------------------------------------------
 # Rest of the block
 # ----------------------------------------------------------------------
-
-
 
 def _limit(entry):
     low, high = entry.get("min"), entry.get("max")
@@ -369,7 +395,9 @@ def _iref_pct(prediction, corner):
 
 
 def block_sections(prediction, block_sizes, limits):
-    lines = _section(7, "Rest of the block")
+    lines = _section(Section.BLOCK)
+    b1_feed = f"{B1.ratio} times iref"
+    topped = f"{B1_TOPPED * 1e6:g} uA"
     block = prediction.block
     lines += [
         "Every pmos copy is a unit of M3 under vcp, in one cascode mirror with",
@@ -378,11 +406,11 @@ def block_sections(prediction, block_sizes, limits):
         "b8, and the feed of the diode MBB that sets vcb. The sinks b2, b3, b4",
         "and b7 copy the diode MNS, fed by a pmos copy, never M1, in a cascode",
         "mirror of units in strong inversion for matching, their cascodes on",
-        "vcs. b1 is a one-to-one cascode mirror at ten times iref whose input",
-        "b1_in is fed by ten pmos units and takes the signal current, its",
+        f"vcs. b1 is a one-to-one cascode mirror at {b1_feed} whose input",
+        f"b1_in is fed by {B1.ratio} pmos units and takes the signal current, its",
         "cascodes on vcb. The cascodes of b1 and of the sinks hold both sides of",
         "each mirror at one drain voltage. b1 has a cascode bias of its own,",
-        "because one vcs cannot keep the sink mirror and b1 at 100 uA saturated",
+        f"because one vcs cannot keep the sink mirror and b1 at {topped} saturated",
         "at every corner. The start-up senses vgn with MSN against the long pmos",
         "MSL whose gate is on vss, and while vgn is low the sense node turns on",
         "MST1, which draws current out of vgp, and MST2, which pulls vcp low.",
@@ -390,7 +418,7 @@ def block_sections(prediction, block_sizes, limits):
         "Each cascode diode is sized at tt so that its mirror unit sits a margin",
         "above VDS,sat, and each margin is the one, in steps of 5 mV, whose least",
         "hand headroom over the five corners and sixteen crossings is greatest,",
-        "with b1 at ten times iref and at 100 uA. The sinks sit "
+        f"with b1 at {b1_feed} and at {topped}. The sinks sit "
         f"{block.sink_margin * 1000:.0f} mV and b1",
         f"{block.b1_margin * 1000:.0f} mV above VDS,sat at tt, vcs at "
         f"{block.vcs:.3f} V and vcb at {block.vcb:.3f} V. The devices beyond the",
@@ -401,7 +429,7 @@ def block_sections(prediction, block_sizes, limits):
              str(fet["units"])] for name, fet in block_sizes["devices"].items()]
     lines += _table(["Device", "Kind", "W (um)", "L (um)", "Fingers", "Units"], rows)
 
-    lines += _section(8, "Predicted rows")
+    lines += _section(Section.PREDICTED)
     lines += [
         "Every row that a hand figure reaches is listed below at each corner with",
         "its margin, negative where it is missed. iref is the core alone in",
@@ -409,7 +437,7 @@ def block_sections(prediction, block_sizes, limits):
         "adds to that the step across its pmos stack over the stack's R_out.",
         "The ratios are the drain-voltage errors that the cascodes leave, the",
         "sigmas the kit's mismatch along each branch's chain, f3dB the -3 dB",
-        "point of b1's input node at 100 uA in b1, as the ac bench sets it, with",
+        f"point of b1's input node at {topped} in b1, as the ac bench sets it, with",
         "the cascodes' source nodes in its loop,",
         "R_out gm2 ro2 ro1, psrr the feed stack's admittance at",
         "1 MHz, settle 4.6 time constants of the cascode's source node, and",
@@ -428,14 +456,14 @@ def block_sections(prediction, block_sizes, limits):
                            f"{margin * 100:+.1f} %"])
     lines += _table(["Row", "Corner", "Figure", "Limit", "Margin"], table_rows)
 
-    lines += _section(9, "Headroom")
+    lines += _section(Section.HEADROOM)
     lines += ["VDS minus VDS,sat of every held device at 3.0 V is listed below by",
               "hand, in V, at the slow cold and the fast hot crossing, with the iref",
               "that the core alone gives there. The least simulated margin of every",
               "device of the block's schematic, at every corner and crossing and at",
               "both currents of b1, is listed with where it occurs in",
               "doc/reports/saturation.rst (``python -m rebar.bias.saturation``), and",
-              "the margins of the cascode diodes in Section 7 were set from it.", ""]
+              f"the margins of the cascode diodes in Section {Section.BLOCK} were set from it.", ""]
     names = list(prediction.headroom)
     devices = [device for device, _ in prediction.headroom[names[0]]]
     rows = []
@@ -443,18 +471,19 @@ def block_sections(prediction, block_sizes, limits):
         rows.append([device] + [f"{prediction.headroom[name][index][1]:+.3f}" for name in names])
     lines += _table(["Device"] + names, rows)
 
-    lines += _section(10, "Start-up")
+    lines += _section(Section.STARTUP)
+    after_ramp = limits["startup_time"]["max"] - RAMP_US
     lines += ["The start-up current with the sense node at vdd, the charge of the",
               "gates on vgp and vcp from vdd to their working values, the time it",
               "takes, and the current of the pull-down devices in the working state",
-              "are listed below. The current times 5 us must cover the charge.", ""]
+              f"are listed below. The current times {after_ramp:g} us must cover the charge.", ""]
     rows = []
     for corner, (current, charge, time, leak) in prediction.startup.items():
         rows.append([corner, f"{current * 1e6:.2f}", f"{charge * 1e12:.2f}",
-                     f"{time * 1e6:.3f}", f"{current * 5e-6 / charge:.1f}",
+                     f"{time * 1e6:.3f}", f"{current * (after_ramp / 1e6) / charge:.1f}",
                      f"{leak * 1e9:.3g}"])
     lines += _table(["Corner", "Current (uA)", "Charge (pC)", "Time (us)",
-                     "Current x 5 us over charge", "Working leak (nA)"], rows)
+                     f"Current x {after_ramp:g} us over charge", "Working leak (nA)"], rows)
     return lines
 
 
@@ -486,9 +515,9 @@ def simulated_section(prediction, final, simulated):
     pairs.append(("beta R^2 iref drift, five corners (%)", final.drift * 100,
                   simulated["drift"] * 100, _bench("dc") + " at the five corners"))
 
-    lines = _section(11, "Simulated at tt")
+    lines = _section(Section.SIMULATED)
     lines += [
-        "The figures predicted in Section 8 are set beside the block's",
+        f"The figures predicted in Section {Section.PREDICTED} are set beside the block's",
         "schematic (cells/rebar_bias.spice) in its own testbenches below.",
         "``python -m rebar.bias.sizing`` runs each committed bench at tt under",
         "build/bias/block, and the dc bench at the other four corners as well for",

@@ -2,12 +2,11 @@
 # rebar/bias/sizing.py  core study, choice and the sizing table
 # ----------------------------------------------------------------------
 
-import argparse
 import json
 import math
 import sys
-import tomllib
 from dataclasses import dataclass, replace
+from enum import Enum
 from pathlib import Path
 
 from rebar.bias import benches, ngspice
@@ -26,7 +25,7 @@ from rebar.bias.core import (
     series_bodies,
     size_core,
 )
-from rebar.bias.corners import crossings, main_corners, typical as typical_corner
+from rebar.bias.corners import crossings, main_corners, spec_rows, typical as typical_corner
 from rebar.bias.block import (
     BRANCHES,
     PMOS_OUTPUTS,
@@ -38,7 +37,8 @@ from rebar.bias.block import (
 )
 from rebar.bias.model import mos, secant_beta
 from rebar.bias.predict import Models, predict
-from rebar.bias.report import report
+from rebar.bias.publish import check_arguments
+from rebar.bias.report import Section, percent, report
 
 ROOT       = Path(__file__).resolve().parents[2]
 SIZES      = ROOT / "rebar" / "bias" / "sizes.json"
@@ -48,11 +48,11 @@ LIMITS     = ROOT / "signoff" / "rebar_bias.limits.toml"
 RUNS       = ROOT / "build" / "bias"
 
 IREF       = 10e-6
-ROW1       = (7.0, 13.0)          # uA, the specification's window
-MARGIN     = 0.05                 # wanted at both ends of row 1 at the five corners
+ROW1       = (7.0, 13.0)          # uA
+MARGIN     = 0.05                 # at both ends of row 1
 LEVELS     = (0.3, 1.0, 4.0, 16.0, 50.0)
 K          = 4
-CENTRINGS  = 3                    # runs that move R to the centre of the window
+CENTRINGS  = 3                    # runs to centre R
 SHARES     = (0.0, 0.33, 0.45, 0.5, 0.525, 0.6, 0.7)   # of R in rsil, at typ 27 C
 
 
@@ -84,8 +84,8 @@ class Result:
     corner: str
     predicted_ua: float
     simulated_ua: float
-    drift: object            # beta R^2 iref over its typical value, minus 1, or None
-    product: float           # beta R^2 iref, beta of one M1 unit in A/V^2, in A/V^2 Ohm^2 uA
+    drift: object            # beta R^2 iref over its tt value, minus 1, or None
+    product: float           # beta R^2 iref, beta of one M1 unit, in A/V^2 Ohm^2 uA
 
 
 def unit_squares(core):
@@ -168,12 +168,24 @@ def rescaled(core, factor):
 # Study
 # ----------------------------------------------------------------------
 
+class Centring(Enum):
+    """Corners whose least and greatest iref R is centred on."""
+    MAIN      = "the five corners"
+    CROSSINGS = "the crossings"
+    ALL       = "the five corners and the crossings"
+
+
+DRIFT_STEP  = 0.001               # the report's 0.1 %
+MARGIN_STEP = 0.001
+
+
 @dataclass(frozen=True)
 class Design:
     core: object
     main: list
     crossing: list
     share: object = None     # of R in rsil at typ 27 C, where the share sweep made it
+    centred_on: Centring = Centring.MAIN
 
     @property
     def margin(self):
@@ -189,13 +201,14 @@ class Design:
         return abs(worst([result.drift for result in self.main]))
 
     @property
+    def drift_steps(self):
+        """The drift in steps of the report's resolution, as the choices compare it."""
+        return round(self.drift / DRIFT_STEP)
+
+    @property
     def crossing_miss(self):
         """Largest relative distance of a crossing iref outside row 1, zero if all inside."""
         return max(0.0, -window_margin([result.simulated_ua for result in self.crossing]))
-
-
-DRIFT_STEP = 0.001                # drifts are compared at the report's 0.1 %
-MARGIN_STEP = 0.001               # and so are margins
 
 
 def choose(designs, margin=MARGIN):
@@ -206,9 +219,9 @@ def choose(designs, margin=MARGIN):
     """
     eligible = [design for design in designs if design.margin >= margin]
     if not eligible:
-        raise SizingError(f"no design meets row 1 at the five corners with {margin:.0%} margin")
-    return min(eligible, key=lambda design: (round(design.drift / DRIFT_STEP),
-                                             design.crossing_miss))
+        raise SizingError(f"no design meets row 1 at the five corners with {percent(margin)} "
+                          f"margin")
+    return min(eligible, key=lambda design: (design.drift_steps, design.crossing_miss))
 
 
 def study(table, levels=LEVELS, k=K, choices=Choices(), folder=RUNS):
@@ -231,15 +244,19 @@ def design_at(table, level, k, choices, folder, name=None):
     return finished(core, table, choices, folder / name)
 
 
-def finished(core, table, choices, folder, centre_on=None):
-    """A core centred on the five corners (or on the crossings) and run at both."""
-    targets = crossings() if centre_on == "crossings" else main_corners()
-    core, results = centred(core, table, choices, folder, targets)
-    main = results if centre_on != "crossings" else evaluate(core, main_corners(), table,
-                                                              choices, folder / "main")
+def finished(core, table, choices, folder, centre_on=Centring.MAIN):
+    """A core centred on the five corners or on the crossings, and run at both."""
+    if centre_on is Centring.MAIN:
+        core, main = centred(core, table, choices, folder, main_corners())
+    elif centre_on is Centring.CROSSINGS:
+        core, _ = centred(core, table, choices, folder, crossings())
+        main = evaluate(core, main_corners(), table, choices, folder / "main")
+    else:
+        raise SizingError(f"a core is centred on the five corners or on the crossings, "
+                          f"not on {centre_on}")
     typical = next(result.product for result in main if result.corner == "tt")
     crossing = evaluate(core, crossings(), table, choices, folder / "crossings", typical)
-    return Design(core, main, crossing)
+    return Design(core, main, crossing, centred_on=centre_on)
 
 
 # ----------------------------------------------------------------------
@@ -257,26 +274,26 @@ class Attempt:
 
 def attempts(chosen, table, choices=Choices(), folder=RUNS):
     """The three attempts at the crossings, each judged by the rules of the choice."""
-    found = []
+    judged = []
     level = chosen.core.notes["ic1"]
 
     # 1. centring on the crossings
-    moved = finished(chosen.core, table, choices, folder / "attempt_centre", "crossings")
-    found.append(_judged("centring", "R centred on the crossings' least and greatest iref",
-                         moved, chosen))
+    moved = finished(chosen.core, table, choices, folder / "attempt_centre", Centring.CROSSINGS)
+    judged.append(_judged("centring", "R centred on the crossings' least and greatest iref",
+                          moved, chosen))
 
     # 2. inversion level and K
     for k in (2, 8):
         other = design_at(table, level, k, choices, folder / "attempt_k", f"k{k}")
-        found.append(_judged(f"K = {k}", f"K of {k} at the chosen inversion level", other,
-                             chosen))
+        judged.append(_judged(f"K = {k}", f"K of {k} at the chosen inversion level", other,
+                              chosen))
 
-    # 3. the resistor: one long body, then an rsil piece for a third of R
+    # 3. one rppd body, then rsil
     resistor = chosen.core.resistor
     long_body = replace(resistor, l=on_grid(resistor.l * resistor.units), units=1)
     core = replace(chosen.core, resistor=long_body)
-    found.append(_judged("one rppd body", "R as one body, the least head resistance",
-                         finished(core, table, choices, folder / "attempt_body"), chosen))
+    judged.append(_judged("one rppd body", "R as one body, the least head resistance",
+                          finished(core, table, choices, folder / "attempt_body"), chosen))
 
     rsil = resistor_point(table, "rsil", "typ", 27, RSIL_W)
     rppd = resistor_point(table, "rppd", "typ", 27, resistor.w)
@@ -285,14 +302,14 @@ def attempts(chosen, table, choices=Choices(), folder=RUNS):
     kept_rppd = replace(resistor, l=on_grid(resistor.l * 2 / 3))
     core = replace(chosen.core, resistor=replace(kept_rppd, rsil_w=RSIL_W, rsil_l=rsil_l,
                                                  rsil_units=1))
-    for centre_on in (None, "crossings"):
-        design = finished(core, table, choices, folder / f"attempt_rsil_{centre_on or 'main'}",
-                          centre_on)
-        where = "the crossings" if centre_on else "the five corners"
-        found.append(_judged(f"rsil, centred on {where}",
-                             f"a third of R in rsil ({RSIL_W:g} um wide), centred on {where}",
-                             design, chosen))
-    return found
+    for centre_on in (Centring.MAIN, Centring.CROSSINGS):
+        folder_name = f"attempt_rsil_{centre_on.name.lower()}"
+        design = finished(core, table, choices, folder / folder_name, centre_on)
+        where = centre_on.value
+        judged.append(_judged(f"rsil, centred on {where}",
+                              f"a third of R in rsil ({RSIL_W:g} um wide), centred on {where}",
+                              design, chosen))
+    return judged
 
 
 RSIL_W = Choices().rsil_w
@@ -302,9 +319,10 @@ def _judged(name, change, design, chosen):
     """Kept only where the rules of the choice rank it above the chosen design."""
     if design.margin < MARGIN:
         return Attempt(name, change, design, False,
-                       f"row 1 margin {design.margin:.1%} at the five corners, under 5 %")
+                       f"row 1 margin {design.margin:.1%} at the five corners, "
+                       f"under {percent(MARGIN)}")
     if choose([chosen, design]) is chosen:
-        if round(design.drift / DRIFT_STEP) > round(chosen.drift / DRIFT_STEP):
+        if design.drift_steps > chosen.drift_steps:
             reason = f"drift {design.drift:.1%} over the chosen {chosen.drift:.1%}"
         else:
             reason = (f"crossing miss {design.crossing_miss:.1%} over the chosen "
@@ -312,8 +330,8 @@ def _judged(name, change, design, chosen):
         return Attempt(name, change, design, False, reason)
     if design.core.resistor.has_rsil:
         return Attempt(name, change, design, True,
-                       "ranks above the chosen design; the share sweep of Section 6 "
-                       "sets the rsil part of R")
+                       f"ranks above the chosen design; the share sweep of Section "
+                       f"{Section.SHARES} sets the rsil part of R")
     return Attempt(name, change, design, True, "ranks above the chosen design")
 
 
@@ -390,10 +408,12 @@ def share_design(base, table, share, choices=Choices(), folder=RUNS):
         runs.append((abs(offset), attempt, core, results))
         if abs(offset) < CENTRE_TOLERANCE:
             break
+        # Only a clearly falling slope is taken, so that two noisy runs cannot send R
+        # the wrong way.
         slope = -1.0
         if len(runs) > 1 and math.log(drawn / previous[0]) != 0:
-            found = (offset - previous[1]) / math.log(drawn / previous[0])
-            slope = found if found < -0.2 else slope
+            measured = (offset - previous[1]) / math.log(drawn / previous[0])
+            slope = measured if measured < -0.2 else slope
         previous = (drawn, offset)
         total = drawn * math.exp(-offset / slope)
     miss, _, core, results = min(runs, key=lambda run: run[:2])
@@ -402,7 +422,7 @@ def share_design(base, table, share, choices=Choices(), folder=RUNS):
                           f"{CENTRINGS_MOST} runs, {miss:.2%} off at best")
     level = f"{base.level}, rsil {share:g}" if share else base.level
     return Design(replace(core, level=level), results[:len(mains)], results[len(mains):],
-                  share)
+                  share, Centring.ALL)
 
 
 @dataclass(frozen=True)
@@ -442,9 +462,9 @@ def choose_share(designs, margin=MARGIN):
     eligible = [design for design in designs if design.least_margin >= margin]
     if not eligible:
         raise SizingError(f"no share of rsil meets row 1 at the five corners and the "
-                          f"crossings with {margin:.0%} margin")
+                          f"crossings with {percent(margin)} margin")
     return min(eligible, key=lambda design: (-round(design.least_margin / MARGIN_STEP),
-                                             round(design.drift / DRIFT_STEP)))
+                                             design.drift_steps))
 
 
 def tracking(table, core, choices=Choices()):
@@ -526,8 +546,7 @@ def sizes_text(sizes):
     return json.dumps({"generated": GENERATED, **sizes}, indent=2) + "\n"
 
 
-# cells of the block, each a primitive of the library, with the device of
-# sizes.json whose unit it draws and its ratio for a core of K
+# cell, kind, device, source entry, ratio at K
 CELLS = (
     ("bias_core_pair",     "unit_array",     NMOS, "M1",    lambda k: [1, k, 1]),
     ("bias_core_cascodes", "unit_array",     NMOS, "M1C",   lambda k: [1, 1, 1]),
@@ -561,10 +580,11 @@ def cases_text(sizes):
         if counts == [1]:
             lines.append("dummies = 0")
         if kind == "cascode_mirror":
-            # two rows of tall units reach past 20 um of a tie strip (LU.b)
+            # Two rows of tall units reach past 20 um from a tie strip (LU.b), so a ring is drawn.
             lines.append("ring    = true")
         lines.append("")
-    # R in its parts, each a row of equal bodies in series with a dummy at each end
+
+    # R in its parts
     for part, entry in sizes["core"]["R"].items():
         lines += ["[[case]]", f'name    = "bias_core_{part}"', 'kind    = "unit_array"',
                   f'device  = "{entry["device"]}"', f"w       = {entry['w']:g}",
@@ -577,35 +597,34 @@ def cases_text(sizes):
 # ----------------------------------------------------------------------
 
 def reason_for(designs, chosen, final, tried, sweep):
+    margin = percent(MARGIN)
     eligible = [design.core.level for design in designs if design.margin >= MARGIN]
     text = (f"Of the levels studied, {', '.join(eligible)} meet row 1 at the five corners "
-            f"with 5 % margin at both ends. Among them {chosen.core.level} has the least "
-            f"drift at the report's resolution, {chosen.drift:.1%}, and the least "
+            f"with {margin} margin at both ends. Among them {chosen.core.level} has the "
+            f"least drift at the report's resolution, {chosen.drift:.1%}, and the least "
             f"crossing miss of those equal in drift, {chosen.crossing_miss:.1%}.")
     if final is not chosen:
         attempt = next(attempt for attempt in tried if attempt.design is final)
-        text += (f" The attempt '{attempt.name}' of Section 5 ({attempt.change}) ranks "
-                 f"above it by the same rules, with a drift of {final.drift:.1%} and a "
-                 f"crossing miss of {final.crossing_miss:.1%}, so it is the pure-rppd core.")
+        text += (f" The attempt '{attempt.name}' of Section {Section.ATTEMPTS} "
+                 f"({attempt.change}) ranks above it by the same rules, with a drift of "
+                 f"{final.drift:.1%} and a crossing miss of {final.crossing_miss:.1%}, so "
+                 f"it is the pure-rppd core.")
     best = sweep.chosen
     passing = [design for design in sweep.designs if design.least_margin >= MARGIN]
     text += (f" With its devices, M1 at an inversion coefficient of "
-             f"{final.core.notes['ic1']:.2f} and K = {final.core.k}, Section 6 sweeps the share "
-             f"of R in rsil with R centred on the five corners and the sixteen crossings "
-             f"together. {len(passing)} of the {len(sweep.designs)} shares meet row 1 at all "
-             f"21 points with 5 % margin, and a share of {best.share:g} has the widest least "
-             f"margin, {best.least_margin:.1%}, with a drift of {best.drift:.1%}, so it is "
-             f"the chosen core.")
+             f"{final.core.notes['ic1']:.2f} and K = {final.core.k}, Section "
+             f"{Section.SHARES} sweeps the share of R in rsil with R centred on the five "
+             f"corners and the sixteen crossings together. {len(passing)} of the "
+             f"{len(sweep.designs)} shares meet row 1 at all 21 points with {margin} "
+             f"margin, and a share of {best.share:g} has the widest least margin, "
+             f"{best.least_margin:.1%}, with a drift of {best.drift:.1%}, so it is the "
+             f"chosen core.")
     return text
 
 
 def limits(path=LIMITS):
     """Rows of the block's locked table, by name."""
-    try:
-        specs = tomllib.loads(Path(path).read_text())["spec"]
-    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
-        raise SizingError(f"{path}: the block's rows cannot be read ({error})") from error
-    return {spec["name"]: spec for spec in specs}
+    return spec_rows(path, SizingError)
 
 
 def models_at(table, core, corner, choices=Choices(), block_choices=BlockChoices()):
@@ -630,9 +649,9 @@ def block_prediction(final, table, folder, choices=Choices(), block_choices=Bloc
     models = models_at(table, final.core, typical, choices, block_choices)
 
     block = size_block(final.core, models.core, models.sink, models.bias, models.pmos,
-                       block_choices)
+                       typical.vdd, block_choices)
 
-    # iref from 3.0 to 3.6 V on the core alone at each corner
+    # core alone at 3.0 and 3.6 V
     low = [replace(corner, vdd=3.0) for corner in mains]
     high = [replace(corner, vdd=3.6) for corner in mains]
     at_low = evaluate(final.core, low, table, choices, folder / "supply_3v0")
@@ -652,7 +671,7 @@ def block_prediction(final, table, folder, choices=Choices(), block_choices=Bloc
 BENCH_FIGURES = {
     "dc":     ["iref_ua", *[f"{branch.name}_ratio" for branch in BRANCHES], "beta_r2_iref"],
     "ac":     ["f3db_mhz"],
-    "rout":   [f"{branch.name}_{unit}" for branch in BRANCHES if branch.row4
+    "rout":   [f"{branch.name}_{unit}" for branch in BRANCHES if branch.in_rout_row
                for unit in ("mohm", "ua")],
     "supply": ["iref_pct", *[f"{branch.name}_pct" for branch in BRANCHES]],
 }
@@ -685,15 +704,18 @@ def outputs(table, folder=RUNS):
     chosen = choose(designs)
     tried = attempts(chosen, table, folder=folder)
     rppd_core = final(chosen, tried)
-    if rppd_core is not chosen and not rppd_core.core.level.endswith("centred"):
-        # a kept attempt of another K or resistor is centred on the crossings too
-        moved = finished(rppd_core.core, table, Choices(), folder / "final_centre", "crossings")
+
+    # kept attempt on the crossings
+    if rppd_core is not chosen and rppd_core.centred_on is Centring.MAIN:
+        moved = finished(rppd_core.core, table, Choices(), folder / "final_centre",
+                         Centring.CROSSINGS)
         moved = replace(moved, core=replace(moved.core, level=rppd_core.core.level + ", centred"))
         if choose([rppd_core, moved]) is moved:
             tried = tried + [Attempt("centring the kept attempt",
                                      "the kept attempt, its R centred on the crossings",
                                      moved, True, "ranks above the kept attempt")]
             rppd_core = moved
+
     sweep = sweep_of(rppd_core, table, folder / "shares")
     best = sweep.chosen
     prediction = block_prediction(best, table, folder)
@@ -703,21 +725,19 @@ def outputs(table, folder=RUNS):
                        "devices": block_sizes(prediction.block)},
              "predicted": {"sigma": {branch: round(value, 6)
                                      for branch, value in prediction.tt["sigma"].items()}}}
-    found = crossing_misses(best)
+    misses = crossing_misses(best)
     text = report(table, designs, chosen, tried, best,
                   reason_for(designs, chosen, rppd_core, tried, sweep),
-                  sizes["core"], found, tracking(table, best.core), prediction,
+                  sizes["core"], misses, tracking(table, best.core), prediction,
                   sizes["block"], limits(), simulated(folder / "block"), sweep)
-    return {SIZES: sizes_text(sizes), CASES: cases_text(sizes), REPORT: text}, found
+    return {SIZES: sizes_text(sizes), CASES: cases_text(sizes), REPORT: text}, misses
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m rebar.bias.sizing")
-    parser.add_argument("--check", action="store_true",
-                        help="compare a fresh run with the committed files")
-    args = parser.parse_args(argv)
+    args = check_arguments("python -m rebar.bias.sizing",
+                           "compare a fresh run with the committed files", argv)
     try:
-        texts, found = outputs(load_table())
+        texts, misses = outputs(load_table())
     except (SizingError, TableError, ngspice.SimError, benches.BenchError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
@@ -735,7 +755,7 @@ def main(argv=None):
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(text)
             print(path.relative_to(ROOT))
-    for corner, predicted, simulated in found:
+    for corner, predicted, simulated in misses:
         print(f"crossing miss {corner}: hand {predicted:.2f} uA, simulated {simulated:.2f} uA")
     return 0
 
