@@ -21,13 +21,14 @@ TITLE    = "Bias generator at the crossings"
 # Benches and columns
 # ----------------------------------------------------------------------
 
+ROUT_ROWS = [f"rout_{branch.name}" for branch in BRANCHES if branch.in_rout_row]
+LINE_ROWS = ["line_iref"] + [f"line_{branch.name}" for branch in BRANCHES]
+
 BENCHES = (
     ("dc",      "Reference current",  ["iref"]),
     ("ac",      "Bandwidth of b1",    ["f3db"]),
-    ("rout",    "Output resistance",  [f"rout_{branch.name}" for branch in BRANCHES
-                                       if branch.in_rout_row]),
-    ("supply",  "Supply sensitivity", ["line_iref"] + [f"line_{branch.name}"
-                                                       for branch in BRANCHES]),
+    ("rout",    "Output resistance",  ROUT_ROWS),
+    ("supply",  "Supply sensitivity", LINE_ROWS),
     ("startup", "Start-up",           ["startup_time", "startup_forced"]),
 )
 

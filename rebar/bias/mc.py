@@ -14,6 +14,7 @@ from pathlib import Path
 from rebar.bias import values
 from rebar.bias.block import BRANCHES
 from rebar.bias.publish import head, publish, section as _section, table as _table
+from rebar.bias.report import Section
 
 ROOT     = Path(__file__).resolve().parents[2]
 LIMITS   = ROOT / "signoff" / "rebar_bias.limits.toml"
@@ -162,7 +163,8 @@ def report(long, short, predicted, rows, ci_samples, command, ci_command):
                                              [ci_samples, f"``{ci_command}``"]])
     lines += _paragraph(
         "The prediction is that of the sizing, from the kit's mismatch coefficients "
-        "along each branch's chain of mirrors (doc/reports/sizing.rst, Section 8), as "
+        f"along each branch's chain of mirrors (doc/reports/sizing.rst, Section "
+        f"{Section.PREDICTED}), as "
         "rebar/bias/sizes.json records it. The limit is that of the rows "
         f"{names[0]} to {names[-1]} of signoff/rebar_bias.limits.toml, which signoff "
         f"judges on {ci_samples} samples.")
