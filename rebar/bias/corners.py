@@ -83,3 +83,11 @@ def typical(path=CORNERS):
 def crossings():
     """The crossings of the ranges, without the typical corner they repeat."""
     return [corner for corner in read_corners(CROSSINGS) if corner.name != "tt"]
+
+
+def supply_range():
+    """Least and greatest supply of the crossings, the range the line rows span."""
+    supplies = sorted({corner.vdd for corner in crossings()})
+    if len(supplies) < 2:
+        raise CornerError(f"{CROSSINGS}: the crossings give no supply range")
+    return supplies[0], supplies[-1]

@@ -16,6 +16,7 @@ import numpy as np
 from rebar.bias import ngspice
 from rebar.bias.characterise import TableError, load_table, read_rows
 from rebar.bias.core import NMOS, PMOS, Fet
+from rebar.bias.corners import typical
 from rebar.bias.model import mos
 from rebar.views.spice import parse_number
 
@@ -27,9 +28,10 @@ KIT_LIB   = "libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib"
 
 SAMPLES   = 300
 SEED      = 1
-PROCESS   = "tt"
-TEMP      = 27.0
-SUPPLY    = 3.3
+TYPICAL   = typical()
+PROCESS   = TYPICAL.process
+TEMP      = TYPICAL.temp
+SUPPLY    = TYPICAL.vdd
 TOLERANCE = 0.15              # a 300-sample sigma alone spreads by about 4 %
 WORKERS   = 3
 CURRENT   = 10e-6             # per unit, the core's iref

@@ -15,13 +15,13 @@ from rebar.bias.block import (
     headroom,
 )
 from rebar.bias.core import NMOS, PMOS
+from rebar.bias.corners import supply_range
 from rebar.bias.mismatch import chain_sigma, pair_sigma
 from rebar.bias.model import interpolation
 
 STEP_SETTLE = math.log(100)      # time constants to 1 %
 HALF_POWER  = math.sqrt(0.5)
 PSRR_HZ     = 1e6
-SUPPLY_STEP = 0.6                # V, 3.0 to 3.6 V
 
 
 @dataclass(frozen=True)
@@ -228,17 +228,19 @@ def output_resistances(block, models, iref):
 
 
 def supply(block, models, iref, iref_pct):
-    """Change of every branch in % from 3.0 to 3.6 V.
+    """Change of every branch in % over the supply range of the crossings.
 
     iref moves by iref_pct. Every pmos copy whose drain is held against
     vss, a sink diode, b1's input or a source output, sees the full step
     across its cascoded stack, while M3's drain follows vdd.
     """
+    least, greatest = supply_range()
+    supply_step = greatest - least
     found = {}
     for branch in BRANCHES:
         units = feed_units(branch)
         current = units * iref
-        step = SUPPLY_STEP / (current * source_rout(block, models, current, units))
+        step = supply_step / (current * source_rout(block, models, current, units))
         found[branch.name] = iref_pct + 100 * step
     return found
 

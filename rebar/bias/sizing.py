@@ -25,7 +25,13 @@ from rebar.bias.core import (
     series_bodies,
     size_core,
 )
-from rebar.bias.corners import crossings, main_corners, spec_rows, typical as typical_corner
+from rebar.bias.corners import (
+    crossings,
+    main_corners,
+    spec_rows,
+    supply_range,
+)
+from rebar.bias.corners import typical as typical_corner
 from rebar.bias.block import (
     BRANCHES,
     PMOS_OUTPUTS,
@@ -651,11 +657,12 @@ def block_prediction(final, table, folder, choices=Choices(), block_choices=Bloc
     block = size_block(final.core, models.core, models.sink, models.bias, models.pmos,
                        typical.vdd, block_choices)
 
-    # core alone at 3.0 and 3.6 V
-    low = [replace(corner, vdd=3.0) for corner in mains]
-    high = [replace(corner, vdd=3.6) for corner in mains]
-    at_low = evaluate(final.core, low, table, choices, folder / "supply_3v0")
-    at_high = evaluate(final.core, high, table, choices, folder / "supply_3v6")
+    # core alone at both ends of the supply range
+    least, greatest = supply_range()
+    low = [replace(corner, vdd=least) for corner in mains]
+    high = [replace(corner, vdd=greatest) for corner in mains]
+    at_low = evaluate(final.core, low, table, choices, folder / "supply_low")
+    at_high = evaluate(final.core, high, table, choices, folder / "supply_high")
     supply_pct = {corner.name: 100 * (up.simulated_ua / down.simulated_ua - 1)
                   for corner, down, up in zip(mains, at_low, at_high)}
 
