@@ -67,6 +67,20 @@ update-views: views
 XSCHEMRC    := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SPICEINIT   := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
 XSCHEM_HOME := build/xschem-home
+XSCHEM_RUN   = HOME=$(CURDIR)/$(XSCHEM_HOME) xschem -n -s -q -x -r --rcfile $(XSCHEMRC)
+
+# xschem netlist of schematic $(1) into the target, with Tcl $(2) before the
+# library path and $(3) in front of each cell include. xschem keeps the
+# library path cells relative, so the includes come out relative, but it
+# always writes the absolute sch_path into the title line. sed takes the root
+# off the title and points the includes from where the netlist is committed.
+define netlist
+mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+$(XSCHEM_RUN) --tcl 'set undo_type memory; $(2)append XSCHEM_LIBRARY_PATH :cells' \
+    -o $(@D) -N $(@F) $(CURDIR)/$(1)
+sed -i -e 's|^\*\* sch_path: .*/xschem/|** sch_path: xschem/|' \
+       -e 's|^\.include cells/|.include $(3)|' $@
+endef
 
 all test: build/xschem/pair.sch build/xschem/pair.spice xschem/.spiceinit
 
@@ -75,17 +89,8 @@ all test: build/xschem/pair.sch build/xschem/pair.spice xschem/.spiceinit
 build/xschem/pair.sch: xschem/pair_sch.py $(CASE_FILES) $(wildcard cells/*.sym) | $(VENV)/done
 	$(PYTHON) xschem/pair_sch.py $@
 
-# xschem keeps the library path cells relative, so the includes come out
-# relative, but it always writes the absolute sch_path into the title line.
-# sed takes the root off the title and points the includes from xschem/,
-# where the deck is run by hand beside the kit's .spiceinit.
 build/xschem/pair.spice: xschem/pair.sch $(wildcard cells/*.sym)
-	mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
-	HOME=$(CURDIR)/$(XSCHEM_HOME) xschem -n -s -q -x -r --rcfile $(XSCHEMRC) \
-	    --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :cells' \
-	    -o $(@D) -N pair.spice $(CURDIR)/xschem/pair.sch
-	sed -i -e 's|^\*\* sch_path: .*/xschem/|** sch_path: xschem/|' \
-	       -e 's|^\.include cells/|.include ../cells/|' $@
+	$(call netlist,$<,,../cells/)
 
 xschem/pair.spice: build/xschem/pair.spice | xschem/.spiceinit
 	cp $< $@
@@ -97,7 +102,6 @@ xschem/.spiceinit: $(SPICEINIT)
 # Block schematic and its benches
 # ----------------------------------------------------------------------
 
-XSCHEM_RUN  = HOME=$(CURDIR)/$(XSCHEM_HOME) xschem -n -s -q -x -r --rcfile $(XSCHEMRC)
 BENCHES     := dc ac rout supply startup psrr settle
 BLOCK_VIEWS := build/xschem/rebar_bias.sch build/xschem/rebar_bias.sym \
                build/xschem/rebar_bias.cell.spice \
@@ -113,41 +117,31 @@ build/views/rebar_bias.spice: build/xschem/rebar_bias.cell.spice views
 build/views/rebar_bias.sym: build/xschem/rebar_bias.sym views
 	cp $< $@
 
-# The script types out the schematic and the block's symbol together.
 build/xschem/rebar_bias.sym: build/xschem/rebar_bias.sch
 build/xschem/rebar_bias.sch: xschem/rebar_bias_sch.py rebar/bias/block.py $(wildcard cells/bias_*.sym) | $(VENV)/done
 	$(PYTHON) xschem/rebar_bias_sch.py $@ --symbol build/xschem/rebar_bias.sym
 
-# netlisted as the subcircuit rebar_bias; beside the cells its includes
-# name them without the folder
-build/xschem/rebar_bias.cell.spice: xschem/rebar_bias.sch $(wildcard cells/bias_*.sym)
-	mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
-	$(XSCHEM_RUN) --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :cells' \
-	    -o $(@D) -N rebar_bias.cell.spice $(CURDIR)/xschem/rebar_bias.sch
-	sed -i -e 's|^\*\* sch_path: .*/xschem/|** sch_path: xschem/|' \
-	       -e 's|^\.include cells/|.include |' $@
+# subcircuit rebar_bias, whose includes name the cells beside it
+build/xschem/rebar_bias.cell.spice: build/xschem/rebar_bias.sch $(wildcard cells/bias_*.sym)
+	$(call netlist,$<,set top_is_subckt 1; ,)
 
 build/xschem/bench_%.sch: xschem/bias_benches_sch.py rebar/bias/block.py rebar/bias/benches.py \
-                         cells/rebar_bias.sym rebar/bias/sizes.json rebar/bias/interface.json \
-                         | $(VENV)/done
+                         cells/rebar_bias.sym rebar/bias/sizes.json | $(VENV)/done
 	$(PYTHON) xschem/bias_benches_sch.py $* $@
 
-build/xschem/bench_%.spice: xschem/bench_%.sch cells/rebar_bias.sym
-	mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
-	$(XSCHEM_RUN) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :cells' \
-	    -o $(@D) -N bench_$*.spice $(CURDIR)/xschem/bench_$*.sch
-	sed -i -e 's|^\*\* sch_path: .*/xschem/|** sch_path: xschem/|' \
-	       -e 's|^\.include cells/|.include ../cells/|' $@
+build/xschem/bench_%.spice: build/xschem/bench_%.sch cells/rebar_bias.sym
+	$(call netlist,$<,,../cells/)
 
-# committed copies, made by hand after a change of the sizing or the scripts
-block-views: $(BLOCK_VIEWS)
+# The benches are typed against the block's symbol in cells/, so the fresh
+# symbol is put there before they are built.
+block-views: build/xschem/rebar_bias.sym
+	cmp -s $< cells/rebar_bias.sym || cp $< cells/rebar_bias.sym
+	$(MAKE) --no-print-directory $(BLOCK_VIEWS)
 	cp build/xschem/rebar_bias.sch xschem/rebar_bias.sch
-	cp build/xschem/rebar_bias.sym cells/rebar_bias.sym
-	$(MAKE) --no-print-directory build/xschem/rebar_bias.cell.spice
 	cp build/xschem/rebar_bias.cell.spice cells/rebar_bias.spice
-	for bench in $(BENCHES); do cp build/xschem/bench_$$bench.sch xschem/; done
-	$(MAKE) --no-print-directory $(BENCHES:%=build/xschem/bench_%.spice)
-	for bench in $(BENCHES); do cp build/xschem/bench_$$bench.spice xschem/; done
+	for bench in $(BENCHES); do \
+	    cp build/xschem/bench_$$bench.sch build/xschem/bench_$$bench.spice xschem/; \
+	done
 
 # ----------------------------------------------------------------------
 # Tests
@@ -166,17 +160,13 @@ test: cells views
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# characterisation table and sizing of the bias, written anew
-# The sizing's simulated figures run the committed benches, and the dc bench
-# divides by the typical product that a run of itself gives, so the views
-# and both records are renewed until they follow the new sizes.
+# characterisation, sizing, views and the typical product, written anew
 sizing: $(VENV)/done
 	$(PYTHON) -m rebar.bias.characterise
 	$(PYTHON) -m rebar.bias.sizing
-	$(MAKE) --no-print-directory update-views block-views
-	$(PYTHON) -m rebar.bias.interface
+	$(MAKE) --no-print-directory update-views
 	$(MAKE) --no-print-directory block-views
-	$(PYTHON) -m rebar.bias.sizing
+	$(PYTHON) -m rebar.bias.interface
 
 # the block's benches on its schematic at every crossing, and their report
 CROSSINGS_RUN := signoff sim signoff/rebar_bias_crossings.toml dc ac rout supply startup --schematic

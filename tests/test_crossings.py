@@ -4,6 +4,7 @@
 
 import pytest
 
+from locked import CROSSINGS, bound
 from rebar.bias.crossings import BENCHES, CrossingsError, limits, read_values, report
 
 CORNERS = ["tt", "slow"]
@@ -30,9 +31,10 @@ def full(iref_slow=9.0):
     return values
 
 
-@pytest.mark.parametrize("iref, missed", [(6.99, True), (7.0, False), (13.0, False),
-                                          (13.01, True)])
-def test_a_figure_just_past_its_row_is_marked(tmp_path, iref, missed):
+@pytest.mark.parametrize("side, step, missed", [("min", -0.01, True), ("min", 0.0, False),
+                                                ("max", 0.0, False), ("max", 0.01, True)])
+def test_a_figure_just_past_its_row_is_marked(tmp_path, side, step, missed):
+    iref = bound("iref", side, CROSSINGS) + step
     text, found = report(read_values(table(tmp_path, full(iref))), CORNERS, limits(), "run")
     assert bool(found) is missed
     assert (f"{iref:.4g} *" in text) is missed
@@ -54,11 +56,12 @@ def test_missing_and_garbled_tables_fail(tmp_path):
         read_values(table(tmp_path, {("iref", "tt"): "many"}))
 
 
-@pytest.mark.parametrize("row, value, missed", [("startup_forced", 6.99, True),
-                                                ("startup_forced", 7.0, False),
-                                                ("startup_time", 15.0, False),
-                                                ("startup_time", 15.01, True)])
-def test_a_startup_figure_just_past_its_row_is_marked(tmp_path, row, value, missed):
+@pytest.mark.parametrize("row, side, step, missed", [("startup_forced", "min", -0.01, True),
+                                                      ("startup_forced", "min", 0.0, False),
+                                                      ("startup_time", "max", 0.0, False),
+                                                      ("startup_time", "max", 0.01, True)])
+def test_a_startup_figure_just_past_its_row_is_marked(tmp_path, row, side, step, missed):
+    value = bound(row, side, CROSSINGS) + step
     values = full()
     values[(row, "slow")] = value
     _, found = report(read_values(table(tmp_path, values)), CORNERS, limits(), "run")

@@ -8,6 +8,7 @@ import re
 
 import pytest
 
+from locked import bound
 from rebar.bias import mc
 from rebar.bias.mc import (
     McError,
@@ -21,9 +22,10 @@ from rebar.bias.mc import (
 )
 from rebar.bias.mismatch import TOLERANCE
 
-BRANCHES = [f"b{k}" for k in range(1, 9)]
+BRANCHES  = [f"b{k}" for k in range(1, 9)]
 ROWS, CI_SAMPLES = sigma_rows()
-HEADER   = "row,where,value,unit,netlist"
+HEADER    = "row,where,value,unit,netlist"
+SIGMA_MAX = bound("sigma_b3", "max")
 
 
 def sigmas(value=0.006, **changed):
@@ -48,7 +50,8 @@ def written(tmp_path, long, short, predicted=None):
 def test_the_locked_rows_hold_every_branch_at_one_percent():
     assert list(ROWS) == BRANCHES
     assert CI_SAMPLES == 30
-    assert {row["max"] for row in ROWS.values()} == {0.01}
+    assert {row["max"] for row in ROWS.values()} == {bound(f"sigma_{branch}", "max")
+                                                      for branch in BRANCHES} == {SIGMA_MAX}
 
 
 # ----------------------------------------------------------------------
@@ -56,8 +59,9 @@ def test_the_locked_rows_hold_every_branch_at_one_percent():
 # ----------------------------------------------------------------------
 
 @pytest.mark.parametrize("column", ["long", "short"])
-@pytest.mark.parametrize("value, missed", [(0.01001, True), (0.01, False), (0.00999, False)])
-def test_a_sigma_just_past_one_percent_is_a_miss(tmp_path, column, value, missed):
+@pytest.mark.parametrize("share, missed", [(1.001, True), (1.0, False), (0.999, False)])
+def test_a_sigma_just_past_one_percent_is_a_miss(tmp_path, column, share, missed):
+    value = share * SIGMA_MAX
     long = sigmas(b3=value) if column == "long" else sigmas()
     short = sigmas(b3=value) if column == "short" else sigmas()
     text, found = written(tmp_path, long, short)

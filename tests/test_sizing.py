@@ -8,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from locked import bound
 from rebar.bias import block, core, ngspice, sizing
 from rebar.bias.characterise import TableError, load_table
 from rebar.bias.corners import Corner, main_corners
@@ -25,6 +26,7 @@ from rebar.build import load_cases
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "rebar" / "bias" / "sizes.json"
 TABLE = ROOT / "rebar" / "bias" / "characterisation" / "table.json"
+IREF_MIN, IREF_MAX = bound("iref", "min"), bound("iref", "max")
 
 
 def committed():
@@ -56,12 +58,12 @@ def hand_ohms(table, entry, point):
 
 @pytest.mark.parametrize("values", [[7.5, 12.5], [12.5, 7.5]])
 def test_least_margin_in_either_order(values):
-    assert window_margin(values) == pytest.approx(1 - 12.5 / 13)
+    assert window_margin(values) == pytest.approx(1 - 12.5 / IREF_MAX)
 
 
 def test_margin_outside_the_window_is_negative():
-    assert window_margin([6.93, 10.0]) == pytest.approx(6.93 / 7 - 1)
-    assert window_margin([10.0, 13.13]) == pytest.approx(1 - 13.13 / 13)
+    assert window_margin([6.93, 10.0]) == pytest.approx(6.93 / IREF_MIN - 1)
+    assert window_margin([10.0, 13.13]) == pytest.approx(1 - 13.13 / IREF_MAX)
 
 
 @pytest.mark.parametrize("values, expected", [([-0.08, 0.05], -0.08), ([0.05, -0.08], -0.08),
@@ -133,7 +135,8 @@ def test_share_under_five_percent_margin_is_refused():
 
 
 def test_crossing_misses_list_only_those_outside():
-    found = crossing_misses(design([9.0], crossing=[6.99, 7.0, 13.0, 13.01]))
+    found = crossing_misses(design([9.0], crossing=[IREF_MIN - 0.01, IREF_MIN, IREF_MAX,
+                                                    IREF_MAX + 0.01]))
     assert [name for name, _, _ in found] == ["c0", "c3"]
 
 
@@ -154,7 +157,7 @@ def test_hand_iref_meets_the_core_alone_at_tt(run):
     _, found = run
     typical = found["tt"]
     assert abs(typical.predicted_ua / typical.simulated_ua - 1) < 0.10
-    assert 7 < typical.simulated_ua < 13
+    assert IREF_MIN < typical.simulated_ua < IREF_MAX
 
 
 @pytest.mark.xfail(strict=True, reason="listed in signoff/pending as "

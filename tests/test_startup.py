@@ -2,21 +2,29 @@
 # tests/test_startup.py  startup bench, its faults and its hand figures
 # ----------------------------------------------------------------------
 
+import math
 import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
+from locked import bound
 from rebar.bias import benches, estimates, ngspice
 from rebar.bias.block import RAMP_US
 from rebar.bias.corners import main_corners
 
-ROOT    = Path(__file__).resolve().parents[1]
-FAULTS  = ROOT / "tests" / "faults"
-CORNERS = {corner.name: corner for corner in main_corners()}
-ROW5    = {"t90_us": 15.0, "forced_min_ua": 7.0}
-LEAK    = 1.0            # % of iref, the start-up's current in the working state
+ROOT       = Path(__file__).resolve().parents[1]
+FAULTS     = ROOT / "tests" / "faults"
+STARTUP    = ROOT / "xschem" / "bench_startup.spice"
+CORNERS    = {corner.name: corner for corner in main_corners()}
+T90_MAX    = bound("startup_time", "max")
+FORCED_MIN = bound("startup_forced", "min")
+LEAK       = 1.0           # % of iref, the start-up's current in the working state
+IC_VOLTS   = 1e-3          # V, first point of a forced node against its .ic value
+
+# supplies of the forced releases, as the specification names them
+RELEASES   = {"3v0": 3.0, "3v3": 3.3, "3v6": 3.6}
 
 
 def patched_cells(folder, patch, planted):
@@ -32,23 +40,43 @@ def void_run(name, folder, figures, cells):
     return str(raised.value), log, ngspice.read_figures(log, figures, name, folder)
 
 
+def forced_nodes():
+    """{node: value} of the committed bench's .ic line, vic where the node sits at vdd."""
+    held = re.findall(r"^\.ic (.*)$", STARTUP.read_text(), re.M)
+    assert len(held) == 1, held
+    return dict(re.findall(r"v\(xdut\.([\w.]+)\)=(\S+)", held[0]))
+
+
+def first_point(tag, node):
+    return f"first_{tag}_{node.replace('.', '_')}"
+
+
+def release_figures():
+    names = [f"{figure}_{tag}_ua" for tag in RELEASES for figure in ("final", "tail")]
+    return names + [first_point(tag, node) for tag in RELEASES for node in forced_nodes()]
+
+
 # ----------------------------------------------------------------------
 # The bench on the block
 # ----------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def clean(tmp_path_factory):
-    """The startup bench at tt and hot."""
-    folder = tmp_path_factory.mktemp("startup")
-    figures = ["t90_us", "forced_min_ua", "final_3v3_ua", "startup_leak_pct"]
-    jobs = [(benches.deck("startup", CORNERS[name]), folder / name, figures)
+def runs(tmp_path_factory):
+    return tmp_path_factory.mktemp("startup")
+
+
+@pytest.fixture(scope="module")
+def clean(runs):
+    """The startup bench at tt and hot, each in a folder of runs."""
+    figures = ["t90_us", "forced_min_ua", "startup_leak_pct", *release_figures()]
+    jobs = [(benches.deck("startup", CORNERS[name]), runs / name, figures)
             for name in ("tt", "hot")]
     return dict(zip(("tt", "hot"), ngspice.run_all(jobs, min(2, ngspice.workers()))))
 
 
 def test_clean_block_meets_row_5_at_tt(clean):
-    assert clean["tt"]["t90_us"] <= ROW5["t90_us"]
-    assert clean["tt"]["forced_min_ua"] >= ROW5["forced_min_ua"]
+    assert clean["tt"]["t90_us"] <= T90_MAX
+    assert clean["tt"]["forced_min_ua"] >= FORCED_MIN
 
 
 def test_forced_release_reaches_the_started_current(clean, tmp_path):
@@ -72,14 +100,43 @@ def test_startup_current_in_the_working_state_at_every_corner(tmp_path):
         assert 0 <= found["startup_leak_pct"] < LEAK, corner
 
 
-def test_bench_prints_every_forced_node_at_the_first_point():
-    deck = (ROOT / "xschem" / "bench_startup.spice").read_text()
-    held = re.search(r"^\.ic (.*)$", deck, re.M).group(1)
-    nodes = re.findall(r"v\(xdut\.([\w.]+)\)=", held)
-    assert len(nodes) == 12
-    for tag in ("3v0", "3v3", "3v6"):
-        for node in nodes:
-            assert f"v(xdut.{node})[0]" in deck, (tag, node)
+def test_bench_holds_twelve_nodes_at_a_rail():
+    assert len(forced_nodes()) == 12
+    assert set(forced_nodes().values()) == {"0", "{vic}"}
+
+
+@pytest.mark.parametrize("name", ["tt", "hot"])
+def test_every_forced_node_starts_at_its_ic_value(clean, name):
+    compared = 0
+    for tag, volts in RELEASES.items():
+        for node, value in forced_nodes().items():
+            wanted = volts if value == "{vic}" else float(value)
+            printed = clean[name][first_point(tag, node)]
+            assert printed == pytest.approx(wanted, abs=IC_VOLTS), (tag, node)
+            compared += 1
+    assert compared == 36
+
+
+@pytest.mark.parametrize("name", ["tt", "hot"])
+def test_every_release_has_settled(clean, name):
+    assert benches.unsettled_releases(clean[name], list(RELEASES)) == []
+
+
+def test_waveforms_are_written_into_each_run_folder(clean, runs):
+    for name in clean:
+        for part in ("ramp", *RELEASES):
+            wave = runs / name / f"bench_startup_{part}.raw"
+            assert wave.is_file() and b"i(vref)" in wave.read_bytes()[:4000], wave
+
+
+def test_release_cut_short_is_unsettled(tmp_path):
+    # 2 us leaves iref still moving by about 0.8 % in the last tenth at tt
+    deck = benches.deck("startup", CORNERS["tt"])
+    assert deck.count("tran 10n 20u") == 3 and deck.count("from=18u to=20u") == 3
+    cut = deck.replace("tran 10n 20u", "tran 10n 2u").replace("from=18u to=20u",
+                                                               "from=1.8u to=2u")
+    found = ngspice.run(cut, tmp_path / "run", release_figures())
+    assert benches.unsettled_releases(found, list(RELEASES)) == list(RELEASES)
 
 
 def test_missing_forced_node_voids_the_run(tmp_path):
@@ -109,7 +166,7 @@ def opened(tmp_path_factory, planted):
 def test_opened_startup_holds_the_zero_state(opened, name):
     _, _, found = opened[name]
     assert found["forced_min_ua"] < 1.0
-    assert found["forced_min_ua"] < ROW5["forced_min_ua"]
+    assert found["forced_min_ua"] < FORCED_MIN
 
 
 @pytest.mark.parametrize("name", ["tt", "ss", "cold"])
@@ -129,7 +186,7 @@ def test_tenth_startup_current_fails_t90(tmp_path, planted):
         found = benches.run("startup", CORNERS["tt"], tmp_path / "run", ["t90_us"], cells=cells)
     except ngspice.SimError:
         return
-    assert found["t90_us"] > ROW5["t90_us"]
+    assert found["t90_us"] > T90_MAX
 
 
 # ----------------------------------------------------------------------
@@ -191,3 +248,43 @@ def test_weakest_of_nothing_fails():
 def test_hand_startup_without_an_iref_fails():
     with pytest.raises(estimates.EstimateError, match="no iref at hot"):
         estimates.hand_startup([CORNERS["hot"]], {"tt": 9.1})
+
+
+def release(final=9.2, tail=0.0, **changed):
+    found = {f"{figure}_{tag}_ua": value for tag in RELEASES
+             for figure, value in (("final", final), ("tail", tail))}
+    return {**found, **changed}
+
+
+@pytest.mark.parametrize("share, unsettled", [(0.999, []), (1.0, []), (1.001, ["3v3"])])
+def test_release_tail_just_past_the_bound(share, unsettled):
+    found = release(tail_3v3_ua=share * benches.RELEASE_TAIL * 9.2)
+    assert benches.unsettled_releases(found, list(RELEASES)) == unsettled
+
+
+def test_release_tails_listed_in_release_order():
+    moving = 2 * benches.RELEASE_TAIL * 9.2
+    found = release(tail_3v6_ua=moving, tail_3v0_ua=moving)
+    assert benches.unsettled_releases(found, list(RELEASES)) == ["3v0", "3v6"]
+
+
+@pytest.mark.parametrize("changed, message", [
+    ({"tail_3v0_ua": None}, "no finite number"), ({"final_3v6_ua": math.nan}, "no finite number"),
+    ({"tail_3v3_ua": "0.001"}, "no finite number"), ({"final_3v0_ua": 0.0}, "no settled"),
+    ({"tail_3v3_ua": -1e-6}, "no settled")])
+def test_release_tail_refuses_a_bad_figure(changed, message):
+    found = release(**changed)
+    with pytest.raises(benches.BenchError, match=message):
+        benches.unsettled_releases(found, list(RELEASES))
+
+
+def test_release_tail_missing_figure_fails():
+    found = release()
+    del found["tail_3v6_ua"]
+    with pytest.raises(benches.BenchError, match="tail_3v6_ua"):
+        benches.unsettled_releases(found, list(RELEASES))
+
+
+def test_release_tail_without_releases_fails():
+    with pytest.raises(benches.BenchError, match="no releases"):
+        benches.unsettled_releases(release(), [])

@@ -83,4 +83,5 @@ let norm = gain / gain[0]
 meas ac f3db_hz when norm = 0.7071 fall = 1
 let f3db_mhz = f3db_hz / 1e6
 print f3db_mhz
+write bench_ac.raw i(vb1) norm
 .endc"}

@@ -54,7 +54,7 @@ C {gnd.sym} 900 630 0 0 {name=l32 lab=GND}
 C {vsource.sym} 1050 600 0 0 {name=vb8 value=2.1 savecurrent=false}
 C {lab_pin.sym} 1050 570 0 0 {name=p33 lab=b8}
 C {gnd.sym} 1050 630 0 0 {name=l34 lab=GND}
-C {sg13g2_pr/sg13_hv_nmos.sym} -600 600 0 0 {name=mon model=sg13_hv_nmos spiceprefix=X w=5.45u l=2u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} -600 600 0 0 {name=mon model=sg13_hv_nmos spiceprefix=X w=\{mon_w\} l=\{mon_l\} ng=\{mon_ng\} m=1}
 C {lab_pin.sym} -580 570 0 0 {name=p35 lab=mon_d}
 C {lab_pin.sym} -620 600 0 0 {name=p36 lab=mon_g}
 C {gnd.sym} -580 630 0 0 {name=l37 lab=GND}
@@ -71,6 +71,9 @@ C {code_shown.sym} -600 -600 0 0 {name=banner only_toplevel=false place=header v
 C {code_shown.sym} -600 900 0 0 {name=commands only_toplevel=false value=".lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .param vdd=3.3
+.param mon_w=5.45u mon_l=2u mon_ng=1 mon_lo_per_iref=0.624536 mon_hi_per_iref=3.12268
+.csparam mon_lo_per_iref=\{mon_lo_per_iref\}
+.csparam mon_hi_per_iref=\{mon_hi_per_iref\}
 .control
 set num_threads=1
 op
@@ -97,13 +100,11 @@ let r_core = v(xdut.rtop) / iref
 set opplot = $curplot
 dc vmon_g 0.4 1.8 0.005
 let mon_id = -i(vmon_d)
-let mon_lo = 0.624536 * \{$opplot\}.iref
-let mon_hi = 3.12268 * \{$opplot\}.iref
+let mon_lo = mon_lo_per_iref * \{$opplot\}.iref
+let mon_hi = mon_hi_per_iref * \{$opplot\}.iref
 meas dc mon_vgs_lo when mon_id=$&mon_lo
 meas dc mon_vgs_hi when mon_id=$&mon_hi
 let beta = ((sqrt(2 * mon_hi) - sqrt(2 * mon_lo)) / (mon_vgs_hi - mon_vgs_lo)) ^ 2
 let beta_r2_iref_raw = beta * \{$opplot\}.r_core ^ 2 * \{$opplot\}.iref
 print beta_r2_iref_raw
-let beta_r2_iref = beta_r2_iref_raw / 0.118146
-print beta_r2_iref
 .endc"}

@@ -75,6 +75,7 @@ let target = 0.9 * \{$opplot\}.iref
 meas tran t90_s when iref_t=$&target rise=1
 let t90_us = t90_s * 1e6
 print t90_us
+write bench_startup_ramp.raw v(vdd) i(vref) v(xdut.vgn) v(xdut.vcn) v(xdut.n1) v(xdut.n2) v(xdut.nb) v(xdut.rtop) v(xdut.vgp) v(xdut.vcp) v(xdut.xpmos.x0) v(xdut.xpmos.x1) v(xdut.xpmos.x2) v(xdut.sense)
 alterparam vic=3
 alterparam vrun=3
 alterparam vfrom=3
@@ -84,6 +85,9 @@ let iref_t = i(vref)
 let final_3v0_ua = iref_t[length(iref_t) - 1] * 1e6
 print final_3v0_ua
 set kept_3v0 = \"$&final_3v0_ua\"
+meas tran iref_pp_3v0 pp iref_t from=18u to=20u
+let tail_3v0_ua = iref_pp_3v0 * 1e6
+print tail_3v0_ua
 let first_3v0_vgn = v(xdut.vgn)[0]
 print first_3v0_vgn
 let first_3v0_vcn = v(xdut.vcn)[0]
@@ -108,6 +112,7 @@ let first_3v0_xpmos_x2 = v(xdut.xpmos.x2)[0]
 print first_3v0_xpmos_x2
 let first_3v0_sense = v(xdut.sense)[0]
 print first_3v0_sense
+write bench_startup_3v0.raw v(vdd) i(vref) v(xdut.vgn) v(xdut.vcn) v(xdut.n1) v(xdut.n2) v(xdut.nb) v(xdut.rtop) v(xdut.vgp) v(xdut.vcp) v(xdut.xpmos.x0) v(xdut.xpmos.x1) v(xdut.xpmos.x2) v(xdut.sense)
 alterparam vic=3.3
 alterparam vrun=3.3
 alterparam vfrom=3.3
@@ -117,6 +122,9 @@ let iref_t = i(vref)
 let final_3v3_ua = iref_t[length(iref_t) - 1] * 1e6
 print final_3v3_ua
 set kept_3v3 = \"$&final_3v3_ua\"
+meas tran iref_pp_3v3 pp iref_t from=18u to=20u
+let tail_3v3_ua = iref_pp_3v3 * 1e6
+print tail_3v3_ua
 let first_3v3_vgn = v(xdut.vgn)[0]
 print first_3v3_vgn
 let first_3v3_vcn = v(xdut.vcn)[0]
@@ -141,6 +149,7 @@ let first_3v3_xpmos_x2 = v(xdut.xpmos.x2)[0]
 print first_3v3_xpmos_x2
 let first_3v3_sense = v(xdut.sense)[0]
 print first_3v3_sense
+write bench_startup_3v3.raw v(vdd) i(vref) v(xdut.vgn) v(xdut.vcn) v(xdut.n1) v(xdut.n2) v(xdut.nb) v(xdut.rtop) v(xdut.vgp) v(xdut.vcp) v(xdut.xpmos.x0) v(xdut.xpmos.x1) v(xdut.xpmos.x2) v(xdut.sense)
 alterparam vic=3.6
 alterparam vrun=3.6
 alterparam vfrom=3.6
@@ -150,6 +159,9 @@ let iref_t = i(vref)
 let final_3v6_ua = iref_t[length(iref_t) - 1] * 1e6
 print final_3v6_ua
 set kept_3v6 = \"$&final_3v6_ua\"
+meas tran iref_pp_3v6 pp iref_t from=18u to=20u
+let tail_3v6_ua = iref_pp_3v6 * 1e6
+print tail_3v6_ua
 let first_3v6_vgn = v(xdut.vgn)[0]
 print first_3v6_vgn
 let first_3v6_vcn = v(xdut.vcn)[0]
@@ -174,6 +186,7 @@ let first_3v6_xpmos_x2 = v(xdut.xpmos.x2)[0]
 print first_3v6_xpmos_x2
 let first_3v6_sense = v(xdut.sense)[0]
 print first_3v6_sense
+write bench_startup_3v6.raw v(vdd) i(vref) v(xdut.vgn) v(xdut.vcn) v(xdut.n1) v(xdut.n2) v(xdut.nb) v(xdut.rtop) v(xdut.vgp) v(xdut.vcp) v(xdut.xpmos.x0) v(xdut.xpmos.x1) v(xdut.xpmos.x2) v(xdut.sense)
 compose finals values $kept_3v0 $kept_3v3 $kept_3v6
 let forced_min_ua = vecmin(finals)
 print forced_min_ua

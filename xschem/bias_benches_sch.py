@@ -7,10 +7,9 @@ import json
 import sys
 from pathlib import Path
 
-from rebar.bias import interface
-from rebar.bias.benches import b1_topup_commands
+from rebar.bias.benches import PRODUCT, b1_topup_commands, monitor_param
 from rebar.bias.block import BRANCHES, RAMP_US, STARTUP_PULLS, ZERO_STATE
-from rebar.bias.characterise import FIT_IC, VDS_SAT
+from rebar.bias.characterise import VDS_SAT
 from rebar.views.sheet import XSCHEM_VERSION, Sheet, code, pin_places
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -28,10 +27,15 @@ MONITOR_SWEEP = (0.4, 1.8, 0.005)
 BENCHES = ("dc", "ac", "rout", "supply", "startup", "psrr", "settle")
 
 # supply of the startup bench: DC for its op, a ramp from vfrom in its transients
-RAMP_RUN_US   = 30
-FORCED_RUN_US = 20
-FORCED_VOLTS  = (3.0, 3.3, 3.6)
+RAMP_RUN_US    = 30
+FORCED_RUN_US  = 20
+FORCED_VOLTS   = (3.0, 3.3, 3.6)
 STARTUP_SUPPLY = f"dc \\{{vrun\\}} pwl(0 \\{{vfrom\\}} {RAMP_US:g}u \\{{vrun\\}})"
+
+# The waveform files carry no folder, so every run writes its own into the
+# folder it runs in, which signoff and the project's runner give each run.
+STARTUP_WAVES = ["v(vdd)", "i(vref)", *(f"v(xdut.{node})" for node, _ in ZERO_STATE)]
+AC_WAVES      = ["i(vb1)", "norm"]
 
 # settle bench, one window for each branch in turn
 SETTLE_START   = 1e-6       # s, first step
@@ -72,11 +76,11 @@ def circuit(sheet, b1_ac, supply="\\{vdd\\}", outputs=None):
                     Sheet.TWO_PINS, {"p": branch.name, "m": "GND"})
 
 
-def monitor(sheet, unit):
+def monitor(sheet):
     """A unit of M1 beside the block, whose beta the dc bench measures."""
     sheet.place("sg13g2_pr/sg13_hv_nmos.sym", -600, 2 * ROW,
-                f"name=mon model=sg13_hv_nmos spiceprefix=X w={unit['w']:g}u l={unit['l']:g}u "
-                f"ng={unit['fingers']} m=1", KIT_MOS,
+                "name=mon model=sg13_hv_nmos spiceprefix=X w=\\{mon_w\\} l=\\{mon_l\\} "
+                "ng=\\{mon_ng\\} m=1", KIT_MOS,
                 {"d": "mon_d", "g": "mon_g", "s": "GND", "b": "GND"})
     sheet.place("vsource.sym", -750, 2 * ROW, f"name=vmon_d value={VDS_SAT:g} savecurrent=false",
                 Sheet.TWO_PINS, {"p": "mon_d", "m": "GND"})
@@ -84,9 +88,16 @@ def monitor(sheet, unit):
                 Sheet.TWO_PINS, {"p": "mon_g", "m": "GND"})
 
 
-def core_unit():
+def monitor_cards():
+    """Size and fit window of the monitor, the dc bench's only sizing figures.
+
+    They stand on one .param card, which the sizing replaces to run the bench
+    on sizes that it has not written yet.
+    """
     core = json.loads(SIZES.read_text())["core"]
-    return core["devices"]["M1"], core["ic1"]
+    return [monitor_param(core),
+            ".csparam mon_lo_per_iref={mon_lo_per_iref}",
+            ".csparam mon_hi_per_iref={mon_hi_per_iref}"]
 
 
 def dc_commands():
@@ -102,24 +113,21 @@ def interface_commands():
 
     beta is the square of the slope of sqrt(2 ID) of the monitor between the
     currents at which M1 sits at the ends of the characterisation's fit range
-    at tt, so the range follows iref over the corners.
+    at tt, so the range follows iref over the corners. The bench prints the
+    product as it is, and Python divides it by its value at tt.
     """
-    _, ic1 = core_unit()
     start, stop, step = MONITOR_SWEEP
-    typical = interface.read()
     return ["let r_core = v(xdut.rtop) / iref",
             "set opplot = $curplot",
             f"dc vmon_g {start:g} {stop:g} {step:g}",
             "let mon_id = -i(vmon_d)",
-            f"let mon_lo = {FIT_IC[0] / ic1:.6g} * {{$opplot}}.iref",
-            f"let mon_hi = {FIT_IC[1] / ic1:.6g} * {{$opplot}}.iref",
+            "let mon_lo = mon_lo_per_iref * {$opplot}.iref",
+            "let mon_hi = mon_hi_per_iref * {$opplot}.iref",
             "meas dc mon_vgs_lo when mon_id=$&mon_lo",
             "meas dc mon_vgs_hi when mon_id=$&mon_hi",
             "let beta = ((sqrt(2 * mon_hi) - sqrt(2 * mon_lo)) / (mon_vgs_hi - mon_vgs_lo)) ^ 2",
-            "let beta_r2_iref_raw = beta * {$opplot}.r_core ^ 2 * {$opplot}.iref",
-            "print beta_r2_iref_raw",
-            f"let beta_r2_iref = beta_r2_iref_raw / {typical:.{interface.DIGITS}g}",
-            "print beta_r2_iref"]
+            f"let {PRODUCT} = beta * {{$opplot}}.r_core ^ 2 * {{$opplot}}.iref",
+            f"print {PRODUCT}"]
 
 
 def ac_commands():
@@ -129,7 +137,8 @@ def ac_commands():
             "let norm = gain / gain[0]",
             "meas ac f3db_hz when norm = 0.7071 fall = 1",
             "let f3db_mhz = f3db_hz / 1e6",
-            "print f3db_mhz"]
+            "print f3db_mhz",
+            f"write bench_ac.raw {' '.join(AC_WAVES)}"]
 
 
 def rout_commands():
@@ -164,8 +173,10 @@ def startup_commands():
     The zero state is held by the .ic lines, which ngspice keeps only for the
     op at the start of each transient, so every transient releases it. Each
     forced node is printed at the first point, so a name that the netlist
-    lacks is an error and voids the run.
+    lacks is an error and voids the run, and the change of iref over the last
+    tenth of each release is printed beside its final value.
     """
+    waves = " ".join(STARTUP_WAVES)
     lines = ["op", "let iref = i(vref)",
              "let startup_leak_pct = 100 * ("
              + " + ".join(f"@n.xdut.{device}.nsg13_hv_nmos[ids]" for device in STARTUP_PULLS)
@@ -177,7 +188,8 @@ def startup_commands():
              "let target = 0.9 * {$opplot}.iref",
              "meas tran t90_s when iref_t=$&target rise=1",
              "let t90_us = t90_s * 1e6",
-             "print t90_us"]
+             "print t90_us",
+             f"write bench_startup_ramp.raw {waves}"]
     kept = []
     for volts in FORCED_VOLTS:
         tag = f"{volts:.1f}".replace(".", "v")
@@ -187,11 +199,16 @@ def startup_commands():
                   "let iref_t = i(vref)",
                   f"let final_{tag}_ua = iref_t[length(iref_t) - 1] * 1e6",
                   f"print final_{tag}_ua",
-                  f'set kept_{tag} = "$&final_{tag}_ua"']
+                  f'set kept_{tag} = "$&final_{tag}_ua"',
+                  f"meas tran iref_pp_{tag} pp iref_t from={0.9 * FORCED_RUN_US:g}u "
+                  f"to={FORCED_RUN_US:g}u",
+                  f"let tail_{tag}_ua = iref_pp_{tag} * 1e6",
+                  f"print tail_{tag}_ua"]
         kept.append(f"$kept_{tag}")
         for node, _ in ZERO_STATE:
             name = f"first_{tag}_{node.replace('.', '_')}"
             lines += [f"let {name} = v(xdut.{node})[0]", f"print {name}"]
+        lines.append(f"write bench_startup_{tag}.raw {waves}")
     return lines + [f"compose finals values {' '.join(kept)}",
                     "let forced_min_ua = vecmin(finals)",
                     "print forced_min_ua"]
@@ -202,7 +219,6 @@ def startup_cards():
     held = " ".join(f"v(xdut.{node})={'0' if rail == 'vss' else '{vic}'}"
                     for node, rail in ZERO_STATE)
     return [".param vrun={vdd} vfrom=0 vic=0", f".ic {held}"]
-
 
 
 def psrr_commands():
@@ -275,9 +291,12 @@ CIRCUITS = {"startup": {"supply": STARTUP_SUPPLY},
 def schematic_text(bench):
     sheet = Sheet()
     circuit(sheet, bench == "ac", **CIRCUITS.get(bench, {}))
+    cards = []
     if bench == "dc":
-        monitor(sheet, core_unit()[0])
-    cards = startup_cards() if bench == "startup" else []
+        monitor(sheet)
+        cards = monitor_cards()
+    if bench == "startup":
+        cards = startup_cards()
     control = "\n".join([".lib cornerMOShv.lib mos_tt", ".lib cornerRES.lib res_typ",
                          ".param vdd=3.3", *cards, ".control", "set num_threads=1",
                          *COMMANDS[bench](), ".endc"])

@@ -1,13 +1,17 @@
 # ----------------------------------------------------------------------
-# rebar/bias/benches.py  the block's testbenches, b1 top-up, branch currents
+# rebar/bias/benches.py  the block's testbenches and checks of their figures
 # ----------------------------------------------------------------------
 
 import math
 import re
+import shutil
 from pathlib import Path
 
 from rebar.bias import ngspice
 from rebar.bias.block import BRANCHES
+from rebar.bias.characterise import FIT_IC
+from rebar.build import BuildError, load_cases, write_views
+from rebar.spec import SpecError
 
 ROOT   = Path(__file__).resolve().parents[2]
 XSCHEM = ROOT / "xschem"
@@ -25,6 +29,14 @@ TOPUP_STEPS   = 4
 ROUT_BRANCHES = tuple(branch for branch in BRANCHES if branch.row4)
 BRANCH_SPREAD = 0.03
 
+# beta R^2 iref of the dc bench, as printed, before it is divided by its value at tt
+PRODUCT = "beta_r2_iref_raw"
+
+# Over the last tenth of a forced release iref may move by 0.1 % of its final
+# value. Even with a time constant as long as the release itself, that leaves
+# the final current within about 1 % of the settled one.
+RELEASE_TAIL = 1e-3
+
 CONTROL = re.compile(r"^\.control\s*$.*?^\.endc\s*$", re.MULTILINE | re.DOTALL | re.IGNORECASE)
 
 
@@ -39,12 +51,13 @@ def _replace_one(text, pattern, new, what, path):
     return text
 
 
-def deck(name, corner, bench=None, cells=CELLS):
+def deck(name, corner, bench=None, cells=CELLS, monitor=None):
     """The text of a committed bench, set to a corner, that runs in any folder.
 
     The bench's own tt model sections and supply are replaced by the
     corner's, its temperature is added, and its cell include is made
-    absolute, into cells or a copy of them.
+    absolute, into cells or a copy of them. monitor replaces the dc bench's
+    monitor card (monitor_param).
     """
     path = Path(bench) if bench else XSCHEM / f"bench_{name}.spice"
     if not path.is_file():
@@ -57,12 +70,34 @@ def deck(name, corner, bench=None, cells=CELLS):
                         f".param vdd={corner.vdd:g}\n.temp {corner.temp:g}", "supply", path)
     text = _replace_one(text, r"^\.include \.\./cells/rebar_bias\.spice$",
                         f".include {Path(cells).resolve()}/rebar_bias.spice", "cell include", path)
+    if monitor is not None:
+        text = _replace_one(text, r"^\.param mon_w=.*$", monitor, "monitor", path)
     return text
 
 
 def run(name, corner, folder, figures, bench=None, cells=CELLS):
     """Named figures of one bench at one corner, in its own run folder."""
     return ngspice.run(deck(name, corner, bench, cells), Path(folder), figures)
+
+
+def cells_from(cases, folder):
+    """A cells folder holding the views of a case file's text and the committed block netlist."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    path = folder / "cases.toml"
+    path.write_text(cases)
+    try:
+        for spec in load_cases(path):
+            write_views(spec, folder)
+    except (BuildError, SpecError) as error:
+        raise BenchError(f"the bias cells cannot be written: {error}") from None
+    block = CELLS / "rebar_bias.spice"
+    if not block.is_file():
+        raise BenchError(f"{block}: no block netlist; run make block-views")
+    shutil.copy(block, folder)
+    return folder
 
 
 def with_control(deck, commands):
@@ -72,6 +107,26 @@ def with_control(deck, commands):
         raise BenchError(f"the bench has {found} .control blocks, where one is expected")
     body = "\n".join([".control", "set num_threads=1", *commands, ".endc"])
     return CONTROL.sub(lambda _: body, deck)
+
+
+# ----------------------------------------------------------------------
+# Monitor and product of the dc bench
+# ----------------------------------------------------------------------
+
+def monitor_param(core):
+    """The dc bench's .param card of its M1 unit and fit window, from the sizing's core."""
+    unit = core["devices"]["M1"]
+    low, high = (bound / core["ic1"] for bound in FIT_IC)
+    return (f".param mon_w={unit['w']:g}u mon_l={unit['l']:g}u mon_ng={unit['fingers']} "
+            f"mon_lo_per_iref={low:.6g} mon_hi_per_iref={high:.6g}")
+
+
+def over_typical(product, typical):
+    """A printed beta R^2 iref over the one printed at tt."""
+    for value, what in ((product, PRODUCT), (typical, f"{PRODUCT} at tt")):
+        if not _figure(value, what) > 0:
+            raise BenchError(f"{what} = {value!r} is not positive")
+    return product / typical
 
 
 # ----------------------------------------------------------------------
@@ -146,4 +201,24 @@ def branch_current_misses(rout, iref_ua, spread=BRANCH_SPREAD):
         share = _figure(rout[name], name) / (branch.ratio * reference)
         if abs(share - 1) > spread:
             misses.append(name)
+    return misses
+
+
+# ----------------------------------------------------------------------
+# Forced releases of the startup bench
+# ----------------------------------------------------------------------
+
+def unsettled_releases(found, tags, bound=RELEASE_TAIL):
+    """Releases whose iref moves by over bound of its final value in the last tenth."""
+    if not tags:
+        raise BenchError("no releases to check")
+    misses = []
+    for tag in tags:
+        final, tail = (_figure(found.get(f"{figure}_{tag}_ua"), f"{figure}_{tag}_ua")
+                       for figure in ("final", "tail"))
+        if final <= 0 or tail < 0:
+            raise BenchError(f"the release at {tag} ends at {final:g} uA and moves by "
+                             f"{tail:g} uA, which no settled release gives")
+        if tail > bound * final:
+            misses.append(tag)
     return misses

@@ -18,7 +18,7 @@ from rebar.bias.sizing import resistance
 ROOT   = Path(__file__).resolve().parents[2]
 RECORD = Path(__file__).resolve().parent / "interface.json"
 RUNS   = ROOT / "build" / "interface"
-RAW    = "beta_r2_iref_raw"
+RAW    = benches.PRODUCT
 DIGITS = 6
 
 TOLERANCE = 0.015
@@ -41,6 +41,14 @@ def measure(folder=RUNS, bench=None):
     if not value > 0:
         raise InterfaceError(f"{RAW} = {value:g} at tt, where a positive product is expected")
     return float(f"{value:.{DIGITS}g}")
+
+
+def bench_ratio(product, typical):
+    """The dc bench's beta R^2 iref at a corner over tt, from the two printed products."""
+    try:
+        return benches.over_typical(product, typical)
+    except benches.BenchError as error:
+        raise InterfaceError(str(error)) from None
 
 
 def hand_ratio(table, core, corner, typical, iref, iref_typical):
@@ -73,7 +81,7 @@ def record_text(value):
 
 
 def read(path=RECORD):
-    """The recorded typical product, which the dc bench divides by."""
+    """The recorded typical product."""
     path = Path(path)
     if not path.is_file():
         raise InterfaceError(f"{path}: no typical product; run python -m rebar.bias.interface")

@@ -650,7 +650,7 @@ def block_prediction(final, table, folder, choices=Choices(), block_choices=Bloc
 
 
 BENCH_FIGURES = {
-    "dc":     ["iref_ua", *[f"{branch.name}_ratio" for branch in BRANCHES], "beta_r2_iref"],
+    "dc":     ["iref_ua", *[f"{branch.name}_ratio" for branch in BRANCHES], benches.PRODUCT],
     "ac":     ["f3db_mhz"],
     "rout":   [f"{branch.name}_{unit}" for branch in BRANCHES if branch.row4
                for unit in ("mohm", "ua")],
@@ -658,24 +658,36 @@ BENCH_FIGURES = {
 }
 
 
-def simulated(folder):
-    """The block's committed benches at tt, and the dc bench at the other corners.
+def simulated(folder, sizes=None):
+    """The block's benches at tt, and the dc bench at the other corners.
 
-    The benches instantiate cells/rebar_bias.spice, so they hold the sizes
-    of the last make block-views.
+    The benches run on the committed block netlist. With sizes, its bias
+    cells and the dc bench's monitor are written from them into the folder,
+    so the figures follow the sizes about to be written, not the last
+    make block-views.
     """
     mains = main_corners()
-    typical = mains[0]
-    jobs = [(benches.deck(name, typical), folder / name, figures)
+    cells, monitor = benches.CELLS, None
+    if sizes is not None:
+        cells = benches.cells_from(cases_text(sizes), folder / "cells")
+        monitor = benches.monitor_param(sizes["core"])
+
+    def deck(name, corner):
+        return benches.deck(name, corner, cells=cells, monitor=monitor if name == "dc" else None)
+
+    jobs = [(deck(name, mains[0]), folder / name, figures)
             for name, figures in BENCH_FIGURES.items()]
-    jobs += [(benches.deck("dc", corner), folder / f"dc_{corner.name}", ["beta_r2_iref"])
+    jobs += [(deck("dc", corner), folder / f"dc_{corner.name}", [benches.PRODUCT])
              for corner in mains[1:]]
     runs = ngspice.run_all(jobs, ngspice.workers())
     found = {}
     for run in runs[:len(BENCH_FIGURES)]:
         found.update(run)
-    products = [found["beta_r2_iref"]] + [run["beta_r2_iref"] for run in runs[len(BENCH_FIGURES):]]
-    found["drift"] = abs(worst([product - 1 for product in products]))
+
+    typical = found[benches.PRODUCT]
+    products = [typical] + [run[benches.PRODUCT] for run in runs[len(BENCH_FIGURES):]]
+    found["drift"] = abs(worst([benches.over_typical(product, typical) - 1
+                                for product in products]))
     return found
 
 
@@ -707,7 +719,7 @@ def outputs(table, folder=RUNS):
     text = report(table, designs, chosen, tried, best,
                   reason_for(designs, chosen, rppd_core, tried, sweep),
                   sizes["core"], found, tracking(table, best.core), prediction,
-                  sizes["block"], limits(), simulated(folder / "block"), sweep)
+                  sizes["block"], limits(), simulated(folder / "block", sizes), sweep)
     return {SIZES: sizes_text(sizes), CASES: cases_text(sizes), REPORT: text}, found
 
 

@@ -12,7 +12,7 @@ An rppd or rsil unit is one straight body with square contacts in each head, dra
 
 A spec is checked when it is made. A bad value raises `SpecError`, which names the field, the value and the rule, and no file is written. A pmos unit carries its own NWell, so every unit cell extracts on its own in Magic.
 
-The bias generator is sized from the kit's own devices. `python -m rebar.bias.characterise` measures VT, beta, the slope factor, gm/ID and the Early voltage of single hv devices and the sheet and head resistance of rppd at 2 um width and of rsil at 0.5 and 2 um at the corners of the specification into rebar/bias/characterisation/table.json, and `python -m rebar.bias.sizing` sizes the constant-gm core from that table alone, runs the core in ngspice at every corner and crossing and chooses its inversion level, then the share of R in rsil (rppd and rsil bodies in series, R centred on the 21 points), then sizes the copy tree, the eight branches, the wide-band mirror of b1 and the start-up by hand, with the kit's mismatch coefficients. It writes every device to rebar/bias/sizes.json, the block's cells to tests/cases/bias.toml and the predicted figure of every row to doc/reports/sizing.rst, beside the figures of the block's committed testbenches at tt. The dc bench divides beta R^2 iref by its own figure at tt, which `python -m rebar.bias.interface` records in rebar/bias/interface.json. `make sizing` runs the characterisation and the sizing, renews the views and that record, and runs the sizing again on the renewed benches.
+The bias generator is sized from the kit's own devices. `python -m rebar.bias.characterise` measures VT, beta, the slope factor, gm/ID and the Early voltage of single hv devices and the sheet and head resistance of rppd at 2 um width and of rsil at 0.5 and 2 um at the corners of the specification into rebar/bias/characterisation/table.json, and `python -m rebar.bias.sizing` sizes the constant-gm core from that table alone, runs the core in ngspice at every corner and crossing and chooses its inversion level, then the share of R in rsil (rppd and rsil bodies in series, R centred on the 21 points), then sizes the copy tree, the eight branches, the wide-band mirror of b1 and the start-up by hand, with the kit's mismatch coefficients. It writes every device to rebar/bias/sizes.json, the block's cells to tests/cases/bias.toml and the predicted figure of every row to doc/reports/sizing.rst, beside the figures of the block's testbenches at tt, which run on cells written from the new sizes. The dc bench prints beta R^2 iref as measured (beta_r2_iref_raw), and Python divides it by its figure at tt, which `python -m rebar.bias.interface` records in rebar/bias/interface.json. `make sizing` runs the characterisation, the sizing, the views and that record once, in that order (about 3 min on three cores).
 
 The block's resistor is rppd in series with rsil, half of R in rsil at typ 27 C (two rppd bodies of 2 x 13.685 um, then seven rsil bodies of 0.5 x 36.945 um, 7214 Ohm), because the steeper temperature coefficient of rsil narrows the spread of iref over the crossings of the specification from 2.18 to 1.58 (core alone, doc/reports/sizing.rst, Section 6). The sink mirror's cascodes sit on vcs and b1's on a bias of its own, vcb, set by the diode MBB from a ninth pmos output, because no single vcs keeps both mirrors saturated with b1 at 100 uA. b1's units sit at an inversion coefficient of 3 for a wider window between its devices and its cascodes. On the schematic, `signoff run signoff/rebar_bias.toml` gives iref of 9.22 uA at tt and 7.93 to 10.96 uA over the five corners, `make crossings` gives 7.59 to 12.17 uA over the sixteen crossings, and `make saturation` leaves every held device at least 56 mV above VDS,sat at every corner and crossing, at both currents of b1.
 
@@ -21,6 +21,8 @@ The ac bench sets b1 to 100 uA at every corner before its AC analysis. Its contr
 `python -m rebar.bias.estimates FOLDER` sets f3dB of b1 and R_out of b2 to b6 from the block's operating point at tt, with b1 topped up as in the ac bench (gm / (2 pi C_in), the two-node loop of b1 and (gm + gmb) ro2 ro1), beside the ac and rout benches, which tests/test_estimates.py holds within 25 % and a factor of 1.5.
 
 The startup bench times iref to 90 % of the started operating point on a 10 us supply ramp, then holds the core's zero-current state on twelve nodes by `.ic` and releases it at 3.0, 3.3 and 3.6 V. tests/test_startup.py opens the start-up in a copy of the block's netlist, where the released current stays under 1 uA and the ramp's measure fails. The psrr bench drives the supply with 1 V AC at 1 MHz, and the settle bench steps each consumer by 1 V toward the other rail, each in its own window.
+
+The startup and ac benches also write their waveforms, in ngspice's raw format, into the folder of each run. Each startup file holds the supply, iref and the twelve forced nodes, bench_startup_ramp.raw for the ramp and bench_startup_3v0.raw, bench_startup_3v3.raw and bench_startup_3v6.raw for the releases. bench_ac.raw holds the AC current of b1 and its gain over the value at 1 kHz (norm). `signoff sim signoff/rebar_bias.toml startup ac --schematic --corner tt` leaves them in build/signoff/rebar_bias.sim.startup+ac/spec/startup/tt/ and spec/ac/tt/. In xschem, Waves > Tran or Waves > Ac loads one, and Simulation > Graphs > Add waveform graph plots its vectors. In ngspice, `load bench_startup_3v0.raw` followed by `plot i(vref)` shows the release.
 
 `signoff` signs the cells off: drc, lvs, extraction, the pair bench against the square law, the committed views and the planted faults. It merges parallel devices, drops shorted dummies and does not compare resistor bodies, so the project checks the built GDS and signoff's extracted netlists with its own KLayout Python (rebar/checks) against the spec.
 
