@@ -507,9 +507,10 @@ with beta by the dc bench's definition from the table's law of M1, and
 chose the level of least drift and then the rsil share (4.4 % at worst on
 the core alone); tests/test_sizing.py holds the figure at hot to a hand
 product written apart from the sizing's model. The dc bench prints
-``beta_r2_iref`` on the block at every corner, with beta measured on a unit
-of M1 beside the block and R read from the core, 0.952 at hot and 4.8 % at
-worst in ``signoff run signoff/rebar_bias.toml``. tests/test_interface.py
+``beta_r2_iref_raw`` on the block at every corner, with beta measured on a
+unit of M1 beside the block and R read from the core, and divided by its tt
+figure (rebar/bias/interface.json) it reads 0.952 at hot and 4.8 % at worst
+(``python -m rebar.bias.sizing``, Section 11 of its report). tests/test_interface.py
 holds the hot figure to the table's hand product within 0.015, which misses
 by 0.024 and is listed (``rebar:test:interface:hot_drift``).
 
@@ -649,8 +650,8 @@ sign at ss (-1.10 against +1.68 %) and at ff (+1.06 against -2.13 %).
 One definition holds, the bench's, in which beta is the squared slope of
 sqrt(2 ID) of a unit of M1 between 0.62 and 3.1 times the corner's own iref.
 
-The dc bench prints ``beta_r2_iref`` by this definition on the composite
-block, 4.8 % at worst (hot), and the sizing takes its drift by the same
+The dc bench measures beta R^2 iref by this definition on the composite
+block, 4.8 % at worst (hot) over its tt figure, and the sizing takes its drift by the same
 definition from the table's law of M1 (4.4 % on the core alone). The
 datasheet that states the definition is not built yet and comes with the
 Verilog-A model, LEF and datasheet step of the plan.
