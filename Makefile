@@ -52,7 +52,7 @@ build/mag/%.mag build/gds/%.gds: build/tcl/%.tcl
 
 cells: $(CELLS:%=build/mag/%.mag)
 
-# written afresh, so that a case taken out leaves no stale view behind
+# fresh views of every case
 views: $(VENV)/done
 	rm -rf build/views
 	$(PYTHON) -m rebar views $(CASES) --out build/views
@@ -84,8 +84,7 @@ endef
 
 all test: build/xschem/pair.sch build/xschem/pair.spice xschem/.spiceinit
 
-# The committed xschem/pair.sch is typed out by the same script, and the
-# rebuilt check holds it to this copy.
+# pair testbench
 build/xschem/pair.sch: xschem/pair_sch.py $(CASE_FILES) $(wildcard cells/*.sym) | $(VENV)/done
 	$(PYTHON) xschem/pair_sch.py $@
 
@@ -161,7 +160,7 @@ test: cells views
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# characterisation, sizing, views and the typical product, written anew
+# sizing of the bias
 sizing: $(VENV)/done
 	$(PYTHON) -m rebar.bias.characterise
 	$(PYTHON) -m rebar.bias.sizing
@@ -169,7 +168,7 @@ sizing: $(VENV)/done
 	$(MAKE) --no-print-directory block-views
 	$(PYTHON) -m rebar.bias.interface
 
-# the block's benches on its schematic at every crossing, and their report
+# crossings report
 CROSSINGS_RUN := signoff sim signoff/rebar_bias_crossings.toml dc ac rout supply startup --schematic
 # signoff sim exits 1 on a missed row, which the crossings are known to
 # hold; the report fails on any figure the run did not give, and the run
@@ -180,8 +179,7 @@ crossings: $(BLOCK_VIEWS) | $(VENV)/done
 	    build/signoff/rebar_bias_crossings.sim.dc+ac+rout+supply+startup/spec/values.csv \
 	    --command '$(CROSSINGS_RUN)'
 
-# sigma of the branch ratios over 300 samples beside the 30 of the sign-off
-# rows, and the mismatch report
+# mismatch report
 MC_RUN    := signoff sim signoff/rebar_bias.toml dc --samples 300 --schematic
 MC_CI_RUN := signoff sim signoff/rebar_bias.toml dc --samples 30 --schematic
 MC_VALUES := build/signoff/rebar_bias.sim.dc/spec/values.csv
@@ -198,28 +196,26 @@ mc: | $(VENV)/done
 	$(PYTHON) -m rebar.bias.mc $(MC_VALUES) build/mc/values_30.csv \
 	    --command '$(MC_RUN)' --ci-command '$(MC_CI_RUN)'
 
-# VDS - VDSAT of every held device of the block's schematic at the corners
-# and crossings, at the branches' own currents and with b1 at 100 uA, and its
-# report, which lists a device under 50 mV without failing the target
+# saturation report
 saturation: | $(VENV)/done
 	$(PYTHON) -m rebar.bias.saturation
 
-# own layout checks on the GDS and on signoff's extracted netlists
+# own layout checks
 checks: cells
 	signoff extract signoff/primitives.toml
 	$(PYTHON) -m rebar.checks all $(CASES)
 
-# pin order of each committed symbol, netlisted by xschem, against its .subckt line
+# symbol pin order
 symbol-pins: $(VENV)/done
 	$(PYTHON) -m rebar.checks.symbol_pins cells
 
-# layout pictures of the datasheet, one cell of each kind
+# datasheet pictures
 FIGURES := nmos_mirror_1x4 nmos_cascode_1x2 nmos_pair_w4_l1 nmos_core_pair_1x4 \
            rppd_array_1x4 pmos_pair_w3_l1_ring
 figures: cells
 	$(PYTHON) doc/figures/render.py $(FIGURES)
 
-# area of each grid cell over one device drawn by the kit's generator
+# area over the kit's devices
 kit-area: cells
 	$(PYTHON) -m rebar.checks.kit_area $(CASES)
 

@@ -250,7 +250,8 @@ def settle_commands():
     """Settling of each branch in its own window, in ns.
 
     The band is 1 % of the current at the end of the window, and the figure
-    runs from the step to the last crossing of the band.
+    runs from the step to the last crossing of the band. A branch that never
+    leaves the band, or still moves at the end of its window, voids the run.
     """
     stop, _ = settle_window(len(BRANCHES))
     # Trapezoidal integration leaves the current of a stepped source ringing
@@ -263,14 +264,10 @@ def settle_commands():
                   f"meas tran {name}_end find {name}_i at={end:g}",
                   f"let {name}_dev = abs({name}_i - {name}_end) / abs({name}_end)",
                   f"meas tran {name}_tail max {name}_dev from={end - SETTLE_HOLD:g} to={end:g}",
-                  # A branch that never leaves the band has no crossing, so
-                  # the measure fails and the run is void rather than 0 ns.
                   f"meas tran {name}_last when {name}_dev={SETTLE_BAND:g} cross=LAST "
                   f"from={start:g} to={end:g}",
                   f"let {name}_ns = ({name}_last - {start:g}) * 1e9",
                   f"print {name}_ns",
-                  # A current still moving at the end of its window has no
-                  # settled value to measure against, so the run is made void.
                   f"if {name}_tail > {SETTLE_FLAT:g}",
                   f"echo Error: {name} moves by over {100 * SETTLE_FLAT:g} percent in the last "
                   f"{SETTLE_HOLD * 1e9:g} ns of its window",
