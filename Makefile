@@ -24,7 +24,7 @@ ifneq ($(.SHELLSTATUS),0)
 $(error python3 -m rebar cells $(CASES) failed, so the cell list is unknown)
 endif
 
-.PHONY: all cells views update-views block-views signoff test checks crossings mc saturation sizing symbol-pins kit-area figures clean
+.PHONY: all block cells views update-views block-views signoff test checks crossings mc saturation sizing symbol-pins kit-area figures clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -32,7 +32,7 @@ endif
 # Main job
 # ----------------------------------------------------------------------
 
-all: cells views checks
+all: cells views checks block
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 $(VENV)/done: pyproject.toml
@@ -51,6 +51,16 @@ build/mag/%.mag build/gds/%.gds: build/tcl/%.tcl
 	$(PYTHON) -m rebar magic $*
 
 cells: $(CELLS:%=build/mag/%.mag)
+
+# block top cell, placed and routed over the built cells
+build/tcl/rebar_bias.tcl: cells/rebar_bias.tcl
+	mkdir -p $(@D)
+	cp $< $@
+
+build/mag/rebar_bias.mag build/gds/rebar_bias.gds: build/tcl/rebar_bias.tcl cells
+	$(PYTHON) -m rebar magic rebar_bias
+
+block: build/mag/rebar_bias.mag
 
 # fresh views of every case
 views: $(VENV)/done
@@ -148,7 +158,9 @@ block-views: build/xschem/rebar_bias.sym
 
 # The checks run first, because pytest reads the netlists that they extract.
 test: cells views
-	$(MAKE) --no-print-directory checks
+	$(MAKE) --no-print-directory checks block
+	$(PYTHON) -m rebar.bias.layout --check
+	$(PYTHON) -m rebar.checks.block build/gds/rebar_bias.gds rebar_bias
 	$(PYTHON) -m pytest -q
 	$(PYTHON) -m rebar.bias.characterise --check
 	$(PYTHON) -m rebar.bias.sizing --check
