@@ -51,8 +51,9 @@ and the test or run that covers it.
      - Forced nodes that a deck cannot reach are dropped with only a warning, so
        row 5 and the start-up fault can run on weaker forcing.
      - medium
-     - startup bench; tests/test_startup.py
-     - labels not built yet (block layout)
+     - startup bench; tests/test_startup.py; cascode mirror cells in ``signoff
+       run signoff/primitives.toml``
+     - nets of the block on the schematic, labels not built yet (block layout)
    * - R5
      - No kind could build the core pair, the single devices or the start-up.
      - high
@@ -165,13 +166,23 @@ mid nodes, top of R, start-up sense and output) is labelled on metal in the
 top cell. The startup bench prints each forced node at the first point, so
 a missing name is an ngspice error that voids the run.
 
-The startup bench holds twelve nodes (vgn, vcn, n1, n2, nb, rtop, vgp, vcp,
-the pmos mid nodes xpmos.x0 to x2 and sense) by ``.ic`` and prints each at
-the first point of every release. tests/test_startup.py holds that all
-twelve are printed and that a misspelt node voids the run. The opened
-start-up on the schematic (tests/faults/startup_open.patch) reads under 1
-uA at tt, ss and cold. The labels in the top cell and the run under the
-layout fault come with the block layout.
+The startup bench holds twelve nodes by ``.ic`` and prints each at the
+first point of every release. Every one is a net of the block's schematic
+(vgn, vcn, n1, n2, nb, rtop, vgp, vcp, pmos_mid0 to pmos_mid2 and sense),
+so the bench reaches it by the same name after extraction. The pmos
+mirror's cascode mid nodes were inner nets of its cell. Every cascode
+mirror now brings them out as ports ``x0`` to ``xN``, labelled at the left
+end of their Metal2 tracks like its other ports, and the block names those
+of the pmos mirror pmos_mid0 to pmos_mid9. The grid and bias cascode
+mirrors pass drc, lvs and pex in ``signoff run signoff/primitives.toml``.
+
+tests/test_startup.py holds that all twelve nodes are printed, that each
+is a net of cells/rebar_bias.spice, that a misspelt node voids the run, and
+that ngspice stops on the ``.ic`` line of a block netlist that lacks
+pmos_mid0. The opened start-up on the schematic
+(tests/faults/startup_open.patch) reads under 1 uA at tt, ss and cold. The
+labels in the top cell and the run under the layout fault come with the
+block layout.
 
 1.5 R5, kinds for the core
 ==========================
@@ -543,8 +554,9 @@ as in Section 1.
      - The startup bench stops on an ngspice error after extraction, so the
        start-up fault would count as caught without being tested.
      - medium
-     - startup bench after extraction
-     - not built yet (issues 20 and 21)
+     - startup bench (``startup_off_change_pct``); tests/test_startup.py
+     - no device parameter read, run after extraction not built yet (issues
+       20 and 21)
    * - T3
      - rsil bodies were checked nowhere.
      - medium
@@ -611,9 +623,57 @@ change in iref when a bench resistor from the sense node to vss is stepped
 from 1 TOhm to 1 Ohm, and the start-up fault must be caught by
 forced_min_ua with a valid run.
 
-Not built yet. Issue 20 (the block layout) changes the bench and labels the
-forced nodes, and issue 21 (the block after extraction) plants the start-up
-fault. The open row is ``rebar:block:startup_leak_extracted``.
+The startup bench reads no device parameter. Its op runs with a bench
+resistor (rsense) of 1 TOhm from the sense node to vss, rsense is altered
+to 1 Ohm, and a second op gives the fall of iref in percent of iref as
+``startup_off_change_pct``. rsense is then restored before the ramp. A
+top-level card on a node that the block lacks makes a node of its own, so
+the run is voided where the shorted sense node stays above 0.1 mV.
+
+The figures of ``signoff sim signoff/rebar_bias.toml startup --schematic``
+are listed below. In the working block the start-up's current lies far
+below ngspice's tolerance, so ``startup_off_change_pct`` is an upper bound
+on it (4e-5 % of iref at worst) and not a measure of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 24 40
+
+   * - Corner
+     - t90 (us)
+     - forced_min_ua (uA)
+     - startup_off_change_pct (%)
+   * - tt
+     - 6.46
+     - 9.22
+     - 7.5e-8
+   * - ss
+     - 6.65
+     - 7.92
+     - -3.5e-9
+   * - ff
+     - 6.29
+     - 10.95
+     - 1.8e-7
+   * - cold
+     - 5.86
+     - 9.33
+     - 4.8e-8
+   * - hot
+     - 7.80
+     - 9.53
+     - 3.7e-5
+
+tests/test_startup.py holds the figure under 1 % of iref at every corner.
+In a copy whose sense device is tied as a diode
+(tests/faults/startup_leak.patch), the pull-down devices carry a few
+percent of iref, and the test holds the bench's figure to their own
+current, read from the schematic, within a factor of 2. It also voids the
+run for a short that leaves the sense node 0.101 mV up and passes one at
+0.099 mV. The run after extraction (issue 20, the block layout) and the
+start-up fault on the layout (issue 21) remain, under the rows
+``rebar_bias:spec:startup_time``, ``rebar_bias:spec:startup_forced`` and
+``rebar:block:faults:startup_open`` of signoff/pending.
 
 4.3 T3, rsil bodies
 ===================

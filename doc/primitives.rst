@@ -48,9 +48,10 @@ unit_array from 1, and N the outputs of a mirror.
      - one row, gates on ``in``, sources on ``s``
    * - cascode_mirror
      - nmos, pmos
-     - ``in``, ``out1`` to ``outN``, ``cas``, ``s``, ``b``
+     - ``in``, ``out1`` to ``outN``, ``cas``, ``x0`` to ``xN``, ``s``, ``b``
      - mirror row below and cascode row above, mirror gates on ``in``,
-       cascode gates on ``cas``
+       cascode gates on ``cas``, the node under the input's cascode on
+       ``x0`` and under output K's on ``xK``
    * - diff_pair
      - nmos, pmos
      - ``g1``, ``g2``, ``d1``, ``d2``, ``s``, ``b``

@@ -20,7 +20,7 @@ def block_netlist():
     text = (CELLS / "rebar_bias.spice").read_text()
     header = re.search(r"^\.subckt rebar_bias (.*)$", text, re.M)
     assert header, "cells/rebar_bias.spice holds no .subckt rebar_bias"
-    body = text[header.end():text.index("\n.ends")]
+    body = text[header.end():text.index("\n.ends")].replace("\n+", " ")
     calls = []
     for line in body.splitlines():
         if line.startswith("x"):

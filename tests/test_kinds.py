@@ -89,7 +89,7 @@ def port_names(case):
 
 def test_cascode_mirror_ports_and_topology():
     case = spec(kind="cascode_mirror", ratio=(1, 2))
-    assert port_names(case) == ["in", "out1", "cas", "s", "b"]
+    assert port_names(case) == ["in", "out1", "cas", "x0", "x1", "s", "b"]
     devices = kind_of(case).devices(case)
     mirror = {d.nets for d in devices if d.name.startswith("MA")}
     cascode = {d.nets for d in devices if d.name.startswith("MCA")}
@@ -97,6 +97,20 @@ def test_cascode_mirror_ports_and_topology():
     assert cascode == {("in", "cas", "x0", "b")}
     outputs = {d.nets for d in devices if d.name.startswith("MCB")}
     assert outputs == {("out1", "cas", "x1", "b")}
+
+
+def test_cascode_mirror_labels_its_mid_nodes_like_its_other_ports():
+    case = spec(kind="cascode_mirror", ratio=(1, 2), name="cascode")
+    top = kind_of(case).layout(case)["cascode"]
+    labels = {text: (layer, rect) for text, layer, rect in top.labels}
+    assert set(port_names(case)) == set(labels)
+    left = labels["in"][1].x0
+    for net in ("x0", "x1"):
+        layer, rect = labels[net]
+        assert layer == "metal2" and rect.x0 == left, net
+        tracks = [shape for painted, shape in top.shapes if painted == "metal2"
+                  and shape.x0 <= left and shape.y0 <= rect.y0 and shape.y1 >= rect.y1]
+        assert tracks, net
 
 
 def test_cascode_units_follow_the_row():
@@ -145,7 +159,8 @@ def test_ring_replaces_the_tie_strip():
 
 SECTION_PORTS = {
     "cascode_mirror": lambda case: ["in"] + [f"out{k}" for k in range(1, len(case.ratio))]
-                                   + ["cas", "s", "b"],
+                                   + ["cas"] + [f"x{k}" for k in range(len(case.ratio))]
+                                   + ["s", "b"],
     "unit_array":     lambda case: [f"{p}{k}" for k in range(1, len(case.ratio) + 1)
                                     for p in ("d", "g", "s")] + ["b"],
 }

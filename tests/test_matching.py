@@ -219,7 +219,7 @@ def draw_rppd(path, spec, tokens=None, moves=None, labelled=None, omit=(), shift
     return sketch.save(path, shift)
 
 
-def draw_cascode(path, spec, lower=None, upper=None, join=True, **options):
+def draw_cascode(path, spec, lower=None, upper=None, join=True, labelled=None, **options):
     tokens = placement(spec)
     mirror = cascode_mirror.mirror_terminals(spec)
     if not join:
@@ -228,8 +228,15 @@ def draw_cascode(path, spec, lower=None, upper=None, join=True, **options):
                   for token, nets in mirror.items()}
     rows = [(lower or tokens, mirror),
             (upper or tokens, cascode_mirror.cascode_terminals(spec))]
-    labelled = [name for name, _ in cascode_mirror.ports(spec)]
+    if labelled is None:
+        labelled = [name for name, _ in cascode_mirror.ports(spec)]
     return draw_mos(path, spec, rows=rows, labelled=labelled, **options)
+
+
+def without_middles(spec):
+    """Port names of a cascode mirror but its mid nodes x0 to xN."""
+    middles = set(cascode_mirror.middles(spec).values())
+    return [name for name, _ in cascode_mirror.ports(spec) if name not in middles]
 
 
 def verdicts(spec, path):
@@ -260,8 +267,15 @@ def test_centroid_on_a_half_grid_point_passes(tmp_path):
     assert verdict.figures["M.x_spread_nm"] == "0"
 
 
-def test_cascode_names_its_unlabelled_middle_nets(tmp_path):
+def test_cascode_labels_its_middle_nets(tmp_path):
     path = draw_cascode(tmp_path / "cascode.gds", CASCODE)
+    assert failed(CASCODE, path) == []
+    assert {"x0", "x1"} <= {text for text, _, _ in load(path).labels("Metal1")}
+    assert {"x0", "x1"} <= set(find(CASCODE, path).names.values())
+
+
+def test_cascode_names_its_middle_nets_left_unlabelled(tmp_path):
+    path = draw_cascode(tmp_path / "cascode.gds", CASCODE, labelled=without_middles(CASCODE))
     assert failed(CASCODE, path) == []
     found = find(CASCODE, path)
     assert {"x0", "x1"} <= set(found.names.values())
@@ -351,10 +365,20 @@ def test_unit_with_its_drain_on_the_source_matches_no_device(tmp_path):
 def test_cascode_without_its_upper_row_leaves_units_alike(tmp_path):
     rows = [(placement(CASCODE), cascode_mirror.mirror_terminals(CASCODE))]
     path = draw_mos(tmp_path / "cascode.gds", CASCODE, rows=rows,
-                    labelled=[name for name, _ in cascode_mirror.ports(CASCODE)])
+                    labelled=without_middles(CASCODE))
     verdict = check_unit_count(CASCODE, path)
     assert not verdict.passed
     assert any("fits MA and MB alike" in problem for problem in verdict.problems)
+
+
+def test_cascode_without_its_upper_row_misses_its_cascodes(tmp_path):
+    rows = [(placement(CASCODE), cascode_mirror.mirror_terminals(CASCODE))]
+    path = draw_mos(tmp_path / "cascode.gds", CASCODE, rows=rows,
+                    labelled=[name for name, _ in cascode_mirror.ports(CASCODE)])
+    verdict = check_unit_count(CASCODE, path)
+    assert not verdict.passed
+    assert "MCA units: 0 found, the spec places 2" in verdict.problems
+    assert verdict.figures["MA.units"] == verdict.figures["MA.units_expected"]
 
 
 def test_label_on_no_metal_is_a_problem(tmp_path):

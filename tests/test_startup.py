@@ -4,6 +4,7 @@
 
 import math
 import re
+import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -11,7 +12,7 @@ import pytest
 
 from locked import bound
 from rebar.bias import benches, estimates, ngspice
-from rebar.bias.block import RAMP_US
+from rebar.bias.block import RAMP_US, STARTUP_PULLS
 from rebar.bias.corners import main_corners
 
 ROOT       = Path(__file__).resolve().parents[1]
@@ -21,6 +22,7 @@ CORNERS    = {corner.name: corner for corner in main_corners()}
 T90_MAX    = bound("startup_time", "max")
 FORCED_MIN = bound("startup_forced", "min")
 LEAK       = 1.0           # % of iref, the start-up's current in the working state
+OFF_CHANGE = "startup_off_change_pct"
 IC_VOLTS   = 1e-3          # V, first point of a forced node against its .ic value
 
 # supplies of the forced releases, as the specification names them
@@ -68,7 +70,7 @@ def runs(tmp_path_factory):
 @pytest.fixture(scope="module")
 def clean(runs):
     """The startup bench at tt and hot, each in a folder of runs."""
-    figures = ["t90_us", "forced_min_ua", "startup_leak_pct", *release_figures()]
+    figures = ["t90_us", "forced_min_ua", OFF_CHANGE, *release_figures()]
     jobs = [(benches.deck("startup", CORNERS[name]), runs / name, figures)
             for name in ("tt", "hot")]
     return dict(zip(("tt", "hot"), ngspice.run_all(jobs, min(2, ngspice.workers()))))
@@ -82,22 +84,6 @@ def test_clean_block_meets_row_5_at_tt(clean):
 def test_forced_release_reaches_the_started_current(clean, tmp_path):
     started = benches.run("dc", CORNERS["tt"], tmp_path / "dc", ["iref_ua"])["iref_ua"]
     assert clean["tt"]["final_3v3_ua"] == pytest.approx(started, rel=1e-3)
-
-
-def leak_deck(corner):
-    """The bench's op alone, with its start-up current."""
-    deck = benches.deck("startup", corner)
-    lines = deck.splitlines()
-    start = lines.index(".control")
-    ramp = next(number for number, line in enumerate(lines) if line.startswith("tran "))
-    return benches.with_control(deck, lines[start + 1:ramp])
-
-
-def test_startup_current_in_the_working_state_at_every_corner(tmp_path):
-    jobs = [(leak_deck(corner), tmp_path / corner.name, ["startup_leak_pct"])
-            for corner in CORNERS.values()]
-    for corner, found in zip(CORNERS, ngspice.run_all(jobs, ngspice.workers())):
-        assert 0 <= found["startup_leak_pct"] < LEAK, corner
 
 
 def test_bench_holds_twelve_nodes_at_a_rail():
@@ -144,6 +130,110 @@ def test_missing_forced_node_voids_the_run(tmp_path):
     deck = deck.replace("v(xdut.sense)[0]", "v(xdut.no_such_node)[0]")
     with pytest.raises(ngspice.SimError):
         ngspice.run(deck, tmp_path / "run", ["forced_min_ua"])
+
+
+def test_forced_nodes_are_nets_of_the_block():
+    text = (benches.CELLS / "rebar_bias.spice").read_text()
+    nets = set(text.split())
+    assert [node for node in forced_nodes() if node not in nets] == []
+
+
+def test_block_without_a_forced_net_voids_the_run(tmp_path):
+    cells = tmp_path / "cells"
+    shutil.copytree(benches.CELLS, cells)
+    block = cells / "rebar_bias.spice"
+    assert block.read_text().count(" pmos_mid0 ") == 1
+    block.write_text(block.read_text().replace(" pmos_mid0 ", " net_mid0 "))
+    with pytest.raises(ngspice.SimError):
+        benches.run("startup", CORNERS["tt"], tmp_path / "run", ["forced_min_ua"], cells=cells)
+    assert "non-existent node - xdut.pmos_mid0" in (tmp_path / "run" / "deck.log").read_text()
+
+
+# ----------------------------------------------------------------------
+# Start-up share of iref
+# ----------------------------------------------------------------------
+
+def op_commands(deck):
+    """The bench's commands ahead of its first transient."""
+    lines = deck.splitlines()
+    start = lines.index(".control")
+    ramp = next(number for number, line in enumerate(lines) if line.startswith("tran "))
+    return lines[start + 1:ramp]
+
+
+def leak_deck(corner, cells=benches.CELLS, device_current=False):
+    """The bench's op part alone, with the start-up share of iref.
+
+    device_current adds the pull-down devices' own current in percent of
+    iref, read from the schematic before the sense node is shorted.
+    """
+    deck = benches.deck("startup", corner, cells=cells)
+    commands = op_commands(deck)
+    if device_current:
+        read = commands.index("let iref = i(vref)") + 1
+        total = " + ".join(f"@n.xdut.{device}.nsg13_hv_nmos[ids]" for device in STARTUP_PULLS)
+        commands[read:read] = [f"let pull_pct = 100 * ({total}) / iref", "print pull_pct"]
+    return benches.with_control(deck, commands)
+
+
+def within_leak(change):
+    return abs(change) < LEAK
+
+
+# In the working block the start-up's current sits far under ngspice's
+# tolerance, so the figure is only an upper bound on it, and either sign passes.
+def test_startup_share_in_the_working_state_at_every_corner(tmp_path):
+    jobs = [(leak_deck(corner), tmp_path / corner.name, [OFF_CHANGE]) for corner in CORNERS.values()]
+    for corner, found in zip(CORNERS, ngspice.run_all(jobs, ngspice.workers())):
+        assert within_leak(found[OFF_CHANGE]), corner
+
+
+@pytest.mark.parametrize("change, passes", [(0.999, True), (1.0, False), (1.001, False),
+                                            (-0.999, True), (-1.001, False), (0.0, True)])
+def test_startup_share_just_past_the_bound(change, passes):
+    assert within_leak(change) is passes
+
+
+def test_leaking_startup_share_against_its_device_current(tmp_path, planted):
+    cells = patched_cells(tmp_path, FAULTS / "startup_leak.patch", planted)
+    found = ngspice.run(leak_deck(CORNERS["tt"], cells, device_current=True), tmp_path / "run",
+                        [OFF_CHANGE, "pull_pct"])
+    assert found["pull_pct"] > LEAK and not within_leak(found[OFF_CHANGE])
+    assert estimates.startup_agrees(found[OFF_CHANGE], found["pull_pct"])
+
+
+def short_deck(sense_ua):
+    """The bench's op part on a stand-in block whose sense node takes a
+    current, so the shorted node sits at sense_ua times 1 Ohm."""
+    lines = ["* sense short", ".subckt stand_in vdd vss_ref", "rcore vdd vss_ref 100k",
+             f"isense 0 sense {sense_ua}u", "rload sense 0 1meg", ".ends",
+             "xdut vdd vss_ref stand_in", "vsupply vdd 0 1", "vref vss_ref 0 0",
+             "rsense xdut.sense 0 1T", ".control", ".endc", ".end"]
+    return benches.with_control("\n".join(lines) + "\n", op_commands(STARTUP.read_text()))
+
+
+def test_short_just_inside_its_bound_passes(tmp_path):
+    assert ngspice.run(short_deck(99), tmp_path / "run", [OFF_CHANGE])[OFF_CHANGE] == 0
+
+
+def test_short_that_leaves_the_sense_node_up_voids_the_run(tmp_path):
+    with pytest.raises(ngspice.SimError, match="sense node above"):
+        ngspice.run(short_deck(101), tmp_path / "run", [OFF_CHANGE])
+
+
+def test_short_on_a_node_the_block_lacks_voids_the_run(tmp_path):
+    deck = leak_deck(CORNERS["tt"])
+    assert deck.count("rsense xdut.sense ") == 1
+    deck = deck.replace("rsense xdut.sense ", "rsense xdut.no_such_node ")
+    with pytest.raises(ngspice.SimError, match="sense node above"):
+        ngspice.run(deck, tmp_path / "run", [OFF_CHANGE])
+
+
+def test_bench_without_its_short_voids_the_run(tmp_path):
+    deck = "\n".join(line for line in leak_deck(CORNERS["tt"]).splitlines()
+                     if not line.startswith("rsense "))
+    with pytest.raises(ngspice.SimError):
+        ngspice.run(deck + "\n", tmp_path / "run", [OFF_CHANGE])
 
 
 # ----------------------------------------------------------------------

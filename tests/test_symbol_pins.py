@@ -244,8 +244,8 @@ def test_command_fails_a_symbol_in_side_order(tmp_path, capsys):
 
     assert symbol_pins.main([str(folder), "--cases", str(CASES)]) == 1
     out = capsys.readouterr().out
-    assert (f"FAIL  {CASCODE}: pin order differs: instance pins in cas out1 s b "
-            f"against .subckt {CASCODE} in out1 cas s b") in out
+    assert (f"FAIL  {CASCODE}: pin order differs: instance pins in cas out1 x0 x1 s b "
+            f"against .subckt {CASCODE} in out1 cas x0 x1 s b") in out
     assert f"pin order differs from the .subckt line in 1 of {len(CELLS)} cells: {CASCODE}" in out
 
 

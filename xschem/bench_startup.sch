@@ -54,6 +54,9 @@ C {gnd.sym} 900 630 0 0 {name=l32 lab=GND}
 C {vsource.sym} 1050 600 0 0 {name=vb8 value=2.1 savecurrent=false}
 C {lab_pin.sym} 1050 570 0 0 {name=p33 lab=b8}
 C {gnd.sym} 1050 630 0 0 {name=l34 lab=GND}
+C {res.sym} -300 600 0 0 {name=rsense value=1T}
+C {lab_pin.sym} -300 570 0 0 {name=p35 lab=xdut.sense}
+C {gnd.sym} -300 630 0 0 {name=l36 lab=GND}
 C {code_shown.sym} -600 -600 0 0 {name=banner only_toplevel=false place=header value="* ----------------------------------------------------------------------
 * xschem/bench_startup.spice  netlisted by xschem from xschem/bench_startup.sch
 * ----------------------------------------------------------------------"}
@@ -61,21 +64,28 @@ C {code_shown.sym} -600 900 0 0 {name=commands only_toplevel=false value=".lib c
 .lib cornerRES.lib res_typ
 .param vdd=3.3
 .param vrun=\{vdd\} vfrom=0 vic=0
-.ic v(xdut.vgn)=0 v(xdut.vcn)=0 v(xdut.n1)=0 v(xdut.n2)=0 v(xdut.nb)=0 v(xdut.rtop)=0 v(xdut.vgp)=\{vic\} v(xdut.vcp)=\{vic\} v(xdut.xpmos.x0)=\{vic\} v(xdut.xpmos.x1)=\{vic\} v(xdut.xpmos.x2)=\{vic\} v(xdut.sense)=\{vic\}
+.ic v(xdut.vgn)=0 v(xdut.vcn)=0 v(xdut.n1)=0 v(xdut.n2)=0 v(xdut.nb)=0 v(xdut.rtop)=0 v(xdut.vgp)=\{vic\} v(xdut.vcp)=\{vic\} v(xdut.pmos_mid0)=\{vic\} v(xdut.pmos_mid1)=\{vic\} v(xdut.pmos_mid2)=\{vic\} v(xdut.sense)=\{vic\}
 .control
 set num_threads=1
 op
 let iref = i(vref)
-let startup_leak_pct = 100 * (@n.xdut.xpull.xma1.nsg13_hv_nmos[ids] + @n.xdut.xpull.xma2.nsg13_hv_nmos[ids] + @n.xdut.xpull.xmb1.nsg13_hv_nmos[ids] + @n.xdut.xpull.xmb2.nsg13_hv_nmos[ids]) / iref
-print startup_leak_pct
 set opplot = $curplot
+alter rsense = 1
+op
+let startup_off_change_pct = 100 * (\{$opplot\}.iref - i(vref)) / \{$opplot\}.iref
+print startup_off_change_pct
+let sense_short_mv = v(xdut.sense) * 1e3
+if abs(sense_short_mv) > 0.1
+echo Error: rsense leaves the sense node above 0.1 mV
+end
+alter rsense = 1T
 tran 20n 30u
 let iref_t = i(vref)
 let target = 0.9 * \{$opplot\}.iref
 meas tran t90_s when iref_t=$&target rise=1
 let t90_us = t90_s * 1e6
 print t90_us
-write bench_startup_ramp.raw v(vdd) i(vref) v(xdut.vgn) v(xdut.vcn) v(xdut.n1) v(xdut.n2) v(xdut.nb) v(xdut.rtop) v(xdut.vgp) v(xdut.vcp) v(xdut.xpmos.x0) v(xdut.xpmos.x1) v(xdut.xpmos.x2) v(xdut.sense)
+write bench_startup_ramp.raw v(vdd) i(vref) v(xdut.vgn) v(xdut.vcn) v(xdut.n1) v(xdut.n2) v(xdut.nb) v(xdut.rtop) v(xdut.vgp) v(xdut.vcp) v(xdut.pmos_mid0) v(xdut.pmos_mid1) v(xdut.pmos_mid2) v(xdut.sense)
 alterparam vic=3
 alterparam vrun=3
 alterparam vfrom=3
@@ -104,15 +114,15 @@ let first_3v0_vgp = v(xdut.vgp)[0]
 print first_3v0_vgp
 let first_3v0_vcp = v(xdut.vcp)[0]
 print first_3v0_vcp
-let first_3v0_xpmos_x0 = v(xdut.xpmos.x0)[0]
-print first_3v0_xpmos_x0
-let first_3v0_xpmos_x1 = v(xdut.xpmos.x1)[0]
-print first_3v0_xpmos_x1
-let first_3v0_xpmos_x2 = v(xdut.xpmos.x2)[0]
-print first_3v0_xpmos_x2
+let first_3v0_pmos_mid0 = v(xdut.pmos_mid0)[0]
+print first_3v0_pmos_mid0
+let first_3v0_pmos_mid1 = v(xdut.pmos_mid1)[0]
+print first_3v0_pmos_mid1
+let first_3v0_pmos_mid2 = v(xdut.pmos_mid2)[0]
+print first_3v0_pmos_mid2
 let first_3v0_sense = v(xdut.sense)[0]
 print first_3v0_sense
-write bench_startup_3v0.raw v(vdd) i(vref) v(xdut.vgn) v(xdut.vcn) v(xdut.n1) v(xdut.n2) v(xdut.nb) v(xdut.rtop) v(xdut.vgp) v(xdut.vcp) v(xdut.xpmos.x0) v(xdut.xpmos.x1) v(xdut.xpmos.x2) v(xdut.sense)
+write bench_startup_3v0.raw v(vdd) i(vref) v(xdut.vgn) v(xdut.vcn) v(xdut.n1) v(xdut.n2) v(xdut.nb) v(xdut.rtop) v(xdut.vgp) v(xdut.vcp) v(xdut.pmos_mid0) v(xdut.pmos_mid1) v(xdut.pmos_mid2) v(xdut.sense)
 alterparam vic=3.3
 alterparam vrun=3.3
 alterparam vfrom=3.3
@@ -141,15 +151,15 @@ let first_3v3_vgp = v(xdut.vgp)[0]
 print first_3v3_vgp
 let first_3v3_vcp = v(xdut.vcp)[0]
 print first_3v3_vcp
-let first_3v3_xpmos_x0 = v(xdut.xpmos.x0)[0]
-print first_3v3_xpmos_x0
-let first_3v3_xpmos_x1 = v(xdut.xpmos.x1)[0]
-print first_3v3_xpmos_x1
-let first_3v3_xpmos_x2 = v(xdut.xpmos.x2)[0]
-print first_3v3_xpmos_x2
+let first_3v3_pmos_mid0 = v(xdut.pmos_mid0)[0]
+print first_3v3_pmos_mid0
+let first_3v3_pmos_mid1 = v(xdut.pmos_mid1)[0]
+print first_3v3_pmos_mid1
+let first_3v3_pmos_mid2 = v(xdut.pmos_mid2)[0]
+print first_3v3_pmos_mid2
 let first_3v3_sense = v(xdut.sense)[0]
 print first_3v3_sense
-write bench_startup_3v3.raw v(vdd) i(vref) v(xdut.vgn) v(xdut.vcn) v(xdut.n1) v(xdut.n2) v(xdut.nb) v(xdut.rtop) v(xdut.vgp) v(xdut.vcp) v(xdut.xpmos.x0) v(xdut.xpmos.x1) v(xdut.xpmos.x2) v(xdut.sense)
+write bench_startup_3v3.raw v(vdd) i(vref) v(xdut.vgn) v(xdut.vcn) v(xdut.n1) v(xdut.n2) v(xdut.nb) v(xdut.rtop) v(xdut.vgp) v(xdut.vcp) v(xdut.pmos_mid0) v(xdut.pmos_mid1) v(xdut.pmos_mid2) v(xdut.sense)
 alterparam vic=3.6
 alterparam vrun=3.6
 alterparam vfrom=3.6
@@ -178,15 +188,15 @@ let first_3v6_vgp = v(xdut.vgp)[0]
 print first_3v6_vgp
 let first_3v6_vcp = v(xdut.vcp)[0]
 print first_3v6_vcp
-let first_3v6_xpmos_x0 = v(xdut.xpmos.x0)[0]
-print first_3v6_xpmos_x0
-let first_3v6_xpmos_x1 = v(xdut.xpmos.x1)[0]
-print first_3v6_xpmos_x1
-let first_3v6_xpmos_x2 = v(xdut.xpmos.x2)[0]
-print first_3v6_xpmos_x2
+let first_3v6_pmos_mid0 = v(xdut.pmos_mid0)[0]
+print first_3v6_pmos_mid0
+let first_3v6_pmos_mid1 = v(xdut.pmos_mid1)[0]
+print first_3v6_pmos_mid1
+let first_3v6_pmos_mid2 = v(xdut.pmos_mid2)[0]
+print first_3v6_pmos_mid2
 let first_3v6_sense = v(xdut.sense)[0]
 print first_3v6_sense
-write bench_startup_3v6.raw v(vdd) i(vref) v(xdut.vgn) v(xdut.vcn) v(xdut.n1) v(xdut.n2) v(xdut.nb) v(xdut.rtop) v(xdut.vgp) v(xdut.vcp) v(xdut.xpmos.x0) v(xdut.xpmos.x1) v(xdut.xpmos.x2) v(xdut.sense)
+write bench_startup_3v6.raw v(vdd) i(vref) v(xdut.vgn) v(xdut.vcn) v(xdut.n1) v(xdut.n2) v(xdut.nb) v(xdut.rtop) v(xdut.vgp) v(xdut.vcp) v(xdut.pmos_mid0) v(xdut.pmos_mid1) v(xdut.pmos_mid2) v(xdut.sense)
 compose finals values $kept_3v0 $kept_3v3 $kept_3v6
 let forced_min_ua = vecmin(finals)
 print forced_min_ua

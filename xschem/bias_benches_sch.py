@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from rebar.bias.benches import PRODUCT, b1_topup_commands, monitor_param
-from rebar.bias.block import BRANCHES, RAMP_US, STARTUP_PULLS, ZERO_STATE
+from rebar.bias.block import BRANCHES, RAMP_US, ZERO_STATE
 from rebar.bias.characterise import VDS_FIT
 from rebar.views.sheet import XSCHEM_VERSION, Sheet, code, pin_places
 
@@ -18,8 +18,9 @@ SIZES = ROOT / "rebar" / "bias" / "sizes.json"
 RULER = "* " + "-" * 70
 ROW   = 300
 
-# pin places of the kit's MOS symbol
-KIT_MOS = {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)}
+# pin places of the kit's MOS symbol and of the devices library resistor
+KIT_MOS  = {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)}
+RESISTOR = {"P": (0, -30), "M": (0, 30)}
 
 # gate sweep of the beta monitor, wide enough for its fit range at every corner
 MONITOR_SWEEP = (0.4, 1.8, 0.005)
@@ -31,6 +32,11 @@ RAMP_RUN_US    = 30
 FORCED_RUN_US  = 20
 FORCED_VOLTS   = (3.0, 3.3, 3.6)
 STARTUP_SUPPLY = f"dc \\{{vrun\\}} pwl(0 \\{{vfrom\\}} {RAMP_US:g}u \\{{vrun\\}})"
+
+# bench resistor from the start-up's sense node to vss, open and then shorted
+SENSE_OPEN     = "1T"
+SENSE_SHORT    = "1"
+SENSE_SHORT_MV = 0.1        # sense must fall under this, or the resistor missed the node
 
 # The waveform files carry no folder, so every run writes its own into the
 # folder it runs in, which signoff and the project's runner give each run.
@@ -168,21 +174,32 @@ def supply_commands():
 
 
 def startup_commands():
-    """t90 on a supply ramp, then the zero state held and released at each supply.
+    """Start-up share of iref, t90 on a supply ramp, then the zero state held
+    and released at each supply.
 
-    The zero state is held by the .ic lines, which ngspice keeps only for the
-    op at the start of each transient, so every transient releases it. Each
-    forced node is printed at the first point, so a name that the netlist
-    lacks is an error and voids the run, and the change of iref over the last
-    tenth of each release is printed beside its final value.
+    The start-up's working current is read as the fall of iref when rsense
+    shorts the sense node to vss, which turns the start-up off, because a
+    device parameter is lost when signoff renumbers an extracted netlist.
+    The zero state is held by the .ic lines, which ngspice keeps only for
+    the op at the start of each transient, so every transient releases it.
+    Each forced node is printed at the first point, so a name that the
+    netlist lacks is an error and voids the run, and the change of iref over
+    the last tenth of each release is printed beside its final value.
     """
     waves = " ".join(STARTUP_WAVES)
     lines = ["op", "let iref = i(vref)",
-             "let startup_leak_pct = 100 * ("
-             + " + ".join(f"@n.xdut.{device}.nsg13_hv_nmos[ids]" for device in STARTUP_PULLS)
-             + ") / iref",
-             "print startup_leak_pct",
              "set opplot = $curplot",
+             f"alter rsense = {SENSE_SHORT}",
+             "op",
+             f"let startup_off_change_pct = 100 * ({{$opplot}}.iref - i(vref)) / {{$opplot}}.iref",
+             "print startup_off_change_pct",
+             # A top-level card on a node name that the block lacks makes a
+             # node of its own, so the short is checked on the node that .ic holds.
+             "let sense_short_mv = v(xdut.sense) * 1e3",
+             f"if abs(sense_short_mv) > {SENSE_SHORT_MV:g}",
+             f"echo Error: rsense leaves the sense node above {SENSE_SHORT_MV:g} mV",
+             "end",
+             f"alter rsense = {SENSE_OPEN}",
              f"tran 20n {RAMP_RUN_US}u",
              "let iref_t = i(vref)",
              "let target = 0.9 * {$opplot}.iref",
@@ -293,6 +310,8 @@ def schematic_text(bench):
         monitor(sheet)
         cards = monitor_cards()
     if bench == "startup":
+        sheet.place("res.sym", -300, 2 * ROW, f"name=rsense value={SENSE_OPEN}", RESISTOR,
+                    {"P": "xdut.sense", "M": "GND"})
         cards = startup_cards()
     control = "\n".join([".lib cornerMOShv.lib mos_tt", ".lib cornerRES.lib res_typ",
                          ".param vdd=3.3", *cards, ".control", "set num_threads=1",

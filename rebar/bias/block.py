@@ -60,6 +60,8 @@ PINS = (("vdd", "inout"), ("vss", "inout"), ("vss_ref", "inout"), ("b1_in", "in"
         ("b6", "out"), ("b7", "out"), ("b8", "out"))
 
 # cells and their port nets
+# Every cascode mirror brings its mid nodes out as x0 to xN, and the block
+# names each of them, pmos_mid0 for x0 of xpmos and so on.
 INSTANCES = (
     ("xcore",  "bias_core_pair",     dict(d1="n1", g1="vgn", s1="vss", d2="n2", g2="vgn",
                                           s2="rtop", d3="nb", g3="vgn", s3="vss", b="vss")),
@@ -70,11 +72,15 @@ INSTANCES = (
     ("xpmos",  "bias_pmos_mirror",   dict(**{"in": "vgp"}, out1="vgn", out2="vcn",
                                           out3="sink_in", out4="vcs", out5="b1_in", out6="b5",
                                           out7="b6", out8="b8", out9="vcb", cas="vcp", s="vdd",
-                                          b="vdd")),
+                                          b="vdd",
+                                          **{f"x{k}": f"pmos_mid{k}"
+                                             for k in range(len(PMOS_OUTPUTS) + 1)})),
     ("xsink",  "bias_sink_mirror",   dict(**{"in": "sink_in"}, out1="b2", out2="b3", out3="b4",
-                                          out4="b7", cas="vcs", s="vss", b="vss")),
+                                          out4="b7", cas="vcs", s="vss", b="vss",
+                                          **{f"x{k}": f"sink_mid{k}"
+                                             for k in range(len(SINK_OUTPUTS) + 1)})),
     ("xb1",    "bias_b1_mirror",     dict(**{"in": "b1_in"}, out1="b1", cas="vcb", s="vss",
-                                          b="vss")),
+                                          b="vss", x0="b1_mid0", x1="b1_mid1")),
     ("xvcn",   "bias_diode_vcn",     dict(d1="vcn", g1="vcn", s1="vss", b="vss")),
     ("xvcs",   "bias_diode_vcs",     dict(d1="vcs", g1="vcs", s1="vss", b="vss")),
     ("xvcb",   "bias_diode_vcb",     dict(d1="vcb", g1="vcb", s1="vss", b="vss")),
@@ -86,12 +92,13 @@ INSTANCES = (
 )
 
 
-# Nodes of the zero-current state and the rail each is forced to. The pmos
-# cascode mid nodes are x0 to x2 inside the mirror cell.
+# Nodes of the zero-current state and the rail each is forced to. Every one
+# is a net of the block, so the bench reaches it after extraction too.
+# pmos_mid0 to pmos_mid2 sit under the cascodes of M3, M4 and M5.
 ZERO_STATE = (
     ("vgn", "vss"), ("vcn", "vss"), ("n1", "vss"), ("n2", "vss"), ("nb", "vss"),
-    ("rtop", "vss"), ("vgp", "vdd"), ("vcp", "vdd"), ("xpmos.x0", "vdd"),
-    ("xpmos.x1", "vdd"), ("xpmos.x2", "vdd"), ("sense", "vdd"),
+    ("rtop", "vss"), ("vgp", "vdd"), ("vcp", "vdd"), ("pmos_mid0", "vdd"),
+    ("pmos_mid1", "vdd"), ("pmos_mid2", "vdd"), ("sense", "vdd"),
 )
 
 # startup bench

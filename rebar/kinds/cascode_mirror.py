@@ -8,9 +8,12 @@ from rebar.layout.mos import Terminals
 from rebar.spec import DUMMY, LETTERS
 
 
+# The mid nodes are ports, so that a bench can force or probe them by name
+# after the block is extracted and flattened.
 def ports(spec):
-    return [("in", "in")] + [(name, "out") for name in outputs(spec)] \
-        + [("cas", "in"), ("s", "inout"), ("b", "inout")]
+    return [("in", "in")] + [(name, "out") for name in outputs(spec)] + [("cas", "in")] \
+        + [(name, "inout") for name in middles(spec).values()] \
+        + [("s", "inout"), ("b", "inout")]
 
 
 def drains(spec):
@@ -46,4 +49,4 @@ def layout(spec):
     return mos_rows(spec, [
         (mirror_terminals(spec), ["s"] + middle, ["in"]),
         (cascode_terminals(spec), middle + ["in"] + outputs(spec) + ["s"], ["cas"]),
-    ], internal=middle)
+    ])

@@ -38,13 +38,13 @@ def mos_row(spec, terminals, bottom, top):
     return mos_rows(spec, [(terminals, bottom, top)])
 
 
-def mos_rows(spec, rows, internal=()):
+def mos_rows(spec, rows):
     """Cells of rows stacked upwards, each row given as (terminals, bottom, top)."""
     tokens = placement(spec)
     return draw_rows(spec.name, unit_of(spec),
                      [Row(tokens, terminals, tuple(bottom), tuple(top))
                       for terminals, bottom, top in rows],
-                     ring=spec.ring, internal=internal)
+                     ring=spec.ring)
 
 
 def dummy(source):

@@ -145,7 +145,7 @@ def draw_row(name, unit, tokens, terminals, bottom, top, bulk="b", ring=False):
                      bulk, ring)
 
 
-def draw_rows(name, unit, rows, bulk="b", ring=False, internal=()):
+def draw_rows(name, unit, rows, bulk="b", ring=False):
     """Rows of units stacked upwards, with their tracks joined by net.
 
     A net on two tracks of one row is joined by a Metal1 jumper at the right
@@ -153,7 +153,8 @@ def draw_rows(name, unit, rows, bulk="b", ring=False, internal=()):
     every terminal on one net, so its gate is strapped to its own first
     source strip. A bulk net on a track is tied to the substrate or well tie,
     which is a strip under the lowest row or, with ring, a closed tap ring.
-    Every net but the internal ones is labelled as a port.
+    Every net is labelled as a port, the bulk on its tie and every other net
+    at the left end of its first track.
     """
     if unit.w < CONTACTED_ACTIV_NM:
         raise ValueError(f"finger width {unit.w} nm is under {CONTACTED_ACTIV_NM} nm, "
@@ -221,7 +222,7 @@ def draw_rows(name, unit, rows, bulk="b", ring=False, internal=()):
         for number, (y0, y1) in spans:
             top_cell.paint("metal2", Rect(start, y0, x_right, y1))
         number, (y0, y1) = spans[0]
-        if net != bulk and net not in internal:
+        if net != bulk:
             top_cell.label(net, "metal2", Rect(x_left, y0, x_left + TRACK, y1))
 
     # jumpers

@@ -20,7 +20,7 @@ The ac bench sets b1 to 100 uA at every corner before its AC analysis. Its contr
 
 `python -m rebar.bias.estimates FOLDER` sets f3dB of b1 and R_out of b2 to b6 from the block's operating point at tt, with b1 topped up as in the ac bench (gm / (2 pi C_in), the two-node loop of b1 and (gm + gmb) ro2 ro1), beside the ac and rout benches, which tests/test_estimates.py holds within 25 % and a factor of 1.5.
 
-The startup bench times iref to 90 % of the started operating point on a 10 us supply ramp, then holds the core's zero-current state on twelve nodes by `.ic` and releases it at 3.0, 3.3 and 3.6 V. tests/test_startup.py opens the start-up in a copy of the block's netlist, where the released current stays under 1 uA and the ramp's measure fails. The psrr bench drives the supply with 1 V AC at 1 MHz, and the settle bench steps each consumer by 1 V toward the other rail, each in its own window.
+The startup bench times iref to 90 % of the started operating point on a 10 us supply ramp, then holds the core's zero-current state on twelve nodes by `.ic` and releases it at 3.0, 3.3 and 3.6 V. Before the ramp it prints the start-up's working current as startup_off_change_pct, the fall of iref in percent when a bench resistor from the sense node to vss is stepped from 1 TOhm to 1 Ohm, which turns the start-up off. tests/test_startup.py opens the start-up in a copy of the block's netlist, where the released current stays under 1 uA and the ramp's measure fails. The psrr bench drives the supply with 1 V AC at 1 MHz, and the settle bench steps each consumer by 1 V toward the other rail, each in its own window.
 
 The startup and ac benches also write their waveforms, in ngspice's raw format, into the folder of each run. Each startup file holds the supply, iref and the twelve forced nodes, bench_startup_ramp.raw for the ramp and bench_startup_3v0.raw, bench_startup_3v3.raw and bench_startup_3v6.raw for the releases. bench_ac.raw holds the AC current of b1 and its gain over the value at 1 kHz (norm). `signoff sim signoff/rebar_bias.toml startup ac --schematic --corner tt` leaves them in build/signoff/rebar_bias.sim.startup+ac/spec/startup/tt/ and spec/ac/tt/. In xschem, Waves > Tran or Waves > Ac loads one, and Simulation > Graphs > Add waveform graph plots its vectors. In ngspice, `load bench_startup_3v0.raw` followed by `plot i(vref)` shows the release.
 
