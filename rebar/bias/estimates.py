@@ -85,7 +85,7 @@ def read_block(path=BLOCK):
 
 def flat_devices(path=BLOCK, cells=CELLS):
     """(instance path, model, nets) of every device of the block, nets named
-    as in the block, so xb1.x0 is the source of b1's input cascode."""
+    as in the block, so b1_mid0 is the source of b1's input cascode."""
     found = []
     for instance, cell, nets in read_block(path)[1]:
         try:
