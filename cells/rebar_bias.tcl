@@ -52,6 +52,18 @@ if {[catch {
     paint via2
     box 1.360um 2.360um 1.650um 2.650um
     paint metal3
+    box 1.360um 1.860um 1.650um 2.150um
+    paint metal2
+    box 1.405um 1.905um 1.605um 2.105um
+    paint via2
+    box 1.360um 1.860um 1.650um 2.150um
+    paint metal3
+    box 1.360um 1.360um 1.650um 1.650um
+    paint metal2
+    box 1.405um 1.405um 1.605um 1.605um
+    paint via2
+    box 1.360um 1.360um 1.650um 1.650um
+    paint metal3
     box 1.360um 12.830um 1.650um 13.120um
     paint metal2
     box 1.405um 12.875um 1.605um 13.075um
@@ -195,6 +207,36 @@ if {[catch {
     box 1.405um 57.665um 1.605um 57.865um
     paint via2
     box 1.360um 57.620um 1.650um 57.910um
+    paint metal3
+    box 1.360um 57.120um 1.650um 57.410um
+    paint metal2
+    box 1.405um 57.165um 1.605um 57.365um
+    paint via2
+    box 1.360um 57.120um 1.650um 57.410um
+    paint metal3
+    box 1.360um 56.620um 1.650um 56.910um
+    paint metal2
+    box 1.405um 56.665um 1.605um 56.865um
+    paint via2
+    box 1.360um 56.620um 1.650um 56.910um
+    paint metal3
+    box 1.360um 56.120um 1.650um 56.410um
+    paint metal2
+    box 1.405um 56.165um 1.605um 56.365um
+    paint via2
+    box 1.360um 56.120um 1.650um 56.410um
+    paint metal3
+    box 1.360um 55.620um 1.650um 55.910um
+    paint metal2
+    box 1.405um 55.665um 1.605um 55.865um
+    paint via2
+    box 1.360um 55.620um 1.650um 55.910um
+    paint metal3
+    box 1.360um 55.120um 1.650um 55.410um
+    paint metal2
+    box 1.405um 55.165um 1.605um 55.365um
+    paint via2
+    box 1.360um 55.120um 1.650um 55.410um
     paint metal3
     box 1.360um 67.310um 1.650um 67.600um
     paint metal2
@@ -550,6 +592,66 @@ if {[catch {
     paint via2
     box 2.060um 225.110um 2.350um 225.400um
     paint metal3
+    box 2.060um 224.610um 2.350um 224.900um
+    paint metal2
+    box 2.105um 224.655um 2.305um 224.855um
+    paint via2
+    box 2.060um 224.610um 2.350um 224.900um
+    paint metal3
+    box 2.060um 224.110um 2.350um 224.400um
+    paint metal2
+    box 2.105um 224.155um 2.305um 224.355um
+    paint via2
+    box 2.060um 224.110um 2.350um 224.400um
+    paint metal3
+    box 2.060um 223.610um 2.350um 223.900um
+    paint metal2
+    box 2.105um 223.655um 2.305um 223.855um
+    paint via2
+    box 2.060um 223.610um 2.350um 223.900um
+    paint metal3
+    box 2.060um 223.110um 2.350um 223.400um
+    paint metal2
+    box 2.105um 223.155um 2.305um 223.355um
+    paint via2
+    box 2.060um 223.110um 2.350um 223.400um
+    paint metal3
+    box 2.060um 222.610um 2.350um 222.900um
+    paint metal2
+    box 2.105um 222.655um 2.305um 222.855um
+    paint via2
+    box 2.060um 222.610um 2.350um 222.900um
+    paint metal3
+    box 2.060um 222.110um 2.350um 222.400um
+    paint metal2
+    box 2.105um 222.155um 2.305um 222.355um
+    paint via2
+    box 2.060um 222.110um 2.350um 222.400um
+    paint metal3
+    box 2.060um 221.610um 2.350um 221.900um
+    paint metal2
+    box 2.105um 221.655um 2.305um 221.855um
+    paint via2
+    box 2.060um 221.610um 2.350um 221.900um
+    paint metal3
+    box 2.060um 221.110um 2.350um 221.400um
+    paint metal2
+    box 2.105um 221.155um 2.305um 221.355um
+    paint via2
+    box 2.060um 221.110um 2.350um 221.400um
+    paint metal3
+    box 2.060um 220.610um 2.350um 220.900um
+    paint metal2
+    box 2.105um 220.655um 2.305um 220.855um
+    paint via2
+    box 2.060um 220.610um 2.350um 220.900um
+    paint metal3
+    box 2.060um 220.110um 2.350um 220.400um
+    paint metal2
+    box 2.105um 220.155um 2.305um 220.355um
+    paint via2
+    box 2.060um 220.110um 2.350um 220.400um
+    paint metal3
     box 2.060um 234.240um 2.350um 234.530um
     paint metal2
     box 2.105um 234.285um 2.305um 234.485um
@@ -632,6 +734,14 @@ if {[catch {
     paint metal3
     box -10.745um 2.405um -10.545um 2.605um
     paint via3
+    box -3.790um 1.860um 1.650um 2.150um
+    paint metal3
+    box -3.745um 1.905um -3.545um 2.105um
+    paint via3
+    box -3.190um 1.360um 1.650um 1.650um
+    paint metal3
+    box -3.145um 1.405um -2.945um 1.605um
+    paint via3
     box -3.190um 12.830um 1.650um 13.120um
     paint metal3
     box -3.145um 12.875um -2.945um 13.075um
@@ -711,6 +821,26 @@ if {[catch {
     box -10.790um 57.620um 1.650um 57.910um
     paint metal3
     box -10.745um 57.665um -10.545um 57.865um
+    paint via3
+    box -6.790um 57.120um 1.650um 57.410um
+    paint metal3
+    box -6.745um 57.165um -6.545um 57.365um
+    paint via3
+    box -4.390um 56.620um 1.650um 56.910um
+    paint metal3
+    box -4.345um 56.665um -4.145um 56.865um
+    paint via3
+    box -7.390um 56.120um 1.650um 56.410um
+    paint metal3
+    box -7.345um 56.165um -7.145um 56.365um
+    paint via3
+    box -6.790um 55.620um 1.650um 55.910um
+    paint metal3
+    box -6.745um 55.665um -6.545um 55.865um
+    paint via3
+    box -4.390um 55.120um 1.650um 55.410um
+    paint metal3
+    box -4.345um 55.165um -4.145um 55.365um
     paint via3
     box -4.390um 67.310um 1.650um 67.600um
     paint metal3
@@ -912,6 +1042,46 @@ if {[catch {
     paint metal3
     box -13.745um 225.155um -13.545um 225.355um
     paint via3
+    box -7.990um 224.610um 2.350um 224.900um
+    paint metal3
+    box -7.945um 224.655um -7.745um 224.855um
+    paint via3
+    box -9.190um 224.110um 2.350um 224.400um
+    paint metal3
+    box -9.145um 224.155um -8.945um 224.355um
+    paint via3
+    box -8.590um 223.610um 2.350um 223.900um
+    paint metal3
+    box -8.545um 223.655um -8.345um 223.855um
+    paint via3
+    box -7.990um 223.110um 2.350um 223.400um
+    paint metal3
+    box -7.945um 223.155um -7.745um 223.355um
+    paint via3
+    box -9.190um 222.610um 2.350um 222.900um
+    paint metal3
+    box -9.145um 222.655um -8.945um 222.855um
+    paint via3
+    box -8.590um 222.110um 2.350um 222.400um
+    paint metal3
+    box -8.545um 222.155um -8.345um 222.355um
+    paint via3
+    box -7.990um 221.610um 2.350um 221.900um
+    paint metal3
+    box -7.945um 221.655um -7.745um 221.855um
+    paint via3
+    box -9.190um 221.110um 2.350um 221.400um
+    paint metal3
+    box -9.145um 221.155um -8.945um 221.355um
+    paint via3
+    box -8.590um 220.610um 2.350um 220.900um
+    paint metal3
+    box -8.545um 220.655um -8.345um 220.855um
+    paint via3
+    box -7.990um 220.110um 2.350um 220.400um
+    paint metal3
+    box -7.945um 220.155um -7.745um 220.355um
+    paint via3
     box -6.190um 234.240um 2.350um 234.530um
     paint metal3
     box -6.145um 234.285um -5.945um 234.485um
@@ -962,6 +1132,10 @@ if {[catch {
     paint via3
     box -12.500um 0.080um -10.500um 161.895um
     paint metal4
+    box -3.790um 1.605um -3.500um 2.405um
+    paint metal4
+    box -3.190um 1.105um -2.900um 1.905um
+    paint metal4
     box -3.190um 12.575um -2.900um 237.975um
     paint metal4
     box -3.790um 13.765um -3.500um 14.565um
@@ -977,6 +1151,16 @@ if {[catch {
     box -5.590um 39.225um -5.300um 254.605um
     paint metal4
     box -15.500um 46.920um -13.500um 225.655um
+    paint metal4
+    box -6.790um 56.865um -6.500um 57.665um
+    paint metal4
+    box -4.390um 56.365um -4.100um 57.165um
+    paint metal4
+    box -7.390um 55.865um -7.100um 56.665um
+    paint metal4
+    box -6.790um 55.365um -6.500um 56.165um
+    paint metal4
+    box -4.390um 54.865um -4.100um 55.665um
     paint metal4
     box -4.390um 67.055um -4.100um 238.975um
     paint metal4
@@ -1004,6 +1188,26 @@ if {[catch {
     paint metal4
     box -7.990um 201.915um -7.700um 202.715um
     paint metal4
+    box -7.990um 224.355um -7.700um 225.155um
+    paint metal4
+    box -9.190um 223.855um -8.900um 224.655um
+    paint metal4
+    box -8.590um 223.355um -8.300um 224.155um
+    paint metal4
+    box -7.990um 222.855um -7.700um 223.655um
+    paint metal4
+    box -9.190um 222.355um -8.900um 223.155um
+    paint metal4
+    box -8.590um 221.855um -8.300um 222.655um
+    paint metal4
+    box -7.990um 221.355um -7.700um 222.155um
+    paint metal4
+    box -9.190um 220.855um -8.900um 221.655um
+    paint metal4
+    box -8.590um 220.355um -8.300um 221.155um
+    paint metal4
+    box -7.990um 219.855um -7.700um 220.655um
+    paint metal4
     box -3.790um 236.675um -3.500um 237.475um
     paint metal4
     box -7.990um 236.175um -7.700um 236.975um
@@ -1018,6 +1222,10 @@ if {[catch {
     box -3.190um 237.685um -2.900um 237.975um
     label b1_in c metal4
     port b1_in make 4
+    box -3.790um 2.115um -3.500um 2.405um
+    label b1_mid0 c metal4
+    box -3.190um 1.615um -2.900um 1.905um
+    label b1_mid1 c metal4
     box -6.790um 70.255um -6.500um 70.545um
     label b2 c metal4
     port b2 make 6
@@ -1045,6 +1253,26 @@ if {[catch {
     label n2 c metal4
     box -7.390um 121.690um -7.100um 121.980um
     label nb c metal4
+    box -7.990um 224.865um -7.700um 225.155um
+    label pmos_mid0 c metal4
+    box -9.190um 224.365um -8.900um 224.655um
+    label pmos_mid1 c metal4
+    box -8.590um 223.865um -8.300um 224.155um
+    label pmos_mid2 c metal4
+    box -7.990um 223.365um -7.700um 223.655um
+    label pmos_mid3 c metal4
+    box -9.190um 222.865um -8.900um 223.155um
+    label pmos_mid4 c metal4
+    box -8.590um 222.365um -8.300um 222.655um
+    label pmos_mid5 c metal4
+    box -7.990um 221.865um -7.700um 222.155um
+    label pmos_mid6 c metal4
+    box -9.190um 221.365um -8.900um 221.655um
+    label pmos_mid7 c metal4
+    box -8.590um 220.865um -8.300um 221.155um
+    label pmos_mid8 c metal4
+    box -7.990um 220.365um -7.700um 220.655um
+    label pmos_mid9 c metal4
     box -7.990um 162.330um -7.700um 162.620um
     label rmid c metal4
     box -9.190um 142.285um -8.900um 142.575um
@@ -1053,6 +1281,16 @@ if {[catch {
     label sense c metal4
     box -4.390um 238.685um -4.100um 238.975um
     label sink_in c metal4
+    box -6.790um 57.375um -6.500um 57.665um
+    label sink_mid0 c metal4
+    box -4.390um 56.875um -4.100um 57.165um
+    label sink_mid1 c metal4
+    box -7.390um 56.375um -7.100um 56.665um
+    label sink_mid2 c metal4
+    box -6.790um 55.875um -6.500um 56.165um
+    label sink_mid3 c metal4
+    box -4.390um 55.375um -4.100um 55.665um
+    label sink_mid4 c metal4
     box -3.790um 235.685um -3.500um 235.975um
     label vcb c metal4
     box -7.390um 239.185um -7.100um 239.475um

@@ -270,8 +270,11 @@ read-only GDS cells from the package's KLayout Python, which Magic reads
 after ``gds readonly true``.
 
 The size test fails any built or committed view of 50 KB or more on the
-largest grid case and on the largest case of each kind. The same test on
-the block is not built yet and comes with the block layout.
+largest grid case and on the largest case of each kind, and on every
+layout view of the bias cells and of the block (tests/test_build.py,
+tests/test_layout.py). The block's .mag (44945 B) and Tcl (40402 B) pass.
+Its GDS, into which Magic writes the whole hierarchy, and the pmos
+mirror's views miss and are listed (``rebar:views:size``).
 
 1.10 R10, drain-voltage error of b1
 ===================================
@@ -401,8 +404,10 @@ symbol.
 
 Every rppd grid case, whose bulk is the named port ``b`` and not ground,
 passes lvs in ``signoff run signoff/primitives.toml``, and
-tests/test_rppd.py holds the port and the third terminal. Block lvs, with
-``b`` joined to vss, is not built yet and comes with the block layout.
+tests/test_rppd.py holds the port and the third terminal. The block's
+layout, with the ``b`` of both resistor cells routed to vss, passes lvs
+against cells/rebar_bias.spice in a trial configuration that names it.
+It is not yet named in signoff/rebar_bias.toml (``rebar:block:lvs``).
 
 2.4 S4, half units
 ==================
@@ -576,8 +581,8 @@ as in Section 1.
      - An unrouted first layout step would move every row onto an unrouted
        extraction.
      - medium
-     - sign-off run of the block layout
-     - not built yet (issue 20)
+     - make block; trial sign-off of the layout
+     - layout built, not yet named (issue 20)
 
 4.1 T1, saturation margin
 =========================
@@ -738,5 +743,8 @@ layout, so a placed but unrouted layout fails every row after extraction.
 The block's layout is named in signoff/rebar_bias.toml only once it is
 placed and routed whole.
 
-Not built yet. Issue 20 (the block layout) names the layout once routed,
-and its sign-off run covers the finding.
+The block is placed and routed whole by ``python -m rebar.bias.layout``
+(``make block``) and passes drc, lvs and pex in a trial configuration.
+It is not yet named in signoff/rebar_bias.toml, because a trial run of
+the benches on its extracted netlist misses rows that the schematic
+meets, and the cause is not found yet (``rebar:block:drc``).

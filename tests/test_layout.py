@@ -25,6 +25,7 @@ from rebar.bias.layout import (
 from rebar.checks.block import check_block, open_block
 from rebar.checks.gds import CheckError
 from rebar.layout.tcl import Rect
+from rebar.spec import VIEW_LIMIT_BYTES
 
 
 @pytest.fixture(scope="module")
@@ -174,3 +175,17 @@ def test_a_stray_top_cell_fails(tmp_path):
 def test_a_missing_block_fails(tmp_path):
     with pytest.raises(CheckError, match="no such GDS file"):
         open_block(tmp_path / "nokit.gds", "rebar_bias")
+
+
+# ----------------------------------------------------------------------
+# View sizes
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("folder, suffix", [
+    ("mag", "mag"), ("tcl", "tcl"),
+    pytest.param("gds", "gds", marks=pytest.mark.xfail(
+        strict=True, reason="listed in signoff/pending as rebar:views:size:rebar_bias")),
+])
+def test_every_view_of_the_block_is_under_50_kb(folder, suffix, built):
+    path = built(folder, f"rebar_bias.{suffix}", target="block")
+    assert path.stat().st_size < VIEW_LIMIT_BYTES, f"{path} is {path.stat().st_size} bytes"
