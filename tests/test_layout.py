@@ -22,8 +22,8 @@ from rebar.bias.layout import (
     port_access,
     trunks,
 )
-from rebar.checks.block import check_block, open_block
-from rebar.checks.gds import CheckError
+from rebar.checks.block import check_block
+from rebar.checks.gds import CheckError, load
 from rebar.layout.tcl import Rect
 from rebar.spec import VIEW_LIMIT_BYTES
 
@@ -158,7 +158,7 @@ def test_the_built_block_passes_both_rule_scripts(built):
 
 def test_a_block_without_its_cell_fails(built):
     with pytest.raises(CheckError, match="no top cell nokit"):
-        open_block(built("gds", "rebar_bias.gds", target="block"), "nokit")
+        load(built("gds", "rebar_bias.gds", target="block"), top="nokit")
 
 
 def test_a_stray_top_cell_fails(tmp_path):
@@ -169,12 +169,12 @@ def test_a_stray_top_cell_fails(tmp_path):
     path = tmp_path / "block.gds"
     layout_.write(str(path))
     with pytest.raises(CheckError, match="top cells stray beside rebar_bias"):
-        open_block(path, "rebar_bias")
+        load(path, top="rebar_bias")
 
 
 def test_a_missing_block_fails(tmp_path):
     with pytest.raises(CheckError, match="no such GDS file"):
-        open_block(tmp_path / "nokit.gds", "rebar_bias")
+        load(tmp_path / "nokit.gds", top="rebar_bias")
 
 
 # ----------------------------------------------------------------------

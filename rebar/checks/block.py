@@ -4,44 +4,15 @@
 
 import argparse
 import sys
-from pathlib import Path
 from types import SimpleNamespace
 
-import klayout.db as db
-
-from rebar.checks.gds import CheckError, Gds
+from rebar.checks.gds import CheckError, load
 from rebar.checks.rules import check_lu_b, check_wide_metal
-
-# Magic writes the contact arrays of read cells as cells of their own, and
-# leaves some of them unreferenced, so a block's GDS has more than one top.
-CONTACT_CELL = "$$"
-
-
-def open_block(path, name):
-    """The named cell of a block's GDS, whose other top cells may only be contact arrays."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path}: unreadable GDS ({error})") from error
-    tops = [cell.name for cell in layout.top_cells()]
-    if name not in tops:
-        raise CheckError(f"{path}: no top cell {name}, only {', '.join(tops) or 'none'}")
-    others = [top for top in tops if top != name and not top.startswith(CONTACT_CELL)]
-    if others:
-        raise CheckError(f"{path}: top cells {', '.join(others)} beside {name}")
-    cell = layout.cell(name)
-    if cell.bbox().empty():
-        raise CheckError(f"{path}: the top cell {name} is empty")
-    return Gds(path, layout, cell)
 
 
 def check_block(path, name):
     """Verdicts of the LU.b and wide-metal scripts on the block's top cell."""
-    gds = open_block(path, name)
+    gds = load(path, top=name)
     spec = SimpleNamespace(name=name)
     return [check(spec, gds) for check in (check_lu_b, check_wide_metal)]
 

@@ -104,8 +104,13 @@ def open_cell(gds, name):
     return gds
 
 
-def load(path):
-    """Read a GDS file with exactly one top cell."""
+# Magic writes the contact arrays of cells it read as cells of their own,
+# and leaves some of them unreferenced beside a block's top cell.
+CONTACT_CELL = "$$"
+
+
+def load(path, top=None):
+    """Read a GDS file with exactly one top cell, or the named one beside contact arrays."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: no such GDS file")
@@ -115,8 +120,18 @@ def load(path):
     except RuntimeError as error:
         raise CheckError(f"{path}: unreadable GDS ({error})") from error
     tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CheckError(f"{path}: {len(tops)} top cells, one is expected")
-    if tops[0].bbox().empty():
-        raise CheckError(f"{path}: the top cell {tops[0].name} is empty")
-    return Gds(path, layout, tops[0])
+    if top is None:
+        if len(tops) != 1:
+            raise CheckError(f"{path}: {len(tops)} top cells, one is expected")
+        cell = tops[0]
+    else:
+        names = [cell.name for cell in tops]
+        if top not in names:
+            raise CheckError(f"{path}: no top cell {top}, only {', '.join(names) or 'none'}")
+        others = [name for name in names if name != top and not name.startswith(CONTACT_CELL)]
+        if others:
+            raise CheckError(f"{path}: top cells {', '.join(others)} beside {top}")
+        cell = layout.cell(top)
+    if cell.bbox().empty():
+        raise CheckError(f"{path}: the top cell {cell.name} is empty")
+    return Gds(path, layout, cell)
