@@ -427,16 +427,21 @@ class Spec:
 
         length = self.row_length_nm()
         if length > MAX_EXTENT_NM:
-            field = "ratio" if self.pattern in PATTERNS else "pattern"
+            field = self._placement_field
             raise SpecError(field, getattr(self, field),
                             f"a row of {units + dummies} units, dummies included, spans at "
                             f"least {_um(length)} ({_um(self.unit_length_nm())} a unit), "
                             f"{bound}")
 
+    @property
+    def _placement_field(self):
+        """The field that sets the row: the ratio of a named pattern, else the row itself."""
+        return "ratio" if self.pattern in PATTERNS else "pattern"
+
     def _check_view_devices(self):
         devices = self.view_devices()
         if devices > MAX_VIEW_DEVICES:
-            field = "ratio" if self.pattern in PATTERNS else "pattern"
+            field = self._placement_field
             raise SpecError(field, getattr(self, field),
                             f"{devices} devices in the SPICE view, past the "
                             f"{MAX_VIEW_DEVICES} that keep a view under "
