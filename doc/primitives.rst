@@ -79,8 +79,12 @@ LVS compares.
 A resistor unit is one straight body with square contacts in each head
 (``b = 0``), drawn by the package's KLayout Python into a GDS cell of its
 own and read by Magic after ``gds readonly true``, because Magic does not
-write EXTBlock over a resistor body. The two resistors differ in the layers
-below, which are also how the own checks find their bodies.
+write EXTBlock over a resistor body. A dummy unit has both heads strapped
+together and down to the substrate tie or ring, because a floating dummy
+leaves a node that only capacitors touch in the extracted netlist, where
+ngspice's operating point falls back on gmin stepping. The two resistors
+differ in the layers below, which are also how the own checks find their
+bodies.
 
 .. list-table::
    :header-rows: 1

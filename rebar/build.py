@@ -159,9 +159,11 @@ def run_magic(name, root=".", magic="magic"):
     mag_dir.mkdir(parents=True, exist_ok=True)
     gds_dir.mkdir(parents=True, exist_ok=True)
 
-    # stale views would be loaded under the new paint
+    # Stale views would be loaded under the new paint. Only this cell's own
+    # unit is meant, because another case's name can begin with this one's
+    # (nmos_mirror_1x1 and nmos_mirror_1x1_ring).
     outputs = [mag_dir / f"{name}.mag", gds_dir / f"{name}.gds"]
-    for stale in [*outputs, *mag_dir.glob(f"{name}_*.mag")]:
+    for stale in [*outputs, mag_dir / f"{name}_unit.mag"]:
         stale.unlink(missing_ok=True)
 
     log = root / "build" / "tcl" / f"{name}.magic.log"

@@ -56,6 +56,8 @@ BODY_CONT = {
 
 # outline beyond all GatPoly: pSD and EXTBlock of rppd (Rppd.d is equal),
 # EXTBlock alone of rsil
+DROP_OVERLAP = 10    # dummy drop into the head metal above and the tie below
+
 OUTLINE = {
     "rppd": nm("Rppd.b"),
     "rsil": nm("Rsil.e"),
@@ -233,9 +235,9 @@ def wires(ends, heads):
 def draw_array(name, unit, tokens, ends, gds_path, bulk, ring=False):
     """Row of resistor units with series links and port tracks on Metal2.
 
-    Dummies (D) have their heads joined by a Metal1 strap over the body.
-    A substrate tie runs under the lowest track, or as a closed ring around
-    the row, and carries the bulk label.
+    Dummies (D) have their heads joined by a Metal1 strap over the body,
+    which runs down to the substrate tie. The tie runs under the lowest
+    track, or as a closed ring around the row, and carries the bulk label.
     """
     unit_name = f"{name}_unit"
     cells = {unit_name: GdsCell(unit_name, gds_path, unit.outline,
@@ -307,19 +309,31 @@ def draw_array(name, unit, tokens, ends, gds_path, bulk, ring=False):
     if ring:
         cells[name] = top_cell
         content = top_cell.bbox(cells)
-        draw_ring(top_cell, unit.device, Rect(content.x0 - RING_CLEAR, content.y0 - RING_CLEAR,
-                                         content.x1 + RING_CLEAR, content.y1 + RING_CLEAR), bulk)
-        return cells
+        hole = draw_ring(top_cell, unit.device,
+                         Rect(content.x0 - RING_CLEAR, content.y0 - RING_CLEAR,
+                              content.x1 + RING_CLEAR, content.y1 + RING_CLEAR), bulk)
+        tie_y = hole.y0 - DROP_OVERLAP
+    else:
+        lowest = track("bottom", max(len(levels["bottom"]) - 1, 0))[0]
+        tie_top = lowest - TIE_CLEAR
+        tie = Rect(x_left, tie_top - TIE_ACTIV, x_right, tie_top)
+        top_cell.paint(MAGIC[unit.device]["tap"], tie)
+        cut = Rect(tie.x0 + TIE_CONT_IN, tie.y0 + TIE_CONT_IN, tie.x1 - TIE_CONT_IN,
+                   tie.y1 - TIE_CONT_IN)
+        top_cell.paint(MAGIC[unit.device]["tap_contact"], cut)
+        metal = Rect(cut.x0 - M1_CONT_SIDE, cut.y0, cut.x1 + M1_CONT_SIDE, cut.y1)
+        top_cell.paint("metal1", metal)
+        top_cell.label(bulk, "metal1", Rect(metal.x0, metal.y0, metal.x0 + CONT, metal.y1))
+        tie_y = metal.y0
 
-    lowest = track("bottom", max(len(levels["bottom"]) - 1, 0))[0]
-    tie_top = lowest - TIE_CLEAR
-    tie = Rect(x_left, tie_top - TIE_ACTIV, x_right, tie_top)
-    top_cell.paint(MAGIC[unit.device]["tap"], tie)
-    cut = Rect(tie.x0 + TIE_CONT_IN, tie.y0 + TIE_CONT_IN, tie.x1 - TIE_CONT_IN, tie.y1 - TIE_CONT_IN)
-    top_cell.paint(MAGIC[unit.device]["tap_contact"], cut)
-    metal = Rect(cut.x0 - M1_CONT_SIDE, cut.y0, cut.x1 + M1_CONT_SIDE, cut.y1)
-    top_cell.paint("metal1", metal)
-    top_cell.label(bulk, "metal1", Rect(metal.x0, metal.y0, metal.x0 + CONT, metal.y1))
+    # Dummies go to the tie, because a dummy whose joined heads float leaves
+    # a node that only capacitors touch, on which ngspice's op fails over to
+    # gmin stepping after extraction.
+    low = unit.head_metal("bottom")
+    for position, token in enumerate(tokens):
+        if token == "D":
+            x0, x1 = stub_x(position)
+            top_cell.paint("metal1", Rect(x0, tie_y, x1, low.y0 + DROP_OVERLAP))
 
     cells[name] = top_cell
     return cells

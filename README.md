@@ -8,7 +8,7 @@ Every matched kind places its units in one row with at least one dummy unit at e
 
 `common_centroid` places the units of each device mirror-symmetric about the row centre. The one device with an odd count takes the centre slot (`D B A B D` for 1:2, `D B B A B B D` for 1:4). Where two or more counts are odd, every unit is split in two, so that the drawn device still equals the spec: a MOS unit takes half its fingers where their count is even and otherwise half the finger width, and a resistor unit half its length in series (`D A B B A D` for 1:1). A spec whose units cannot be split is refused with the ways out. `interdigitated` alternates whole units and makes no centroid claim.
 
-An rppd or rsil unit is one straight body with square contacts in each head, drawn by the package's KLayout Python into a GDS cell of its own, because Magic does not write EXTBlock over a resistor body. Magic reads it after `gds readonly true`. An rppd body is GatPoly under SalBlock inside pSD, and an rsil body is GatPoly under PolyRes and RES with EXTBlock around it and no pSD, nSD or SalBlock. The units of a group are joined in series from `aK` to `bK`, dummies have both heads joined, and the substrate tie or ring is the bulk port `b`, which is also the third terminal of every resistor in the SPICE view.
+An rppd or rsil unit is one straight body with square contacts in each head, drawn by the package's KLayout Python into a GDS cell of its own, because Magic does not write EXTBlock over a resistor body. Magic reads it after `gds readonly true`. An rppd body is GatPoly under SalBlock inside pSD, and an rsil body is GatPoly under PolyRes and RES with EXTBlock around it and no pSD, nSD or SalBlock. The units of a group are joined in series from `aK` to `bK`, dummies have both heads joined to the substrate tie or ring, because a floating dummy leaves a node that only capacitors touch after extraction, and the substrate tie or ring is the bulk port `b`, which is also the third terminal of every resistor in the SPICE view.
 
 A spec is checked when it is made. A bad value raises `SpecError`, which names the field, the value and the rule, and no file is written. A pmos unit carries its own NWell, so every unit cell extracts on its own in Magic.
 
