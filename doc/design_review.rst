@@ -53,7 +53,7 @@ and the test or run that covers it.
      - medium
      - startup bench; tests/test_startup.py; cascode mirror cells in ``signoff
        run signoff/primitives.toml``
-     - nets of the block on the schematic, labels not built yet (block layout)
+     - every net labelled on its trunk in the top cell
    * - R5
      - No kind could build the core pair, the single devices or the start-up.
      - high
@@ -78,8 +78,8 @@ and the test or run that covers it.
    * - R9
      - The block's GDS would pass 50 KB.
      - medium
-     - view size test
-     - block not built yet (block layout)
+     - view size tests
+     - pmos mirror and block GDS listed
    * - R10
      - The drain-voltage error of the b1 mirror was missing from the sizing.
      - medium
@@ -180,9 +180,11 @@ tests/test_startup.py holds that all twelve nodes are printed, that each
 is a net of cells/rebar_bias.spice, that a misspelt node voids the run, and
 that ngspice stops on the ``.ic`` line of a block netlist that lacks
 pmos_mid0. The opened start-up on the schematic
-(tests/faults/startup_open.patch) reads under 1 uA at tt, ss and cold. The
-labels in the top cell and the run under the layout fault come with the
-block layout.
+(tests/faults/startup_open.patch) reads under 1 uA at tt, ss and cold.
+The block's top cell labels every net on its Metal4 trunk, the twelve
+forced nodes among them, and the startup bench runs on the extracted
+netlist in ``signoff run signoff/rebar_bias.toml``. The run under the
+layout fault comes with the block's faults (issue 21).
 
 1.5 R5, kinds for the core
 ==========================
@@ -336,8 +338,8 @@ Section 1.
    * - S3
      - The rppd bulk is vss in the layout but a net of its own in the schematic.
      - medium
-     - lvs of the rppd grid cases
-     - block lvs not built yet
+     - lvs of the rppd grid cases and of the block
+     - covered
    * - S4
      - Half units broke the unit-count invariant, and the plan's 1:2 example broke
        its own rule.
@@ -363,13 +365,17 @@ The sense node of the start-up also pulls the PMOS cascode gate low.
 
 The sense node drives MST1 on vgp and MST2 on vcp, and the sizing's
 start-up estimate covers the charge of both gate nodes at every corner and
-at the two 3.0 V crossings (5.6 times at worst in 5 us,
-doc/reports/sizing.rst, Section 10). The startup bench starts the block's
-schematic on the ramp at every corner and crossing, t90 8.62 us at worst
-(ss, bcs, 125 C, 3.0 V), and from the held zero state (``signoff run
-signoff/rebar_bias.toml``, ``make crossings``). At hot, the weakest corner
-by hand, the release from the zero state takes 0.56 us against 0.77 us of C
-dV / I (tests/test_startup.py).
+at the two 3.0 V crossings (22.5 times at worst in 5 us,
+doc/reports/sizing.rst, Section 10). The pull devices are 1 um long,
+because at 4 um the block's extracted wiring (about 1 pF on vgp) held t90
+to 21.4 us at ss. The startup bench starts the block on the ramp at every
+corner after extraction, t90 4.78 to 11.69 us in ``signoff run
+signoff/rebar_bias.toml``, and on the schematic at every crossing, 6.85 us
+at worst (ss, bcs, 125 C, 3.0 V, ``make crossings``), and from the held
+zero state. At hot, the weakest corner by hand, the release from the zero
+state takes 0.080 us against 0.191 us of C dV / I (tests/test_startup.py),
+which misses the factor of 2 and is listed
+(``rebar:test:startup:release_hand``).
 
 2.2 S2, forced zero state
 =========================
@@ -406,8 +412,7 @@ Every rppd grid case, whose bulk is the named port ``b`` and not ground,
 passes lvs in ``signoff run signoff/primitives.toml``, and
 tests/test_rppd.py holds the port and the third terminal. The block's
 layout, with the ``b`` of both resistor cells routed to vss, passes lvs
-against cells/rebar_bias.spice in a trial configuration that names it.
-It is not yet named in signoff/rebar_bias.toml (``rebar:block:lvs``).
+against cells/rebar_bias.spice in ``signoff run signoff/rebar_bias.toml``.
 
 2.4 S4, half units
 ==================
@@ -560,8 +565,8 @@ as in Section 1.
        start-up fault would count as caught without being tested.
      - medium
      - startup bench (``startup_off_change_pct``); tests/test_startup.py
-     - no device parameter read, run after extraction not built yet (issues
-       20 and 21)
+     - runs after extraction; the fault on the layout not built yet (issue
+       21)
    * - T3
      - rsil bodies were checked nowhere.
      - medium
@@ -581,8 +586,8 @@ as in Section 1.
      - An unrouted first layout step would move every row onto an unrouted
        extraction.
      - medium
-     - make block; trial sign-off of the layout
-     - layout built, not yet named (issue 20)
+     - make block; ``signoff run signoff/rebar_bias.toml``
+     - covered
 
 4.1 T1, saturation margin
 =========================
@@ -636,7 +641,12 @@ top-level card on a node that the block lacks makes a node of its own, so
 the run is voided where the shorted sense node stays above 0.1 mV.
 
 The figures of ``signoff sim signoff/rebar_bias.toml startup --schematic``
-are listed below. In the working block the start-up's current lies far
+with the pull devices at their former 4 um are listed below. With the
+pull devices at 1 um and the layout named, ``signoff run
+signoff/rebar_bias.toml`` runs the bench on the extracted netlist with no
+ngspice error, t90 4.78 to 11.69 us, forced_min_ua 7.92 uA at worst (ss)
+and ``startup_off_change_pct`` at most 7.3e-5 %. The start-up fault on the
+layout is planted with the block's other faults (issue 21). In the working block the start-up's current lies far
 below ngspice's tolerance, so ``startup_off_change_pct`` is an upper bound
 on it (4e-5 % of iref at worst) and not a measure of it.
 
@@ -744,7 +754,6 @@ The block's layout is named in signoff/rebar_bias.toml only once it is
 placed and routed whole.
 
 The block is placed and routed whole by ``python -m rebar.bias.layout``
-(``make block``) and passes drc, lvs and pex in a trial configuration.
-It is not yet named in signoff/rebar_bias.toml, because a trial run of
-the benches on its extracted netlist misses rows that the schematic
-meets, and the cause is not found yet (``rebar:block:drc``).
+(``make block``), and only then was it named in signoff/rebar_bias.toml,
+where it passes drc, lvs and pex and every binding row on its extracted
+netlist at the five corners and over 30 samples.

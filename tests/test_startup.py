@@ -267,11 +267,17 @@ def test_opened_startup_never_reaches_t90(opened, name):
     assert not re.search(r"^t90_us\s*=", log, re.M)
 
 
-@pytest.mark.xfail(strict=True, reason="with the pull-down devices ten times longer the bench "
-                   "still gives t90 9.91 us at tt and 11.04 us at hot, under the 15 us, because "
-                   "the core starts on the ramp before the supply is up")
-def test_tenth_startup_current_fails_t90(tmp_path, planted):
-    cells = patched_cells(tmp_path, FAULTS / "startup_tenth.patch", planted)
+@pytest.fixture
+def tenth_cells(tmp_path, planted):
+    # Applied in a fixture, so that a patch that no longer applies is an
+    # error of the setup and never counts as the expected failure.
+    return patched_cells(tmp_path, FAULTS / "startup_tenth.patch", planted)
+
+
+@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as "
+                   "rebar:test:startup:tenth_current")
+def test_tenth_startup_current_fails_t90(tmp_path, tenth_cells):
+    cells = tenth_cells
     try:
         found = benches.run("startup", CORNERS["tt"], tmp_path / "run", ["t90_us"], cells=cells)
     except ngspice.SimError:

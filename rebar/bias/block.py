@@ -124,7 +124,9 @@ class BlockChoices:
     bias_l: float = 4.0           # MBS and MBB
     sense_share: float = 0.25     # of the squares of M1
     pull_w: float = 0.6           # one finger each
-    pull_l: float = 4.0
+    # At L 4 um the block's extracted wiring (about 1 pF on vgp) held t90 to
+    # 21 us at ss, so the pull devices are short.
+    pull_l: float = 1.0
     load_w: float = 0.3           # MSL, gate on vss
     load_current: float = 0.5e-6  # at tt, well under the sense device's pull
 

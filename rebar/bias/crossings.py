@@ -127,8 +127,9 @@ def report(values, corners, rows, command):
                  f"do not edit by hand, run make crossings", TITLE)
     lines += section(1, "Runs") + paragraph(runs) + [f"``{command}``", ""]
     lines += paragraph(
-        "No bench has run after extraction, because the block has no layout yet. A "
-        "figure outside its row is marked with an asterisk.")
+        "The benches run on the block's schematic, and no run at the crossings is "
+        "made on the extracted netlist yet. A figure outside its row is marked with "
+        "an asterisk.")
 
     missed = []
     for number, (bench, title, names) in enumerate(BENCHES, start=2):
