@@ -223,8 +223,8 @@ symbol-pins: $(VENV)/done
 
 # datasheet pictures
 FIGURES := nmos_mirror_1x4 nmos_cascode_1x2 nmos_pair_w4_l1 nmos_core_pair_1x4 \
-           rppd_array_1x4 pmos_pair_w3_l1_ring
-figures: cells
+           rppd_array_1x4 pmos_pair_w3_l1_ring rebar_bias
+figures: cells block
 	$(PYTHON) doc/figures/render.py $(FIGURES)
 
 # area over the kit's devices

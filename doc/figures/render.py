@@ -17,7 +17,7 @@ HEIGHT = 420
 
 # Drawn layers only; implants and markers would hide the devices.
 SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (19, 0), (29, 0), (30, 0), (31, 0),
-         (28, 0), (14, 0)}
+         (28, 0), (14, 0), (49, 0), (50, 0)}
 
 
 def render(gds, png, layer_properties):
