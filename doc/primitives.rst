@@ -691,7 +691,7 @@ device of the grid in signoff's extracted netlists against the spec.
 One cell of each kind is shown below, drawn from build/gds by ``make
 figures`` with the kit's layer colours (Activ, GatPoly, Cont, metals, vias,
 NWell, SalBlock and pSD only). The pictures were drawn from the layout code
-of commit 2c8389211f91, which ``make figures`` records in
+of commit fc796ca6febe, which ``make figures`` records in
 doc/figures/drawn_at.txt.
 
 .. figure:: figures/nmos_mirror_1x4.png

@@ -16,7 +16,7 @@ The bias generator is sized from the kit's own devices. `python -m rebar.bias.ch
 
 The block's resistor is rppd in series with rsil, half of R in rsil at typ 27 C (two rppd bodies of 2 x 13.685 um, then seven rsil bodies of 0.5 x 36.945 um, 7214 Ohm), because the steeper temperature coefficient of rsil narrows the spread of iref over the crossings of the specification from 2.18 to 1.58 (core alone, doc/reports/sizing.rst, Section 6). The sink mirror's cascodes sit on vcs and b1's on a bias of its own, vcb, set by the diode MBB from a ninth pmos output, because no single vcs keeps both mirrors saturated with b1 at 100 uA. b1's units sit at an inversion coefficient of 3 for a wider window between its devices and its cascodes. On the schematic, `signoff run signoff/rebar_bias.toml` gives iref of 9.22 uA at tt and 7.93 to 10.96 uA over the five corners, `make crossings` gives 7.59 to 12.17 uA over the sixteen crossings, and `make saturation` leaves every held device at least 56 mV above VDS,sat at every corner and crossing, at both currents of b1.
 
-The block's top cell `rebar_bias` is typed out as Magic Tcl (cells/rebar_bias.tcl, generated) by `python -m rebar.bias.layout` from the bias cells and the floorplan rebar/bias/floorplan.toml, which it writes too. The cells are stacked in one column with 3 um between them, b1's mirror and the start-up below the sink mirror and the core group under the pmos bank. Every port is reached at the left end of its Metal2 track through a via to a Metal3 jog, every bulk through a Metal1 bar and a via stack, and every net runs on a vertical Metal4 trunk in a channel on the left, packed by the trunks' spans, with vdd and vss as 2 um Metal4 rails outermost. Every net is labelled on its trunk, and the twelve pins are ports in the order of the subcircuit. `make block` builds it, and `make test` holds the Tcl to a fresh run and runs the own LU.b and wide-metal scripts on it (`python -m rebar.checks.block`). signoff/rebar_bias.toml names the layout, so drc, lvs and pex run on the block and every row is judged on its extracted netlist. Every dummy resistor unit is strapped to its tie, because a floating dummy left a node that only capacitors touch, on which ngspice's operating point fell back on gmin stepping and gave wrong branch currents after extraction.
+The block's top cell `rebar_bias` is typed out as Magic Tcl (cells/rebar_bias.tcl, generated) by `python -m rebar.bias.layout` from the bias cells and the floorplan rebar/bias/floorplan.toml, which it writes too. The cells are stacked in one column with 3 um between them, b1's mirror and the start-up below the sink mirror and the core group under the pmos bank. Every port is reached at the left end of its Metal2 track through a via to a Metal3 jog, every bulk through a Metal1 bar and a via stack, and every net runs on a vertical Metal4 trunk in a channel on the left, packed by the trunks' spans, with vdd and vss as 2 um Metal4 rails outermost. Every net is labelled on its trunk, and the twelve pins are ports in the order of the subcircuit. doc/figures/rebar_bias.png shows the floorplan as drawn (`make figures`). `make block` builds it, and `make test` holds the Tcl to a fresh run and runs the own LU.b and wide-metal scripts on it (`python -m rebar.checks.block`). signoff/rebar_bias.toml names the layout, so drc, lvs and pex run on the block and every row is judged on its extracted netlist. Every dummy resistor unit is strapped to its tie, because a floating dummy left a node that only capacitors touch, on which ngspice's operating point fell back on gmin stepping and gave wrong branch currents after extraction.
 
 The ac bench sets b1 to 100 uA at every corner before its AC analysis. Its control block runs four op analyses, each of which adds the remaining miss of b1 to the DC of the current source iin on b1_in, so that the source draws current out of b1_in where b1 carries more than 100 uA on its own. A last op must leave b1 within 0.01 uA of 100 uA, and a miss prints an error line, which voids the run in signoff and in the project's own runner. The bench prints b1's current (b1_ua) and the top-up (b1_topup_ua) beside f3db_mhz. The rout bench prints the current of each branch at its held voltage (b2_ua to b6_ua) beside its R_out. tests/test_bench_currents.py holds b1 to that bound at the five corners and at every crossing, and the branch currents at tt to their ratio times the dc bench's iref within 3 %.
 
