@@ -62,6 +62,7 @@ C {code_shown.sym} -600 900 0 0 {name=commands only_toplevel=false value=".lib c
 .param vdd=3.3
 .control
 set num_threads=1
+option rshunt=1e12
 let topup = 0
 repeat 4
 alter iin dc = topup

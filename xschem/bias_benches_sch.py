@@ -137,7 +137,10 @@ def interface_commands():
 
 
 def ac_commands():
-    return [*b1_topup_commands(),
+    # A 1 TOhm shunt on every node holds the inner nodes of the resistor
+    # chain, on which the top-up ops otherwise end in a pivot warning at ss.
+    return ["option rshunt=1e12",
+            *b1_topup_commands(),
             "ac dec 40 1e3 1e10",
             "let gain = mag(i(vb1))",
             "let norm = gain / gain[0]",
