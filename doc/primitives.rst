@@ -557,10 +557,10 @@ The bias cells are listed below.
    * - bias_startup_pull
      - unit_array
      - nmos
-     - 0.6 x 1 / 4
+     - 0.6 x 1 / 1
      - 1:1
      - half-width units
-     - 155.11
+     - 67.09
    * - bias_startup_load
      - unit_array
      - pmos
@@ -588,7 +588,7 @@ The bias cells are listed below.
      -
      -
      -
-     - 41973.02
+     - 41885.00
 
 .. end of area table bias
 
