@@ -8,7 +8,7 @@ import shutil
 from pathlib import Path
 
 from rebar.bias import ngspice
-from rebar.bias.block import BRANCHES
+from rebar.bias.block import B1, B1_TOPPED, BRANCHES
 from rebar.bias.characterise import FIT_IC
 from rebar.build import BuildError, load_cases, write_views
 from rebar.spec import SpecError
@@ -19,8 +19,7 @@ CELLS  = ROOT / "cells"
 
 
 # b1 top-up of the ac bench
-B1            = next(branch for branch in BRANCHES if branch.name == "b1")
-B1_TARGET_UA  = 100.0
+B1_TARGET_UA  = B1_TOPPED * 1e6
 B1_BOUND_UA   = 0.01
 TOPUP_SOURCE  = "iin"
 TOPUP_STEPS   = 4

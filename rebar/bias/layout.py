@@ -13,7 +13,7 @@ from rebar.build import BuildError, load_cases
 from rebar.kinds import kind_of
 from rebar.layout.geometry import TRACK
 from rebar.layout.mos import via_cut
-from rebar.layout.tcl import Rect, um
+from rebar.layout.tcl import Rect, box_line, um, wrapped
 from rebar.spec import SpecError
 
 ROOT      = Path(__file__).resolve().parents[2]
@@ -218,10 +218,6 @@ def labels(spans, places):
 # Tcl and floorplan
 # ----------------------------------------------------------------------
 
-def _box(rect):
-    return f"box {um(rect.x0)} {um(rect.y0)} {um(rect.x1)} {um(rect.y1)}"
-
-
 def tcl_text(placed, shapes, names):
     lines = ["", "# setup", "drc off", "snap internal", "gds contacts yes",
              "addpath [pwd]", "cd {build/mag}", "", f"# cell {TOP}", f"load {TOP} -silent"]
@@ -232,20 +228,17 @@ def tcl_text(placed, shapes, names):
                   f"identify {item.instance}"]
     lines += ["", "# routes"]
     for layer, rect in shapes:
-        lines += [_box(rect), f"paint {layer}"]
+        lines += [box_line(rect), f"paint {layer}"]
     lines += ["", "# labels"]
     for net, rect, port in names:
-        lines += [_box(rect), f"label {net} c metal4"]
+        lines += [box_line(rect), f"label {net} c metal4"]
         if port:
             lines.append(f"port {net} make {port}")
     lines += ["select clear", f"save {TOP}", "", "# stream out", f"load {TOP}",
               f"gds write {{../gds/{TOP}.gds}}"]
-    body = "\n".join("    " + line if line else "" for line in lines)
     banner = "\n".join(["# " + "-" * 70, f"# cells/{TOP}.tcl  Magic script of the block's top cell",
                         "# " + "-" * 70, f"# {GENERATED}"])
-    return (f"{banner}\n\nif {{[catch {{\n{body}\n}} problem]}} {{\n"
-            f"    puts \"REBAR FAILED: $problem\"\n}} else {{\n    puts \"REBAR DONE\"\n}}\n"
-            "quit -noprompt\n")
+    return wrapped(banner, lines)
 
 
 def floorplan_text(placed):

@@ -8,7 +8,7 @@ import klayout.db as db
 
 from rebar.checks.gds import CheckError, open_cell
 from rebar.kinds import kind_of
-from rebar.spec import DUMMY, LETTERS, MOS_DEVICES, PATTERNS, RESISTORS, parse_row
+from rebar.spec import DUMMY, LETTERS, MOS_DEVICES, RESISTORS
 
 # ----------------------------------------------------------------------
 # Layers
@@ -184,9 +184,7 @@ def row_count(spec):
 
 def row_dummies(spec):
     """Dummies in one row: spec.dummies at either end, or those of an explicit row."""
-    if spec.pattern in PATTERNS:
-        return 2 * spec.dummies
-    return parse_row(spec.pattern).count(DUMMY)
+    return spec.row_units()[1]
 
 
 def spec_families(spec):

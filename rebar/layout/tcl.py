@@ -84,7 +84,7 @@ class GdsCell:
         return self.box
 
 
-def _box(rect):
+def box_line(rect):
     return f"box {um(rect.x0)} {um(rect.y0)} {um(rect.x1)} {um(rect.y1)}"
 
 
@@ -115,11 +115,11 @@ def script(cells, top, mag_dir, gds_path, banner):
             continue
         lines += ["", f"# cell {cell.name}", f"load {cell.name} -silent"]
         for layer, rect in cell.shapes:
-            lines += [_box(rect), f"paint {layer}"]
+            lines += [box_line(rect), f"paint {layer}"]
         for child, instance, x, y in cell.instances:
             lines += [f"getcell {child} child 0 0 parent {um(x)} {um(y)}", f"identify {instance}"]
         for index, (text, layer, rect) in enumerate(cell.labels, start=1):
-            lines += [_box(rect), f"label {text} c {layer}", f"port {text} make {index}"]
+            lines += [box_line(rect), f"label {text} c {layer}", f"port {text} make {index}"]
         lines += ["select clear", f"save {cell.name}"]
 
     lines += [
@@ -129,6 +129,11 @@ def script(cells, top, mag_dir, gds_path, banner):
         f"gds write {{{gds_path}}}",
     ]
 
+    return wrapped(banner, lines)
+
+
+def wrapped(banner, lines):
+    """A Magic script of lines that reports how it ended and quits."""
     # A Tcl error must not leave a half-drawn cell that looks finished.
     body = "\n".join("    " + line if line else "" for line in lines)
     return (f"{banner}\n\nif {{[catch {{\n{body}\n}} problem]}} {{\n"
