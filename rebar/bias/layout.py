@@ -4,7 +4,6 @@
 
 import argparse
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -249,16 +248,6 @@ def floorplan_text(placed):
                   f"x_um        = {item.x / 1000:.3f}", f"y_um        = {item.y / 1000:.3f}",
                   'orientation = "N"', ""]
     return "\n".join(lines)
-
-
-def read_floorplan(path=FLOORPLAN):
-    """Instances of the committed floorplan, as (name, cell, x nm, y nm)."""
-    try:
-        entries = tomllib.loads(Path(path).read_text())["instance"]
-        return [(entry["name"], entry["cell"], round(entry["x_um"] * 1000),
-                 round(entry["y_um"] * 1000)) for entry in entries]
-    except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
-        raise LayoutError(f"{path}: the floorplan cannot be read ({error!r})") from None
 
 
 def outputs():
