@@ -152,6 +152,10 @@ def port_access(placed):
     return shapes, taps
 
 
+def trunk_width(net):
+    return RAIL if net in RAILS else TRUNK
+
+
 def trunks(taps):
     """x of every net's trunk: rails outermost, the rest packed by their spans."""
     spans = {}
@@ -186,12 +190,12 @@ def routes(taps, spans, places):
     """Metal3 jogs, their via3 and the Metal4 trunks."""
     shapes = []
     for tap in taps:
-        width = RAIL if tap.net in RAILS else TRUNK
+        width = trunk_width(tap.net)
         x0 = places[tap.net] + width - TRUNK
         jog = Rect(x0, tap.y - TRUNK // 2, tap.x, tap.y - TRUNK // 2 + TRUNK)
         shapes += [("metal3", jog), ("via3", via_cut(Rect(x0, jog.y0, x0 + TRUNK, jog.y1)))]
     for net, (low, high) in spans.items():
-        width = RAIL if net in RAILS else TRUNK
+        width = trunk_width(net)
         x0 = places[net]
         shapes.append(("metal4", Rect(x0, low - TRUNK_END, x0 + width, high + TRUNK_END)))
     return shapes
@@ -202,7 +206,7 @@ def labels(spans, places):
     pins = [pin for pin, _ in PINS]
     found = []
     for net in sorted(spans):
-        width = RAIL if net in RAILS else TRUNK
+        width = trunk_width(net)
         x0 = places[net]
         top = spans[net][1] + TRUNK_END
         found.append((net, Rect(x0, top - LABEL, x0 + width, top),
