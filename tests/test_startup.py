@@ -25,8 +25,12 @@ LEAK       = 1.0           # % of iref, the start-up's current in the working st
 OFF_CHANGE = "startup_off_change_pct"
 IC_VOLTS   = 1e-3          # V, first point of a forced node against its .ic value
 
-# supplies of the forced releases, as the specification names them
-RELEASES   = {"3v0": 3.0, "3v3": 3.3, "3v6": 3.6}
+# forced releases: supply, as the specification names them, and vgn, at
+# vss as in the rest of the zero state, at the supply or at 1.2 V
+SUPPLIES   = {"3v0": 3.0, "3v3": 3.3, "3v6": 3.6}
+VGN_HELD   = {"": None, "_vgn_vdd": "vdd", "_vgn_1v2": 1.2}
+RELEASES   = {supply + suffix: volts for supply, volts in SUPPLIES.items() for suffix in VGN_HELD}
+RAMPS      = ("ramp", "ramp_rising")
 
 
 def patched_cells(folder, patch, planted):
@@ -70,7 +74,8 @@ def runs(tmp_path_factory):
 @pytest.fixture(scope="module")
 def clean(runs):
     """The startup bench at tt and hot, each in a folder of runs."""
-    figures = ["t90_us", "forced_min_ua", OFF_CHANGE, *release_figures()]
+    figures = ["t90_us", *(f"t90_{part}_us" for part in RAMPS), "forced_min_ua", OFF_CHANGE,
+               *release_figures()]
     jobs = [(benches.deck("startup", CORNERS[name]), runs / name, figures)
             for name in ("tt", "hot")]
     return dict(zip(("tt", "hot"), ngspice.run_all(jobs, min(2, ngspice.workers()))))
@@ -86,21 +91,46 @@ def test_forced_release_reaches_the_started_current(clean, tmp_path):
     assert clean["tt"]["final_3v3_ua"] == pytest.approx(started, rel=1e-3)
 
 
-def test_bench_holds_twelve_nodes_at_a_rail():
+def test_bench_holds_twelve_nodes_at_a_rail_or_vgn_at_its_own():
     assert len(forced_nodes()) == 12
-    assert set(forced_nodes().values()) == {"0", "{vic}"}
+    assert set(forced_nodes().values()) == {"0", "{vic}", "{vgnic}"}
+    assert forced_nodes()["vgn"] == "{vgnic}"
+
+
+def held_value(tag, value):
+    """The value a forced node is held at in a release."""
+    volts = RELEASES[tag]
+    if value == "{vic}":
+        return volts
+    if value == "{vgnic}":
+        vgn = next(VGN_HELD[suffix] for suffix in VGN_HELD if suffix and tag.endswith(suffix)) \
+            if "_vgn_" in tag else 0.0
+        return volts if vgn == "vdd" else vgn
+    return float(value)
 
 
 @pytest.mark.parametrize("name", ["tt", "hot"])
 def test_every_forced_node_starts_at_its_ic_value(clean, name):
     compared = 0
-    for tag, volts in RELEASES.items():
+    for tag in RELEASES:
         for node, value in forced_nodes().items():
-            wanted = volts if value == "{vic}" else float(value)
             printed = clean[name][first_point(tag, node)]
-            assert printed == pytest.approx(wanted, abs=IC_VOLTS), (tag, node)
+            assert printed == pytest.approx(held_value(tag, value), abs=IC_VOLTS), (tag, node)
             compared += 1
-    assert compared == 36
+    assert compared == 108
+
+
+@pytest.mark.parametrize("name", ["tt", "hot"])
+def test_every_release_reaches_the_started_current(clean, name):
+    started = clean[name]["final_3v3_ua"]
+    for tag in RELEASES:
+        assert clean[name][f"final_{tag}_ua"] == pytest.approx(started, rel=0.01), tag
+
+
+@pytest.mark.parametrize("name", ["tt", "hot"])
+def test_ramp_with_rising_outputs_meets_row_5(clean, name):
+    assert clean[name]["t90_ramp_rising_us"] <= T90_MAX
+    assert clean[name]["t90_us"] == max(clean[name][f"t90_{part}_us"] for part in RAMPS)
 
 
 @pytest.mark.parametrize("name", ["tt", "hot"])
@@ -110,7 +140,7 @@ def test_every_release_has_settled(clean, name):
 
 def test_waveforms_are_written_into_each_run_folder(clean, runs):
     for name in clean:
-        for part in ("ramp", *RELEASES):
+        for part in (*RAMPS, *RELEASES):
             wave = runs / name / f"bench_startup_{part}.raw"
             assert wave.is_file() and b"i(vref)" in wave.read_bytes()[:4000], wave
 
@@ -118,7 +148,7 @@ def test_waveforms_are_written_into_each_run_folder(clean, runs):
 def test_release_cut_short_is_unsettled(tmp_path):
     # 2 us leaves iref still moving by about 0.8 % in the last tenth at tt
     deck = benches.deck("startup", CORNERS["tt"])
-    assert deck.count("tran 10n 20u") == 3 and deck.count("from=18u to=20u") == 3
+    assert deck.count("tran 10n 20u") == 9 and deck.count("from=18u to=20u") == 9
     cut = deck.replace("tran 10n 20u", "tran 10n 2u").replace("from=18u to=20u",
                                                                "from=1.8u to=2u")
     found = ngspice.run(cut, tmp_path / "run", release_figures())
@@ -263,7 +293,7 @@ def test_opened_startup_holds_the_zero_state(opened, name):
 def test_opened_startup_never_reaches_t90(opened, name):
     error, log, _ = opened[name]
     assert "t90" in error
-    assert re.search(r"meas tran t90_s .* failed", log)
+    assert re.search(r"meas tran t90_ramp_s .* failed", log)
     assert not re.search(r"^t90_us\s*=", log, re.M)
 
 

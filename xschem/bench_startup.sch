@@ -30,28 +30,28 @@ C {gnd.sym} -450 330 0 0 {name=l16 lab=GND}
 C {isource.sym} -300 300 0 0 {name=iin value="0"}
 C {gnd.sym} -300 270 0 0 {name=l17 lab=GND}
 C {lab_pin.sym} -300 330 0 0 {name=p18 lab=b1_in}
-C {vsource.sym} 0 600 0 0 {name=vb1 value=1.2 savecurrent=false}
+C {vsource.sym} 0 600 0 0 {name=vb1 value="dc 1.2 pwl(0 \{1.2*hold\} 10u 1.2)" savecurrent=false}
 C {lab_pin.sym} 0 570 0 0 {name=p19 lab=b1}
 C {gnd.sym} 0 630 0 0 {name=l20 lab=GND}
-C {vsource.sym} 150 600 0 0 {name=vb2 value=1.2 savecurrent=false}
+C {vsource.sym} 150 600 0 0 {name=vb2 value="dc 1.2 pwl(0 \{1.2*hold\} 10u 1.2)" savecurrent=false}
 C {lab_pin.sym} 150 570 0 0 {name=p21 lab=b2}
 C {gnd.sym} 150 630 0 0 {name=l22 lab=GND}
-C {vsource.sym} 300 600 0 0 {name=vb3 value=1.2 savecurrent=false}
+C {vsource.sym} 300 600 0 0 {name=vb3 value="dc 1.2 pwl(0 \{1.2*hold\} 10u 1.2)" savecurrent=false}
 C {lab_pin.sym} 300 570 0 0 {name=p23 lab=b3}
 C {gnd.sym} 300 630 0 0 {name=l24 lab=GND}
-C {vsource.sym} 450 600 0 0 {name=vb4 value=1.2 savecurrent=false}
+C {vsource.sym} 450 600 0 0 {name=vb4 value="dc 1.2 pwl(0 \{1.2*hold\} 10u 1.2)" savecurrent=false}
 C {lab_pin.sym} 450 570 0 0 {name=p25 lab=b4}
 C {gnd.sym} 450 630 0 0 {name=l26 lab=GND}
-C {vsource.sym} 600 600 0 0 {name=vb5 value=2.1 savecurrent=false}
+C {vsource.sym} 600 600 0 0 {name=vb5 value="dc 2.1 pwl(0 \{2.1*hold\} 10u 2.1)" savecurrent=false}
 C {lab_pin.sym} 600 570 0 0 {name=p27 lab=b5}
 C {gnd.sym} 600 630 0 0 {name=l28 lab=GND}
-C {vsource.sym} 750 600 0 0 {name=vb6 value=2.1 savecurrent=false}
+C {vsource.sym} 750 600 0 0 {name=vb6 value="dc 2.1 pwl(0 \{2.1*hold\} 10u 2.1)" savecurrent=false}
 C {lab_pin.sym} 750 570 0 0 {name=p29 lab=b6}
 C {gnd.sym} 750 630 0 0 {name=l30 lab=GND}
-C {vsource.sym} 900 600 0 0 {name=vb7 value=1.2 savecurrent=false}
+C {vsource.sym} 900 600 0 0 {name=vb7 value="dc 1.2 pwl(0 \{1.2*hold\} 10u 1.2)" savecurrent=false}
 C {lab_pin.sym} 900 570 0 0 {name=p31 lab=b7}
 C {gnd.sym} 900 630 0 0 {name=l32 lab=GND}
-C {vsource.sym} 1050 600 0 0 {name=vb8 value=2.1 savecurrent=false}
+C {vsource.sym} 1050 600 0 0 {name=vb8 value="dc 2.1 pwl(0 \{2.1*hold\} 10u 2.1)" savecurrent=false}
 C {lab_pin.sym} 1050 570 0 0 {name=p33 lab=b8}
 C {gnd.sym} 1050 630 0 0 {name=l34 lab=GND}
 C {res.sym} -300 600 0 0 {name=rsense value=1T}
@@ -63,8 +63,8 @@ C {code_shown.sym} -600 -600 0 0 {name=banner only_toplevel=false place=header v
 C {code_shown.sym} -600 900 0 0 {name=commands only_toplevel=false value=".lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .param vdd=3.3
-.param vrun=\{vdd\} vfrom=0 vic=0
-.ic v(xdut.vgn)=0 v(xdut.vcn)=0 v(xdut.n1)=0 v(xdut.n2)=0 v(xdut.nb)=0 v(xdut.rtop)=0 v(xdut.vgp)=\{vic\} v(xdut.vcp)=\{vic\} v(xdut.pmos_mid0)=\{vic\} v(xdut.pmos_mid1)=\{vic\} v(xdut.pmos_mid2)=\{vic\} v(xdut.sense)=\{vic\}
+.param vrun=\{vdd\} vfrom=0 vic=0 vgnic=0 hold=1
+.ic v(xdut.vgn)=\{vgnic\} v(xdut.vcn)=0 v(xdut.n1)=0 v(xdut.n2)=0 v(xdut.nb)=0 v(xdut.rtop)=0 v(xdut.vgp)=\{vic\} v(xdut.vcp)=\{vic\} v(xdut.pmos_mid0)=\{vic\} v(xdut.pmos_mid1)=\{vic\} v(xdut.pmos_mid2)=\{vic\} v(xdut.sense)=\{vic\}
 .control
 set num_threads=1
 op
@@ -79,16 +79,36 @@ if abs(sense_short_mv) > 0.1
 echo Error: rsense leaves the sense node above 0.1 mV
 end
 alter rsense = 1T
+alterparam hold=1
+reset
 tran 20n 30u
 let iref_t = i(vref)
 let target = 0.9 * \{$opplot\}.iref
-meas tran t90_s when iref_t=$&target rise=1
-let t90_us = t90_s * 1e6
-print t90_us
+meas tran t90_ramp_s when iref_t=$&target rise=1
+let t90_ramp_us = t90_ramp_s * 1e6
+print t90_ramp_us
+set kept_ramp = \"$&t90_ramp_us\"
 write bench_startup_ramp.raw v(vdd) i(vref) v(xdut.vgn) v(xdut.vcn) v(xdut.n1) v(xdut.n2) v(xdut.nb) v(xdut.rtop) v(xdut.vgp) v(xdut.vcp) v(xdut.pmos_mid0) v(xdut.pmos_mid1) v(xdut.pmos_mid2) v(xdut.sense)
+alterparam hold=0
+reset
+tran 20n 30u
+let iref_t = i(vref)
+let target = 0.9 * \{$opplot\}.iref
+meas tran t90_ramp_rising_s when iref_t=$&target rise=1
+let t90_ramp_rising_us = t90_ramp_rising_s * 1e6
+print t90_ramp_rising_us
+set kept_ramp_rising = \"$&t90_ramp_rising_us\"
+write bench_startup_ramp_rising.raw v(vdd) i(vref) v(xdut.vgn) v(xdut.vcn) v(xdut.n1) v(xdut.n2) v(xdut.nb) v(xdut.rtop) v(xdut.vgp) v(xdut.vcp) v(xdut.pmos_mid0) v(xdut.pmos_mid1) v(xdut.pmos_mid2) v(xdut.sense)
+let ramps = vector(2)
+let ramps[0] = $kept_ramp
+let ramps[1] = $kept_ramp_rising
+let t90_us = vecmax(ramps)
+print t90_us
+alterparam hold=1
 alterparam vic=3
 alterparam vrun=3
 alterparam vfrom=3
+alterparam vgnic=0
 reset
 tran 10n 20u
 let iref_t = i(vref)
@@ -123,9 +143,86 @@ print first_3v0_pmos_mid2
 let first_3v0_sense = v(xdut.sense)[0]
 print first_3v0_sense
 write bench_startup_3v0.raw v(vdd) i(vref) v(xdut.vgn) v(xdut.vcn) v(xdut.n1) v(xdut.n2) v(xdut.nb) v(xdut.rtop) v(xdut.vgp) v(xdut.vcp) v(xdut.pmos_mid0) v(xdut.pmos_mid1) v(xdut.pmos_mid2) v(xdut.sense)
+alterparam vic=3
+alterparam vrun=3
+alterparam vfrom=3
+alterparam vgnic=3
+reset
+tran 10n 20u
+let iref_t = i(vref)
+let final_3v0_vgn_vdd_ua = iref_t[length(iref_t) - 1] * 1e6
+print final_3v0_vgn_vdd_ua
+set kept_3v0_vgn_vdd = \"$&final_3v0_vgn_vdd_ua\"
+meas tran iref_pp_3v0_vgn_vdd pp iref_t from=18u to=20u
+let tail_3v0_vgn_vdd_ua = iref_pp_3v0_vgn_vdd * 1e6
+print tail_3v0_vgn_vdd_ua
+let first_3v0_vgn_vdd_vgn = v(xdut.vgn)[0]
+print first_3v0_vgn_vdd_vgn
+let first_3v0_vgn_vdd_vcn = v(xdut.vcn)[0]
+print first_3v0_vgn_vdd_vcn
+let first_3v0_vgn_vdd_n1 = v(xdut.n1)[0]
+print first_3v0_vgn_vdd_n1
+let first_3v0_vgn_vdd_n2 = v(xdut.n2)[0]
+print first_3v0_vgn_vdd_n2
+let first_3v0_vgn_vdd_nb = v(xdut.nb)[0]
+print first_3v0_vgn_vdd_nb
+let first_3v0_vgn_vdd_rtop = v(xdut.rtop)[0]
+print first_3v0_vgn_vdd_rtop
+let first_3v0_vgn_vdd_vgp = v(xdut.vgp)[0]
+print first_3v0_vgn_vdd_vgp
+let first_3v0_vgn_vdd_vcp = v(xdut.vcp)[0]
+print first_3v0_vgn_vdd_vcp
+let first_3v0_vgn_vdd_pmos_mid0 = v(xdut.pmos_mid0)[0]
+print first_3v0_vgn_vdd_pmos_mid0
+let first_3v0_vgn_vdd_pmos_mid1 = v(xdut.pmos_mid1)[0]
+print first_3v0_vgn_vdd_pmos_mid1
+let first_3v0_vgn_vdd_pmos_mid2 = v(xdut.pmos_mid2)[0]
+print first_3v0_vgn_vdd_pmos_mid2
+let first_3v0_vgn_vdd_sense = v(xdut.sense)[0]
+print first_3v0_vgn_vdd_sense
+write bench_startup_3v0_vgn_vdd.raw v(vdd) i(vref) v(xdut.vgn) v(xdut.vcn) v(xdut.n1) v(xdut.n2) v(xdut.nb) v(xdut.rtop) v(xdut.vgp) v(xdut.vcp) v(xdut.pmos_mid0) v(xdut.pmos_mid1) v(xdut.pmos_mid2) v(xdut.sense)
+alterparam vic=3
+alterparam vrun=3
+alterparam vfrom=3
+alterparam vgnic=1.2
+reset
+tran 10n 20u
+let iref_t = i(vref)
+let final_3v0_vgn_1v2_ua = iref_t[length(iref_t) - 1] * 1e6
+print final_3v0_vgn_1v2_ua
+set kept_3v0_vgn_1v2 = \"$&final_3v0_vgn_1v2_ua\"
+meas tran iref_pp_3v0_vgn_1v2 pp iref_t from=18u to=20u
+let tail_3v0_vgn_1v2_ua = iref_pp_3v0_vgn_1v2 * 1e6
+print tail_3v0_vgn_1v2_ua
+let first_3v0_vgn_1v2_vgn = v(xdut.vgn)[0]
+print first_3v0_vgn_1v2_vgn
+let first_3v0_vgn_1v2_vcn = v(xdut.vcn)[0]
+print first_3v0_vgn_1v2_vcn
+let first_3v0_vgn_1v2_n1 = v(xdut.n1)[0]
+print first_3v0_vgn_1v2_n1
+let first_3v0_vgn_1v2_n2 = v(xdut.n2)[0]
+print first_3v0_vgn_1v2_n2
+let first_3v0_vgn_1v2_nb = v(xdut.nb)[0]
+print first_3v0_vgn_1v2_nb
+let first_3v0_vgn_1v2_rtop = v(xdut.rtop)[0]
+print first_3v0_vgn_1v2_rtop
+let first_3v0_vgn_1v2_vgp = v(xdut.vgp)[0]
+print first_3v0_vgn_1v2_vgp
+let first_3v0_vgn_1v2_vcp = v(xdut.vcp)[0]
+print first_3v0_vgn_1v2_vcp
+let first_3v0_vgn_1v2_pmos_mid0 = v(xdut.pmos_mid0)[0]
+print first_3v0_vgn_1v2_pmos_mid0
+let first_3v0_vgn_1v2_pmos_mid1 = v(xdut.pmos_mid1)[0]
+print first_3v0_vgn_1v2_pmos_mid1
+let first_3v0_vgn_1v2_pmos_mid2 = v(xdut.pmos_mid2)[0]
+print first_3v0_vgn_1v2_pmos_mid2
+let first_3v0_vgn_1v2_sense = v(xdut.sense)[0]
+print first_3v0_vgn_1v2_sense
+write bench_startup_3v0_vgn_1v2.raw v(vdd) i(vref) v(xdut.vgn) v(xdut.vcn) v(xdut.n1) v(xdut.n2) v(xdut.nb) v(xdut.rtop) v(xdut.vgp) v(xdut.vcp) v(xdut.pmos_mid0) v(xdut.pmos_mid1) v(xdut.pmos_mid2) v(xdut.sense)
 alterparam vic=3.3
 alterparam vrun=3.3
 alterparam vfrom=3.3
+alterparam vgnic=0
 reset
 tran 10n 20u
 let iref_t = i(vref)
@@ -160,9 +257,86 @@ print first_3v3_pmos_mid2
 let first_3v3_sense = v(xdut.sense)[0]
 print first_3v3_sense
 write bench_startup_3v3.raw v(vdd) i(vref) v(xdut.vgn) v(xdut.vcn) v(xdut.n1) v(xdut.n2) v(xdut.nb) v(xdut.rtop) v(xdut.vgp) v(xdut.vcp) v(xdut.pmos_mid0) v(xdut.pmos_mid1) v(xdut.pmos_mid2) v(xdut.sense)
+alterparam vic=3.3
+alterparam vrun=3.3
+alterparam vfrom=3.3
+alterparam vgnic=3.3
+reset
+tran 10n 20u
+let iref_t = i(vref)
+let final_3v3_vgn_vdd_ua = iref_t[length(iref_t) - 1] * 1e6
+print final_3v3_vgn_vdd_ua
+set kept_3v3_vgn_vdd = \"$&final_3v3_vgn_vdd_ua\"
+meas tran iref_pp_3v3_vgn_vdd pp iref_t from=18u to=20u
+let tail_3v3_vgn_vdd_ua = iref_pp_3v3_vgn_vdd * 1e6
+print tail_3v3_vgn_vdd_ua
+let first_3v3_vgn_vdd_vgn = v(xdut.vgn)[0]
+print first_3v3_vgn_vdd_vgn
+let first_3v3_vgn_vdd_vcn = v(xdut.vcn)[0]
+print first_3v3_vgn_vdd_vcn
+let first_3v3_vgn_vdd_n1 = v(xdut.n1)[0]
+print first_3v3_vgn_vdd_n1
+let first_3v3_vgn_vdd_n2 = v(xdut.n2)[0]
+print first_3v3_vgn_vdd_n2
+let first_3v3_vgn_vdd_nb = v(xdut.nb)[0]
+print first_3v3_vgn_vdd_nb
+let first_3v3_vgn_vdd_rtop = v(xdut.rtop)[0]
+print first_3v3_vgn_vdd_rtop
+let first_3v3_vgn_vdd_vgp = v(xdut.vgp)[0]
+print first_3v3_vgn_vdd_vgp
+let first_3v3_vgn_vdd_vcp = v(xdut.vcp)[0]
+print first_3v3_vgn_vdd_vcp
+let first_3v3_vgn_vdd_pmos_mid0 = v(xdut.pmos_mid0)[0]
+print first_3v3_vgn_vdd_pmos_mid0
+let first_3v3_vgn_vdd_pmos_mid1 = v(xdut.pmos_mid1)[0]
+print first_3v3_vgn_vdd_pmos_mid1
+let first_3v3_vgn_vdd_pmos_mid2 = v(xdut.pmos_mid2)[0]
+print first_3v3_vgn_vdd_pmos_mid2
+let first_3v3_vgn_vdd_sense = v(xdut.sense)[0]
+print first_3v3_vgn_vdd_sense
+write bench_startup_3v3_vgn_vdd.raw v(vdd) i(vref) v(xdut.vgn) v(xdut.vcn) v(xdut.n1) v(xdut.n2) v(xdut.nb) v(xdut.rtop) v(xdut.vgp) v(xdut.vcp) v(xdut.pmos_mid0) v(xdut.pmos_mid1) v(xdut.pmos_mid2) v(xdut.sense)
+alterparam vic=3.3
+alterparam vrun=3.3
+alterparam vfrom=3.3
+alterparam vgnic=1.2
+reset
+tran 10n 20u
+let iref_t = i(vref)
+let final_3v3_vgn_1v2_ua = iref_t[length(iref_t) - 1] * 1e6
+print final_3v3_vgn_1v2_ua
+set kept_3v3_vgn_1v2 = \"$&final_3v3_vgn_1v2_ua\"
+meas tran iref_pp_3v3_vgn_1v2 pp iref_t from=18u to=20u
+let tail_3v3_vgn_1v2_ua = iref_pp_3v3_vgn_1v2 * 1e6
+print tail_3v3_vgn_1v2_ua
+let first_3v3_vgn_1v2_vgn = v(xdut.vgn)[0]
+print first_3v3_vgn_1v2_vgn
+let first_3v3_vgn_1v2_vcn = v(xdut.vcn)[0]
+print first_3v3_vgn_1v2_vcn
+let first_3v3_vgn_1v2_n1 = v(xdut.n1)[0]
+print first_3v3_vgn_1v2_n1
+let first_3v3_vgn_1v2_n2 = v(xdut.n2)[0]
+print first_3v3_vgn_1v2_n2
+let first_3v3_vgn_1v2_nb = v(xdut.nb)[0]
+print first_3v3_vgn_1v2_nb
+let first_3v3_vgn_1v2_rtop = v(xdut.rtop)[0]
+print first_3v3_vgn_1v2_rtop
+let first_3v3_vgn_1v2_vgp = v(xdut.vgp)[0]
+print first_3v3_vgn_1v2_vgp
+let first_3v3_vgn_1v2_vcp = v(xdut.vcp)[0]
+print first_3v3_vgn_1v2_vcp
+let first_3v3_vgn_1v2_pmos_mid0 = v(xdut.pmos_mid0)[0]
+print first_3v3_vgn_1v2_pmos_mid0
+let first_3v3_vgn_1v2_pmos_mid1 = v(xdut.pmos_mid1)[0]
+print first_3v3_vgn_1v2_pmos_mid1
+let first_3v3_vgn_1v2_pmos_mid2 = v(xdut.pmos_mid2)[0]
+print first_3v3_vgn_1v2_pmos_mid2
+let first_3v3_vgn_1v2_sense = v(xdut.sense)[0]
+print first_3v3_vgn_1v2_sense
+write bench_startup_3v3_vgn_1v2.raw v(vdd) i(vref) v(xdut.vgn) v(xdut.vcn) v(xdut.n1) v(xdut.n2) v(xdut.nb) v(xdut.rtop) v(xdut.vgp) v(xdut.vcp) v(xdut.pmos_mid0) v(xdut.pmos_mid1) v(xdut.pmos_mid2) v(xdut.sense)
 alterparam vic=3.6
 alterparam vrun=3.6
 alterparam vfrom=3.6
+alterparam vgnic=0
 reset
 tran 10n 20u
 let iref_t = i(vref)
@@ -197,7 +371,92 @@ print first_3v6_pmos_mid2
 let first_3v6_sense = v(xdut.sense)[0]
 print first_3v6_sense
 write bench_startup_3v6.raw v(vdd) i(vref) v(xdut.vgn) v(xdut.vcn) v(xdut.n1) v(xdut.n2) v(xdut.nb) v(xdut.rtop) v(xdut.vgp) v(xdut.vcp) v(xdut.pmos_mid0) v(xdut.pmos_mid1) v(xdut.pmos_mid2) v(xdut.sense)
-compose finals values $kept_3v0 $kept_3v3 $kept_3v6
+alterparam vic=3.6
+alterparam vrun=3.6
+alterparam vfrom=3.6
+alterparam vgnic=3.6
+reset
+tran 10n 20u
+let iref_t = i(vref)
+let final_3v6_vgn_vdd_ua = iref_t[length(iref_t) - 1] * 1e6
+print final_3v6_vgn_vdd_ua
+set kept_3v6_vgn_vdd = \"$&final_3v6_vgn_vdd_ua\"
+meas tran iref_pp_3v6_vgn_vdd pp iref_t from=18u to=20u
+let tail_3v6_vgn_vdd_ua = iref_pp_3v6_vgn_vdd * 1e6
+print tail_3v6_vgn_vdd_ua
+let first_3v6_vgn_vdd_vgn = v(xdut.vgn)[0]
+print first_3v6_vgn_vdd_vgn
+let first_3v6_vgn_vdd_vcn = v(xdut.vcn)[0]
+print first_3v6_vgn_vdd_vcn
+let first_3v6_vgn_vdd_n1 = v(xdut.n1)[0]
+print first_3v6_vgn_vdd_n1
+let first_3v6_vgn_vdd_n2 = v(xdut.n2)[0]
+print first_3v6_vgn_vdd_n2
+let first_3v6_vgn_vdd_nb = v(xdut.nb)[0]
+print first_3v6_vgn_vdd_nb
+let first_3v6_vgn_vdd_rtop = v(xdut.rtop)[0]
+print first_3v6_vgn_vdd_rtop
+let first_3v6_vgn_vdd_vgp = v(xdut.vgp)[0]
+print first_3v6_vgn_vdd_vgp
+let first_3v6_vgn_vdd_vcp = v(xdut.vcp)[0]
+print first_3v6_vgn_vdd_vcp
+let first_3v6_vgn_vdd_pmos_mid0 = v(xdut.pmos_mid0)[0]
+print first_3v6_vgn_vdd_pmos_mid0
+let first_3v6_vgn_vdd_pmos_mid1 = v(xdut.pmos_mid1)[0]
+print first_3v6_vgn_vdd_pmos_mid1
+let first_3v6_vgn_vdd_pmos_mid2 = v(xdut.pmos_mid2)[0]
+print first_3v6_vgn_vdd_pmos_mid2
+let first_3v6_vgn_vdd_sense = v(xdut.sense)[0]
+print first_3v6_vgn_vdd_sense
+write bench_startup_3v6_vgn_vdd.raw v(vdd) i(vref) v(xdut.vgn) v(xdut.vcn) v(xdut.n1) v(xdut.n2) v(xdut.nb) v(xdut.rtop) v(xdut.vgp) v(xdut.vcp) v(xdut.pmos_mid0) v(xdut.pmos_mid1) v(xdut.pmos_mid2) v(xdut.sense)
+alterparam vic=3.6
+alterparam vrun=3.6
+alterparam vfrom=3.6
+alterparam vgnic=1.2
+reset
+tran 10n 20u
+let iref_t = i(vref)
+let final_3v6_vgn_1v2_ua = iref_t[length(iref_t) - 1] * 1e6
+print final_3v6_vgn_1v2_ua
+set kept_3v6_vgn_1v2 = \"$&final_3v6_vgn_1v2_ua\"
+meas tran iref_pp_3v6_vgn_1v2 pp iref_t from=18u to=20u
+let tail_3v6_vgn_1v2_ua = iref_pp_3v6_vgn_1v2 * 1e6
+print tail_3v6_vgn_1v2_ua
+let first_3v6_vgn_1v2_vgn = v(xdut.vgn)[0]
+print first_3v6_vgn_1v2_vgn
+let first_3v6_vgn_1v2_vcn = v(xdut.vcn)[0]
+print first_3v6_vgn_1v2_vcn
+let first_3v6_vgn_1v2_n1 = v(xdut.n1)[0]
+print first_3v6_vgn_1v2_n1
+let first_3v6_vgn_1v2_n2 = v(xdut.n2)[0]
+print first_3v6_vgn_1v2_n2
+let first_3v6_vgn_1v2_nb = v(xdut.nb)[0]
+print first_3v6_vgn_1v2_nb
+let first_3v6_vgn_1v2_rtop = v(xdut.rtop)[0]
+print first_3v6_vgn_1v2_rtop
+let first_3v6_vgn_1v2_vgp = v(xdut.vgp)[0]
+print first_3v6_vgn_1v2_vgp
+let first_3v6_vgn_1v2_vcp = v(xdut.vcp)[0]
+print first_3v6_vgn_1v2_vcp
+let first_3v6_vgn_1v2_pmos_mid0 = v(xdut.pmos_mid0)[0]
+print first_3v6_vgn_1v2_pmos_mid0
+let first_3v6_vgn_1v2_pmos_mid1 = v(xdut.pmos_mid1)[0]
+print first_3v6_vgn_1v2_pmos_mid1
+let first_3v6_vgn_1v2_pmos_mid2 = v(xdut.pmos_mid2)[0]
+print first_3v6_vgn_1v2_pmos_mid2
+let first_3v6_vgn_1v2_sense = v(xdut.sense)[0]
+print first_3v6_vgn_1v2_sense
+write bench_startup_3v6_vgn_1v2.raw v(vdd) i(vref) v(xdut.vgn) v(xdut.vcn) v(xdut.n1) v(xdut.n2) v(xdut.nb) v(xdut.rtop) v(xdut.vgp) v(xdut.vcp) v(xdut.pmos_mid0) v(xdut.pmos_mid1) v(xdut.pmos_mid2) v(xdut.sense)
+let finals = vector(9)
+let finals[0] = $kept_3v0
+let finals[1] = $kept_3v0_vgn_vdd
+let finals[2] = $kept_3v0_vgn_1v2
+let finals[3] = $kept_3v3
+let finals[4] = $kept_3v3_vgn_vdd
+let finals[5] = $kept_3v3_vgn_1v2
+let finals[6] = $kept_3v6
+let finals[7] = $kept_3v6_vgn_vdd
+let finals[8] = $kept_3v6_vgn_1v2
 let forced_min_ua = vecmin(finals)
 print forced_min_ua
 .endc"}

@@ -33,6 +33,16 @@ FORCED_RUN_US  = 20
 FORCED_VOLTS   = (3.0, 3.3, 3.6)
 STARTUP_SUPPLY = f"dc \\{{vrun\\}} pwl(0 \\{{vfrom\\}} {RAMP_US:g}u \\{{vrun\\}})"
 
+# The supply ramp runs twice: with every output held at its voltage from
+# t = 0, and with every output rising from 0 with the supply, as an output
+# on the block's own supply does. hold is 1 for the first and 0 for the second.
+RAMPS = (("ramp", 1), ("ramp_rising", 0))
+
+# vgn of the forced releases, the rest of the zero state as ZERO_STATE holds
+# it: at vss, at the supply and at 1.2 V. A release's tag is its supply's,
+# with the suffix.
+VGN_RELEASES = (("", "0"), ("_vgn_vdd", "vdd"), ("_vgn_1v2", "1.2"))
+
 # bench resistor from the start-up's sense node to vss, open and then shorted
 SENSE_OPEN     = "1T"
 SENSE_SHORT    = "1"
@@ -176,18 +186,29 @@ def supply_commands():
     return lines
 
 
+def release_tags():
+    """Tag of every forced release, and its supply and vgn as .ic sets them."""
+    tags = []
+    for volts in FORCED_VOLTS:
+        for suffix, vgn in VGN_RELEASES:
+            tag = f"{volts:.1f}".replace(".", "v") + suffix
+            tags.append((tag, volts, f"{volts:g}" if vgn == "vdd" else vgn))
+    return tags
+
+
 def startup_commands():
-    """Start-up share of iref, t90 on a supply ramp, then the zero state held
-    and released at each supply.
+    """Start-up share of iref, t90 on two supply ramps, then the zero state
+    held and released at each supply with vgn at each of its values.
 
     The start-up's working current is read as the fall of iref when rsense
     shorts the sense node to vss, which turns the start-up off, because a
     device parameter is lost when signoff renumbers an extracted netlist.
-    The zero state is held by the .ic lines, which ngspice keeps only for
-    the op at the start of each transient, so every transient releases it.
-    Each forced node is printed at the first point, so a name that the
-    netlist lacks is an error and voids the run, and the change of iref over
-    the last tenth of each release is printed beside its final value.
+    t90_us is the later of the two ramps' t90. The zero state is held by the
+    .ic lines, which ngspice keeps only for the op at the start of each
+    transient, so every transient releases it. Each forced node is printed
+    at the first point, so a name that the netlist lacks is an error and
+    voids the run, and the change of iref over the last tenth of each
+    release is printed beside its final value.
     """
     waves = " ".join(STARTUP_WAVES)
     lines = ["op", "let iref = i(vref)",
@@ -202,19 +223,25 @@ def startup_commands():
              f"if abs(sense_short_mv) > {SENSE_SHORT_MV:g}",
              f"echo Error: rsense leaves the sense node above {SENSE_SHORT_MV:g} mV",
              "end",
-             f"alter rsense = {SENSE_OPEN}",
-             f"tran 20n {RAMP_RUN_US}u",
-             "let iref_t = i(vref)",
-             "let target = 0.9 * {$opplot}.iref",
-             "meas tran t90_s when iref_t=$&target rise=1",
-             "let t90_us = t90_s * 1e6",
-             "print t90_us",
-             f"write bench_startup_ramp.raw {waves}"]
+             f"alter rsense = {SENSE_OPEN}"]
+    for part, hold in RAMPS:
+        lines += [f"alterparam hold={hold}", "reset",
+                  f"tran 20n {RAMP_RUN_US}u",
+                  "let iref_t = i(vref)",
+                  "let target = 0.9 * {$opplot}.iref",
+                  f"meas tran t90_{part}_s when iref_t=$&target rise=1",
+                  f"let t90_{part}_us = t90_{part}_s * 1e6",
+                  f"print t90_{part}_us",
+                  f'set kept_{part} = "$&t90_{part}_us"',
+                  f"write bench_startup_{part}.raw {waves}"]
+    lines += [*kept_vector("ramps", [f"$kept_{part}" for part, _ in RAMPS]),
+              "let t90_us = vecmax(ramps)",
+              "print t90_us",
+              "alterparam hold=1"]
     kept = []
-    for volts in FORCED_VOLTS:
-        tag = f"{volts:.1f}".replace(".", "v")
+    for tag, volts, vgn in release_tags():
         lines += [f"alterparam vic={volts:g}", f"alterparam vrun={volts:g}",
-                  f"alterparam vfrom={volts:g}", "reset",
+                  f"alterparam vfrom={volts:g}", f"alterparam vgnic={vgn}", "reset",
                   f"tran 10n {FORCED_RUN_US}u",
                   "let iref_t = i(vref)",
                   f"let final_{tag}_ua = iref_t[length(iref_t) - 1] * 1e6",
@@ -229,16 +256,37 @@ def startup_commands():
             name = f"first_{tag}_{node.replace('.', '_')}"
             lines += [f"let {name} = v(xdut.{node})[0]", f"print {name}"]
         lines.append(f"write bench_startup_{tag}.raw {waves}")
-    return lines + [f"compose finals values {' '.join(kept)}",
+    return lines + [*kept_vector("finals", kept),
                     "let forced_min_ua = vecmin(finals)",
                     "print forced_min_ua"]
 
 
+def kept_vector(name, kept):
+    """A vector of kept figures, one element each.
+
+    compose ... values would read a negative figure after a positive one as
+    a difference of the two, so each element is set on its own.
+    """
+    return [f"let {name} = vector({len(kept)})",
+            *(f"let {name}[{index}] = {value}" for index, value in enumerate(kept))]
+
+
 def startup_cards():
-    """Parameters of the startup supply and the zero state that .ic holds."""
-    held = " ".join(f"v(xdut.{node})={'0' if rail == 'vss' else '{vic}'}"
-                    for node, rail in ZERO_STATE)
-    return [".param vrun={vdd} vfrom=0 vic=0", f".ic {held}"]
+    """Parameters of the startup supply, the outputs and the zero state that .ic holds."""
+    held = " ".join(f"v(xdut.{node})={startup_ic(node, rail)}" for node, rail in ZERO_STATE)
+    return [".param vrun={vdd} vfrom=0 vic=0 vgnic=0 hold=1", f".ic {held}"]
+
+
+def startup_ic(node, rail):
+    if node == "vgn":
+        return "{vgnic}"
+    return "0" if rail == "vss" else "{vic}"
+
+
+def startup_output(branch):
+    """A branch's source: held from t = 0 with hold at 1, rising with the supply at 0."""
+    volts = branch.held_at
+    return (f'"dc {volts:g} pwl(0 \\{{{volts:g}*hold\\}} {RAMP_US:g}u {volts:g})"')
 
 
 def psrr_commands():
@@ -300,7 +348,7 @@ COMMANDS = {"dc": dc_commands, "ac": ac_commands, "rout": rout_commands,
             "settle": settle_commands}
 
 # circuit() arguments beyond the ac drive of b1
-CIRCUITS = {"startup": {"supply": STARTUP_SUPPLY},
+CIRCUITS = {"startup": {"supply": STARTUP_SUPPLY, "outputs": startup_output},
             "psrr":    {"supply": "\\{vdd\\} ac 1"},
             "settle":  {"outputs": settle_source}}
 
