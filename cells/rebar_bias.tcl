@@ -20,29 +20,29 @@ if {[catch {
     identify xb1
     getcell bias_startup_sense child 0 0 parent 0.600um 32.790um
     identify xsense
-    getcell bias_startup_pull child 0 0 parent 1.100um 41.570um
+    getcell bias_startup_pull child 0 0 parent 1.100um 40.880um
     identify xpull
-    getcell bias_startup_load child 0 0 parent 1.300um 48.990um
+    getcell bias_startup_load child 0 0 parent 1.300um 48.300um
     identify xload
-    getcell bias_sink_mirror child 0 0 parent 1.660um 58.210um
+    getcell bias_sink_mirror child 0 0 parent 1.660um 57.520um
     identify xsink
-    getcell bias_diode_vcs child 0 0 parent 0.600um 89.490um
+    getcell bias_diode_vcs child 0 0 parent 0.600um 88.800um
     identify xvcs
-    getcell bias_diode_vcb child 0 0 parent 0.600um 97.900um
+    getcell bias_diode_vcb child 0 0 parent 0.600um 97.210um
     identify xvcb
-    getcell bias_core_pair child 0 0 parent 1.100um 110.880um
+    getcell bias_core_pair child 0 0 parent 1.100um 110.190um
     identify xcore
-    getcell bias_core_cascodes child 0 0 parent 1.100um 123.025um
+    getcell bias_core_cascodes child 0 0 parent 1.100um 122.335um
     identify xcas
-    getcell bias_diode_vcn child 0 0 parent 0.600um 134.310um
+    getcell bias_diode_vcn child 0 0 parent 0.600um 133.620um
     identify xvcn
-    getcell bias_core_rppd child 0 0 parent 0.300um 143.330um
+    getcell bias_core_rppd child 0 0 parent 0.300um 142.640um
     identify xr
-    getcell bias_core_rsil child 0 0 parent 0.300um 163.795um
+    getcell bias_core_rsil child 0 0 parent 0.300um 163.105um
     identify xrsil
-    getcell bias_diode_vcp child 0 0 parent 1.300um 208.310um
+    getcell bias_diode_vcp child 0 0 parent 1.300um 207.620um
     identify xvcp
-    getcell bias_pmos_mirror child 0 0 parent 2.360um 225.700um
+    getcell bias_pmos_mirror child 0 0 parent 2.360um 225.010um
     identify xpmos
 
     # routes
@@ -106,11 +106,11 @@ if {[catch {
     paint via2
     box 0.300um 31.700um 0.590um 31.990um
     paint metal3
-    box 0.300um 34.330um 0.590um 34.620um
+    box 0.300um 33.640um 0.590um 33.930um
     paint metal2
-    box 0.345um 34.375um 0.545um 34.575um
+    box 0.345um 33.685um 0.545um 33.885um
     paint via2
-    box 0.300um 34.330um 0.590um 34.620um
+    box 0.300um 33.640um 0.590um 33.930um
     paint metal3
     box -1.700um 31.040um 0.510um 31.200um
     paint metal1
@@ -124,615 +124,615 @@ if {[catch {
     paint via2
     box -1.900um 30.920um -1.500um 31.320um
     paint metal3
-    box 0.800um 40.980um 1.090um 41.270um
+    box 0.800um 40.290um 1.090um 40.580um
     paint metal2
-    box 0.845um 41.025um 1.045um 41.225um
+    box 0.845um 40.335um 1.045um 40.535um
     paint via2
-    box 0.800um 40.980um 1.090um 41.270um
+    box 0.800um 40.290um 1.090um 40.580um
     paint metal3
-    box 0.800um 40.480um 1.090um 40.770um
+    box 0.800um 39.790um 1.090um 40.080um
     paint metal2
-    box 0.845um 40.525um 1.045um 40.725um
+    box 0.845um 39.835um 1.045um 40.035um
     paint via2
-    box 0.800um 40.480um 1.090um 40.770um
+    box 0.800um 39.790um 1.090um 40.080um
     paint metal3
-    box 0.800um 39.980um 1.090um 40.270um
+    box 0.800um 39.290um 1.090um 39.580um
     paint metal2
-    box 0.845um 40.025um 1.045um 40.225um
+    box 0.845um 39.335um 1.045um 39.535um
     paint via2
-    box 0.800um 39.980um 1.090um 40.270um
+    box 0.800um 39.290um 1.090um 39.580um
     paint metal3
-    box 0.800um 39.480um 1.090um 39.770um
+    box 0.800um 38.790um 1.090um 39.080um
     paint metal2
-    box 0.845um 39.525um 1.045um 39.725um
+    box 0.845um 38.835um 1.045um 39.035um
     paint via2
-    box 0.800um 39.480um 1.090um 39.770um
+    box 0.800um 38.790um 1.090um 39.080um
     paint metal3
-    box 0.800um 42.050um 1.090um 42.340um
+    box 0.800um 41.360um 1.090um 41.650um
     paint metal2
-    box 0.845um 42.095um 1.045um 42.295um
+    box 0.845um 41.405um 1.045um 41.605um
     paint via2
-    box 0.800um 42.050um 1.090um 42.340um
+    box 0.800um 41.360um 1.090um 41.650um
     paint metal3
-    box 0.800um 42.550um 1.090um 42.840um
+    box 0.800um 41.860um 1.090um 42.150um
     paint metal2
-    box 0.845um 42.595um 1.045um 42.795um
+    box 0.845um 41.905um 1.045um 42.105um
     paint via2
-    box 0.800um 42.550um 1.090um 42.840um
+    box 0.800um 41.860um 1.090um 42.150um
     paint metal3
-    box -1.700um 38.320um 0.510um 38.480um
+    box -1.700um 37.630um 0.510um 37.790um
     paint metal1
-    box -1.900um 38.200um -1.500um 38.600um
+    box -1.900um 37.510um -1.500um 37.910um
     paint metal1
-    box -1.800um 38.300um -1.600um 38.500um
+    box -1.800um 37.610um -1.600um 37.810um
     paint via1
-    box -1.900um 38.200um -1.500um 38.600um
+    box -1.900um 37.510um -1.500um 37.910um
     paint metal2
-    box -1.800um 38.300um -1.600um 38.500um
+    box -1.800um 37.610um -1.600um 37.810um
     paint via2
-    box -1.900um 38.200um -1.500um 38.600um
+    box -1.900um 37.510um -1.500um 37.910um
     paint metal3
-    box 1.000um 48.400um 1.290um 48.690um
+    box 1.000um 47.710um 1.290um 48.000um
     paint metal2
-    box 1.045um 48.445um 1.245um 48.645um
+    box 1.045um 47.755um 1.245um 47.955um
     paint via2
-    box 1.000um 48.400um 1.290um 48.690um
+    box 1.000um 47.710um 1.290um 48.000um
     paint metal3
-    box 1.000um 47.900um 1.290um 48.190um
+    box 1.000um 47.210um 1.290um 47.500um
     paint metal2
-    box 1.045um 47.945um 1.245um 48.145um
+    box 1.045um 47.255um 1.245um 47.455um
     paint via2
-    box 1.000um 47.900um 1.290um 48.190um
+    box 1.000um 47.210um 1.290um 47.500um
     paint metal3
-    box 1.000um 49.470um 1.290um 49.760um
+    box 1.000um 48.780um 1.290um 49.070um
     paint metal2
-    box 1.045um 49.515um 1.245um 49.715um
+    box 1.045um 48.825um 1.245um 49.025um
     paint via2
-    box 1.000um 49.470um 1.290um 49.760um
+    box 1.000um 48.780um 1.290um 49.070um
     paint metal3
-    box -1.700um 47.240um 1.210um 47.400um
+    box -1.700um 46.550um 1.210um 46.710um
     paint metal1
-    box -1.900um 47.120um -1.500um 47.520um
+    box -1.900um 46.430um -1.500um 46.830um
     paint metal1
-    box -1.800um 47.220um -1.600um 47.420um
+    box -1.800um 46.530um -1.600um 46.730um
     paint via1
-    box -1.900um 47.120um -1.500um 47.520um
+    box -1.900um 46.430um -1.500um 46.830um
     paint metal2
-    box -1.800um 47.220um -1.600um 47.420um
+    box -1.800um 46.530um -1.600um 46.730um
     paint via2
-    box -1.900um 47.120um -1.500um 47.520um
+    box -1.900um 46.430um -1.500um 46.830um
     paint metal3
-    box 1.360um 57.620um 1.650um 57.910um
+    box 1.360um 56.930um 1.650um 57.220um
     paint metal2
-    box 1.405um 57.665um 1.605um 57.865um
+    box 1.405um 56.975um 1.605um 57.175um
     paint via2
-    box 1.360um 57.620um 1.650um 57.910um
+    box 1.360um 56.930um 1.650um 57.220um
     paint metal3
-    box 1.360um 57.120um 1.650um 57.410um
+    box 1.360um 56.430um 1.650um 56.720um
     paint metal2
-    box 1.405um 57.165um 1.605um 57.365um
+    box 1.405um 56.475um 1.605um 56.675um
     paint via2
-    box 1.360um 57.120um 1.650um 57.410um
+    box 1.360um 56.430um 1.650um 56.720um
     paint metal3
-    box 1.360um 56.620um 1.650um 56.910um
+    box 1.360um 55.930um 1.650um 56.220um
     paint metal2
-    box 1.405um 56.665um 1.605um 56.865um
+    box 1.405um 55.975um 1.605um 56.175um
     paint via2
-    box 1.360um 56.620um 1.650um 56.910um
+    box 1.360um 55.930um 1.650um 56.220um
     paint metal3
-    box 1.360um 56.120um 1.650um 56.410um
+    box 1.360um 55.430um 1.650um 55.720um
     paint metal2
-    box 1.405um 56.165um 1.605um 56.365um
+    box 1.405um 55.475um 1.605um 55.675um
     paint via2
-    box 1.360um 56.120um 1.650um 56.410um
+    box 1.360um 55.430um 1.650um 55.720um
     paint metal3
-    box 1.360um 55.620um 1.650um 55.910um
+    box 1.360um 54.930um 1.650um 55.220um
     paint metal2
-    box 1.405um 55.665um 1.605um 55.865um
+    box 1.405um 54.975um 1.605um 55.175um
     paint via2
-    box 1.360um 55.620um 1.650um 55.910um
+    box 1.360um 54.930um 1.650um 55.220um
     paint metal3
-    box 1.360um 55.120um 1.650um 55.410um
+    box 1.360um 54.430um 1.650um 54.720um
     paint metal2
-    box 1.405um 55.165um 1.605um 55.365um
+    box 1.405um 54.475um 1.605um 54.675um
     paint via2
-    box 1.360um 55.120um 1.650um 55.410um
+    box 1.360um 54.430um 1.650um 54.720um
     paint metal3
-    box 1.360um 67.310um 1.650um 67.600um
+    box 1.360um 66.620um 1.650um 66.910um
     paint metal2
-    box 1.405um 67.355um 1.605um 67.555um
+    box 1.405um 66.665um 1.605um 66.865um
     paint via2
-    box 1.360um 67.310um 1.650um 67.600um
+    box 1.360um 66.620um 1.650um 66.910um
     paint metal3
-    box 1.360um 70.000um 1.650um 70.290um
+    box 1.360um 69.310um 1.650um 69.600um
     paint metal2
-    box 1.405um 70.045um 1.605um 70.245um
+    box 1.405um 69.355um 1.605um 69.555um
     paint via2
-    box 1.360um 70.000um 1.650um 70.290um
+    box 1.360um 69.310um 1.650um 69.600um
     paint metal3
-    box 1.360um 69.500um 1.650um 69.790um
+    box 1.360um 68.810um 1.650um 69.100um
     paint metal2
-    box 1.405um 69.545um 1.605um 69.745um
+    box 1.405um 68.855um 1.605um 69.055um
     paint via2
-    box 1.360um 69.500um 1.650um 69.790um
+    box 1.360um 68.810um 1.650um 69.100um
     paint metal3
-    box 1.360um 69.000um 1.650um 69.290um
+    box 1.360um 68.310um 1.650um 68.600um
     paint metal2
-    box 1.405um 69.045um 1.605um 69.245um
+    box 1.405um 68.355um 1.605um 68.555um
     paint via2
-    box 1.360um 69.000um 1.650um 69.290um
+    box 1.360um 68.310um 1.650um 68.600um
     paint metal3
-    box 1.360um 68.500um 1.650um 68.790um
+    box 1.360um 67.810um 1.650um 68.100um
     paint metal2
-    box 1.405um 68.545um 1.605um 68.745um
+    box 1.405um 67.855um 1.605um 68.055um
     paint via2
-    box 1.360um 68.500um 1.650um 68.790um
+    box 1.360um 67.810um 1.650um 68.100um
     paint metal3
-    box 1.360um 82.690um 1.650um 82.980um
+    box 1.360um 82.000um 1.650um 82.290um
     paint metal2
-    box 1.405um 82.735um 1.605um 82.935um
+    box 1.405um 82.045um 1.605um 82.245um
     paint via2
-    box 1.360um 82.690um 1.650um 82.980um
+    box 1.360um 82.000um 1.650um 82.290um
     paint metal3
-    box -1.700um 54.160um 0.560um 54.320um
+    box -1.700um 53.470um 0.560um 53.630um
     paint metal1
-    box -1.900um 54.040um -1.500um 54.440um
+    box -1.900um 53.350um -1.500um 53.750um
     paint metal1
-    box -1.800um 54.140um -1.600um 54.340um
+    box -1.800um 53.450um -1.600um 53.650um
     paint via1
-    box -1.900um 54.040um -1.500um 54.440um
+    box -1.900um 53.350um -1.500um 53.750um
     paint metal2
-    box -1.800um 54.140um -1.600um 54.340um
+    box -1.800um 53.450um -1.600um 53.650um
     paint via2
-    box -1.900um 54.040um -1.500um 54.440um
+    box -1.900um 53.350um -1.500um 53.750um
     paint metal3
-    box 0.300um 88.900um 0.590um 89.190um
+    box 0.300um 88.210um 0.590um 88.500um
     paint metal2
-    box 0.345um 88.945um 0.545um 89.145um
+    box 0.345um 88.255um 0.545um 88.455um
     paint via2
-    box 0.300um 88.900um 0.590um 89.190um
+    box 0.300um 88.210um 0.590um 88.500um
     paint metal3
-    box 0.300um 88.400um 0.590um 88.690um
+    box 0.300um 87.710um 0.590um 88.000um
     paint metal2
-    box 0.345um 88.445um 0.545um 88.645um
+    box 0.345um 87.755um 0.545um 87.955um
     paint via2
-    box 0.300um 88.400um 0.590um 88.690um
+    box 0.300um 87.710um 0.590um 88.000um
     paint metal3
-    box 0.300um 92.160um 0.590um 92.450um
+    box 0.300um 91.470um 0.590um 91.760um
     paint metal2
-    box 0.345um 92.205um 0.545um 92.405um
+    box 0.345um 91.515um 0.545um 91.715um
     paint via2
-    box 0.300um 92.160um 0.590um 92.450um
+    box 0.300um 91.470um 0.590um 91.760um
     paint metal3
-    box -1.700um 87.740um 0.510um 87.900um
+    box -1.700um 87.050um 0.510um 87.210um
     paint metal1
-    box -1.900um 87.620um -1.500um 88.020um
+    box -1.900um 86.930um -1.500um 87.330um
     paint metal1
-    box -1.800um 87.720um -1.600um 87.920um
+    box -1.800um 87.030um -1.600um 87.230um
     paint via1
-    box -1.900um 87.620um -1.500um 88.020um
+    box -1.900um 86.930um -1.500um 87.330um
     paint metal2
-    box -1.800um 87.720um -1.600um 87.920um
+    box -1.800um 87.030um -1.600um 87.230um
     paint via2
-    box -1.900um 87.620um -1.500um 88.020um
+    box -1.900um 86.930um -1.500um 87.330um
     paint metal3
-    box 0.300um 97.310um 0.590um 97.600um
+    box 0.300um 96.620um 0.590um 96.910um
     paint metal2
-    box 0.345um 97.355um 0.545um 97.555um
+    box 0.345um 96.665um 0.545um 96.865um
     paint via2
-    box 0.300um 97.310um 0.590um 97.600um
+    box 0.300um 96.620um 0.590um 96.910um
     paint metal3
-    box 0.300um 96.810um 0.590um 97.100um
+    box 0.300um 96.120um 0.590um 96.410um
     paint metal2
-    box 0.345um 96.855um 0.545um 97.055um
+    box 0.345um 96.165um 0.545um 96.365um
     paint via2
-    box 0.300um 96.810um 0.590um 97.100um
+    box 0.300um 96.120um 0.590um 96.410um
     paint metal3
-    box 0.300um 102.640um 0.590um 102.930um
+    box 0.300um 101.950um 0.590um 102.240um
     paint metal2
-    box 0.345um 102.685um 0.545um 102.885um
+    box 0.345um 101.995um 0.545um 102.195um
     paint via2
-    box 0.300um 102.640um 0.590um 102.930um
+    box 0.300um 101.950um 0.590um 102.240um
     paint metal3
-    box -1.700um 96.150um 0.510um 96.310um
+    box -1.700um 95.460um 0.510um 95.620um
     paint metal1
-    box -1.900um 96.030um -1.500um 96.430um
+    box -1.900um 95.340um -1.500um 95.740um
     paint metal1
-    box -1.800um 96.130um -1.600um 96.330um
+    box -1.800um 95.440um -1.600um 95.640um
     paint via1
-    box -1.900um 96.030um -1.500um 96.430um
+    box -1.900um 95.340um -1.500um 95.740um
     paint metal2
-    box -1.800um 96.130um -1.600um 96.330um
+    box -1.800um 95.440um -1.600um 95.640um
     paint via2
-    box -1.900um 96.030um -1.500um 96.430um
+    box -1.900um 95.340um -1.500um 95.740um
     paint metal3
-    box 0.800um 110.290um 1.090um 110.580um
+    box 0.800um 109.600um 1.090um 109.890um
     paint metal2
-    box 0.845um 110.335um 1.045um 110.535um
+    box 0.845um 109.645um 1.045um 109.845um
     paint via2
-    box 0.800um 110.290um 1.090um 110.580um
+    box 0.800um 109.600um 1.090um 109.890um
     paint metal3
-    box 0.800um 109.790um 1.090um 110.080um
+    box 0.800um 109.100um 1.090um 109.390um
     paint metal2
-    box 0.845um 109.835um 1.045um 110.035um
+    box 0.845um 109.145um 1.045um 109.345um
     paint via2
-    box 0.800um 109.790um 1.090um 110.080um
+    box 0.800um 109.100um 1.090um 109.390um
     paint metal3
-    box 0.800um 109.290um 1.090um 109.580um
+    box 0.800um 108.600um 1.090um 108.890um
     paint metal2
-    box 0.845um 109.335um 1.045um 109.535um
+    box 0.845um 108.645um 1.045um 108.845um
     paint via2
-    box 0.800um 109.290um 1.090um 109.580um
+    box 0.800um 108.600um 1.090um 108.890um
     paint metal3
-    box 0.800um 108.790um 1.090um 109.080um
+    box 0.800um 108.100um 1.090um 108.390um
     paint metal2
-    box 0.845um 108.835um 1.045um 109.035um
+    box 0.845um 108.145um 1.045um 108.345um
     paint via2
-    box 0.800um 108.790um 1.090um 109.080um
+    box 0.800um 108.100um 1.090um 108.390um
     paint metal3
-    box 0.800um 108.290um 1.090um 108.580um
+    box 0.800um 107.600um 1.090um 107.890um
     paint metal2
-    box 0.845um 108.335um 1.045um 108.535um
+    box 0.845um 107.645um 1.045um 107.845um
     paint via2
-    box 0.800um 108.290um 1.090um 108.580um
+    box 0.800um 107.600um 1.090um 107.890um
     paint metal3
-    box 0.800um 107.790um 1.090um 108.080um
+    box 0.800um 107.100um 1.090um 107.390um
     paint metal2
-    box 0.845um 107.835um 1.045um 108.035um
+    box 0.845um 107.145um 1.045um 107.345um
     paint via2
-    box 0.800um 107.790um 1.090um 108.080um
+    box 0.800um 107.100um 1.090um 107.390um
     paint metal3
-    box 0.800um 113.785um 1.090um 114.075um
+    box 0.800um 113.095um 1.090um 113.385um
     paint metal2
-    box 0.845um 113.830um 1.045um 114.030um
+    box 0.845um 113.140um 1.045um 113.340um
     paint via2
-    box 0.800um 113.785um 1.090um 114.075um
+    box 0.800um 113.095um 1.090um 113.385um
     paint metal3
-    box 0.800um 114.285um 1.090um 114.575um
+    box 0.800um 113.595um 1.090um 113.885um
     paint metal2
-    box 0.845um 114.330um 1.045um 114.530um
+    box 0.845um 113.640um 1.045um 113.840um
     paint via2
-    box 0.800um 114.285um 1.090um 114.575um
+    box 0.800um 113.595um 1.090um 113.885um
     paint metal3
-    box 0.800um 114.785um 1.090um 115.075um
+    box 0.800um 114.095um 1.090um 114.385um
     paint metal2
-    box 0.845um 114.830um 1.045um 115.030um
+    box 0.845um 114.140um 1.045um 114.340um
     paint via2
-    box 0.800um 114.785um 1.090um 115.075um
+    box 0.800um 114.095um 1.090um 114.385um
     paint metal3
-    box -1.700um 106.630um 0.510um 106.790um
+    box -1.700um 105.940um 0.510um 106.100um
     paint metal1
-    box -1.900um 106.510um -1.500um 106.910um
+    box -1.900um 105.820um -1.500um 106.220um
     paint metal1
-    box -1.800um 106.610um -1.600um 106.810um
+    box -1.800um 105.920um -1.600um 106.120um
     paint via1
-    box -1.900um 106.510um -1.500um 106.910um
+    box -1.900um 105.820um -1.500um 106.220um
     paint metal2
-    box -1.800um 106.610um -1.600um 106.810um
+    box -1.800um 105.920um -1.600um 106.120um
     paint via2
-    box -1.900um 106.510um -1.500um 106.910um
+    box -1.900um 105.820um -1.500um 106.220um
     paint metal3
-    box 0.800um 122.435um 1.090um 122.725um
+    box 0.800um 121.745um 1.090um 122.035um
     paint metal2
-    box 0.845um 122.480um 1.045um 122.680um
+    box 0.845um 121.790um 1.045um 121.990um
     paint via2
-    box 0.800um 122.435um 1.090um 122.725um
+    box 0.800um 121.745um 1.090um 122.035um
     paint metal3
-    box 0.800um 121.935um 1.090um 122.225um
+    box 0.800um 121.245um 1.090um 121.535um
     paint metal2
-    box 0.845um 121.980um 1.045um 122.180um
+    box 0.845um 121.290um 1.045um 121.490um
     paint via2
-    box 0.800um 121.935um 1.090um 122.225um
+    box 0.800um 121.245um 1.090um 121.535um
     paint metal3
-    box 0.800um 121.435um 1.090um 121.725um
+    box 0.800um 120.745um 1.090um 121.035um
     paint metal2
-    box 0.845um 121.480um 1.045um 121.680um
+    box 0.845um 120.790um 1.045um 120.990um
     paint via2
-    box 0.800um 121.435um 1.090um 121.725um
+    box 0.800um 120.745um 1.090um 121.035um
     paint metal3
-    box 0.800um 120.935um 1.090um 121.225um
+    box 0.800um 120.245um 1.090um 120.535um
     paint metal2
-    box 0.845um 120.980um 1.045um 121.180um
+    box 0.845um 120.290um 1.045um 120.490um
     paint via2
-    box 0.800um 120.935um 1.090um 121.225um
+    box 0.800um 120.245um 1.090um 120.535um
     paint metal3
-    box 0.800um 120.435um 1.090um 120.725um
+    box 0.800um 119.745um 1.090um 120.035um
     paint metal2
-    box 0.845um 120.480um 1.045um 120.680um
+    box 0.845um 119.790um 1.045um 119.990um
     paint via2
-    box 0.800um 120.435um 1.090um 120.725um
+    box 0.800um 119.745um 1.090um 120.035um
     paint metal3
-    box 0.800um 119.935um 1.090um 120.225um
+    box 0.800um 119.245um 1.090um 119.535um
     paint metal2
-    box 0.845um 119.980um 1.045um 120.180um
+    box 0.845um 119.290um 1.045um 119.490um
     paint via2
-    box 0.800um 119.935um 1.090um 120.225um
+    box 0.800um 119.245um 1.090um 119.535um
     paint metal3
-    box 0.800um 127.570um 1.090um 127.860um
+    box 0.800um 126.880um 1.090um 127.170um
     paint metal2
-    box 0.845um 127.615um 1.045um 127.815um
+    box 0.845um 126.925um 1.045um 127.125um
     paint via2
-    box 0.800um 127.570um 1.090um 127.860um
+    box 0.800um 126.880um 1.090um 127.170um
     paint metal3
-    box 0.800um 128.070um 1.090um 128.360um
+    box 0.800um 127.380um 1.090um 127.670um
     paint metal2
-    box 0.845um 128.115um 1.045um 128.315um
+    box 0.845um 127.425um 1.045um 127.625um
     paint via2
-    box 0.800um 128.070um 1.090um 128.360um
+    box 0.800um 127.380um 1.090um 127.670um
     paint metal3
-    box 0.800um 128.570um 1.090um 128.860um
+    box 0.800um 127.880um 1.090um 128.170um
     paint metal2
-    box 0.845um 128.615um 1.045um 128.815um
+    box 0.845um 127.925um 1.045um 128.125um
     paint via2
-    box 0.800um 128.570um 1.090um 128.860um
+    box 0.800um 127.880um 1.090um 128.170um
     paint metal3
-    box -1.700um 118.775um 0.510um 118.935um
+    box -1.700um 118.085um 0.510um 118.245um
     paint metal1
-    box -1.900um 118.655um -1.500um 119.055um
+    box -1.900um 117.965um -1.500um 118.365um
     paint metal1
-    box -1.800um 118.755um -1.600um 118.955um
+    box -1.800um 118.065um -1.600um 118.265um
     paint via1
-    box -1.900um 118.655um -1.500um 119.055um
+    box -1.900um 117.965um -1.500um 118.365um
     paint metal2
-    box -1.800um 118.755um -1.600um 118.955um
+    box -1.800um 118.065um -1.600um 118.265um
     paint via2
-    box -1.900um 118.655um -1.500um 119.055um
+    box -1.900um 117.965um -1.500um 118.365um
     paint metal3
-    box 0.300um 133.720um 0.590um 134.010um
+    box 0.300um 133.030um 0.590um 133.320um
     paint metal2
-    box 0.345um 133.765um 0.545um 133.965um
+    box 0.345um 133.075um 0.545um 133.275um
     paint via2
-    box 0.300um 133.720um 0.590um 134.010um
+    box 0.300um 133.030um 0.590um 133.320um
     paint metal3
-    box 0.300um 133.220um 0.590um 133.510um
+    box 0.300um 132.530um 0.590um 132.820um
     paint metal2
-    box 0.345um 133.265um 0.545um 133.465um
+    box 0.345um 132.575um 0.545um 132.775um
     paint via2
-    box 0.300um 133.220um 0.590um 133.510um
+    box 0.300um 132.530um 0.590um 132.820um
     paint metal3
-    box 0.300um 137.180um 0.590um 137.470um
+    box 0.300um 136.490um 0.590um 136.780um
     paint metal2
-    box 0.345um 137.225um 0.545um 137.425um
+    box 0.345um 136.535um 0.545um 136.735um
     paint via2
-    box 0.300um 137.180um 0.590um 137.470um
+    box 0.300um 136.490um 0.590um 136.780um
     paint metal3
-    box -1.700um 132.560um 0.510um 132.720um
+    box -1.700um 131.870um 0.510um 132.030um
     paint metal1
-    box -1.900um 132.440um -1.500um 132.840um
+    box -1.900um 131.750um -1.500um 132.150um
     paint metal1
-    box -1.800um 132.540um -1.600um 132.740um
+    box -1.800um 131.850um -1.600um 132.050um
     paint via1
-    box -1.900um 132.440um -1.500um 132.840um
+    box -1.900um 131.750um -1.500um 132.150um
     paint metal2
-    box -1.800um 132.540um -1.600um 132.740um
+    box -1.800um 131.850um -1.600um 132.050um
     paint via2
-    box -1.900um 132.440um -1.500um 132.840um
+    box -1.900um 131.750um -1.500um 132.150um
     paint metal3
-    box 0.000um 142.030um 0.290um 142.320um
+    box 0.000um 141.340um 0.290um 141.630um
     paint metal2
-    box 0.045um 142.075um 0.245um 142.275um
+    box 0.045um 141.385um 0.245um 141.585um
     paint via2
-    box 0.000um 142.030um 0.290um 142.320um
+    box 0.000um 141.340um 0.290um 141.630um
     paint metal3
-    box 0.000um 141.530um 0.290um 141.820um
+    box 0.000um 140.840um 0.290um 141.130um
     paint metal2
-    box 0.045um 141.575um 0.245um 141.775um
+    box 0.045um 140.885um 0.245um 141.085um
     paint via2
-    box 0.000um 141.530um 0.290um 141.820um
+    box 0.000um 140.840um 0.290um 141.130um
     paint metal3
-    box -1.700um 140.870um 0.210um 141.030um
+    box -1.700um 140.180um 0.210um 140.340um
     paint metal1
-    box -1.900um 140.750um -1.500um 141.150um
+    box -1.900um 140.060um -1.500um 140.460um
     paint metal1
-    box -1.800um 140.850um -1.600um 141.050um
+    box -1.800um 140.160um -1.600um 140.360um
     paint via1
-    box -1.900um 140.750um -1.500um 141.150um
+    box -1.900um 140.060um -1.500um 140.460um
     paint metal2
-    box -1.800um 140.850um -1.600um 141.050um
+    box -1.800um 140.160um -1.600um 140.360um
     paint via2
-    box -1.900um 140.750um -1.500um 141.150um
+    box -1.900um 140.060um -1.500um 140.460um
     paint metal3
-    box 0.000um 162.075um 0.290um 162.365um
+    box 0.000um 161.385um 0.290um 161.675um
     paint metal2
-    box 0.045um 162.120um 0.245um 162.320um
+    box 0.045um 161.430um 0.245um 161.630um
     paint via2
-    box 0.000um 162.075um 0.290um 162.365um
+    box 0.000um 161.385um 0.290um 161.675um
     paint metal3
-    box 0.000um 202.170um 0.290um 202.460um
+    box 0.000um 201.480um 0.290um 201.770um
     paint metal2
-    box 0.045um 202.215um 0.245um 202.415um
+    box 0.045um 201.525um 0.245um 201.725um
     paint via2
-    box 0.000um 202.170um 0.290um 202.460um
+    box 0.000um 201.480um 0.290um 201.770um
     paint metal3
-    box -1.700um 161.415um 0.210um 161.575um
+    box -1.700um 160.725um 0.210um 160.885um
     paint metal1
-    box -1.900um 161.295um -1.500um 161.695um
+    box -1.900um 160.605um -1.500um 161.005um
     paint metal1
-    box -1.800um 161.395um -1.600um 161.595um
+    box -1.800um 160.705um -1.600um 160.905um
     paint via1
-    box -1.900um 161.295um -1.500um 161.695um
+    box -1.900um 160.605um -1.500um 161.005um
     paint metal2
-    box -1.800um 161.395um -1.600um 161.595um
+    box -1.800um 160.705um -1.600um 160.905um
     paint via2
-    box -1.900um 161.295um -1.500um 161.695um
+    box -1.900um 160.605um -1.500um 161.005um
     paint metal3
-    box 1.000um 207.720um 1.290um 208.010um
+    box 1.000um 207.030um 1.290um 207.320um
     paint metal2
-    box 1.045um 207.765um 1.245um 207.965um
+    box 1.045um 207.075um 1.245um 207.275um
     paint via2
-    box 1.000um 207.720um 1.290um 208.010um
+    box 1.000um 207.030um 1.290um 207.320um
     paint metal3
-    box 1.000um 207.220um 1.290um 207.510um
+    box 1.000um 206.530um 1.290um 206.820um
     paint metal2
-    box 1.045um 207.265um 1.245um 207.465um
+    box 1.045um 206.575um 1.245um 206.775um
     paint via2
-    box 1.000um 207.220um 1.290um 207.510um
+    box 1.000um 206.530um 1.290um 206.820um
     paint metal3
-    box 1.000um 213.760um 1.290um 214.050um
+    box 1.000um 213.070um 1.290um 213.360um
     paint metal2
-    box 1.045um 213.805um 1.245um 214.005um
+    box 1.045um 213.115um 1.245um 213.315um
     paint via2
-    box 1.000um 213.760um 1.290um 214.050um
+    box 1.000um 213.070um 1.290um 213.360um
     paint metal3
-    box -1.700um 206.560um 1.210um 206.720um
+    box -1.700um 205.870um 1.210um 206.030um
     paint metal1
-    box -1.900um 206.440um -1.500um 206.840um
+    box -1.900um 205.750um -1.500um 206.150um
     paint metal1
-    box -1.800um 206.540um -1.600um 206.740um
+    box -1.800um 205.850um -1.600um 206.050um
     paint via1
-    box -1.900um 206.440um -1.500um 206.840um
+    box -1.900um 205.750um -1.500um 206.150um
     paint metal2
-    box -1.800um 206.540um -1.600um 206.740um
+    box -1.800um 205.850um -1.600um 206.050um
     paint via2
-    box -1.900um 206.440um -1.500um 206.840um
+    box -1.900um 205.750um -1.500um 206.150um
     paint metal3
-    box 2.060um 225.110um 2.350um 225.400um
+    box 2.060um 224.420um 2.350um 224.710um
     paint metal2
-    box 2.105um 225.155um 2.305um 225.355um
+    box 2.105um 224.465um 2.305um 224.665um
     paint via2
-    box 2.060um 225.110um 2.350um 225.400um
+    box 2.060um 224.420um 2.350um 224.710um
     paint metal3
-    box 2.060um 224.610um 2.350um 224.900um
+    box 2.060um 223.920um 2.350um 224.210um
     paint metal2
-    box 2.105um 224.655um 2.305um 224.855um
+    box 2.105um 223.965um 2.305um 224.165um
     paint via2
-    box 2.060um 224.610um 2.350um 224.900um
+    box 2.060um 223.920um 2.350um 224.210um
     paint metal3
-    box 2.060um 224.110um 2.350um 224.400um
+    box 2.060um 223.420um 2.350um 223.710um
     paint metal2
-    box 2.105um 224.155um 2.305um 224.355um
+    box 2.105um 223.465um 2.305um 223.665um
     paint via2
-    box 2.060um 224.110um 2.350um 224.400um
+    box 2.060um 223.420um 2.350um 223.710um
     paint metal3
-    box 2.060um 223.610um 2.350um 223.900um
+    box 2.060um 222.920um 2.350um 223.210um
     paint metal2
-    box 2.105um 223.655um 2.305um 223.855um
+    box 2.105um 222.965um 2.305um 223.165um
     paint via2
-    box 2.060um 223.610um 2.350um 223.900um
+    box 2.060um 222.920um 2.350um 223.210um
     paint metal3
-    box 2.060um 223.110um 2.350um 223.400um
+    box 2.060um 222.420um 2.350um 222.710um
     paint metal2
-    box 2.105um 223.155um 2.305um 223.355um
+    box 2.105um 222.465um 2.305um 222.665um
     paint via2
-    box 2.060um 223.110um 2.350um 223.400um
+    box 2.060um 222.420um 2.350um 222.710um
     paint metal3
-    box 2.060um 222.610um 2.350um 222.900um
+    box 2.060um 221.920um 2.350um 222.210um
     paint metal2
-    box 2.105um 222.655um 2.305um 222.855um
+    box 2.105um 221.965um 2.305um 222.165um
     paint via2
-    box 2.060um 222.610um 2.350um 222.900um
+    box 2.060um 221.920um 2.350um 222.210um
     paint metal3
-    box 2.060um 222.110um 2.350um 222.400um
+    box 2.060um 221.420um 2.350um 221.710um
     paint metal2
-    box 2.105um 222.155um 2.305um 222.355um
+    box 2.105um 221.465um 2.305um 221.665um
     paint via2
-    box 2.060um 222.110um 2.350um 222.400um
+    box 2.060um 221.420um 2.350um 221.710um
     paint metal3
-    box 2.060um 221.610um 2.350um 221.900um
+    box 2.060um 220.920um 2.350um 221.210um
     paint metal2
-    box 2.105um 221.655um 2.305um 221.855um
+    box 2.105um 220.965um 2.305um 221.165um
     paint via2
-    box 2.060um 221.610um 2.350um 221.900um
+    box 2.060um 220.920um 2.350um 221.210um
     paint metal3
-    box 2.060um 221.110um 2.350um 221.400um
+    box 2.060um 220.420um 2.350um 220.710um
     paint metal2
-    box 2.105um 221.155um 2.305um 221.355um
+    box 2.105um 220.465um 2.305um 220.665um
     paint via2
-    box 2.060um 221.110um 2.350um 221.400um
+    box 2.060um 220.420um 2.350um 220.710um
     paint metal3
-    box 2.060um 220.610um 2.350um 220.900um
+    box 2.060um 219.920um 2.350um 220.210um
     paint metal2
-    box 2.105um 220.655um 2.305um 220.855um
+    box 2.105um 219.965um 2.305um 220.165um
     paint via2
-    box 2.060um 220.610um 2.350um 220.900um
+    box 2.060um 219.920um 2.350um 220.210um
     paint metal3
-    box 2.060um 220.110um 2.350um 220.400um
+    box 2.060um 219.420um 2.350um 219.710um
     paint metal2
-    box 2.105um 220.155um 2.305um 220.355um
+    box 2.105um 219.465um 2.305um 219.665um
     paint via2
-    box 2.060um 220.110um 2.350um 220.400um
+    box 2.060um 219.420um 2.350um 219.710um
     paint metal3
-    box 2.060um 234.240um 2.350um 234.530um
+    box 2.060um 233.550um 2.350um 233.840um
     paint metal2
-    box 2.105um 234.285um 2.305um 234.485um
+    box 2.105um 233.595um 2.305um 233.795um
     paint via2
-    box 2.060um 234.240um 2.350um 234.530um
+    box 2.060um 233.550um 2.350um 233.840um
     paint metal3
-    box 2.060um 239.430um 2.350um 239.720um
+    box 2.060um 238.740um 2.350um 239.030um
     paint metal2
-    box 2.105um 239.475um 2.305um 239.675um
+    box 2.105um 238.785um 2.305um 238.985um
     paint via2
-    box 2.060um 239.430um 2.350um 239.720um
+    box 2.060um 238.740um 2.350um 239.030um
     paint metal3
-    box 2.060um 238.930um 2.350um 239.220um
+    box 2.060um 238.240um 2.350um 238.530um
     paint metal2
-    box 2.105um 238.975um 2.305um 239.175um
+    box 2.105um 238.285um 2.305um 238.485um
     paint via2
-    box 2.060um 238.930um 2.350um 239.220um
+    box 2.060um 238.240um 2.350um 238.530um
     paint metal3
-    box 2.060um 238.430um 2.350um 238.720um
+    box 2.060um 237.740um 2.350um 238.030um
     paint metal2
-    box 2.105um 238.475um 2.305um 238.675um
+    box 2.105um 237.785um 2.305um 237.985um
     paint via2
-    box 2.060um 238.430um 2.350um 238.720um
+    box 2.060um 237.740um 2.350um 238.030um
     paint metal3
-    box 2.060um 237.930um 2.350um 238.220um
+    box 2.060um 237.240um 2.350um 237.530um
     paint metal2
-    box 2.105um 237.975um 2.305um 238.175um
+    box 2.105um 237.285um 2.305um 237.485um
     paint via2
-    box 2.060um 237.930um 2.350um 238.220um
+    box 2.060um 237.240um 2.350um 237.530um
     paint metal3
-    box 2.060um 237.430um 2.350um 237.720um
+    box 2.060um 236.740um 2.350um 237.030um
     paint metal2
-    box 2.105um 237.475um 2.305um 237.675um
+    box 2.105um 236.785um 2.305um 236.985um
     paint via2
-    box 2.060um 237.430um 2.350um 237.720um
+    box 2.060um 236.740um 2.350um 237.030um
     paint metal3
-    box 2.060um 236.930um 2.350um 237.220um
+    box 2.060um 236.240um 2.350um 236.530um
     paint metal2
-    box 2.105um 236.975um 2.305um 237.175um
+    box 2.105um 236.285um 2.305um 236.485um
     paint via2
-    box 2.060um 236.930um 2.350um 237.220um
+    box 2.060um 236.240um 2.350um 236.530um
     paint metal3
-    box 2.060um 236.430um 2.350um 236.720um
+    box 2.060um 235.740um 2.350um 236.030um
     paint metal2
-    box 2.105um 236.475um 2.305um 236.675um
+    box 2.105um 235.785um 2.305um 235.985um
     paint via2
-    box 2.060um 236.430um 2.350um 236.720um
+    box 2.060um 235.740um 2.350um 236.030um
     paint metal3
-    box 2.060um 235.930um 2.350um 236.220um
+    box 2.060um 235.240um 2.350um 235.530um
     paint metal2
-    box 2.105um 235.975um 2.305um 236.175um
+    box 2.105um 235.285um 2.305um 235.485um
     paint via2
-    box 2.060um 235.930um 2.350um 236.220um
+    box 2.060um 235.240um 2.350um 235.530um
     paint metal3
-    box 2.060um 235.430um 2.350um 235.720um
+    box 2.060um 234.740um 2.350um 235.030um
     paint metal2
-    box 2.105um 235.475um 2.305um 235.675um
+    box 2.105um 234.785um 2.305um 234.985um
     paint via2
-    box 2.060um 235.430um 2.350um 235.720um
+    box 2.060um 234.740um 2.350um 235.030um
     paint metal3
-    box 2.060um 254.060um 2.350um 254.350um
+    box 2.060um 253.370um 2.350um 253.660um
     paint metal2
-    box 2.105um 254.105um 2.305um 254.305um
+    box 2.105um 253.415um 2.305um 253.615um
     paint via2
-    box 2.060um 254.060um 2.350um 254.350um
+    box 2.060um 253.370um 2.350um 253.660um
     paint metal3
-    box -1.700um 219.150um 1.260um 219.310um
+    box -1.700um 218.460um 1.260um 218.620um
     paint metal1
-    box -1.900um 219.030um -1.500um 219.430um
+    box -1.900um 218.340um -1.500um 218.740um
     paint metal1
-    box -1.800um 219.130um -1.600um 219.330um
+    box -1.800um 218.440um -1.600um 218.640um
     paint via1
-    box -1.900um 219.030um -1.500um 219.430um
+    box -1.900um 218.340um -1.500um 218.740um
     paint metal2
-    box -1.800um 219.130um -1.600um 219.330um
+    box -1.800um 218.440um -1.600um 218.640um
     paint via2
-    box -1.900um 219.030um -1.500um 219.430um
+    box -1.900um 218.340um -1.500um 218.740um
     paint metal3
-    box -10.790um 2.360um 1.650um 2.650um
+    box -11.390um 2.360um 1.650um 2.650um
     paint metal3
-    box -10.745um 2.405um -10.545um 2.605um
+    box -11.345um 2.405um -11.145um 2.605um
     paint via3
     box -3.790um 1.860um 1.650um 2.150um
     paint metal3
@@ -754,562 +754,562 @@ if {[catch {
     paint metal3
     box -3.745um 26.035um -3.545um 26.235um
     paint via3
-    box -10.790um 0.335um -1.500um 0.625um
+    box -11.390um 0.335um -1.500um 0.625um
     paint metal3
-    box -10.745um 0.380um -10.545um 0.580um
+    box -11.345um 0.380um -11.145um 0.580um
     paint via3
-    box -10.790um 32.200um 0.590um 32.490um
+    box -11.390um 32.200um 0.590um 32.490um
     paint metal3
-    box -10.745um 32.245um -10.545um 32.445um
+    box -11.345um 32.245um -11.145um 32.445um
     paint via3
     box -4.390um 31.700um 0.590um 31.990um
     paint metal3
     box -4.345um 31.745um -4.145um 31.945um
     paint via3
-    box -4.990um 34.330um 0.590um 34.620um
+    box -4.990um 33.640um 0.590um 33.930um
     paint metal3
-    box -4.945um 34.375um -4.745um 34.575um
+    box -4.945um 33.685um -4.745um 33.885um
     paint via3
-    box -10.790um 30.975um -1.500um 31.265um
+    box -11.390um 30.975um -1.500um 31.265um
     paint metal3
-    box -10.745um 31.020um -10.545um 31.220um
+    box -11.345um 31.020um -11.145um 31.220um
     paint via3
-    box -10.790um 40.980um 1.090um 41.270um
+    box -11.390um 40.290um 1.090um 40.580um
     paint metal3
-    box -10.745um 41.025um -10.545um 41.225um
+    box -11.345um 40.335um -11.145um 40.535um
     paint via3
-    box -10.790um 40.480um 1.090um 40.770um
+    box -11.390um 39.790um 1.090um 40.080um
     paint metal3
-    box -10.745um 40.525um -10.545um 40.725um
+    box -11.345um 39.835um -11.145um 40.035um
     paint via3
-    box -6.190um 39.980um 1.090um 40.270um
+    box -6.190um 39.290um 1.090um 39.580um
     paint metal3
-    box -6.145um 40.025um -5.945um 40.225um
+    box -6.145um 39.335um -5.945um 39.535um
     paint via3
-    box -5.590um 39.480um 1.090um 39.770um
+    box -5.590um 38.790um 1.090um 39.080um
     paint metal3
-    box -5.545um 39.525um -5.345um 39.725um
+    box -5.545um 38.835um -5.345um 39.035um
     paint via3
-    box -4.390um 42.050um 1.090um 42.340um
+    box -4.390um 41.360um 1.090um 41.650um
     paint metal3
-    box -4.345um 42.095um -4.145um 42.295um
+    box -4.345um 41.405um -4.145um 41.605um
     paint via3
-    box -4.390um 42.550um 1.090um 42.840um
+    box -4.390um 41.860um 1.090um 42.150um
     paint metal3
-    box -4.345um 42.595um -4.145um 42.795um
+    box -4.345um 41.905um -4.145um 42.105um
     paint via3
-    box -10.790um 38.255um -1.500um 38.545um
+    box -11.390um 37.565um -1.500um 37.855um
     paint metal3
-    box -10.745um 38.300um -10.545um 38.500um
+    box -11.345um 37.610um -11.145um 37.810um
     paint via3
-    box -13.790um 48.400um 1.290um 48.690um
+    box -14.390um 47.710um 1.290um 48.000um
     paint metal3
-    box -13.745um 48.445um -13.545um 48.645um
+    box -14.345um 47.755um -14.145um 47.955um
     paint via3
-    box -4.390um 47.900um 1.290um 48.190um
+    box -4.390um 47.210um 1.290um 47.500um
     paint metal3
-    box -4.345um 47.945um -4.145um 48.145um
+    box -4.345um 47.255um -4.145um 47.455um
     paint via3
-    box -10.790um 49.470um 1.290um 49.760um
+    box -11.390um 48.780um 1.290um 49.070um
     paint metal3
-    box -10.745um 49.515um -10.545um 49.715um
+    box -11.345um 48.825um -11.145um 49.025um
     paint via3
-    box -13.790um 47.175um -1.500um 47.465um
+    box -14.390um 46.485um -1.500um 46.775um
     paint metal3
-    box -13.745um 47.220um -13.545um 47.420um
+    box -14.345um 46.530um -14.145um 46.730um
     paint via3
-    box -10.790um 57.620um 1.650um 57.910um
+    box -11.390um 56.930um 1.650um 57.220um
     paint metal3
-    box -10.745um 57.665um -10.545um 57.865um
+    box -11.345um 56.975um -11.145um 57.175um
     paint via3
-    box -6.790um 57.120um 1.650um 57.410um
+    box -6.790um 56.430um 1.650um 56.720um
     paint metal3
-    box -6.745um 57.165um -6.545um 57.365um
+    box -6.745um 56.475um -6.545um 56.675um
     paint via3
-    box -4.390um 56.620um 1.650um 56.910um
+    box -4.390um 55.930um 1.650um 56.220um
     paint metal3
-    box -4.345um 56.665um -4.145um 56.865um
+    box -4.345um 55.975um -4.145um 56.175um
     paint via3
-    box -7.390um 56.120um 1.650um 56.410um
+    box -7.390um 55.430um 1.650um 55.720um
     paint metal3
-    box -7.345um 56.165um -7.145um 56.365um
+    box -7.345um 55.475um -7.145um 55.675um
     paint via3
-    box -6.790um 55.620um 1.650um 55.910um
+    box -6.790um 54.930um 1.650um 55.220um
     paint metal3
-    box -6.745um 55.665um -6.545um 55.865um
+    box -6.745um 54.975um -6.545um 55.175um
     paint via3
-    box -4.390um 55.120um 1.650um 55.410um
+    box -4.390um 54.430um 1.650um 54.720um
     paint metal3
-    box -4.345um 55.165um -4.145um 55.365um
+    box -4.345um 54.475um -4.145um 54.675um
     paint via3
-    box -4.390um 67.310um 1.650um 67.600um
+    box -4.390um 66.620um 1.650um 66.910um
     paint metal3
-    box -4.345um 67.355um -4.145um 67.555um
+    box -4.345um 66.665um -4.145um 66.865um
     paint via3
-    box -6.790um 70.000um 1.650um 70.290um
+    box -6.790um 69.310um 1.650um 69.600um
     paint metal3
-    box -6.745um 70.045um -6.545um 70.245um
+    box -6.745um 69.355um -6.545um 69.555um
     paint via3
-    box -7.990um 69.500um 1.650um 69.790um
+    box -7.990um 68.810um 1.650um 69.100um
     paint metal3
-    box -7.945um 69.545um -7.745um 69.745um
+    box -7.945um 68.855um -7.745um 69.055um
     paint via3
-    box -7.390um 69.000um 1.650um 69.290um
+    box -7.390um 68.310um 1.650um 68.600um
     paint metal3
-    box -7.345um 69.045um -7.145um 69.245um
+    box -7.345um 68.355um -7.145um 68.555um
     paint via3
-    box -6.790um 68.500um 1.650um 68.790um
+    box -6.790um 67.810um 1.650um 68.100um
     paint metal3
-    box -6.745um 68.545um -6.545um 68.745um
+    box -6.745um 67.855um -6.545um 68.055um
     paint via3
-    box -6.790um 82.690um 1.650um 82.980um
+    box -6.790um 82.000um 1.650um 82.290um
     paint metal3
-    box -6.745um 82.735um -6.545um 82.935um
+    box -6.745um 82.045um -6.545um 82.245um
     paint via3
-    box -10.790um 54.095um -1.500um 54.385um
+    box -11.390um 53.405um -1.500um 53.695um
     paint metal3
-    box -10.745um 54.140um -10.545um 54.340um
+    box -11.345um 53.450um -11.145um 53.650um
     paint via3
-    box -10.790um 88.900um 0.590um 89.190um
+    box -11.390um 88.210um 0.590um 88.500um
     paint metal3
-    box -10.745um 88.945um -10.545um 89.145um
+    box -11.345um 88.255um -11.145um 88.455um
     paint via3
-    box -6.790um 88.400um 0.590um 88.690um
+    box -6.790um 87.710um 0.590um 88.000um
     paint metal3
-    box -6.745um 88.445um -6.545um 88.645um
+    box -6.745um 87.755um -6.545um 87.955um
     paint via3
-    box -6.790um 92.160um 0.590um 92.450um
+    box -6.790um 91.470um 0.590um 91.760um
     paint metal3
-    box -6.745um 92.205um -6.545um 92.405um
+    box -6.745um 91.515um -6.545um 91.715um
     paint via3
-    box -10.790um 87.675um -1.500um 87.965um
+    box -11.390um 86.985um -1.500um 87.275um
     paint metal3
-    box -10.745um 87.720um -10.545um 87.920um
+    box -11.345um 87.030um -11.145um 87.230um
     paint via3
-    box -10.790um 97.310um 0.590um 97.600um
+    box -11.390um 96.620um 0.590um 96.910um
     paint metal3
-    box -10.745um 97.355um -10.545um 97.555um
+    box -11.345um 96.665um -11.145um 96.865um
     paint via3
-    box -3.790um 96.810um 0.590um 97.100um
+    box -3.790um 96.120um 0.590um 96.410um
     paint metal3
-    box -3.745um 96.855um -3.545um 97.055um
+    box -3.745um 96.165um -3.545um 96.365um
     paint via3
-    box -3.790um 102.640um 0.590um 102.930um
+    box -3.790um 101.950um 0.590um 102.240um
     paint metal3
-    box -3.745um 102.685um -3.545um 102.885um
+    box -3.745um 101.995um -3.545um 102.195um
     paint via3
-    box -10.790um 96.085um -1.500um 96.375um
+    box -11.390um 95.395um -1.500um 95.685um
     paint metal3
-    box -10.745um 96.130um -10.545um 96.330um
+    box -11.345um 95.440um -11.145um 95.640um
     paint via3
-    box -10.790um 110.290um 1.090um 110.580um
+    box -11.390um 109.600um 1.090um 109.890um
     paint metal3
-    box -10.745um 110.335um -10.545um 110.535um
+    box -11.345um 109.645um -11.145um 109.845um
     paint via3
-    box -9.190um 109.790um 1.090um 110.080um
+    box -9.190um 109.100um 1.090um 109.390um
     paint metal3
-    box -9.145um 109.835um -8.945um 110.035um
+    box -9.145um 109.145um -8.945um 109.345um
     paint via3
-    box -10.790um 109.290um 1.090um 109.580um
+    box -11.390um 108.600um 1.090um 108.890um
     paint metal3
-    box -10.745um 109.335um -10.545um 109.535um
+    box -11.345um 108.645um -11.145um 108.845um
     paint via3
-    box -8.590um 108.790um 1.090um 109.080um
+    box -8.590um 108.100um 1.090um 108.390um
     paint metal3
-    box -8.545um 108.835um -8.345um 109.035um
+    box -8.545um 108.145um -8.345um 108.345um
     paint via3
-    box -7.990um 108.290um 1.090um 108.580um
+    box -7.990um 107.600um 1.090um 107.890um
     paint metal3
-    box -7.945um 108.335um -7.745um 108.535um
+    box -7.945um 107.645um -7.745um 107.845um
     paint via3
-    box -7.390um 107.790um 1.090um 108.080um
+    box -7.390um 107.100um 1.090um 107.390um
     paint metal3
-    box -7.345um 107.835um -7.145um 108.035um
+    box -7.345um 107.145um -7.145um 107.345um
     paint via3
-    box -4.990um 113.785um 1.090um 114.075um
+    box -9.790um 113.095um 1.090um 113.385um
     paint metal3
-    box -4.945um 113.830um -4.745um 114.030um
+    box -9.745um 113.140um -9.545um 113.340um
     paint via3
-    box -4.990um 114.285um 1.090um 114.575um
+    box -9.790um 113.595um 1.090um 113.885um
     paint metal3
-    box -4.945um 114.330um -4.745um 114.530um
+    box -9.745um 113.640um -9.545um 113.840um
     paint via3
-    box -4.990um 114.785um 1.090um 115.075um
+    box -9.790um 114.095um 1.090um 114.385um
     paint metal3
-    box -4.945um 114.830um -4.745um 115.030um
+    box -9.745um 114.140um -9.545um 114.340um
     paint via3
-    box -10.790um 106.565um -1.500um 106.855um
+    box -11.390um 105.875um -1.500um 106.165um
     paint metal3
-    box -10.745um 106.610um -10.545um 106.810um
+    box -11.345um 105.920um -11.145um 106.120um
     paint via3
-    box -8.590um 122.435um 1.090um 122.725um
+    box -8.590um 121.745um 1.090um 122.035um
     paint metal3
-    box -8.545um 122.480um -8.345um 122.680um
+    box -8.545um 121.790um -8.345um 121.990um
     paint via3
-    box -7.990um 121.935um 1.090um 122.225um
+    box -7.990um 121.245um 1.090um 121.535um
     paint metal3
-    box -7.945um 121.980um -7.745um 122.180um
+    box -7.945um 121.290um -7.745um 121.490um
     paint via3
-    box -7.390um 121.435um 1.090um 121.725um
+    box -7.390um 120.745um 1.090um 121.035um
     paint metal3
-    box -7.345um 121.480um -7.145um 121.680um
+    box -7.345um 120.790um -7.145um 120.990um
     paint via3
-    box -4.990um 120.935um 1.090um 121.225um
+    box -9.790um 120.245um 1.090um 120.535um
     paint metal3
-    box -4.945um 120.980um -4.745um 121.180um
+    box -9.745um 120.290um -9.545um 120.490um
     paint via3
-    box -6.190um 120.435um 1.090um 120.725um
+    box -6.190um 119.745um 1.090um 120.035um
     paint metal3
-    box -6.145um 120.480um -5.945um 120.680um
+    box -6.145um 119.790um -5.945um 119.990um
     paint via3
-    box -5.590um 119.935um 1.090um 120.225um
+    box -5.590um 119.245um 1.090um 119.535um
     paint metal3
-    box -5.545um 119.980um -5.345um 120.180um
+    box -5.545um 119.290um -5.345um 119.490um
     paint via3
-    box -7.390um 127.570um 1.090um 127.860um
+    box -4.990um 126.880um 1.090um 127.170um
     paint metal3
-    box -7.345um 127.615um -7.145um 127.815um
+    box -4.945um 126.925um -4.745um 127.125um
     paint via3
-    box -7.390um 128.070um 1.090um 128.360um
+    box -4.990um 127.380um 1.090um 127.670um
     paint metal3
-    box -7.345um 128.115um -7.145um 128.315um
+    box -4.945um 127.425um -4.745um 127.625um
     paint via3
-    box -7.390um 128.570um 1.090um 128.860um
+    box -4.990um 127.880um 1.090um 128.170um
     paint metal3
-    box -7.345um 128.615um -7.145um 128.815um
+    box -4.945um 127.925um -4.745um 128.125um
     paint via3
-    box -10.790um 118.710um -1.500um 119.000um
+    box -11.390um 118.020um -1.500um 118.310um
     paint metal3
-    box -10.745um 118.755um -10.545um 118.955um
+    box -11.345um 118.065um -11.145um 118.265um
     paint via3
-    box -10.790um 133.720um 0.590um 134.010um
+    box -11.390um 133.030um 0.590um 133.320um
     paint metal3
-    box -10.745um 133.765um -10.545um 133.965um
+    box -11.345um 133.075um -11.145um 133.275um
     paint via3
-    box -7.390um 133.220um 0.590um 133.510um
+    box -4.990um 132.530um 0.590um 132.820um
     paint metal3
-    box -7.345um 133.265um -7.145um 133.465um
+    box -4.945um 132.575um -4.745um 132.775um
     paint via3
-    box -7.390um 137.180um 0.590um 137.470um
+    box -4.990um 136.490um 0.590um 136.780um
     paint metal3
-    box -7.345um 137.225um -7.145um 137.425um
+    box -4.945um 136.535um -4.745um 136.735um
     paint via3
-    box -10.790um 132.495um -1.500um 132.785um
+    box -11.390um 131.805um -1.500um 132.095um
     paint metal3
-    box -10.745um 132.540um -10.545um 132.740um
+    box -11.345um 131.850um -11.145um 132.050um
     paint via3
-    box -9.190um 142.030um 0.290um 142.320um
+    box -9.190um 141.340um 0.290um 141.630um
     paint metal3
-    box -9.145um 142.075um -8.945um 142.275um
+    box -9.145um 141.385um -8.945um 141.585um
     paint via3
-    box -7.990um 141.530um 0.290um 141.820um
+    box -7.390um 140.840um 0.290um 141.130um
     paint metal3
-    box -7.945um 141.575um -7.745um 141.775um
+    box -7.345um 140.885um -7.145um 141.085um
     paint via3
-    box -10.790um 140.805um -1.500um 141.095um
+    box -11.390um 140.115um -1.500um 140.405um
     paint metal3
-    box -10.745um 140.850um -10.545um 141.050um
+    box -11.345um 140.160um -11.145um 140.360um
     paint via3
-    box -7.990um 162.075um 0.290um 162.365um
+    box -7.390um 161.385um 0.290um 161.675um
     paint metal3
-    box -7.945um 162.120um -7.745um 162.320um
+    box -7.345um 161.430um -7.145um 161.630um
     paint via3
-    box -7.990um 202.170um 0.290um 202.460um
+    box -7.390um 201.480um 0.290um 201.770um
     paint metal3
-    box -7.945um 202.215um -7.745um 202.415um
+    box -7.345um 201.525um -7.145um 201.725um
     paint via3
-    box -10.790um 161.350um -1.500um 161.640um
+    box -11.390um 160.660um -1.500um 160.950um
     paint metal3
-    box -10.745um 161.395um -10.545um 161.595um
+    box -11.345um 160.705um -11.145um 160.905um
     paint via3
-    box -13.790um 207.720um 1.290um 208.010um
+    box -14.390um 207.030um 1.290um 207.320um
     paint metal3
-    box -13.745um 207.765um -13.545um 207.965um
+    box -14.345um 207.075um -14.145um 207.275um
     paint via3
-    box -5.590um 207.220um 1.290um 207.510um
+    box -5.590um 206.530um 1.290um 206.820um
     paint metal3
-    box -5.545um 207.265um -5.345um 207.465um
+    box -5.545um 206.575um -5.345um 206.775um
     paint via3
-    box -5.590um 213.760um 1.290um 214.050um
+    box -5.590um 213.070um 1.290um 213.360um
     paint metal3
-    box -5.545um 213.805um -5.345um 214.005um
+    box -5.545um 213.115um -5.345um 213.315um
     paint via3
-    box -13.790um 206.495um -1.500um 206.785um
+    box -14.390um 205.805um -1.500um 206.095um
     paint metal3
-    box -13.745um 206.540um -13.545um 206.740um
+    box -14.345um 205.850um -14.145um 206.050um
     paint via3
-    box -13.790um 225.110um 2.350um 225.400um
+    box -14.390um 224.420um 2.350um 224.710um
     paint metal3
-    box -13.745um 225.155um -13.545um 225.355um
+    box -14.345um 224.465um -14.145um 224.665um
     paint via3
-    box -7.990um 224.610um 2.350um 224.900um
+    box -7.390um 223.920um 2.350um 224.210um
     paint metal3
-    box -7.945um 224.655um -7.745um 224.855um
+    box -7.345um 223.965um -7.145um 224.165um
     paint via3
-    box -9.190um 224.110um 2.350um 224.400um
+    box -8.590um 223.420um 2.350um 223.710um
     paint metal3
-    box -9.145um 224.155um -8.945um 224.355um
+    box -8.545um 223.465um -8.345um 223.665um
     paint via3
-    box -8.590um 223.610um 2.350um 223.900um
+    box -7.990um 222.920um 2.350um 223.210um
     paint metal3
-    box -8.545um 223.655um -8.345um 223.855um
+    box -7.945um 222.965um -7.745um 223.165um
     paint via3
-    box -7.990um 223.110um 2.350um 223.400um
+    box -7.390um 222.420um 2.350um 222.710um
     paint metal3
-    box -7.945um 223.155um -7.745um 223.355um
+    box -7.345um 222.465um -7.145um 222.665um
     paint via3
-    box -9.190um 222.610um 2.350um 222.900um
+    box -8.590um 221.920um 2.350um 222.210um
     paint metal3
-    box -9.145um 222.655um -8.945um 222.855um
+    box -8.545um 221.965um -8.345um 222.165um
     paint via3
-    box -8.590um 222.110um 2.350um 222.400um
+    box -7.990um 221.420um 2.350um 221.710um
     paint metal3
-    box -8.545um 222.155um -8.345um 222.355um
+    box -7.945um 221.465um -7.745um 221.665um
     paint via3
-    box -7.990um 221.610um 2.350um 221.900um
+    box -7.390um 220.920um 2.350um 221.210um
     paint metal3
-    box -7.945um 221.655um -7.745um 221.855um
+    box -7.345um 220.965um -7.145um 221.165um
     paint via3
-    box -9.190um 221.110um 2.350um 221.400um
+    box -8.590um 220.420um 2.350um 220.710um
     paint metal3
-    box -9.145um 221.155um -8.945um 221.355um
+    box -8.545um 220.465um -8.345um 220.665um
     paint via3
-    box -8.590um 220.610um 2.350um 220.900um
+    box -7.990um 219.920um 2.350um 220.210um
     paint metal3
-    box -8.545um 220.655um -8.345um 220.855um
+    box -7.945um 219.965um -7.745um 220.165um
     paint via3
-    box -7.990um 220.110um 2.350um 220.400um
+    box -7.390um 219.420um 2.350um 219.710um
     paint metal3
-    box -7.945um 220.155um -7.745um 220.355um
+    box -7.345um 219.465um -7.145um 219.665um
     paint via3
-    box -6.190um 234.240um 2.350um 234.530um
+    box -6.190um 233.550um 2.350um 233.840um
     paint metal3
-    box -6.145um 234.285um -5.945um 234.485um
+    box -6.145um 233.595um -5.945um 233.795um
     paint via3
-    box -4.990um 239.430um 2.350um 239.720um
+    box -9.790um 238.740um 2.350um 239.030um
     paint metal3
-    box -4.945um 239.475um -4.745um 239.675um
+    box -9.745um 238.785um -9.545um 238.985um
     paint via3
-    box -7.390um 238.930um 2.350um 239.220um
+    box -4.990um 238.240um 2.350um 238.530um
     paint metal3
-    box -7.345um 238.975um -7.145um 239.175um
+    box -4.945um 238.285um -4.745um 238.485um
     paint via3
-    box -4.390um 238.430um 2.350um 238.720um
+    box -4.390um 237.740um 2.350um 238.030um
     paint metal3
-    box -4.345um 238.475um -4.145um 238.675um
+    box -4.345um 237.785um -4.145um 237.985um
     paint via3
-    box -6.790um 237.930um 2.350um 238.220um
+    box -6.790um 237.240um 2.350um 237.530um
     paint metal3
-    box -6.745um 237.975um -6.545um 238.175um
+    box -6.745um 237.285um -6.545um 237.485um
     paint via3
-    box -3.190um 237.430um 2.350um 237.720um
+    box -3.190um 236.740um 2.350um 237.030um
     paint metal3
-    box -3.145um 237.475um -2.945um 237.675um
+    box -3.145um 236.785um -2.945um 236.985um
     paint via3
-    box -3.790um 236.930um 2.350um 237.220um
+    box -3.790um 236.240um 2.350um 236.530um
     paint metal3
-    box -3.745um 236.975um -3.545um 237.175um
+    box -3.745um 236.285um -3.545um 236.485um
     paint via3
-    box -7.990um 236.430um 2.350um 236.720um
+    box -7.390um 235.740um 2.350um 236.030um
     paint metal3
-    box -7.945um 236.475um -7.745um 236.675um
+    box -7.345um 235.785um -7.145um 235.985um
     paint via3
-    box -6.190um 235.930um 2.350um 236.220um
+    box -6.190um 235.240um 2.350um 235.530um
     paint metal3
-    box -6.145um 235.975um -5.945um 236.175um
+    box -6.145um 235.285um -5.945um 235.485um
     paint via3
-    box -3.790um 235.430um 2.350um 235.720um
+    box -3.790um 234.740um 2.350um 235.030um
     paint metal3
-    box -3.745um 235.475um -3.545um 235.675um
+    box -3.745um 234.785um -3.545um 234.985um
     paint via3
-    box -5.590um 254.060um 2.350um 254.350um
+    box -5.590um 253.370um 2.350um 253.660um
     paint metal3
-    box -5.545um 254.105um -5.345um 254.305um
+    box -5.545um 253.415um -5.345um 253.615um
     paint via3
-    box -13.790um 219.085um -1.500um 219.375um
+    box -14.390um 218.395um -1.500um 218.685um
     paint metal3
-    box -13.745um 219.130um -13.545um 219.330um
+    box -14.345um 218.440um -14.145um 218.640um
     paint via3
-    box -12.500um 0.080um -10.500um 161.895um
+    box -13.100um 0.080um -11.100um 161.205um
     paint metal4
     box -3.790um 1.605um -3.500um 2.405um
     paint metal4
     box -3.190um 1.105um -2.900um 1.905um
     paint metal4
-    box -3.190um 12.575um -2.900um 237.975um
+    box -3.190um 12.575um -2.900um 237.285um
     paint metal4
     box -3.790um 13.765um -3.500um 14.565um
     paint metal4
-    box -3.790um 25.735um -3.500um 235.975um
+    box -3.790um 25.735um -3.500um 235.285um
     paint metal4
-    box -4.390um 31.445um -4.100um 48.445um
+    box -4.390um 31.445um -4.100um 47.755um
     paint metal4
-    box -4.990um 34.075um -4.700um 239.975um
+    box -4.990um 33.385um -4.700um 238.785um
     paint metal4
-    box -6.190um 39.725um -5.900um 234.785um
+    box -6.190um 39.035um -5.900um 234.095um
     paint metal4
-    box -5.590um 39.225um -5.300um 254.605um
+    box -5.590um 38.535um -5.300um 253.915um
     paint metal4
-    box -15.500um 46.920um -13.500um 225.655um
+    box -16.100um 46.230um -14.100um 224.965um
     paint metal4
-    box -6.790um 56.865um -6.500um 57.665um
+    box -6.790um 56.175um -6.500um 56.975um
     paint metal4
-    box -4.390um 56.365um -4.100um 57.165um
+    box -4.390um 55.675um -4.100um 56.475um
     paint metal4
-    box -7.390um 55.865um -7.100um 56.665um
+    box -7.390um 55.175um -7.100um 55.975um
     paint metal4
-    box -6.790um 55.365um -6.500um 56.165um
+    box -6.790um 54.675um -6.500um 55.475um
     paint metal4
-    box -4.390um 54.865um -4.100um 55.665um
+    box -4.390um 54.175um -4.100um 54.975um
     paint metal4
-    box -4.390um 67.055um -4.100um 238.975um
+    box -4.390um 66.365um -4.100um 238.285um
     paint metal4
-    box -6.790um 69.745um -6.500um 70.545um
+    box -6.790um 69.055um -6.500um 69.855um
     paint metal4
-    box -7.990um 69.245um -7.700um 70.045um
+    box -7.990um 68.555um -7.700um 69.355um
     paint metal4
-    box -7.390um 68.745um -7.100um 69.545um
+    box -7.390um 68.055um -7.100um 68.855um
     paint metal4
-    box -6.790um 68.245um -6.500um 69.045um
+    box -6.790um 67.555um -6.500um 68.355um
     paint metal4
-    box -6.790um 82.435um -6.500um 238.475um
+    box -6.790um 81.745um -6.500um 237.785um
     paint metal4
-    box -9.190um 109.535um -8.900um 142.575um
+    box -9.190um 108.845um -8.900um 141.885um
     paint metal4
-    box -8.590um 108.535um -8.300um 122.980um
+    box -8.590um 107.845um -8.300um 122.290um
     paint metal4
-    box -7.990um 108.035um -7.700um 122.480um
+    box -7.990um 107.345um -7.700um 121.790um
     paint metal4
-    box -7.390um 107.535um -7.100um 121.980um
+    box -7.390um 106.845um -7.100um 121.290um
     paint metal4
-    box -7.390um 127.315um -7.100um 239.475um
+    box -9.790um 112.840um -9.500um 239.285um
     paint metal4
-    box -7.990um 141.275um -7.700um 162.620um
+    box -7.390um 140.585um -7.100um 161.930um
     paint metal4
-    box -7.990um 201.915um -7.700um 202.715um
+    box -7.390um 201.225um -7.100um 202.025um
     paint metal4
-    box -7.990um 224.355um -7.700um 225.155um
+    box -7.390um 223.665um -7.100um 224.465um
     paint metal4
-    box -9.190um 223.855um -8.900um 224.655um
+    box -8.590um 223.165um -8.300um 223.965um
     paint metal4
-    box -8.590um 223.355um -8.300um 224.155um
+    box -7.990um 222.665um -7.700um 223.465um
     paint metal4
-    box -7.990um 222.855um -7.700um 223.655um
+    box -7.390um 222.165um -7.100um 222.965um
     paint metal4
-    box -9.190um 222.355um -8.900um 223.155um
+    box -8.590um 221.665um -8.300um 222.465um
     paint metal4
-    box -8.590um 221.855um -8.300um 222.655um
+    box -7.990um 221.165um -7.700um 221.965um
     paint metal4
-    box -7.990um 221.355um -7.700um 222.155um
+    box -7.390um 220.665um -7.100um 221.465um
     paint metal4
-    box -9.190um 220.855um -8.900um 221.655um
+    box -8.590um 220.165um -8.300um 220.965um
     paint metal4
-    box -8.590um 220.355um -8.300um 221.155um
+    box -7.990um 219.665um -7.700um 220.465um
     paint metal4
-    box -7.990um 219.855um -7.700um 220.655um
+    box -7.390um 219.165um -7.100um 219.965um
     paint metal4
-    box -3.790um 236.675um -3.500um 237.475um
+    box -3.790um 235.985um -3.500um 236.785um
     paint metal4
-    box -7.990um 236.175um -7.700um 236.975um
+    box -7.390um 235.485um -7.100um 236.285um
     paint metal4
-    box -6.190um 235.675um -5.900um 236.475um
+    box -6.190um 234.985um -5.900um 235.785um
     paint metal4
 
     # labels
     box -3.790um 14.275um -3.500um 14.565um
     label b1 c metal4
     port b1 make 5
-    box -3.190um 237.685um -2.900um 237.975um
+    box -3.190um 236.995um -2.900um 237.285um
     label b1_in c metal4
     port b1_in make 4
     box -3.790um 2.115um -3.500um 2.405um
     label b1_mid0 c metal4
     box -3.190um 1.615um -2.900um 1.905um
     label b1_mid1 c metal4
-    box -6.790um 70.255um -6.500um 70.545um
+    box -6.790um 69.565um -6.500um 69.855um
     label b2 c metal4
     port b2 make 6
-    box -7.990um 69.755um -7.700um 70.045um
+    box -7.990um 69.065um -7.700um 69.355um
     label b3 c metal4
     port b3 make 7
-    box -7.390um 69.255um -7.100um 69.545um
+    box -7.390um 68.565um -7.100um 68.855um
     label b4 c metal4
     port b4 make 8
-    box -3.790um 237.185um -3.500um 237.475um
+    box -3.790um 236.495um -3.500um 236.785um
     label b5 c metal4
     port b5 make 9
-    box -7.990um 236.685um -7.700um 236.975um
+    box -7.390um 235.995um -7.100um 236.285um
     label b6 c metal4
     port b6 make 10
-    box -6.790um 68.755um -6.500um 69.045um
+    box -6.790um 68.065um -6.500um 68.355um
     label b7 c metal4
     port b7 make 11
-    box -6.190um 236.185um -5.900um 236.475um
+    box -6.190um 235.495um -5.900um 235.785um
     label b8 c metal4
     port b8 make 12
-    box -8.590um 122.690um -8.300um 122.980um
+    box -8.590um 122.000um -8.300um 122.290um
     label n1 c metal4
-    box -7.990um 122.190um -7.700um 122.480um
+    box -7.990um 121.500um -7.700um 121.790um
     label n2 c metal4
-    box -7.390um 121.690um -7.100um 121.980um
+    box -7.390um 121.000um -7.100um 121.290um
     label nb c metal4
-    box -7.990um 224.865um -7.700um 225.155um
+    box -7.390um 224.175um -7.100um 224.465um
     label pmos_mid0 c metal4
-    box -9.190um 224.365um -8.900um 224.655um
+    box -8.590um 223.675um -8.300um 223.965um
     label pmos_mid1 c metal4
-    box -8.590um 223.865um -8.300um 224.155um
+    box -7.990um 223.175um -7.700um 223.465um
     label pmos_mid2 c metal4
-    box -7.990um 223.365um -7.700um 223.655um
+    box -7.390um 222.675um -7.100um 222.965um
     label pmos_mid3 c metal4
-    box -9.190um 222.865um -8.900um 223.155um
+    box -8.590um 222.175um -8.300um 222.465um
     label pmos_mid4 c metal4
-    box -8.590um 222.365um -8.300um 222.655um
+    box -7.990um 221.675um -7.700um 221.965um
     label pmos_mid5 c metal4
-    box -7.990um 221.865um -7.700um 222.155um
+    box -7.390um 221.175um -7.100um 221.465um
     label pmos_mid6 c metal4
-    box -9.190um 221.365um -8.900um 221.655um
+    box -8.590um 220.675um -8.300um 220.965um
     label pmos_mid7 c metal4
-    box -8.590um 220.865um -8.300um 221.155um
+    box -7.990um 220.175um -7.700um 220.465um
     label pmos_mid8 c metal4
-    box -7.990um 220.365um -7.700um 220.655um
+    box -7.390um 219.675um -7.100um 219.965um
     label pmos_mid9 c metal4
-    box -7.990um 162.330um -7.700um 162.620um
+    box -7.390um 161.640um -7.100um 161.930um
     label rmid c metal4
-    box -9.190um 142.285um -8.900um 142.575um
+    box -9.190um 141.595um -8.900um 141.885um
     label rtop c metal4
-    box -4.390um 48.155um -4.100um 48.445um
+    box -4.390um 47.465um -4.100um 47.755um
     label sense c metal4
-    box -4.390um 238.685um -4.100um 238.975um
+    box -4.390um 237.995um -4.100um 238.285um
     label sink_in c metal4
-    box -6.790um 57.375um -6.500um 57.665um
+    box -6.790um 56.685um -6.500um 56.975um
     label sink_mid0 c metal4
-    box -4.390um 56.875um -4.100um 57.165um
+    box -4.390um 56.185um -4.100um 56.475um
     label sink_mid1 c metal4
-    box -7.390um 56.375um -7.100um 56.665um
+    box -7.390um 55.685um -7.100um 55.975um
     label sink_mid2 c metal4
-    box -6.790um 55.875um -6.500um 56.165um
+    box -6.790um 55.185um -6.500um 55.475um
     label sink_mid3 c metal4
-    box -4.390um 55.375um -4.100um 55.665um
+    box -4.390um 54.685um -4.100um 54.975um
     label sink_mid4 c metal4
-    box -3.790um 235.685um -3.500um 235.975um
+    box -3.790um 234.995um -3.500um 235.285um
     label vcb c metal4
-    box -7.390um 239.185um -7.100um 239.475um
+    box -4.990um 238.495um -4.700um 238.785um
     label vcn c metal4
-    box -5.590um 254.315um -5.300um 254.605um
+    box -5.590um 253.625um -5.300um 253.915um
     label vcp c metal4
-    box -6.790um 238.185um -6.500um 238.475um
+    box -6.790um 237.495um -6.500um 237.785um
     label vcs c metal4
-    box -15.500um 225.365um -13.500um 225.655um
+    box -16.100um 224.675um -14.100um 224.965um
     label vdd c metal4
     port vdd make 1
-    box -4.990um 239.685um -4.700um 239.975um
+    box -9.790um 238.995um -9.500um 239.285um
     label vgn c metal4
-    box -6.190um 234.495um -5.900um 234.785um
+    box -6.190um 233.805um -5.900um 234.095um
     label vgp c metal4
-    box -12.500um 161.605um -10.500um 161.895um
+    box -13.100um 160.915um -11.100um 161.205um
     label vss c metal4
     port vss make 2
-    box -7.990um 202.425um -7.700um 202.715um
+    box -7.390um 201.735um -7.100um 202.025um
     label vss_ref c metal4
     port vss_ref make 3
     select clear

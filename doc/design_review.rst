@@ -144,14 +144,24 @@ drawn out of ``vgp`` gave 7.6 uA.
 The start-up draws current out of ``vgp`` (or injects it into ``vgn``)
 while ``vgn`` is low, and then turns off.
 
-The sizing sizes MST1, which draws current out of vgp while the sense node
-is high, and gives its current, the charge it moves and its working leak at
-every corner (doc/reports/sizing.rst, Section 10). On the block's schematic
-the startup bench starts the core on a 10 us ramp (t90 5.86 to 7.80 us) and
-from the held zero state at 3.0, 3.3 and 3.6 V (forced_min_ua 7.92 uA at
-worst, ss) at the five corners in ``signoff run signoff/rebar_bias.toml``,
-and the start-up's current in the working state stays under 1e-4 % of iref
-(tests/test_startup.py).
+The start-up decides on the core's current, not on ``vgn``: its sense
+device MSN mirrors MBN, the diode on ``vcn`` that a pmos copy feeds, at a
+quarter of its squares, against the long pmos load MSL. While that copy
+carries less than about four times MSL's current, the sense node stays high and
+MST1 draws current out of ``vgp`` and MST2 out of ``vcp``. ``vgn`` alone
+is no sign of current, because it holds its charge while ``vcn`` is low
+and the core's cascodes are off. The sizing gives the pull current, the
+charge it moves and its working leak at every corner
+(doc/reports/sizing.rst, Section 10). The startup bench starts the block
+on two 10 us ramps, with the outputs held from t = 0 and with them rising
+with the supply, and from the zero state held with ``vgn`` at vss, at the
+supply and at 1.2 V, at 3.0, 3.3 and 3.6 V (Section 2.1 and 2.2 give the
+figures). The start-up's current in the working state stays under 1 % of
+iref at every corner (tests/test_startup.py).
+
+A start-up that sensed ``vgn`` kept the zero state with ``vgn`` high at
+every corner after extraction, and with the outputs rising its ramp took
+15.4 us at ss; MSN now mirrors MBN.
 
 1.4 R4, forced nodes
 ====================
@@ -368,14 +378,14 @@ start-up estimate covers the charge of both gate nodes at every corner and
 at the two 3.0 V crossings (22.5 times at worst in 5 us,
 doc/reports/sizing.rst, Section 10). The pull devices are 1 um long,
 because at 4 um the block's extracted wiring (about 1 pF on vgp) held t90
-to 21.4 us at ss. The startup bench starts the block on the ramp at every
-corner after extraction, t90 4.78 to 11.69 us in ``signoff run
-signoff/rebar_bias.toml``, and on the schematic at every crossing, 6.85 us
-at worst (ss, bcs, 125 C, 3.0 V, ``make crossings``), and from the held
-zero state. At hot, the weakest corner by hand, the release from the zero
-state takes 0.080 us against 0.191 us of C dV / I (tests/test_startup.py),
-which misses the factor of 2 and is listed
-(``rebar:test:startup:release_hand``).
+to 21.4 us at ss. The startup bench starts the block on both 10 us ramps,
+with the outputs held from t = 0 and with them rising with the supply, at
+every corner after extraction, t90 4.37 to 5.29 us in ``signoff run
+signoff/rebar_bias.toml``, and on the schematic at every crossing, 6.64 us
+at worst (ss, bcs, 125 C, 3.0 V, ``make crossings``), and from the held zero state. At hot, the weakest
+corner by hand, the release from the zero state takes 0.080 us against
+0.191 us of C dV / I (tests/test_startup.py), which misses the factor of 2
+and is listed (``rebar:test:startup:release_hand``).
 
 2.2 S2, forced zero state
 =========================
@@ -391,11 +401,15 @@ resistance swept from 1 Ohm to 1 TOhm, or by a short transient from
 zero.
 
 The startup bench releases the ``.ic`` state in a transient at 3.0, 3.3 and
-3.6 V. With the start-up opened in a copy of the block's netlist,
-forced_min_ua reads under 1 uA at tt, ss and cold, and with it in place
-7.92 uA at worst (tests/test_startup.py, ``signoff run
-signoff/rebar_bias.toml``). The start-up fault after layout is not built
-yet and comes with the block layout.
+3.6 V, each time with ``vgn`` at vss, at the supply and at 1.2 V and the
+other eleven nodes at their zero-state values. With the start-up opened in
+a copy of the block's netlist, forced_min_ua reads under 1 uA at tt, ss
+and cold, and with MSN's gate on ``vgn`` in another copy the releases with
+``vgn`` high read under 1 uA at tt (tests/test_startup.py). With the
+start-up in place every release ends at the started current, 7.92 uA at
+worst (ss) after extraction (``signoff run signoff/rebar_bias.toml``). The
+start-up fault on the layout is not built yet
+(``rebar:block:faults:startup_open``).
 
 2.3 S3, rppd bulk
 =================
@@ -506,8 +520,9 @@ corner and supply. The figure fails if the transient never reaches 90 % of
 it.
 
 The startup bench runs the op of the started core at the corner and supply
-first and measures t90 against 90 % of its iref. With the start-up opened
-the measure fails and the run is void at tt, ss and cold
+first and measures t90 of each ramp against 90 % of its iref. A ramp that
+keeps no t90 counts as 1e30 us in t90_us. With the start-up opened both
+measures fail, t90_us reads 1e30 and the run is void at tt, ss and cold
 (tests/test_startup.py).
 
 3.3 Case 3, drift near weak inversion
@@ -640,15 +655,14 @@ to 1 Ohm, and a second op gives the fall of iref in percent of iref as
 top-level card on a node that the block lacks makes a node of its own, so
 the run is voided where the shorted sense node stays above 0.1 mV.
 
-The figures of ``signoff sim signoff/rebar_bias.toml startup --schematic``
-with the pull devices at their former 4 um are listed below. With the
-pull devices at 1 um and the layout named, ``signoff run
-signoff/rebar_bias.toml`` runs the bench on the extracted netlist with no
-ngspice error, t90 4.78 to 11.69 us, forced_min_ua 7.92 uA at worst (ss)
-and ``startup_off_change_pct`` at most 7.3e-5 %. The start-up fault on the
-layout is planted with the block's other faults (issue 21). In the working block the start-up's current lies far
-below ngspice's tolerance, so ``startup_off_change_pct`` is an upper bound
-on it (4e-5 % of iref at worst) and not a measure of it.
+With the pull devices at 1 um, MSN mirroring MBN and the layout named,
+``signoff run signoff/rebar_bias.toml`` runs the bench on the extracted
+netlist with no ngspice error, with the figures below (t90 the later of
+the two ramps, forced_min_ua the least of the nine releases). The
+start-up fault on the layout is planted with the block's other faults
+(issue 21). In the working block the start-up's current lies far below
+ngspice's tolerance, so ``startup_off_change_pct`` is an upper bound on it
+and not a measure of it.
 
 .. list-table::
    :header-rows: 1
@@ -659,25 +673,25 @@ on it (4e-5 % of iref at worst) and not a measure of it.
      - forced_min_ua (uA)
      - startup_off_change_pct (%)
    * - tt
-     - 6.46
+     - 4.64
      - 9.22
-     - 7.5e-8
+     - 3.1e-7
    * - ss
-     - 6.65
+     - 4.68
      - 7.92
-     - -3.5e-9
+     - 9.0e-8
    * - ff
-     - 6.29
-     - 10.95
-     - 1.8e-7
+     - 4.64
+     - 10.96
+     - 1.0e-6
    * - cold
-     - 5.86
+     - 4.37
      - 9.33
-     - 4.8e-8
+     - -1.2e-7
    * - hot
-     - 7.80
+     - 5.29
      - 9.53
-     - 3.7e-5
+     - 1.9e-4
 
 tests/test_startup.py holds the figure under 1 % of iref at every corner.
 In a copy whose sense device is tied as a diode

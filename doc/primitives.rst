@@ -550,10 +550,10 @@ The bias cells are listed below.
    * - bias_startup_sense
      - unit_array
      - nmos
-     - 1.36 x 1 / 2
+     - 0.67 x 1 / 4
      - 1
      - no dummies
-     - 15.09
+     - 18.97
    * - bias_startup_pull
      - unit_array
      - nmos
@@ -588,7 +588,7 @@ The bias cells are listed below.
      -
      -
      -
-     - 41885.00
+     - 41888.88
 
 .. end of area table bias
 

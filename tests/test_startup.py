@@ -130,7 +130,8 @@ def test_every_release_reaches_the_started_current(clean, name):
 @pytest.mark.parametrize("name", ["tt", "hot"])
 def test_ramp_with_rising_outputs_meets_row_5(clean, name):
     assert clean[name]["t90_ramp_rising_us"] <= T90_MAX
-    assert clean[name]["t90_us"] == max(clean[name][f"t90_{part}_us"] for part in RAMPS)
+    latest = max(clean[name][f"t90_{part}_us"] for part in RAMPS)
+    assert clean[name]["t90_us"] == pytest.approx(latest, rel=1e-5)
 
 
 @pytest.mark.parametrize("name", ["tt", "hot"])
@@ -148,8 +149,8 @@ def test_waveforms_are_written_into_each_run_folder(clean, runs):
 def test_release_cut_short_is_unsettled(tmp_path):
     # 2 us leaves iref still moving by about 0.8 % in the last tenth at tt
     deck = benches.deck("startup", CORNERS["tt"])
-    assert deck.count("tran 10n 20u") == 9 and deck.count("from=18u to=20u") == 9
-    cut = deck.replace("tran 10n 20u", "tran 10n 2u").replace("from=18u to=20u",
+    assert deck.count("tran 50n 20u") == 9 and deck.count("from=18u to=20u") == 9
+    cut = deck.replace("tran 50n 20u", "tran 10n 2u").replace("from=18u to=20u",
                                                                "from=1.8u to=2u")
     found = ngspice.run(cut, tmp_path / "run", release_figures())
     assert benches.unsettled_releases(found, list(RELEASES)) == list(RELEASES)
@@ -294,7 +295,67 @@ def test_opened_startup_never_reaches_t90(opened, name):
     error, log, _ = opened[name]
     assert "t90" in error
     assert re.search(r"meas tran t90_ramp_s .* failed", log)
-    assert not re.search(r"^t90_us\s*=", log, re.M)
+    assert not re.search(r"^t90_ramp_us\s*=", log, re.M)
+    printed = ngspice.read_figures(log, ["t90_us"], name, Path("."))["t90_us"]
+    assert printed > T90_MAX
+
+
+def test_sense_on_vgn_keeps_a_zero_state(tmp_path, planted):
+    # The start-up as it sensed before: vgn high with the cascodes off reads as a running core.
+    cells = patched_cells(tmp_path, FAULTS / "startup_sense_vgn.patch", planted)
+    figures = ["forced_min_ua", "final_3v3_ua", "final_3v3_vgn_vdd_ua", "final_3v3_vgn_1v2_ua"]
+    found = benches.run("startup", CORNERS["tt"], tmp_path / "run", figures, cells=cells)
+    assert found["final_3v3_ua"] >= FORCED_MIN
+    assert found["final_3v3_vgn_vdd_ua"] < 1.0 and found["final_3v3_vgn_1v2_ua"] < 1.0
+    assert found["forced_min_ua"] < FORCED_MIN
+
+
+def kept_figure(tmp_path, vector, figure, kept):
+    """A figure of the committed bench's own lines, from figures kept as it keeps them."""
+    lines = STARTUP.read_text().splitlines()
+    start = next(number for number, line in enumerate(lines)
+                 if line.startswith(f"let {vector} ="))
+    stop = lines.index(f"print {figure}")
+    sets = [f'set kept_{tag} = "{value}"' for tag, value in kept.items()]
+    deck = ["* kept figures", "r1 1 0 1", "v1 1 0 1", ".control", "op", *sets,
+            *lines[start:stop + 1], ".endc", ".end"]
+    return ngspice.run("\n".join(deck) + "\n", tmp_path / "run", [figure])[figure]
+
+
+def least_of_finals(tmp_path, finals):
+    return kept_figure(tmp_path, "finals", "forced_min_ua", finals)
+
+
+@pytest.mark.parametrize("low_first", [True, False])
+def test_forced_min_takes_a_negative_final_in_either_order(tmp_path, low_first):
+    finals = {tag: 9.2171 for tag in RELEASES}
+    low = "3v0" if low_first else "3v6_vgn_1v2"
+    finals[low] = -1.67524e-05
+    assert least_of_finals(tmp_path, finals) == pytest.approx(-1.67524e-05, rel=1e-4)
+
+
+def test_forced_min_with_a_final_missing_voids_the_run(tmp_path):
+    finals = {tag: 9.2171 for tag in RELEASES if tag != "3v3_vgn_vdd"}
+    with pytest.raises(ngspice.SimError):
+        least_of_finals(tmp_path, finals)
+    # and the figure that a reader of the log alone would take fails the row
+    log = (tmp_path / "run" / "deck.log").read_text()
+    printed = ngspice.read_figures(log, ["forced_min_ua"], "log", tmp_path)["forced_min_ua"]
+    assert printed < FORCED_MIN
+
+
+@pytest.mark.parametrize("times", [(4.6, 15.4), (15.4, 4.6)])
+def test_t90_is_the_later_ramp_in_either_order(tmp_path, times):
+    kept = dict(zip(RAMPS, times))
+    assert kept_figure(tmp_path, "ramps", "t90_us", kept) == pytest.approx(15.4, rel=1e-6)
+
+
+def test_t90_with_a_ramp_missing_voids_the_run(tmp_path):
+    with pytest.raises(ngspice.SimError):
+        kept_figure(tmp_path, "ramps", "t90_us", {"ramp": 4.6})
+    log = (tmp_path / "run" / "deck.log").read_text()
+    printed = ngspice.read_figures(log, ["t90_us"], "log", tmp_path)["t90_us"]
+    assert printed > T90_MAX
 
 
 @pytest.fixture

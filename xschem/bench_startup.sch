@@ -79,9 +79,7 @@ if abs(sense_short_mv) > 0.1
 echo Error: rsense leaves the sense node above 0.1 mV
 end
 alter rsense = 1T
-alterparam hold=1
-reset
-tran 20n 30u
+tran 50n 30u
 let iref_t = i(vref)
 let target = 0.9 * \{$opplot\}.iref
 meas tran t90_ramp_s when iref_t=$&target rise=1
@@ -91,7 +89,7 @@ set kept_ramp = \"$&t90_ramp_us\"
 write bench_startup_ramp.raw v(vdd) i(vref) v(xdut.vgn) v(xdut.vcn) v(xdut.n1) v(xdut.n2) v(xdut.nb) v(xdut.rtop) v(xdut.vgp) v(xdut.vcp) v(xdut.pmos_mid0) v(xdut.pmos_mid1) v(xdut.pmos_mid2) v(xdut.sense)
 alterparam hold=0
 reset
-tran 20n 30u
+tran 50n 30u
 let iref_t = i(vref)
 let target = 0.9 * \{$opplot\}.iref
 meas tran t90_ramp_rising_s when iref_t=$&target rise=1
@@ -99,7 +97,7 @@ let t90_ramp_rising_us = t90_ramp_rising_s * 1e6
 print t90_ramp_rising_us
 set kept_ramp_rising = \"$&t90_ramp_rising_us\"
 write bench_startup_ramp_rising.raw v(vdd) i(vref) v(xdut.vgn) v(xdut.vcn) v(xdut.n1) v(xdut.n2) v(xdut.nb) v(xdut.rtop) v(xdut.vgp) v(xdut.vcp) v(xdut.pmos_mid0) v(xdut.pmos_mid1) v(xdut.pmos_mid2) v(xdut.sense)
-let ramps = vector(2)
+let ramps = vector(2) * 0 + 1e30
 let ramps[0] = $kept_ramp
 let ramps[1] = $kept_ramp_rising
 let t90_us = vecmax(ramps)
@@ -110,7 +108,7 @@ alterparam vrun=3
 alterparam vfrom=3
 alterparam vgnic=0
 reset
-tran 10n 20u
+tran 50n 20u
 let iref_t = i(vref)
 let final_3v0_ua = iref_t[length(iref_t) - 1] * 1e6
 print final_3v0_ua
@@ -148,7 +146,7 @@ alterparam vrun=3
 alterparam vfrom=3
 alterparam vgnic=3
 reset
-tran 10n 20u
+tran 50n 20u
 let iref_t = i(vref)
 let final_3v0_vgn_vdd_ua = iref_t[length(iref_t) - 1] * 1e6
 print final_3v0_vgn_vdd_ua
@@ -186,7 +184,7 @@ alterparam vrun=3
 alterparam vfrom=3
 alterparam vgnic=1.2
 reset
-tran 10n 20u
+tran 50n 20u
 let iref_t = i(vref)
 let final_3v0_vgn_1v2_ua = iref_t[length(iref_t) - 1] * 1e6
 print final_3v0_vgn_1v2_ua
@@ -224,7 +222,7 @@ alterparam vrun=3.3
 alterparam vfrom=3.3
 alterparam vgnic=0
 reset
-tran 10n 20u
+tran 50n 20u
 let iref_t = i(vref)
 let final_3v3_ua = iref_t[length(iref_t) - 1] * 1e6
 print final_3v3_ua
@@ -262,7 +260,7 @@ alterparam vrun=3.3
 alterparam vfrom=3.3
 alterparam vgnic=3.3
 reset
-tran 10n 20u
+tran 50n 20u
 let iref_t = i(vref)
 let final_3v3_vgn_vdd_ua = iref_t[length(iref_t) - 1] * 1e6
 print final_3v3_vgn_vdd_ua
@@ -300,7 +298,7 @@ alterparam vrun=3.3
 alterparam vfrom=3.3
 alterparam vgnic=1.2
 reset
-tran 10n 20u
+tran 50n 20u
 let iref_t = i(vref)
 let final_3v3_vgn_1v2_ua = iref_t[length(iref_t) - 1] * 1e6
 print final_3v3_vgn_1v2_ua
@@ -338,7 +336,7 @@ alterparam vrun=3.6
 alterparam vfrom=3.6
 alterparam vgnic=0
 reset
-tran 10n 20u
+tran 50n 20u
 let iref_t = i(vref)
 let final_3v6_ua = iref_t[length(iref_t) - 1] * 1e6
 print final_3v6_ua
@@ -376,7 +374,7 @@ alterparam vrun=3.6
 alterparam vfrom=3.6
 alterparam vgnic=3.6
 reset
-tran 10n 20u
+tran 50n 20u
 let iref_t = i(vref)
 let final_3v6_vgn_vdd_ua = iref_t[length(iref_t) - 1] * 1e6
 print final_3v6_vgn_vdd_ua
@@ -414,7 +412,7 @@ alterparam vrun=3.6
 alterparam vfrom=3.6
 alterparam vgnic=1.2
 reset
-tran 10n 20u
+tran 50n 20u
 let iref_t = i(vref)
 let final_3v6_vgn_1v2_ua = iref_t[length(iref_t) - 1] * 1e6
 print final_3v6_vgn_1v2_ua
@@ -447,7 +445,7 @@ print first_3v6_vgn_1v2_pmos_mid2
 let first_3v6_vgn_1v2_sense = v(xdut.sense)[0]
 print first_3v6_vgn_1v2_sense
 write bench_startup_3v6_vgn_1v2.raw v(vdd) i(vref) v(xdut.vgn) v(xdut.vcn) v(xdut.n1) v(xdut.n2) v(xdut.nb) v(xdut.rtop) v(xdut.vgp) v(xdut.vcp) v(xdut.pmos_mid0) v(xdut.pmos_mid1) v(xdut.pmos_mid2) v(xdut.sense)
-let finals = vector(9)
+let finals = vector(9) * 0 + -1e30
 let finals[0] = $kept_3v0
 let finals[1] = $kept_3v0_vgn_vdd
 let finals[2] = $kept_3v0_vgn_1v2

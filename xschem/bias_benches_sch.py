@@ -30,6 +30,10 @@ BENCHES = ("dc", "ac", "rout", "supply", "startup", "psrr", "settle")
 # supply of the startup bench: DC for its op, a ramp from vfrom in its transients
 RAMP_RUN_US    = 30
 FORCED_RUN_US  = 20
+# print step of every transient, which ngspice also takes as its largest
+# step; on the extracted netlist at tt, 50 ns moved t90 by 0.2 % from 20 ns
+# and took a quarter of the time, where 100 ns moved it by 2.6 %
+STARTUP_STEP_NS = 50
 FORCED_VOLTS   = (3.0, 3.3, 3.6)
 STARTUP_SUPPLY = f"dc \\{{vrun\\}} pwl(0 \\{{vfrom\\}} {RAMP_US:g}u \\{{vrun\\}})"
 
@@ -42,6 +46,10 @@ RAMPS = (("ramp", 1), ("ramp_rising", 0))
 # it: at vss, at the supply and at 1.2 V. A release's tag is its supply's,
 # with the suffix.
 VGN_RELEASES = (("", "0"), ("_vgn_vdd", "vdd"), ("_vgn_1v2", "1.2"))
+
+# A ramp or release that kept no figure counts as never started.
+UNSET_T90   = "1e30"
+UNSET_FINAL = "-1e30"
 
 # bench resistor from the start-up's sense node to vss, open and then shorted
 SENSE_OPEN     = "1T"
@@ -224,9 +232,11 @@ def startup_commands():
              f"echo Error: rsense leaves the sense node above {SENSE_SHORT_MV:g} mV",
              "end",
              f"alter rsense = {SENSE_OPEN}"]
-    for part, hold in RAMPS:
-        lines += [f"alterparam hold={hold}", "reset",
-                  f"tran 20n {RAMP_RUN_US}u",
+    for index, (part, hold) in enumerate(RAMPS):
+        # the deck's own hold is the first ramp's
+        if index:
+            lines += [f"alterparam hold={hold}", "reset"]
+        lines += [f"tran {STARTUP_STEP_NS}n {RAMP_RUN_US}u",
                   "let iref_t = i(vref)",
                   "let target = 0.9 * {$opplot}.iref",
                   f"meas tran t90_{part}_s when iref_t=$&target rise=1",
@@ -234,7 +244,7 @@ def startup_commands():
                   f"print t90_{part}_us",
                   f'set kept_{part} = "$&t90_{part}_us"',
                   f"write bench_startup_{part}.raw {waves}"]
-    lines += [*kept_vector("ramps", [f"$kept_{part}" for part, _ in RAMPS]),
+    lines += [*kept_vector("ramps", [f"$kept_{part}" for part, _ in RAMPS], UNSET_T90),
               "let t90_us = vecmax(ramps)",
               "print t90_us",
               "alterparam hold=1"]
@@ -242,7 +252,7 @@ def startup_commands():
     for tag, volts, vgn in release_tags():
         lines += [f"alterparam vic={volts:g}", f"alterparam vrun={volts:g}",
                   f"alterparam vfrom={volts:g}", f"alterparam vgnic={vgn}", "reset",
-                  f"tran 10n {FORCED_RUN_US}u",
+                  f"tran {STARTUP_STEP_NS}n {FORCED_RUN_US}u",
                   "let iref_t = i(vref)",
                   f"let final_{tag}_ua = iref_t[length(iref_t) - 1] * 1e6",
                   f"print final_{tag}_ua",
@@ -256,25 +266,26 @@ def startup_commands():
             name = f"first_{tag}_{node.replace('.', '_')}"
             lines += [f"let {name} = v(xdut.{node})[0]", f"print {name}"]
         lines.append(f"write bench_startup_{tag}.raw {waves}")
-    return lines + [*kept_vector("finals", kept),
+    return lines + [*kept_vector("finals", kept, UNSET_FINAL),
                     "let forced_min_ua = vecmin(finals)",
                     "print forced_min_ua"]
 
 
-def kept_vector(name, kept):
-    """A vector of kept figures, one element each.
+def kept_vector(name, kept, unset):
+    """A vector of kept figures, one element each, every element unset first.
 
     compose ... values would read a negative figure after a positive one as
-    a difference of the two, so each element is set on its own.
+    a difference of the two, so each element is set on its own. An element
+    whose figure was never kept stays at unset, a value that fails the row.
     """
-    return [f"let {name} = vector({len(kept)})",
+    return [f"let {name} = vector({len(kept)}) * 0 + {unset}",
             *(f"let {name}[{index}] = {value}" for index, value in enumerate(kept))]
 
 
 def startup_cards():
     """Parameters of the startup supply, the outputs and the zero state that .ic holds."""
     held = " ".join(f"v(xdut.{node})={startup_ic(node, rail)}" for node, rail in ZERO_STATE)
-    return [".param vrun={vdd} vfrom=0 vic=0 vgnic=0 hold=1", f".ic {held}"]
+    return [f".param vrun={{vdd}} vfrom=0 vic=0 vgnic=0 hold={RAMPS[0][1]}", f".ic {held}"]
 
 
 def startup_ic(node, rail):

@@ -118,7 +118,7 @@ C {lab_pin.sym} 1400 1340 0 0 {name=p84 lab=vdd}
 C {lab_pin.sym} 1420 1460 0 0 {name=p85 lab=vdd}
 C {bias_startup_sense.sym} 2100 1400 0 0 {name=xsense}
 C {lab_pin.sym} 2080 1460 0 0 {name=p86 lab=sense}
-C {lab_pin.sym} 1950 1400 0 0 {name=p87 lab=vgn}
+C {lab_pin.sym} 1950 1400 0 0 {name=p87 lab=vcn}
 C {lab_pin.sym} 2100 1340 0 0 {name=p88 lab=vss}
 C {lab_pin.sym} 2120 1460 0 0 {name=p89 lab=vss}
 C {bias_startup_pull.sym} 0 2100 0 0 {name=xpull}

@@ -85,7 +85,7 @@ INSTANCES = (
     ("xvcs",   "bias_diode_vcs",     dict(d1="vcs", g1="vcs", s1="vss", b="vss")),
     ("xvcb",   "bias_diode_vcb",     dict(d1="vcb", g1="vcb", s1="vss", b="vss")),
     ("xvcp",   "bias_diode_vcp",     dict(d1="vcp", g1="vcp", s1="vdd", b="vdd")),
-    ("xsense", "bias_startup_sense", dict(d1="sense", g1="vgn", s1="vss", b="vss")),
+    ("xsense", "bias_startup_sense", dict(d1="sense", g1="vcn", s1="vss", b="vss")),
     ("xpull",  "bias_startup_pull",  dict(d1="vgp", g1="sense", s1="vss", d2="vcp", g2="sense",
                                           s2="vss", b="vss")),
     ("xload",  "bias_startup_load",  dict(d1="sense", g1="vss", s1="vdd", b="vdd")),
@@ -122,7 +122,10 @@ class BlockChoices:
     b1_l: float = 2.0
     b1_margin: float = 0.065      # V above VDS,sat of a b1 unit at tt
     bias_l: float = 4.0           # MBS and MBB
-    sense_share: float = 0.25     # of the squares of M1
+    # MSN mirrors MBN, the diode on vcn, at this share of its squares and at
+    # its L, so it pulls the sense node down once the pmos copy into MBN
+    # carries the load's current over this share.
+    sense_share: float = 0.25
     pull_w: float = 0.6           # one finger each
     # At L 4 um the block's extracted wiring (about 1 pF on vgp) held t90 to
     # 21 us at ss, so the pull devices are short.
@@ -138,7 +141,7 @@ class Block:
     bias_s: Fet        # MBS, the diode that sets vcs
     b1: Fet            # one side of the wide-band mirror at b1's ratio times iref
     bias_b1: Fet       # MBB, the diode that sets vcb
-    sense: Fet         # MSN, gate on vgn
+    sense: Fet         # MSN, gate on vcn
     pull: Fet          # MST1 on vgp and MST2 on vcp
     load: Fet          # MSL, pmos, gate on vss
     vcs: float         # at the point the block was sized
@@ -178,7 +181,7 @@ def size_block(core, nmos, nmos_sink, nmos_bias, pmos, vdd, choices=BlockChoices
     b1 = fet_for(nmos.squares_for(b1_current, choices.b1_ic), choices.b1_l)
     bias_b1, vcb = cascode_diode(nmos, b1, b1_current, choices.b1_margin, nmos_bias, iref,
                                  choices.bias_l)
-    sense = fet_for(core.m1.squares * choices.sense_share, core.m1.l)
+    sense = fet_for(core.bias_n.squares * choices.sense_share, core.bias_n.l)
     pull = Fet(choices.pull_w, choices.pull_l)
 
     # start-up load, gate on vss

@@ -40,6 +40,15 @@ LABELS = {
 }
 PREFIXES = ("rout_", "line_")
 
+# what a bench's figures are, where the row's name does not say it
+NOTES = {
+    "startup": "t90 is the later of two 10 us supply ramps, one with every output "
+               "held at its voltage from the start and one with every output rising from 0 "
+               "with the supply, and iref after release is the least final iref of nine "
+               "releases of the held zero state, at 3.0, 3.3 and 3.6 V, each with vgn at "
+               "vss, at the supply and at 1.2 V.",
+}
+
 FORMATS = {
     "uA":   ".2f",
     "MHz":  ".1f",
@@ -148,7 +157,8 @@ def report(values, corners, rows, command):
                 cells.append(f"{value:{form}}{mark}")
             body.append(cells)
         lines += section(number, title)
-        lines += paragraph(f"The figures of the {bench} bench are listed below. "
+        note = f" {NOTES[bench]}" if bench in NOTES else ""
+        lines += paragraph(f"The figures of the {bench} bench are listed below.{note} "
                            f"{limits_sentence(names, rows)}")
         lines += table(["Corner"] + [label for label, _ in columns], body)
 

@@ -314,17 +314,18 @@ def startup_leak(block, models, iref):
     """Current of the pull-down devices in the working state.
 
     The load current pulls the sense node up against MSN in its linear
-    region at vgn, which sets the pull-down devices' gate. The load is
-    taken at the supply the block was sized at, also at a 3.0 V crossing.
+    region at vcn, which sets the pull-down devices' gate. vcn is MBN's gate
+    at iref, and MSN has MBN's L. The load is taken at the supply the block
+    was sized at, also at a 3.0 V crossing.
     """
     load = block.load
     pmos = models.pmos
     load_current = pmos.beta_sq / 2 * (block.vdd - pmos.vt) ** 2 * load.squares
-    vgn = models.core.vgs(iref, block.core.m1.squares)
-    drive = vgn - models.core.vt
+    vcn = models.bias.vgs(iref, block.core.bias_n.squares)
+    drive = vcn - models.bias.vt
     if drive <= 0:
         return float("inf"), load_current
-    conductance = models.core.beta_sq * block.sense.squares * drive
+    conductance = models.bias.beta_sq * block.sense.squares * drive
     sense = load_current / conductance
     leak = 2 * _strong(models.bias, sense, block.pull.squares)
     return leak, load_current

@@ -22,9 +22,9 @@ The ac bench sets b1 to 100 uA at every corner before its AC analysis. Its contr
 
 `python -m rebar.bias.estimates FOLDER` sets f3dB of b1 and R_out of b2 to b6 from the block's operating point at tt, with b1 topped up as in the ac bench (gm / (2 pi C_in), the two-node loop of b1 and (gm + gmb) ro2 ro1), beside the ac and rout benches, which tests/test_estimates.py holds within 25 % and a factor of 1.5.
 
-The startup bench times iref to 90 % of the started operating point on a 10 us supply ramp, then holds the core's zero-current state on twelve nodes by `.ic` and releases it at 3.0, 3.3 and 3.6 V. Before the ramp it prints the start-up's working current as startup_off_change_pct, the fall of iref in percent when a bench resistor from the sense node to vss is stepped from 1 TOhm to 1 Ohm, which turns the start-up off. tests/test_startup.py opens the start-up in a copy of the block's netlist, where the released current stays under 1 uA and the ramp's measure fails. The psrr bench drives the supply with 1 V AC at 1 MHz, and the settle bench steps each consumer by 1 V toward the other rail, each in its own window.
+The startup bench times iref to 90 % of the started operating point on a 10 us supply ramp, twice: once with every output held at its voltage (sinks at 1.2 V, sources at 2.1 V) from t = 0, and once with every output rising from 0 with the supply to that voltage over the 10 us, as an output on the block's own supply does; t90_us is the later of the two. It then holds the core's zero-current state by `.ic` on twelve nodes and releases it at 3.0, 3.3 and 3.6 V, each time three ways: with vgn at vss like the core's other low nodes, with vgn at the supply and with vgn at 1.2 V, the other eleven nodes at their zero-state values (vcn, n1, n2, nb and rtop at vss, vgp, vcp, pmos_mid0 to pmos_mid2 and sense at the supply); forced_min_ua is the least final iref of the nine releases. A high vgn is forced because it is no sign of current: with vcn low the core's cascodes are off, and vgn holds its charge. The start-up therefore senses the core's current, not vgn: its sense device MSN mirrors MBN, the diode on vcn that a pmos copy feeds, against the long pmos load MSL. Before the ramps the bench prints the start-up's working current as startup_off_change_pct, the fall of iref in percent when a bench resistor from the sense node to vss is stepped from 1 TOhm to 1 Ohm, which turns the start-up off. tests/test_startup.py opens the start-up in a copy of the block's netlist, where the released current stays under 1 uA and the ramp's measure fails, and ties MSN's gate to vgn in another copy, where the releases with vgn high stay under 1 uA. The psrr bench drives the supply with 1 V AC at 1 MHz, and the settle bench steps each consumer by 1 V toward the other rail, each in its own window.
 
-The startup and ac benches also write their waveforms, in ngspice's raw format, into the folder of each run. Each startup file holds the supply, iref and the twelve forced nodes, bench_startup_ramp.raw for the ramp and bench_startup_3v0.raw, bench_startup_3v3.raw and bench_startup_3v6.raw for the releases. bench_ac.raw holds the AC current of b1 and its gain over the value at 1 kHz (norm). `signoff sim signoff/rebar_bias.toml startup ac --schematic --corner tt` leaves them in build/signoff/rebar_bias.sim.startup+ac/spec/startup/tt/ and spec/ac/tt/. In xschem, Waves > Tran or Waves > Ac loads one, and Simulation > Graphs > Add waveform graph plots its vectors. In ngspice, `load bench_startup_3v0.raw` followed by `plot i(vref)` shows the release.
+The startup and ac benches also write their waveforms, in ngspice's raw format, into the folder of each run. Each startup file holds the supply, iref and the twelve forced nodes, bench_startup_ramp.raw and bench_startup_ramp_rising.raw for the two ramps, and bench_startup_3v0.raw, bench_startup_3v0_vgn_vdd.raw, bench_startup_3v0_vgn_1v2.raw and likewise for 3v3 and 3v6 for the releases. bench_ac.raw holds the AC current of b1 and its gain over the value at 1 kHz (norm). `signoff sim signoff/rebar_bias.toml startup ac --schematic --corner tt` leaves them in build/signoff/rebar_bias.sim.startup+ac/spec/startup/tt/ and spec/ac/tt/. In xschem, Waves > Tran or Waves > Ac loads one, and Simulation > Graphs > Add waveform graph plots its vectors. In ngspice, `load bench_startup_3v0.raw` followed by `plot i(vref)` shows the release.
 
 `signoff` signs the cells off: drc, lvs, extraction, the pair bench against the square law, the committed views and the planted faults. It merges parallel devices, drops shorted dummies and does not compare resistor bodies, so the project checks the built GDS and signoff's extracted netlists with its own KLayout Python (rebar/checks) against the spec.
 
