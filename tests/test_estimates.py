@@ -318,9 +318,9 @@ def test_op_is_taken_with_b1_at_its_target(tt):
     assert out == pytest.approx(benches.B1_TARGET_UA * 1e-6, rel=1e-3)
 
 
-@pytest.mark.xfail(strict=True, reason="gm / (2 pi C_in) at b1_in gives 119.0 MHz against "
-                   "179.6 MHz from the ac bench at tt (ratio 0.66), because the input "
-                   "cascode's source node makes the diode loop second order")
+@pytest.mark.xfail(strict=True, reason="gm / (2 pi C_in) at b1_in gives 65.1 MHz against "
+                   "91.2 MHz from the ac bench at tt on the block's schematic (ratio 0.71), "
+                   "because the input cascode's source node makes the diode loop second order")
 def test_simple_f3db_within_25_percent(tt):
     assert estimates.f3db_agrees(estimates.f3db_simple(tt["loop"]), tt["f3db"])
 

@@ -177,7 +177,8 @@ def test_reversed_step_still_runs(runs):
 
 
 @pytest.mark.xfail(strict=True, reason="the figure is set by the 1 ns edge and the drain "
-                   "charge it moves: reversed, b2 gives 3.32 ns against 3.24 ns at tt")
+                   "charge it moves: reversed, b2 gives 3.55 ns against 3.47 ns at tt on "
+                   "the block's schematic")
 def test_reversed_step_moves_the_figure(runs):
     change = figures_of(runs, "reversed")["b2_ns"] - figures_of(runs, "committed")["b2_ns"]
     assert abs(change) > FIGURE_CHANGE_NS

@@ -14,7 +14,7 @@ A spec is checked when it is made. A bad value raises `SpecError`, which names t
 
 The bias generator is sized from the kit's own devices. `python -m rebar.bias.characterise` measures VT, beta, the slope factor, gm/ID and the Early voltage of single hv devices and the sheet and head resistance of rppd at 2 um width and of rsil at 0.5 and 2 um at the corners of the specification into rebar/bias/characterisation/table.json, and `python -m rebar.bias.sizing` sizes the constant-gm core from that table alone, runs the core in ngspice at every corner and crossing and chooses its inversion level, then the share of R in rsil (rppd and rsil bodies in series, R centred on the 21 points), then sizes the copy tree, the eight branches, the wide-band mirror of b1 and the start-up by hand, with the kit's mismatch coefficients. It writes every device to rebar/bias/sizes.json, the block's cells to tests/cases/bias.toml and the predicted figure of every row to doc/reports/sizing.rst, beside the figures of the block's testbenches at tt, which run on cells written from the new sizes. The dc bench prints beta R^2 iref as measured (beta_r2_iref_raw), and Python divides it by its figure at tt, which `python -m rebar.bias.interface` records in rebar/bias/interface.json. `make sizing` runs the characterisation, the sizing, the views and that record once, in that order (about 3 min on three cores).
 
-The block's resistor is rppd in series with rsil, half of R in rsil at typ 27 C (two rppd bodies of 2 x 13.685 um, then seven rsil bodies of 0.5 x 36.945 um, 7214 Ohm), because the steeper temperature coefficient of rsil narrows the spread of iref over the crossings of the specification from 2.18 to 1.58 (core alone, doc/reports/sizing.rst, Section 6). The sink mirror's cascodes sit on vcs and b1's on a bias of its own, vcb, set by the diode MBB from a ninth pmos output, because no single vcs keeps both mirrors saturated with b1 at 100 uA. b1's units sit at an inversion coefficient of 3 for a wider window between its devices and its cascodes. On the schematic, `signoff run signoff/rebar_bias.toml` gives iref of 9.22 uA at tt and 7.93 to 10.96 uA over the five corners, `make crossings` gives 7.59 to 12.17 uA over the sixteen crossings, and `make saturation` leaves every held device at least 56 mV above VDS,sat at every corner and crossing, at both currents of b1.
+The block's resistor is rppd in series with rsil, half of R in rsil at typ 27 C (two rppd bodies of 2 x 13.685 um, then seven rsil bodies of 0.5 x 36.945 um, 7214 Ohm), because the steeper temperature coefficient of rsil narrows the spread of iref over the crossings of the specification from 2.18 to 1.58 (core alone, doc/reports/sizing.rst, Section 6). The pin vss_ref is the low end of R and is tied to vss at the block; an offset between vss_ref and vss moves iref, by percents for each millivolt, because R carries well under 0.1 V. The sink mirror's cascodes sit on vcs and b1's on a bias of its own, vcb, set by the diode MBB from a ninth pmos output, because no single vcs keeps both mirrors saturated with b1 at 100 uA. b1's units sit at an inversion coefficient of 3 for a wider window between its devices and its cascodes. On the schematic, `signoff run signoff/rebar_bias.toml` gives iref of 9.22 uA at tt and 7.93 to 10.96 uA over the five corners, `make crossings` gives 7.59 to 12.17 uA over the sixteen crossings, and `make saturation` leaves every held device at least 56 mV above VDS,sat at every corner and crossing, at both currents of b1.
 
 The block's top cell `rebar_bias` is typed out as Magic Tcl (cells/rebar_bias.tcl, generated) by `python -m rebar.bias.layout` from the bias cells and the floorplan rebar/bias/floorplan.toml, which it writes too. The cells are stacked in one column with 3 um between them, b1's mirror and the start-up below the sink mirror and the core group under the pmos bank. Every port is reached at the left end of its Metal2 track through a via to a Metal3 jog, every bulk through a Metal1 bar and a via stack, and every net runs on a vertical Metal4 trunk in a channel on the left, packed by the trunks' spans, with vdd and vss as 2 um Metal4 rails outermost. Every net is labelled on its trunk, and the twelve pins are ports in the order of the subcircuit. doc/figures/rebar_bias.png shows the floorplan as drawn (`make figures`). `make block` builds it, and `make test` holds the Tcl to a fresh run and runs the own LU.b and wide-metal scripts on it (`python -m rebar.checks.block`). signoff/rebar_bias.toml names the layout, so drc, lvs and pex run on the block and every row is judged on its extracted netlist. Every dummy resistor unit is strapped to its tie, because a floating dummy left a node that only capacitors touch, on which ngspice's operating point fell back on gmin stepping and gave wrong branch currents after extraction.
 
