@@ -45,8 +45,9 @@ and the test or run that covers it.
    * - R3
      - The start-up acted in the wrong sense.
      - high
-     - startup bench; tests/test_startup.py
-     - covered on the schematic
+     - startup bench: two ramps, outputs held and rising; nine releases,
+       vgn at vss, supply and 1.2 V; tests/test_startup.py
+     - covered after extraction at the five corners
    * - R4
      - Forced nodes that a deck cannot reach are dropped with only a warning, so
        row 5 and the start-up fault can run on weaker forcing.
@@ -338,12 +339,15 @@ Section 1.
      - A start-up acting on one main gate cannot start a core whose cascodes are
        self-biased.
      - high
-     - startup bench at corners and crossings
-     - covered on the schematic
+     - startup bench at corners and crossings: two ramps, outputs held and
+       rising
+     - covered after extraction at the corners, on the schematic at the
+       crossings
    * - S2
      - The forced DC test from ``.nodeset`` passes a core with no start-up.
      - high
-     - startup bench; tests/test_startup.py
+     - startup bench: nine releases from ``.ic``, vgn at vss, supply and
+       1.2 V; tests/test_startup.py
      - layout fault not built yet
    * - S3
      - The rppd bulk is vss in the layout but a net of its own in the schematic.
