@@ -247,7 +247,8 @@ def startup_commands():
     lines += [*kept_vector("ramps", [f"$kept_{part}" for part, _ in RAMPS], UNSET_T90),
               "let t90_us = vecmax(ramps)",
               "print t90_us",
-              "alterparam hold=1"]
+              # the releases run with the deck's own hold
+              f"alterparam hold={RAMPS[0][1]}"]
     kept = []
     for tag, volts, vgn in release_tags():
         lines += [f"alterparam vic={volts:g}", f"alterparam vrun={volts:g}",
