@@ -25,11 +25,13 @@ LEAK       = 1.0           # % of iref, the start-up's current in the working st
 OFF_CHANGE = "startup_off_change_pct"
 IC_VOLTS   = 1e-3          # V, first point of a forced node against its .ic value
 
-# forced releases: supply, as the specification names them, and vgn, at
-# vss as in the rest of the zero state, at the supply or at 1.2 V
+# forced releases, {tag: (supply, vgn)}: at each supply that the
+# specification names, vgn at vss as in the rest of the zero state, at the
+# supply and at 1.2 V
 SUPPLIES   = {"3v0": 3.0, "3v3": 3.3, "3v6": 3.6}
-VGN_HELD   = {"": None, "_vgn_vdd": "vdd", "_vgn_1v2": 1.2}
-RELEASES   = {supply + suffix: volts for supply, volts in SUPPLIES.items() for suffix in VGN_HELD}
+RELEASES   = {tag: held for supply, volts in SUPPLIES.items()
+              for tag, held in ((supply, (volts, 0.0)), (f"{supply}_vgn_vdd", (volts, volts)),
+                                (f"{supply}_vgn_1v2", (volts, 1.2)))}
 RAMPS      = ("ramp", "ramp_rising")
 
 
@@ -98,14 +100,12 @@ def test_bench_holds_twelve_nodes_at_a_rail_or_vgn_at_its_own():
 
 
 def held_value(tag, value):
-    """The value a forced node is held at in a release."""
-    volts = RELEASES[tag]
+    """The value that a forced node with an .ic value is held at in a release."""
+    volts, vgn = RELEASES[tag]
     if value == "{vic}":
         return volts
     if value == "{vgnic}":
-        vgn = next(VGN_HELD[suffix] for suffix in VGN_HELD if suffix and tag.endswith(suffix)) \
-            if "_vgn_" in tag else 0.0
-        return volts if vgn == "vdd" else vgn
+        return vgn
     return float(value)
 
 
