@@ -285,7 +285,7 @@ after ``gds readonly true``.
 The size test fails any built or committed view of 50 KB or more on the
 largest grid case and on the largest case of each kind, and on every
 layout view of the bias cells and of the block (tests/test_build.py,
-tests/test_layout.py). The block's .mag (44945 B) and Tcl (40402 B) pass.
+tests/test_layout.py). The block's .mag (44933 B) and Tcl (40402 B) pass.
 Its GDS, into which Magic writes the whole hierarchy, and the pmos
 mirror's views miss and are listed (``rebar:views:size``).
 
