@@ -386,10 +386,11 @@ to 21.4 us at ss. The startup bench starts the block on both 10 us ramps,
 with the outputs held from t = 0 and with them rising with the supply, at
 every corner after extraction, t90 4.37 to 5.29 us in ``signoff run
 signoff/rebar_bias.toml``, and on the schematic at every crossing, 6.64 us
-at worst (ss, bcs, 125 C, 3.0 V, ``make crossings``), and from the held zero state. At hot, the weakest
-corner by hand, the release from the zero state takes 0.080 us against
-0.191 us of C dV / I (tests/test_startup.py), which misses the factor of 2
-and is listed (``rebar:test:startup:release_hand``).
+at worst (ss, bcs, 125 C, 3.0 V, ``make crossings``), and from the held
+zero state. At hot, the weakest corner by hand, the release from the zero
+state takes 0.080 us against 0.191 us of C dV / I (tests/test_startup.py),
+which misses the factor of 2 and is listed
+(``rebar:test:startup:release_hand``).
 
 2.2 S2, forced zero state
 =========================
