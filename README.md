@@ -43,7 +43,7 @@ Two commands set up and run everything on a fresh machine, from the project's ro
 | `make` | builds every cell and its views, runs the own layout checks, then `signoff run` on each configuration | 17.5 min on 2 cores |
 | `make test` | installs the virtual environment, builds every cell, runs the own layout checks and pytest, holds the characterisation table, the sizing, the dc bench's typical product and the saturation report to fresh runs, runs `signoff run` on signoff/primitives.toml and signoff/rebar_bias.toml whole and prints signoff/pending | 27 min on 2 cores, 15.7 min on 8 cores |
 
-The 2-core times were taken with `taskset -c 0,1 make` and `taskset -c 0,1 bash .ci/run` (which calls `make test`) on fresh clones of commit 55ebe7a with an empty HOME, and the 8-core time with `bash .ci/run` on a fresh clone of commit a5c80b5, on a machine shared with other work. Most of the time goes to `signoff run signoff/rebar_bias.toml`, whose benches run on the block's extracted netlist: its spec took 978 s on 2 cores, the settle bench about 140 s and the startup bench about 80 s of it at each corner.
+The 2-core times were taken with `taskset -c 0,1 make` and `taskset -c 0,1 bash .ci/run` (which calls `make test`) on fresh clones of commit 55ebe7a with an empty HOME, and the 8-core time with `bash .ci/run` on a fresh clone of commit a5c80b5, on a machine shared with other work. Most of the time goes to `signoff run signoff/rebar_bias.toml`, whose benches run on the block's extracted netlist: its spec took 978 s on 2 cores, of which the settle bench ran about 140 s and the startup bench about 80 s at ss, each on one core.
 
 On a fresh machine `signoff run signoff/primitives.toml` ends with `SIGNOFF OPEN`, because the lvs of the two standalone guard rings is listed with a `tool:` reason, and `signoff run signoff/rebar_bias.toml` ends with `SIGNOFF PASS`, because every binding row of the block is met on its extracted netlist. signoff/pending still holds rows (the stretch rows, the block's planted faults, LEF and datasheet, and listed test misses), and no release is cut while it does. The last line of a whole `signoff run` is one of the verdicts below.
 
