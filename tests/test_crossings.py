@@ -174,3 +174,15 @@ def test_command_line_writes_the_report_and_prints_a_miss(tmp_path, monkeypatch,
                            "--out", str(out)]) == 1
     assert "no values table" in capsys.readouterr().err
     assert not out.exists()
+
+
+@pytest.mark.parametrize("items, words", [(["3.0"], "3.0"), (["3.0", "3.6"], "3.0 and 3.6"),
+                                          (["3.0", "3.3", "3.6"], "3.0, 3.3 and 3.6")])
+def test_list_in_words(items, words):
+    assert crossings.in_words(items) == words
+
+
+def test_startup_note_names_every_release_of_the_bench():
+    note = crossings.NOTES["startup"]
+    assert "9 releases" in note and "at 3.0, 3.3 and 3.6 V" in note
+    assert "vgn at vss, at the supply and at 1.2 V" in note

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from rebar.bias.benches import PRODUCT, b1_topup_commands, monitor_param
-from rebar.bias.block import BRANCHES, RAMP_US, ZERO_STATE
+from rebar.bias.block import BRANCHES, FORCED_VOLTS, RAMP_US, VGN_RELEASES, ZERO_STATE
 from rebar.bias.characterise import VDS_FIT
 from rebar.views.sheet import XSCHEM_VERSION, Sheet, code, pin_places
 
@@ -34,18 +34,12 @@ FORCED_RUN_US  = 20
 # step; on the extracted netlist at tt, 50 ns moved t90 by 0.2 % from 20 ns
 # and took a quarter of the time, where 100 ns moved it by 2.6 %
 STARTUP_STEP_NS = 50
-FORCED_VOLTS   = (3.0, 3.3, 3.6)
 STARTUP_SUPPLY = f"dc \\{{vrun\\}} pwl(0 \\{{vfrom\\}} {RAMP_US:g}u \\{{vrun\\}})"
 
 # The supply ramp runs twice: with every output held at its voltage from
 # t = 0, and with every output rising from 0 with the supply, as an output
 # on the block's own supply does. hold is 1 for the first and 0 for the second.
 RAMPS = (("ramp", 1), ("ramp_rising", 0))
-
-# vgn of the forced releases, the rest of the zero state as ZERO_STATE holds
-# it: at vss, at the supply and at 1.2 V. A release's tag is its supply's,
-# with the suffix.
-VGN_RELEASES = (("", "0"), ("_vgn_vdd", "vdd"), ("_vgn_1v2", "1.2"))
 
 # A ramp or release that kept no figure counts as never started.
 UNSET_T90   = "1e30"
@@ -200,7 +194,8 @@ def release_tags():
     for volts in FORCED_VOLTS:
         for suffix, vgn in VGN_RELEASES:
             tag = f"{volts:.1f}".replace(".", "v") + suffix
-            tags.append((tag, volts, f"{volts:g}" if vgn == "vdd" else vgn))
+            held = {"vss": 0.0, "vdd": volts}.get(vgn, vgn)
+            tags.append((tag, volts, f"{held:g}"))
     return tags
 
 

@@ -103,6 +103,12 @@ ZERO_STATE = (
 
 # startup bench
 RAMP_US = 10.0
+# supplies of the forced releases, as the specification names them
+FORCED_VOLTS = (3.0, 3.3, 3.6)
+# vgn of the forced releases, the rest of the zero state as ZERO_STATE holds
+# it: at vss, at the supply ("vdd") and at 1.2 V. A release's tag is its
+# supply's with the suffix.
+VGN_RELEASES = (("", "vss"), ("_vgn_vdd", "vdd"), ("_vgn_1v2", 1.2))
 STARTUP_PULLS = ("xpull.xma1", "xpull.xma2", "xpull.xmb1", "xpull.xmb2")
 
 

@@ -8,7 +8,7 @@ import textwrap
 from pathlib import Path
 
 from rebar.bias import values
-from rebar.bias.block import BRANCHES
+from rebar.bias.block import BRANCHES, FORCED_VOLTS, RAMP_US, VGN_RELEASES
 from rebar.bias.corners import CornerError, read_corners, spec_rows
 from rebar.bias.publish import head, publish, section, table
 
@@ -40,13 +40,24 @@ LABELS = {
 }
 PREFIXES = ("rout_", "line_")
 
+def in_words(items):
+    """Items joined as a list in a sentence."""
+    items = list(items)
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def vgn_words(vgn):
+    """Where a release holds vgn, in words."""
+    return {"vss": "at vss", "vdd": "at the supply"}.get(vgn) or f"at {vgn:g} V"
+
 # what a bench's figures are, where the row's name does not say it
 NOTES = {
-    "startup": "t90 is the later of two 10 us supply ramps, one with every output "
+    "startup": f"t90 is the later of two {RAMP_US:g} us supply ramps, one with every output "
                "held at its voltage from the start and one with every output rising from 0 "
-               "with the supply, and iref after release is the least final iref of nine "
-               "releases of the held zero state, at 3.0, 3.3 and 3.6 V, each with vgn at "
-               "vss, at the supply and at 1.2 V.",
+               "with the supply, and iref after release is the least final iref of "
+               f"{len(FORCED_VOLTS) * len(VGN_RELEASES)} releases of the held zero state, at "
+               f"{in_words(f'{volts:.1f}' for volts in FORCED_VOLTS)} V, each with vgn "
+               f"{in_words(vgn_words(vgn) for _, vgn in VGN_RELEASES)}.",
 }
 
 FORMATS = {
